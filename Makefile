@@ -1,0 +1,54 @@
+# lacmix: the interface. On a fresh machine: `make typ`, then `make test`.
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := lacmix_gm lacmix_quad lacmix_ifload lacmix_ota lacmix_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/lacmix.toml
+ROWS := gain compression s11 wakeup cmloop power pdcurrent
+
+.PHONY: all netlist typ corners mc test pytest signoff layout model datasheet clean
+all: typ
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder: make it first.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# The whole mixer on transistors at tt, RF 2.454 GHz, LO 2.450 GHz.
+typ: netlist
+	$(SIGNOFF) sim $(CONFIG) gain compression s11 power cmloop --corner tt --at frf=2.454e9
+
+# Every row's bench at every corner of its row (the offset's mismatch is `make mc`).
+corners: netlist
+	$(SIGNOFF) sim $(CONFIG) $(ROWS) --samples 0
+
+# The offset row: 40 fixed-seed mismatch samples at ss_cold.
+mc: netlist
+	$(SIGNOFF) sim $(CONFIG) offset
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+	@echo "--- signoff/pending: what is not signed off yet ---"
+	@cat signoff/pending
+
+layout:
+	@echo "make layout: not built yet (pending: layout, the core is not drawn)" >&2; exit 1
+
+model:
+	@echo "make model: not built yet (pending: lacmix:spec:model_agreement, the Verilog-A model does not exist)" >&2; exit 1
+
+datasheet:
+	@echo "make datasheet: not built yet (pending: datasheet)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+* lacmix cm_phase_margin: common-mode loop gain by double injection, LO static in balance, RF quiet (specification, how each row is measured: cm_phase_margin)
+* The loop is broken where the OTA output (VGO) meets the switches' gate bias
+* (VGI), in lacmix_open. First a 1 V series voltage injection (VINJ), then a
+* 1 A shunt current injection into VGO (IINJ); lacmix.post combines the two
+* return ratios (Middlebrook) and prints pm_deg = 180 + phase at the first
+* 0 dB crossing, ugf_mhz and the DC loop gain. No figure when the bias core
+* is off (review DR9).
+.include spice/lacmix.spice
+.include benches/fixtures.spice
+.param av=1
+.param ai=0
+VDD vdd 0 {vdd}
+VFIX vfix 0 {vdd}
+VPD pd 0 0
+XDUT vdd 0 pd rfp rfn lop lon ifp ifn vgo vgi lacmix_open
+VINJ vgi vgo dc 0 ac {av}
+IINJ 0 vgo dc 0 ac {ai}
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+XLO lop lon 0 lacmix_losrc alo=0
+XIF ifp ifn vfix 0 lacmix_ifamp
+.control
+op
+let iprobe = v.xdut.xcore.vprobe#branch
+wrdata op.txt iprobe v(vgi) v(ifp) v(ifn)
+ac dec 20 1k 3g
+wrdata ac_v.txt v(vgo) v(vgi)
+alterparam av=0
+alterparam ai=1
+reset
+ac dec 20 1k 3g
+let ivinj = vinj#branch
+wrdata ac_i.txt ivinj
+.endc
+.end

@@ -1,0 +1,35 @@
+* lacmix compression: the gain at -40 dBm and at -14 dBm, f_RF = 2.454 GHz (specification, how each row is measured: compression)
+* Two runs of the conversion-gain conditions, one at each input power; each
+* settles 1.5 us and keeps its last 500 ns. lacmix.post prints
+* gain_drop_db = G(-40) - G(-14).
+.include spice/lacmix.spice
+.include benches/fixtures.spice
+.param frf=2.454e9
+.param prf=-40
+.csparam frf={frf}
+.csparam flo={frf-4e6}
+VDD vdd 0 {vdd}
+VFIX vfix 0 {vdd}
+VPD pd 0 0
+XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
+XRF rfp rfn 0 lacmix_rfsrc arf={sqrt(800*pow(10,(prf-30)/10))/2} frf={frf}
+XLO lop lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
+XIF ifp ifn vfix 0 lacmix_ifamp
+.control
+save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
+tran 5p 2u 1.5u 10p
+linearize
+let iprobe = v.xdut.xcore.vprobe#branch
+wrdata tran_small.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe
+alterparam prf=-14
+reset
+save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
+tran 5p 2u 1.5u 10p
+linearize
+let iprobe = v.xdut.xcore.vprobe#branch
+wrdata tran_large.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe
+echo "frf_hz = $&frf"
+echo "flo_hz = $&flo"
+echo "tstop_s = 2e-6"
+.endc
+.end

@@ -1,0 +1,40 @@
+* lacmix powerdown_current: PD asserted, LO stopped, RF quiet (specification, how each row is measured: powerdown_current)
+* Three transients of 2 us from the power-down operating point: LO stopped
+* (the row's figure), LO running, and PD held at VDD/2 (both information).
+* lacmix.post prints the mean supply current of the macro's VDD source over
+* the last 1 us of each, in uA, as a magnitude.
+.include spice/lacmix.spice
+.include benches/fixtures.spice
+.param pdfrac=1
+.param alo=0
+VDD vdd 0 {vdd}
+VFIX vfix 0 {vdd}
+VPD pd 0 {pdfrac*vdd}
+XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+XLO lop lon 0 lacmix_losrc alo={alo} flo=2.450e9
+XIF ifp ifn vfix 0 lacmix_ifamp
+.control
+save vdd#branch
+tran 1n 2u
+linearize
+let isup = vdd#branch
+wrdata pd.txt isup
+alterparam alo=0.3455
+reset
+save vdd#branch
+tran 20p 2u 0 10p
+linearize
+let isup = vdd#branch
+wrdata pd_lo.txt isup
+alterparam alo=0
+alterparam pdfrac=0.5
+reset
+save vdd#branch
+tran 1n 2u
+linearize
+let isup = vdd#branch
+wrdata pd_mid.txt isup
+echo "tstop_s = 2e-6"
+.endc
+.end

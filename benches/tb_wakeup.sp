@@ -1,0 +1,38 @@
+* lacmix wake_up: from the power-down pin's release with the LO running (specification, how each row is measured: wake_up)
+* First a live run (PD low throughout, LO running, 2 us) gives the corner's
+* live active state. Then PD is held high from the operating point, which
+* holds the bias at zero current, the LO runs from t = 0, PD falls in 1 ns at
+* 100 ns, and the run lasts 4 us after the release. lacmix.post prints
+* t_wake_us only when the released run ends in the live state (bias current
+* within 2 %, IF common mode within 10 mV): a macro that never woke gives none.
+.include spice/lacmix.spice
+.include benches/fixtures.spice
+.param flo=2.450e9
+.param pdhigh=0
+.csparam flo={flo}
+.csparam vddv={vdd}
+VDD vdd 0 {vdd}
+VFIX vfix 0 {vdd}
+VPD pd 0 pwl(0 {pdhigh} 100n {pdhigh} 101n 0)
+XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
+XIF ifp ifn vfix 0 lacmix_ifamp
+.control
+save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
+tran 5p 2u 1.5u 10p
+linearize
+let iprobe = v.xdut.xcore.vprobe#branch
+wrdata live.txt v(ifp) v(ifn) iprobe
+alterparam pdhigh=$&vddv
+reset
+save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
+tran 20p 4.1u 0 10p
+linearize
+let iprobe = v.xdut.xcore.vprobe#branch
+wrdata wake.txt v(ifp) v(ifn) iprobe
+echo "flo_hz = $&flo"
+echo "tlive_s = 2e-6"
+echo "t_release_s = 100e-9"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""lacmix: measurements and scripts of the lacmix mixer macro."""

@@ -1,0 +1,206 @@
+"""Measurements on simulator output: DFT amplitudes, S11, settling and phase margin.
+
+Each function takes plain arrays and either returns a figure or raises
+MeasureError; none returns a stand-in value for a measurement it could not make.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The data cannot give the figure: missing, malformed, too short or undecided."""
+
+
+# Reading ngspice's wrdata files (written with wr_singlescale and wr_vecnames).
+
+def read_wrdata(path):
+    """{column name: array} from a wrdata file. Complex AC vectors come as NAME.re and NAME.im.
+
+    Lines that start with '#' are comments (ngspice writes none; test cases say where they came from).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file; the simulation wrote no data")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip() and not line.startswith("#")]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    rows = lines[1:]
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: a row has another number of columns than the header ({len(names)})")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: a value is not a number ({error})") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns, seen = {}, {}
+    for index, name in enumerate(names):
+        name = name.lower()
+        if name in seen:  # the second column of a complex vector
+            columns[name + ".re"] = columns.pop(name)
+            columns[name + ".im"] = data[:, index]
+        else:
+            columns[name] = data[:, index]
+        seen[name] = seen.get(name, 0) + 1
+    if any(count > 2 for count in seen.values()):
+        raise MeasureError(f"{path}: a column name stands more than twice")
+    return columns
+
+
+def column(columns, name, path="the data"):
+    key = name.lower()
+    if key not in columns:
+        raise MeasureError(f"{path} has no column {name} (only: {', '.join(columns)})")
+    return columns[key]
+
+
+def complex_column(columns, name, path="the data"):
+    return column(columns, name + ".re", path) + 1j * column(columns, name + ".im", path)
+
+
+# Windows and tones.
+
+def whole_periods(length, frequencies, tolerance=1e-6):
+    """Raise unless a window of this length holds a whole number of periods of each frequency."""
+    for frequency in frequencies:
+        periods = length * frequency
+        if abs(periods - round(periods)) > tolerance * max(1.0, periods) or round(periods) < 1:
+            raise MeasureError(f"a window of {length:g} s holds {periods:.6f} periods of {frequency:g} Hz, not a whole number")
+
+
+def window(t, y, t0, t1):
+    """The uniformly spaced samples with t0 <= t < t1; raise where the data do not cover the window evenly."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 4:
+        raise MeasureError("time and value need equal lengths of at least 4 samples")
+    if t[0] > t0 + 1e-15 or t[-1] < t1 - 2 * (t[1] - t[0]):
+        raise MeasureError(f"the data span {t[0]:.4g}-{t[-1]:.4g} s and do not cover the window {t0:.4g}-{t1:.4g} s")
+    step = np.diff(t)
+    if np.any(step <= 0) or np.ptp(step) > 1e-3 * np.mean(step):
+        raise MeasureError("the samples are not uniformly spaced (linearize the data before writing it)")
+    dt = np.mean(step)
+    start = int(round((t0 - t[0]) / dt))
+    count = int(round((t1 - t0) / dt))
+    if start < 0 or start + count > len(t):
+        raise MeasureError("the window runs past the data")
+    return t[start:start + count], y[start:start + count]
+
+
+def tone(t, y, frequency, t0, t1):
+    """The complex DFT amplitude (peak) of y at this frequency over [t0, t1), which must hold whole periods."""
+    whole_periods(t1 - t0, [frequency])
+    tw, yw = window(t, y, t0, t1)
+    if 1.0 / (tw[1] - tw[0]) < 4 * frequency:
+        raise MeasureError(f"{1 / (tw[1] - tw[0]):.4g} samples a second are too few for a tone at {frequency:.4g} Hz")
+    return 2.0 / len(yw) * np.sum(yw * np.exp(-2j * np.pi * frequency * tw))
+
+
+def amplitude(t, y, frequency, t0, t1):
+    return float(abs(tone(t, y, frequency, t0, t1)))
+
+
+def mean_over(t, y, t0, t1):
+    return float(np.mean(window(t, y, t0, t1)[1]))
+
+
+def drift(t, y, t0, t1):
+    """The change of y's mean from the first half of the window to the second."""
+    middle = 0.5 * (t0 + t1)
+    return mean_over(t, y, middle, t1) - mean_over(t, y, t0, middle)
+
+
+def db(ratio):
+    if not ratio > 0:
+        raise MeasureError(f"a ratio of {ratio} has no value in dB")
+    return 20.0 * math.log10(ratio)
+
+
+# RF match.
+
+def s11_db(frequency, z, z0=100.0):
+    """|S11| in dB of the impedance z against z0, through scikit-rf."""
+    import skrf
+
+    z = np.asarray(z, complex)
+    if z.ndim != 1 or len(z) != len(frequency) or len(z) < 2:
+        raise MeasureError("S11 needs an impedance at each of at least two frequencies")
+    if not np.all(np.isfinite(z)):
+        raise MeasureError("the impedance has a value that is not finite")
+    network = skrf.Network(frequency=skrf.Frequency.from_f(np.asarray(frequency, float), unit="hz"),
+                           s=skrf.network.z2s(z.reshape(-1, 1, 1), z0=z0), z0=z0)
+    return network.s_db[:, 0, 0]
+
+
+# Settling.
+
+def settling_time(t, y, final, band, start):
+    """The last time at or after start at which |y - final| exceeds band, less start (0 if it never does).
+
+    The last sample must lie inside the band: a signal still outside at the end has not settled.
+    """
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    keep = t >= start
+    if keep.sum() < 2:
+        raise MeasureError("no samples after the start")
+    t, y = t[keep], y[keep]
+    outside = np.abs(y - final) > band
+    if outside[-1]:
+        raise MeasureError(f"the signal is still outside its band at the end ({y[-1]:.6g} against {final:.6g} +- {band:.3g})")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    # Linear interpolation to the crossing back into the band.
+    y0, y1 = y[last] - final, y[last + 1] - final
+    edge = band if y0 > 0 else -band
+    fraction = (y0 - edge) / (y0 - y1) if y0 != y1 else 0.0
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def moving_mean(t, y, length):
+    """y averaged over a sliding window of this length (in time), on uniform samples."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    dt = np.mean(np.diff(t))
+    count = max(1, int(round(length / dt)))
+    if count > len(y):
+        raise MeasureError("the averaging window is longer than the data")
+    kernel = np.ones(count) / count
+    smooth = np.convolve(y, kernel, mode="valid")
+    return t[count - 1:], smooth
+
+
+# Loop gain.
+
+def middlebrook(tv, ti):
+    """The loop gain from the voltage- and current-injection return ratios of a double injection."""
+    tv, ti = np.asarray(tv, complex), np.asarray(ti, complex)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(frequency, loop):
+    """(phase margin in degrees, unity-gain frequency in Hz, DC loop gain in dB) of a loop gain trace.
+
+    The loop gain is the return ratio, positive at low frequency for negative feedback.
+    pm = 180 + phase at the first crossing of 0 dB from above.
+    """
+    frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
+    if len(frequency) < 3 or frequency.shape != loop.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the loop gain needs at least three rising frequencies")
+    if not np.all(np.isfinite(loop)):
+        raise MeasureError("the loop gain has a value that is not finite")
+    if loop[0].real <= 0:
+        raise MeasureError(f"the loop gain at {frequency[0]:.3g} Hz is {loop[0]:.3g}: not negative feedback")
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360.0 * round(phase[0] / 360.0)
+    below = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if magnitude[0] < 0 or not len(below):
+        raise MeasureError("the loop gain never crosses 0 dB from above")
+    k = below[0]
+    fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    log_f = np.log10(frequency[k]) + fraction * (np.log10(frequency[k + 1]) - np.log10(frequency[k]))
+    at = phase[k] + fraction * (phase[k + 1] - phase[k])
+    return 180.0 + float(at), float(10 ** log_f), float(magnitude[0])

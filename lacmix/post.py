@@ -1,0 +1,284 @@
+"""Figures of the lacmix benches, from the data each deck writes in its run folder.
+
+Run as `python3 -m lacmix.post BENCH` (a bench's post script): it reads the
+run folder $SIGNOFF_DIR (or the folder given after the bench's name), prints
+'name = number' lines, and exits non-zero with a message where the data are
+missing or malformed. A row's figure is left out, with the reason printed as a
+'note:' line, where the run shows that it does not measure the row: the IF
+common mode drifts more than 1 mV across the window (review DR8), or the bias
+core is off (review DR9).
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+# Any live bias core draws tens of uA through the probe (IGM alone is 40 uA);
+# its zero-current state draws leakage only, below 1 uA. Half the least live
+# value seen over the corners would do; 10 uA lies far from both.
+IBIAS_ON_UA = 10.0
+CM_DRIFT_MAX_MV = 1.0
+# Wake-up guard: the final state must be the corner's live active state.
+WAKE_IBIAS_MATCH = 0.02
+WAKE_CM_MATCH_V = 0.010
+WINDOW = 500e-9
+F_IF = 4e6
+
+
+def say(name, value):
+    if not (isinstance(value, float) and math.isfinite(value)):
+        raise MeasureError(f"{name} has no finite value ({value})")
+    print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    print(f"note: {text}")
+
+
+def log_values(folder):
+    """The 'name = number' lines that the deck echoed in run.log."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace")):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def need(values, name):
+    if name not in values:
+        raise MeasureError(f"the deck printed no {name}")
+    return values[name]
+
+
+class Tran:
+    """A linearized transient, with the bench's parameters, and its last WINDOW for figures."""
+
+    def __init__(self, folder, file, values):
+        self.path = folder / file
+        self.data = measure.read_wrdata(self.path)
+        self.t = measure.column(self.data, "time", self.path)
+        self.t1 = need(values, "tstop_s")
+        self.t0 = self.t1 - WINDOW
+
+    def v(self, name):
+        return measure.column(self.data, name, self.path)
+
+    def mean(self, y):
+        return measure.mean_over(self.t, y, self.t0, self.t1)
+
+    def amplitude(self, y, frequency):
+        return measure.amplitude(self.t, y, frequency, self.t0, self.t1)
+
+    def common_mode(self):
+        return 0.5 * (self.v("v(ifp)") + self.v("v(ifn)"))
+
+    def drift_mv(self):
+        return 1e3 * measure.drift(self.t, self.common_mode(), self.t0, self.t1)
+
+    def ibias_ua(self):
+        return abs(self.mean(self.v("iprobe"))) * 1e6
+
+    def gain_db(self, frf, flo):
+        measure.whole_periods(WINDOW, [frf, flo, abs(frf - flo)])
+        vrf = self.amplitude(self.v("v(rfp)") - self.v("v(rfn)"), frf)
+        vif = self.amplitude(self.v("v(ifp)") - self.v("v(ifn)"), abs(frf - flo))
+        return measure.db(vif / vrf), vif
+
+
+def settled(tran, label=""):
+    """Print the drift and bias current of a run, and say whether its figures stand."""
+    drift, ibias = tran.drift_mv(), tran.ibias_ua()
+    say(f"cm_drift{label}_mv", drift)
+    say(f"ibias{label}_ua", ibias)
+    say(f"if_cm{label}_v", tran.mean(tran.common_mode()))
+    good = True
+    if abs(drift) > CM_DRIFT_MAX_MV:
+        note(f"the IF common mode drifts {drift:.3g} mV across the window{label}, over {CM_DRIFT_MAX_MV} mV: no figure")
+        good = False
+    if ibias < IBIAS_ON_UA:
+        note(f"the bias current is {ibias:.3g} uA{label}, under {IBIAS_ON_UA} uA: the bias core is off, no figure")
+        good = False
+    return good
+
+
+def bench_gain(folder):
+    values = log_values(folder)
+    frf, flo, arf = need(values, "frf_hz"), need(values, "flo_hz"), need(values, "arf_v")
+    tran = Tran(folder, "tran.txt", values)
+    good = settled(tran)
+    gain, vif = tran.gain_db(frf, flo)
+    say("vg_v", tran.mean(tran.v("vg")))
+    say("gain_avail_db", measure.db(vif / arf))
+    if good:
+        say("gain_db", gain)
+
+
+def bench_compression(folder):
+    values = log_values(folder)
+    frf, flo = need(values, "frf_hz"), need(values, "flo_hz")
+    gains, good = [], True
+    for label, file in (("_small", "tran_small.txt"), ("_large", "tran_large.txt")):
+        tran = Tran(folder, file, values)
+        good = settled(tran, label) and good
+        gain, _ = tran.gain_db(frf, flo)
+        say(f"gain{label}_db", gain)
+        gains.append(gain)
+    if good:
+        say("gain_drop_db", gains[0] - gains[1])
+
+
+def bench_offset(folder):
+    values = log_values(folder)
+    flo = need(values, "flo_hz")
+    tran = Tran(folder, "tran.txt", values)
+    measure.whole_periods(WINDOW, [flo])
+    good = settled(tran)
+    vos = 1e3 * tran.mean(tran.v("v(ifp)") - tran.v("v(ifn)"))
+    if good:
+        say("vos_mv", vos)
+
+
+def bench_power(folder):
+    values = log_values(folder)
+    flo, vdd = need(values, "flo_hz"), need(values, "vdd_v")
+    tran = Tran(folder, "tran.txt", values)
+    measure.whole_periods(WINDOW, [flo])
+    good = settled(tran)
+    current = -tran.mean(tran.v("isup"))
+    say("i_active_ma", current * 1e3)
+    if good:
+        say("p_active_mw", vdd * current * 1e3)
+
+
+def bench_pdcurrent(folder):
+    values = log_values(folder)
+    for label, file in (("i_pd_ua", "pd.txt"), ("i_pd_lo_ua", "pd_lo.txt"), ("i_pd_mid_ua", "pd_mid.txt")):
+        path = folder / file
+        data = measure.read_wrdata(path)
+        t = measure.column(data, "time", path)
+        t1 = need(values, "tstop_s")
+        if t1 < 2e-6:
+            raise MeasureError(f"the power-down run lasts {t1:g} s, under the 2 us the specification asks for")
+        say(label, abs(measure.mean_over(t, measure.column(data, "isup", path), t1 - 1e-6, t1)) * 1e6)
+
+
+def bench_wakeup(folder):
+    """t_wake_us from a run released at t_release, against the corner's live active state (reference run)."""
+    values = log_values(folder)
+    release, flo = need(values, "t_release_s"), need(values, "flo_hz")
+    path = folder / "wake.txt"
+    data = measure.read_wrdata(path)
+    t = measure.column(data, "time", path)
+    t_end = t[-1]
+    if t_end - release < 4e-6 - 1e-12:
+        raise MeasureError(f"the run lasts {t_end - release:g} s after the release, under 4 us")
+    ibias = np.abs(measure.column(data, "iprobe", path)) * 1e6
+    cm = 0.5 * (measure.column(data, "v(ifp)", path) + measure.column(data, "v(ifn)", path))
+    tc, cm_smooth = measure.moving_mean(t, cm, 2.0 / flo)
+    tb, ib_smooth = measure.moving_mean(t, ibias, 2.0 / flo)
+    final_cm = measure.mean_over(tc, cm_smooth, t_end - 0.5e-6, tc[-1])
+    final_ib = measure.mean_over(tb, ib_smooth, t_end - 0.5e-6, tb[-1])
+    say("ibias_final_ua", final_ib)
+    say("if_cm_final_v", final_cm)
+    reference = Tran(folder, "live.txt", values | {"tstop_s": need(values, "tlive_s")})
+    live_ib, live_cm = reference.ibias_ua(), reference.mean(reference.common_mode())
+    say("ibias_live_ua", live_ib)
+    say("if_cm_live_v", live_cm)
+    good = True
+    if live_ib < IBIAS_ON_UA:
+        note(f"the live reference run has {live_ib:.3g} uA of bias current: the bias core is off, no figure")
+        good = False
+    if abs(final_ib - live_ib) > WAKE_IBIAS_MATCH * live_ib:
+        note(f"after the release the bias current ends at {final_ib:.4g} uA, not the live {live_ib:.4g} uA: the macro did not wake, no figure")
+        good = False
+    if abs(final_cm - live_cm) > WAKE_CM_MATCH_V:
+        note(f"after the release the IF common mode ends at {final_cm:.4g} V, not the live {live_cm:.4g} V: the macro did not wake, no figure")
+        good = False
+    t_cm = measure.settling_time(tc, cm_smooth, final_cm, 0.010, release)
+    t_ib = measure.settling_time(tb, ib_smooth, final_ib, 0.02 * final_ib, release)
+    say("t_cm_us", t_cm * 1e6)
+    say("t_bias_us", t_ib * 1e6)
+    if good:
+        say("t_wake_us", max(t_cm, t_ib) * 1e6)
+
+
+def bench_s11(folder):
+    op = measure.read_wrdata(folder / "op.txt")
+    ibias = abs(float(measure.column(op, "iprobe")[0])) * 1e6
+    say("ibias_ua", ibias)
+    path = folder / "ac.txt"
+    data = measure.read_wrdata(path)
+    frequency = measure.column(data, "frequency", path)
+    v = measure.complex_column(data, "v(rfp)", path) - measure.complex_column(data, "v(rfn)", path)
+    i = measure.complex_column(data, "irfp", path)
+    if len(frequency) < 17 or frequency.min() > 2.40e9 * 1.0001 or frequency.max() < 2.48e9 * 0.9999:
+        raise MeasureError("the sweep must hold at least 17 points from 2.40 to 2.48 GHz")
+    # irfp is the branch current of RFP's source, which flows into its positive node: out of the pin RFP.
+    s11 = measure.s11_db(frequency, v / -i, z0=100.0)
+    say("s11_typ_db", float(np.interp(2.44e9, frequency, s11)))
+    if ibias < IBIAS_ON_UA:
+        note(f"the bias current is {ibias:.3g} uA, under {IBIAS_ON_UA} uA: the bias core is off, no figure")
+        return
+    say("s11_max_db", float(np.max(s11)))
+
+
+def bench_cmloop(folder):
+    op = measure.read_wrdata(folder / "op.txt")
+    ibias = abs(float(measure.column(op, "iprobe")[0])) * 1e6
+    say("ibias_ua", ibias)
+    say("vg_static_v", float(measure.column(op, "v(vgi)")[0]))
+    say("if_cm_static_v", 0.5 * float(measure.column(op, "v(ifp)")[0] + measure.column(op, "v(ifn)")[0]))
+    voltage, current = measure.read_wrdata(folder / "ac_v.txt"), measure.read_wrdata(folder / "ac_i.txt")
+    frequency = measure.column(voltage, "frequency")
+    if not np.allclose(frequency, measure.column(current, "frequency")):
+        raise MeasureError("the two injections were run at different frequencies")
+    # Voltage injection: the source lifts VGI over VGO; the return ratio is -v(VGO)/v(VGI).
+    tv = -measure.complex_column(voltage, "v(vgo)") / measure.complex_column(voltage, "v(vgi)")
+    # Current injection into VGO: i(vinj) flows from VGI through the source to VGO, so the
+    # current into the loop's input side (VGI) is -i(vinj); the rest of the injected 1 A flows into the OTA's output.
+    into_vgi = -measure.complex_column(current, "ivinj")
+    into_ota = 1.0 - into_vgi
+    ti = into_ota / into_vgi
+    loop = measure.middlebrook(tv, ti)
+    pm, ugf, dc = measure.phase_margin(frequency, loop)
+    say("dc_loop_gain_db", dc)
+    say("ugf_mhz", ugf / 1e6)
+    if ibias < IBIAS_ON_UA:
+        note(f"the bias current is {ibias:.3g} uA, under {IBIAS_ON_UA} uA: the bias core is off, no figure")
+        return
+    say("pm_deg", pm)
+
+
+BENCHES = {name[6:]: function for name, function in globals().items() if name.startswith("bench_")}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m lacmix.post {{{'|'.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print(f"error: no run folder ({folder}); set SIGNOFF_DIR or name it", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

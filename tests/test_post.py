@@ -1,0 +1,75 @@
+"""lacmix.post on run folders built from known tones (recipes in tests/cases/post_gain.json)."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+RECIPES = {name: recipe for name, recipe in json.loads((CASES / "post_gain.json").read_text()).items() if name != "about"}
+
+
+def build(folder, r):
+    """A run folder as tb_gain.sp leaves it: run.log with the echoed parameters and a linearized tran.txt."""
+    t = np.arange(1.5e-6, 2e-6 + 1e-15, 50e-12)
+    fif = r["frf"] - r["flo"]
+    rf = 0.5 * r["rf_diff"] * np.sin(2 * np.pi * r["frf"] * t)
+    iff = 0.5 * r["if_diff"] * np.sin(2 * np.pi * fif * t)
+    cm = r["cm"] + 2e-3 * r["drift_mv"] * (t - 1.5e-6) / 500e-9
+    columns = {"v(rfp)": rf, "v(rfn)": -rf, "v(ifp)": cm + iff, "v(ifn)": cm - iff, "vg": np.full_like(t, r["vg"]),
+               "iprobe": np.full_like(t, -1e-6 * r["ibias_ua"]), "isup": np.full_like(t, -1e-3 * r["isup_ma"])}
+    rows = np.column_stack([t, *columns.values()])
+    np.savetxt(folder / "tran.txt", rows, fmt="%.9e", header=" ".join(["time", *columns]), comments=" ")
+    (folder / "run.log").write_text(f"frf_hz = {r['frf']}\nflo_hz = {r['flo']}\narf_v = {r['arf']}\nvdd_v = {r['vdd']}\ntstop_s = 2e-6\n")
+
+
+def post(bench, folder):
+    done = subprocess.run([sys.executable, "-m", "lacmix.post", bench, str(folder)], cwd=ROOT, capture_output=True, text=True)
+    values = {}
+    for line in done.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name.strip()] = float(value)
+    return done, values
+
+
+@pytest.mark.parametrize("name", sorted(RECIPES))
+def test_gain_and_power_from_known_tones(tmp_path, name):
+    recipe = RECIPES[name]
+    build(tmp_path, recipe)
+    for bench in ("gain", "power"):
+        done, values = post(bench, tmp_path)
+        assert done.returncode == 0, done.stderr
+        for key, value in recipe["expect"].items():
+            if key in values or bench == "gain" and key != "p_active_mw" or bench == "power" and key == "p_active_mw":
+                assert values[key] == pytest.approx(value, rel=2e-3, abs=1e-4), key
+        for key in recipe.get("absent", []):
+            assert key not in values
+        if recipe.get("absent"):
+            assert "note:" in done.stdout
+
+
+def test_missing_data_is_an_error_not_a_figure(tmp_path):
+    build(tmp_path, RECIPES["settled"])
+    (tmp_path / "tran.txt").unlink()
+    done, values = post("gain", tmp_path)
+    assert done.returncode == 1
+    assert "gain_db" not in values
+    assert "no such file" in done.stderr
+
+
+def test_a_missing_parameter_is_an_error(tmp_path):
+    build(tmp_path, RECIPES["settled"])
+    (tmp_path / "run.log").write_text("flo_hz = 2.45e9\n")
+    done, values = post("gain", tmp_path)
+    assert done.returncode == 1 and not values
+    assert "frf_hz" in done.stderr
+
+
+def test_an_unknown_bench_is_a_usage_error(tmp_path):
+    done, _ = post("nobench", tmp_path)
+    assert done.returncode == 2
