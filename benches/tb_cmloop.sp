@@ -20,7 +20,7 @@ XLO lop lon 0 lacmix_losrc alo=0
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 op
-let iprobe = v.xdut.xcore.vprobe#branch
+let iprobe = v.xdut.vprobe#branch
 wrdata op.txt iprobe v(vgi) v(ifp) v(ifn)
 ac dec 20 1k 3g
 wrdata ac_v.txt v(vgo) v(vgi)

@@ -28,8 +28,6 @@ CM_DRIFT_MAX_MV = 1.0
 # Wake-up guard: the final state must be the corner's live active state.
 WAKE_IBIAS_MATCH = 0.02
 WAKE_CM_MATCH_V = 0.010
-WINDOW = 500e-9
-F_IF = 4e6
 
 
 def say(name, value):
@@ -63,14 +61,15 @@ def need(values, name):
 
 
 class Tran:
-    """A linearized transient, with the bench's parameters, and its last WINDOW for figures."""
+    """A linearized transient, with the bench's parameters; figures come from its last window_s."""
 
     def __init__(self, folder, file, values):
         self.path = folder / file
         self.data = measure.read_wrdata(self.path)
         self.t = measure.column(self.data, "time", self.path)
         self.t1 = need(values, "tstop_s")
-        self.t0 = self.t1 - WINDOW
+        self.window = need(values, "window_s")
+        self.t0 = self.t1 - self.window
 
     def v(self, name):
         return measure.column(self.data, name, self.path)
@@ -91,7 +90,7 @@ class Tran:
         return abs(self.mean(self.v("iprobe"))) * 1e6
 
     def gain_db(self, frf, flo):
-        measure.whole_periods(WINDOW, [frf, flo, abs(frf - flo)])
+        measure.whole_periods(self.window, [frf, flo, abs(frf - flo)])
         vrf = self.amplitude(self.v("v(rfp)") - self.v("v(rfn)"), frf)
         vif = self.amplitude(self.v("v(ifp)") - self.v("v(ifn)"), abs(frf - flo))
         return measure.db(vif / vrf), vif
@@ -120,6 +119,7 @@ def bench_gain(folder):
     good = settled(tran)
     gain, vif = tran.gain_db(frf, flo)
     say("vg_v", tran.mean(tran.v("vg")))
+    say("i_gm_ma", tran.mean(tran.v("igm")) * 1e3)
     say("gain_avail_db", measure.db(vif / arf))
     if good:
         say("gain_db", gain)
@@ -143,7 +143,9 @@ def bench_offset(folder):
     values = log_values(folder)
     flo = need(values, "flo_hz")
     tran = Tran(folder, "tran.txt", values)
-    measure.whole_periods(WINDOW, [flo])
+    if tran.window < 200e-9 - 1e-15:
+        raise MeasureError(f"the offset window is {tran.window:g} s, under the 200 ns the specification asks for")
+    measure.whole_periods(tran.window, [flo])
     good = settled(tran)
     vos = 1e3 * tran.mean(tran.v("v(ifp)") - tran.v("v(ifn)"))
     if good:
@@ -154,7 +156,7 @@ def bench_power(folder):
     values = log_values(folder)
     flo, vdd = need(values, "flo_hz"), need(values, "vdd_v")
     tran = Tran(folder, "tran.txt", values)
-    measure.whole_periods(WINDOW, [flo])
+    measure.whole_periods(tran.window, [flo])
     good = settled(tran)
     current = -tran.mean(tran.v("isup"))
     say("i_active_ma", current * 1e3)

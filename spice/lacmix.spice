@@ -9,17 +9,21 @@
 * the OTA output (VGO) to the switches' gate bias (VGI), brought out, so that
 * the loop-gain bench can break it; lacmix ties the two together.
 .subckt lacmix_open VDD VSS PD RFP RFN LOP LON IFP IFN VGO VGI
-* Gate inductors: with the gate's explicit shunt cap they tune the input to 2.44 GHz.
-XLGP RFP GP inductor_q10 l=LG_NH
-XLGN RFN GN inductor_q10 l=LG_NH
-* Degeneration: Ls sets the real part of the input impedance, gm*Ls/Cgs = 50 ohm a side.
-XLSP SP VSS inductor_q10 l=LS_NH
-XLSN SN VSS inductor_q10 l=LS_NH
-* Fold inductors: carry the DC to VDD and resonate their node's capacitance at 2.44 GHz.
-XLFAP VDD DP inductor_q10 l=LFA_NH
-XLFAN VDD DN inductor_q10 l=LFA_NH
-XLFBP VDD SBP inductor_q10 l=LFB_NH
-XLFBN VDD SBN inductor_q10 l=LFB_NH
+* Gate inductors, 1.7 nH: with Ls and the gate's explicit 1.1 pF gate-source cap they
+* tune the input to 2.44 GHz (Lg + Ls = 6.5 nH, under the 12 nH that keeps Q = 10 loss small).
+XLGP RFP GP inductor_q10 l=1.7n
+XLGN RFN GN inductor_q10 l=1.7n
+* Degeneration, 4.8 nH: sets the real part of the input impedance, gm*Ls/Ct = 50 ohm a side
+* (with the inductors' own series loss), Zin = 100.4 - j0.3 ohm at tt.
+XLSP SP VSS inductor_q10 l=4.8n
+XLSN SN VSS inductor_q10 l=4.8n
+* Fold inductors: carry the DC to VDD and stand high (Q*w*L, about 3 kohm) at 2.44 GHz, so the
+* RF current goes through Cc into the quad. LFA 20 nH at the drains; LFB 18 nH at the
+* quad's source nodes (19 mV of DC drop at 0.7 mA).
+XLFAP VDD DP inductor_q10 l=20n
+XLFAN VDD DN inductor_q10 l=20n
+XLFBP VDD SBP inductor_q10 l=18n
+XLFBN VDD SBN inductor_q10 l=18n
 * The bias probe: the bias cell's supply current.
 VPROBE VDD VDDB 0
 XGM GP GN SP SN DP DN IGM PDX VSS lacmix_gm
