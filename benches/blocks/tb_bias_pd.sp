@@ -1,0 +1,47 @@
+* lacmix block bench bias_pd: lacmix_bias in power-down
+* PD = VDD through a source; transient of 2 us from the power-down operating
+* point; i_pd_bias_ua = the mean supply current of the cell (through the 0 V
+* probe) over the last 1 us, as a magnitude. Then the same with PD held at
+* VDD/2 (i_pd_mid_ua, information: it must stay bounded).
+* Loads as in the mixer (see bench bias_startup).
+
+VDDS vsup 0 dc {vdd}
+VPROBE vsup vddb 0
+VPD pd 0 dc {vdd}
+XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
+
+VMGM igm igmd 0
+XLGM igmd igmd 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
+VMOTA iotad iota 0
+XLOTA iotad iotad vsup vsup sg13_lv_pmos w=8u l=1u ng=2 m=1
+VMVG ivgs ivg 0
+VIVG ivgs 0 dc 0.45
+* the corner's supply, read back by the control section
+VVREF vddref 0 dc {vdd}
+RVREF vddref 0 1meg
+
+.control
+save i(vprobe) i(vmgm) i(vmota) i(vmvg) v(vref) v(vddref)
+tran 2n 2u 0 10n
+meas tran ipd avg i(vprobe) from=1u to=2u
+meas tran igmpd avg i(vmgm) from=1u to=2u
+meas tran iotapd avg i(vmota) from=1u to=2u
+meas tran ivgpd avg i(vmvg) from=1u to=2u
+meas tran vrefpd avg v(vref) from=1u to=2u
+let ipdua = abs(ipd)*1e6
+let igmua = abs(igmpd)*1e6
+let iotaua = abs(iotapd)*1e6
+let ivgua = abs(ivgpd)*1e6
+echo "i_pd_bias_ua = $&ipdua"
+echo "igm_pd_ua = $&igmua"
+echo "iota_pd_ua = $&iotaua"
+echo "ivg_pd_ua = $&ivgua"
+echo "vref_pd_v = $&vrefpd"
+let vh = v(vddref)[0]/2
+alter vpd dc = $&vh
+tran 2n 2u 0 10n
+meas tran ipdm avg i(vprobe) from=1u to=2u
+let ipdmua = abs(ipdm)*1e6
+echo "i_pd_mid_ua = $&ipdmua"
+.endc
+.end

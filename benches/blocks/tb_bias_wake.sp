@@ -1,0 +1,52 @@
+* lacmix block bench bias_wake: lacmix_bias wake-up from power-down
+* PD is high from the operating point on (every node of the cell held at zero
+* current), falls in 1 ns at 100 ns; the core starts from zero current.
+* t_bias_us = the last time the bias cell's supply current (through the 0 V
+* probe) is outside 2 % of its final value (mean over the last 0.3 us), less
+* the release time. Loads as in the mixer (see bench bias_startup).
+
+VDDS vsup 0 dc {vdd}
+VPROBE vsup vddb 0
+VPD pd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
+
+VMGM igm igmd 0
+XLGM igmd igmd 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
+VMOTA iotad iota 0
+XLOTA iotad iotad vsup vsup sg13_lv_pmos w=8u l=1u ng=2 m=1
+VMVG ivgs ivg 0
+VIVG ivgs 0 dc 0.45
+
+.control
+save i(vprobe) i(vmgm) v(vref)
+tran 0.5n 1.5u 0 1n
+linearize
+let ib = i(vprobe)*1e6
+let ig = i(vmgm)*1e6
+let t = time
+meas tran ifin avg i(vprobe) from=1.2u to=1.5u
+meas tran gfin avg i(vmgm) from=1.2u to=1.5u
+meas tran vfin avg v(vref) from=1.2u to=1.5u
+let outb = abs(i(vprobe) - ifin) gt 0.02*abs(ifin)
+let tb = vecmax(outb*t) - 100n
+let outg = abs(i(vmgm) - gfin) gt 0.02*abs(gfin)
+let tg = vecmax(outg*t) - 100n
+let outv = abs(v(vref) - vfin) gt 0.005
+let tv = vecmax(outv*t) - 100n
+let tbus = tb*1e6
+let tgus = tg*1e6
+let tvus = tv*1e6
+let ifua = ifin*1e6
+let gfua = gfin*1e6
+echo "ibias_final_ua = $&ifua"
+echo "igm_final_ua = $&gfua"
+* A core that stayed off gives no settling time: a live core draws tens of uA.
+if ifua > 10
+  echo "t_bias_us = $&tbus"
+else
+  echo "note: the bias current ends at $&ifua uA: the core did not start, no t_bias_us"
+end
+echo "t_igm_us = $&tgus"
+echo "t_vref_5mv_us = $&tvus"
+.endc
+.end

@@ -1,0 +1,88 @@
+* lacmix block bench gm_ac: lacmix_gm with its input match and fold inductors, .ac over 2.40-2.48 GHz
+* Prints the DC operating point (id_m1_ma, vgb_v), the differential RF match (s11_max_db against
+* 100 ohm), the effective transconductance from the RF pins to the quad source nodes (gm_eff_ms)
+* and the input network's voltage gain q_in (gate-source over pin voltage).
+* The quad is stood in for by Cc = 3 pF (ideal, bench only), LFB to VDD, 150 ohm from each SB node
+* to VDD (the on-switches' 1/gm, an AC ground) and 0.3 pF from each SB node to VSS.
+.include spice/inductor_q10.spice
+* Lumped inductors per side (Q = 10): Lg, Ls set the match; LFA drain fold; LFB quad source fold.
+.param lg=1.7n ls=4.8n lfa=20n lfb=18n
+
+* Supply of the fold inductors and of the ideal IGM source
+VSUP VDDB 0 {vdd}
+* Differential 100 ohm RF source: an ac magnitude on each side's EMF, opposite signs; no DC
+VP EP 0 dc 0 ac 0.5
+VN EN 0 dc 0 ac 0.5 180
+RP EP RFP 50
+RN EN RFN 50
+XLGP RFP GP inductor_q10 l={lg}
+XLGN RFN GN inductor_q10 l={lg}
+XLSP SP 0 inductor_q10 l={ls}
+XLSN SN 0 inductor_q10 l={ls}
+* 0 V sources measure each input device's drain current through LFA
+VIDP VDDB VDAP 0
+VIDN VDDB VDAN 0
+XLFAP VDAP DP inductor_q10 l={lfa}
+XLFAN VDAN DN inductor_q10 l={lfa}
+* Bias: ideal 40 uA pushed into IGM; PDX low (active)
+IIGM VDDB IGM 40u
+VPDX PDX 0 0
+Xgm GP GN SP SN DP DN IGM PDX 0 lacmix_gm
+* Quad stand-in (bench only)
+CCP DP SBP 3p
+CCN DN SBN 3p
+XLFBP VDDB SBP inductor_q10 l={lfb}
+XLFBN VDDB SBN inductor_q10 l={lfb}
+RSWP SBP SWP 150
+RSWN SBN SWN 150
+VISP SWP VDDB 0
+VISN SWN VDDB 0
+CSBP SBP 0 0.3p
+CSBN SBN 0 0.3p
+
+.control
+op
+let id_m1_ma = i(vidp)*1000
+let id_m2_ma = i(vidn)*1000
+let vgb_v = v(igm)
+let vds_m1_v = v(dp)-v(sp)
+let vgs_m1_v = v(xgm.g1p)-v(sp)
+let gm_m1_ms = @n.xgm.xm1.nsg13_lv_nmos[gm]*1000
+let gm_over_id = gm_m1_ms/id_m1_ma
+let vdsat_m1_v = @n.xgm.xm1.nsg13_lv_nmos[vdss]
+echo "id_m1_ma = $&id_m1_ma"
+echo "gm_m1_ms = $&gm_m1_ms"
+echo "gm_over_id = $&gm_over_id"
+echo "vdsat_m1_v = $&vdsat_m1_v"
+echo "id_m2_ma = $&id_m2_ma"
+echo "vgb_v = $&vgb_v"
+echo "vgs_m1_v = $&vgs_m1_v"
+echo "vds_m1_v = $&vds_m1_v"
+ac lin 17 2.40G 2.48G
+* differential input impedance at the pins and S11 against 100 ohm
+let vd = v(rfp)-v(rfn)
+let z = vd/((v(ep)-v(rfp))/50)
+let s11db = db((z-100)/(z+100))
+let s11_max_db = vecmax(s11db)
+let zin_re_ohm = real(z[8])
+let zin_im_ohm = imag(z[8])
+* effective transconductance: differential RF current into the SB stand-ins (through the
+* 150 ohm) per differential pin voltage; index 8 is 2.44 GHz
+let gmeff = mag((i(visp)-i(visn))/vd)*1000
+let gm_eff_ms = gmeff[8]
+let gm_eff_min_ms = vecmin(gmeff)
+let gm_eff_max_ms = vecmax(gmeff)
+let qin = mag((v(xgm.g1p)-v(sp))/v(rfp))
+let q_in = qin[8]
+let qg = mag(v(xgm.g1p)/v(rfp))
+let q_gate_node = qg[8]
+echo "s11_max_db = $&s11_max_db"
+echo "zin_re_ohm = $&zin_re_ohm"
+echo "zin_im_ohm = $&zin_im_ohm"
+echo "gm_eff_ms = $&gm_eff_ms"
+echo "gm_eff_min_ms = $&gm_eff_min_ms"
+echo "gm_eff_max_ms = $&gm_eff_max_ms"
+echo "q_in = $&q_in"
+echo "q_gate_node = $&q_gate_node"
+.endc
+.end

@@ -1,0 +1,74 @@
+"""The README's table of results, from the values a signoff run leaves (spec/values.csv).
+
+    python3 -m lacmix.results build/signoff/lacmix/spec/values.csv "signoff run signoff/lacmix.toml, 2026-12-22"
+
+prints a Markdown table: each row of the specification with its limit and its
+worst value at each corner (worst over the row's conditions, such as f_RF),
+tagged with the netlist the run simulated. A row or corner with no value says
+so; nothing is filled in.
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+LIMITS = Path(__file__).parent.parent / "signoff" / "lacmix.limits.toml"
+
+
+def limit_text(row):
+    parts = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
+    text = " and ".join(part for part in parts if part) + f" {row.get('unit', '')}"
+    if row.get("samples"):
+        text = f"{row.get('statistic', 'each')} {text.strip()} over {row['samples']} seeds"
+    return text.strip() + " (stretch)" * bool(row.get("stretch"))
+
+
+def worst(row, values):
+    if "min" in row and "max" not in row:
+        return min(values)
+    if "max" in row and "min" not in row:
+        return max(values)
+    return max(values, key=abs)
+
+
+def table(values_csv, run):
+    spec = tomllib.loads(LIMITS.read_text())
+    corners = [corner["name"] for corner in spec["corner"]]
+    found, netlists = {}, set()
+    with open(values_csv, newline="") as handle:
+        for line in csv.DictReader(handle):
+            corner = line["where"].split()[0]
+            found.setdefault((line["row"], corner), []).append(float(line["value"]))
+            netlists.add(line["netlist"])
+    lines = [f"Run: {run}; netlist: {', '.join(sorted(netlists)) or 'none'}.", "",
+             "| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for row in spec["spec"]:
+        cells = []
+        for corner in corners:
+            values = found.get((row["name"], corner))
+            if values and row.get("samples"):
+                cells.append(f"{values[0]:.4g}")  # signoff writes the statistic itself
+            elif values:
+                cells.append(f"{worst(row, values):.4g}")
+            elif row.get("corners") and corner not in row["corners"]:
+                cells.append("")
+            else:
+                cells.append("not measured")
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip().split("\n\n")[1], file=sys.stderr)
+        return 2
+    if not Path(argv[1]).is_file():
+        print(f"error: {argv[1]}: no such file; run signoff first", file=sys.stderr)
+        return 1
+    print(table(argv[1], argv[2]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

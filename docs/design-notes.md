@@ -25,3 +25,69 @@ name the run that made them (command, corner, netlist).
 - **A settling measure with `cross=last` failed** where the waveform had no
   overshoot, and the bench then gave no figure. Fix: settling is found by a
   vector test in the control section.
+
+## Quad, IF load and OTA (lacmix_quad, lacmix_ifload, lacmix_ota)
+
+- **The common-mode loop had 1.6 dB of loop gain.** Cause: a 10 um OTA input
+  pair in moderate inversion. Fix: a 40 um / 0.5 um pair in weak inversion and
+  an output mirror ratio B = 6; 2.9-4.8 dB over the corners
+  (`signoff sim signoff/lacmix.toml quad_cmloop --corner C`, schematic). The
+  loop gain stays low by construction: the VG node is the replica's 1/gm, so
+  the open-loop common mode is set mostly by the replica (next note).
+- **A replica with its gate on VG cannot follow the running LO.** Cause: the
+  switches' mean current rises several times with a 0.35 V LO swing on a
+  0.56 V Vsg, and the weak loop cannot take that back. Fix: the replicas MR1
+  and MR2 sit on the switch gate nodes GP and GN (diode-connected at DC through
+  the gate resistors), so they see the LO as the switches do; VG rises from
+  0.43 V (LO static) to 0.60 V (LO running) at tt and the IF common mode stays
+  at 0.346 V (`quad_tran`, tt, schematic).
+- **The OTA drew 108 uA with B = 7.** Cause: the mirrors run above ratio.
+  Fix: B = 6, 92 uA at tt.
+- **The loop crossed at 10.5 MHz at ff_cold with 10 pF on VG.** Fix: 12 pF
+  (two 6 pF cmim), 3.4-7.0 MHz over the corners.
+- **The OTA leaked 0.27 uA in power-down at ff_hot.** Cause: MP6 leaking into
+  VG. Fix: MPD3 pulls the output mirror's gate to VDD; 0.22 uA remains in MN3
+  and MN4 (1.1 V across them). Longer NMOS mirrors (L = 2 um) cut it but lifted
+  D1 to 0.48 V, pushed M1 into triode and took the loop gain below 0 dB at
+  ff_hot and ss_hot: reverted.
+- **The first transient bench ran one amplitude only.** Cause: loop variables
+  of the control section are lost when a transient makes a new plot. Fix: two
+  runs written out in full.
+
+## Bias (lacmix_bias)
+
+- **VREF = I x R spread from -28 % to +37 % over the corners.** Cause: with a
+  constant-gm current I x R goes as 1/(mu Cox R), and rsil's corner and
+  temperature coefficient did not cancel the mobility. Fix: VREF is the Vsg of
+  a PMOS diode less the Vgs of an NMOS follower, both fed from the core; the
+  two thresholds drift alike: VREF within +2.3 / -1.4 mV of 0.1167 V at all five
+  corners (`bias_startup`, schematic).
+- **MN2 in triode at ss_cold in the first core.** Cause: the core PMOS needed a
+  high Vsg at 10 uA per square. Fix: PMOS 40 um / 1 um, in weak inversion.
+- **Power-down current 0.46 uA at ff_hot.** Cause: MN2 leaking 0.41 uA with the
+  whole supply across it. Fix: series switch MSN2; MSVG and MSOTA do the same
+  for the output mirrors: 0.091 uA (`bias_pd`, ff_hot).
+- **VREF mismatch sigma 4.1 mV.** Fix: the VREF branch doubled to 10 uA with
+  larger MQ and MF: 1.8 mV (`bias_startup --samples 20`, tt).
+- **The supply sweep cannot catch a missing start-up.** Seen with the
+  injector MST deleted from a copy: device leakage alone carries the core out
+  of the zero state in DC. From power-down the core then stays at 0.1 uA, so
+  the planted start-up fault (tests/faults/no_startup.patch) is aimed at the
+  bias_wake row, whose bench prints no settling time for a core that stayed off.
+
+## Simulation cost
+
+- **One whole-mixer transient of 2 us took over 7 minutes and was cut off.**
+  Cause: with reltol = 1e-4 and the default chgtol and trtol, the charge-based
+  step control held the step near 2.4 ps (8400 points in 20 ns), and 91 % of
+  the time is the device load of 70 PSP transistors, 10 rsil and 12 cmim. Fix:
+  chgtol = 1e-12 and trtol = 20 with the step capped at 10 ps. At tt, f_RF =
+  2.454 GHz, 0.3 us settling and a 500 ns window, on the same netlist: gain
+  8.2748 dB at the default tolerances (about 20 minutes), 8.2596 dB with
+  chgtol = 1e-12 (350 s), 8.2589 dB with chgtol = 1e-12 and trtol = 20 (220 s);
+  a 20 ps step cap read 8.234 dB and reltol = 1e-3 read 8.144 dB, so neither is
+  used. Runs by hand on the decks signoff wrote (`tb_gain.sp`, tt, schematic).
+- **The row benches settled 1.5 us before their window.** That is the wake-up
+  limit, not the corner's wake-up time the specification asks for, and it cost
+  three times the simulation. Fix: 0.4 us, checked against the wake-up row's
+  figure at every corner.
