@@ -20,8 +20,10 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
 # The whole mixer on transistors at tt, RF 2.454 GHz, LO 2.450 GHz.
+# Two calls: the .ac benches take no f_RF.
 typ: netlist
-	$(SIGNOFF) sim $(CONFIG) gain compression s11 power cmloop --corner tt --at frf=2.454e9
+	$(SIGNOFF) sim $(CONFIG) gain compression power --corner tt --at frf=2.454e9
+	$(SIGNOFF) sim $(CONFIG) s11 cmloop --corner tt
 
 # Every row's bench at every corner of its row (the offset's mismatch is `make mc`).
 corners: netlist

@@ -59,8 +59,8 @@ C {lab_pin.sym} 680 400 0 0 {name=l22 lab=VNB}
 C {lab_pin.sym} 720 430 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 720 400 0 1 {name=l24 lab=VSS}
 
-T {MNVG: 16 um / 1 um, 4 fingers of MN1's 4 um: 2 x I0 = 40 uA sunk from the VG net (0.4-0.55 V)} 1460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNVG l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNVG: 4 um / 1 um, one finger of MN1's 4 um: I0 / 2 = 10 uA sunk from the VG net (0.4-0.55 V); a small replica current keeps the VG node's impedance (1/gm of the replica) high, which sets the common-mode loop gain} 1460 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNVG l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l25 lab=NVG}
 C {lab_pin.sym} 1380 400 0 0 {name=l26 lab=VNB}
 C {lab_pin.sym} 1420 430 0 1 {name=l27 lab=VSS}
@@ -197,14 +197,14 @@ C {lab_pin.sym} 2780 1600 0 0 {name=l102 lab=PDB}
 C {lab_pin.sym} 2820 1630 0 1 {name=l103 lab=ND2}
 C {lab_pin.sym} 2820 1600 0 1 {name=l104 lab=VSS}
 
-T {MSVG: 16 um / 0.13 um, 4 fingers: power-down switch in series with MNVG's drain at the IVG pin; on, it drops about 0.1 V at 40 uA at ss_cold and shields MNVG from the pin; off, the stack cuts MNVG's leakage from the VG net} 3560 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1600 0 0 {name=MSVG l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MSVG: 4 um / 0.13 um: power-down switch in series with MNVG's drain at the IVG pin; on, it drops about 0.1 V at 10 uA at ss_cold and shields MNVG from the pin; off, the stack cuts MNVG's leakage from the VG net} 3560 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1600 0 0 {name=MSVG l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 1570 0 1 {name=l105 lab=IVG}
 C {lab_pin.sym} 3480 1600 0 0 {name=l106 lab=PDB}
 C {lab_pin.sym} 3520 1630 0 1 {name=l107 lab=NVG}
 C {lab_pin.sym} 3520 1600 0 1 {name=l108 lab=VSS}
 
-T {MSOTA: 4 um / 0.13 um: the same switch for MNOTA at the IOTA pin, a quarter of MSVG for a quarter of the current} 4260 1540 0 0 0.2 0.2 {}
+T {MSOTA: 4 um / 0.13 um: the same switch for MNOTA at the IOTA pin, as MSVG for the same current} 4260 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1600 0 0 {name=MSOTA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 1570 0 1 {name=l109 lab=IOTA}
 C {lab_pin.sym} 4180 1600 0 0 {name=l110 lab=PDB}

@@ -125,14 +125,14 @@ C {lab_pin.sym} 2020 930 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 2020 870 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 1980 900 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 2020 900 0 1 {name=l72 lab=VDD}
-T {MR1: replica half on gate group GP: one 3.75 um finger of the switch unit, so 2 fingers (7.5 um) against 60 um a switch is 1:8 and IVG = 40 uA sets 0.32 mA a switch at tt with the LO static. Its gate sits on the switch gate node, DC-fed from its own drain VG through RGP: a diode at DC that sees the same LO as the switches, so VG follows the mean-current rise the LO causes and the CM loop does not have to supply it} 80 1380 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MR1 l=0.25u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MR1: replica half on gate group GP: 0.94 um / 0.25 um, a quarter of the switch unit's 3.75 um finger, so the two halves (1.88 um) against 60 um a switch are 1:32 and IVG = 10 uA sets 0.32 mA a switch at tt with the LO static. The small replica current keeps the VG node's impedance high, and with it the common-mode loop gain (at 40 uA the loop gain fell below 0 dB at ss_cold in the whole mixer). Its gate sits on the switch gate node, DC-fed from its own drain VG through RGP: a diode at DC that sees the same LO as the switches, so VG follows the mean-current rise the LO causes and the CM loop does not have to supply it} 80 1380 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MR1 l=0.25u w=0.94u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l73 lab=VG}
 C {lab_pin.sym} 20 1370 0 1 {name=l74 lab=VDD}
 C {lab_pin.sym} -20 1400 0 0 {name=l75 lab=GP}
 C {lab_pin.sym} 20 1400 0 1 {name=l76 lab=VDD}
 T {MR2: replica half on gate group GN, as MR1 (the two halves see the two LO phases, as the switches do)} 580 1380 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=MR2 l=0.25u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=MR2 l=0.25u w=0.94u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1430 0 1 {name=l77 lab=VG}
 C {lab_pin.sym} 520 1370 0 1 {name=l78 lab=VDD}
 C {lab_pin.sym} 480 1400 0 0 {name=l79 lab=GN}

@@ -91,3 +91,19 @@ name the run that made them (command, corner, netlist).
   limit, not the corner's wake-up time the specification asks for, and it cost
   three times the simulation. Fix: 0.4 us, checked against the wake-up row's
   figure at every corner.
+
+## Whole mixer
+
+- **The common-mode loop gain fell below 0 dB at ss_cold in the whole mixer**,
+  so the loop never crossed 0 dB and cm_phase_margin had no value
+  (`signoff sim signoff/lacmix.toml cmloop --corner ss_cold`, schematic); 1.9 dB
+  at ff_hot. Cause: the loop gain is the OTA's transconductance over the
+  replica's gm at VG, times the switches' gm into the IF load; with the real
+  bias the OTA runs on 6.8 uA (constant-gm spread, 0.72 x at ss_cold), and the
+  replica's 40 uA made VG a low impedance. The block bench, on ideal 40 uA and
+  10 uA sources, had read 4.8 dB there. Fix: IVG 40 -> 10 uA (MNVG 4 um) and
+  the replica a quarter as wide (MR1, MR2 0.94 um), the same current density:
+  the VG node's impedance rises fourfold while the crossing, set by the OTA's
+  transconductance over the 12 pF on VG, stays: 11.3 dB, 4.9 MHz, 94.8 deg at
+  ss_cold; 12.9 dB, 6.3 MHz, 90.0 deg at tt; 12.2 dB, 6.1 MHz, 92.7 deg at
+  ff_hot (`cmloop`, schematic).
