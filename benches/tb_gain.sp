@@ -1,6 +1,6 @@
 * lacmix conversion_gain: RF at -40 dBm, LO running (specification, how each row is measured: conversion_gain)
 * The whole mixer on transistors, the RF and LO sources and the IF amplifier
-* fixture. The run settles 0.4 us (at least every corner's wake-up time,
+* fixture. The run settles 0.5 us (at least every corner's wake-up time,
 * review DR8) and keeps the last 500 ns, which hold whole RF, LO and IF
 * periods; lacmix.post
 * takes the 4 MHz and f_RF DFT amplitudes at the macro's pins.
@@ -21,7 +21,7 @@ XLO lop lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.vg) vdd#branch v.xdut.xcore.vprobe#branch l.xdut.xcore.xlfap.l1#branch
-tran 10p 0.9u 0.4u 10p
+tran 10p 1.0u 0.5u 10p
 linearize
 let vg = v(xdut.vg)
 let iprobe = v.xdut.xcore.vprobe#branch
@@ -32,7 +32,7 @@ echo "frf_hz = $&frf"
 echo "flo_hz = $&flo"
 echo "arf_v = $&arf"
 echo "vdd_v = $&vddv"
-echo "tstop_s = 0.9e-6"
+echo "tstop_s = 1.0e-6"
 echo "window_s = 500e-9"
 .endc
 .end

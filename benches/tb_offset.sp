@@ -1,6 +1,6 @@
 * lacmix if_offset: RF quiet, LO running at 2.450 GHz (specification, how each row is measured: if_offset)
 * One mismatch sample a run (signoff draws the seed). The RF sources are quiet
-* and their 50 ohm terminate the pins. The run settles 0.4 us (at least every
+* and their 50 ohm terminate the pins. The run settles 0.5 us (at least every
 * corner's wake-up time) and keeps the last 200 ns (490 whole LO periods);
 * lacmix.post prints vos_mv, the signed mean of V(IFP)-V(IFN).
 .include spice/lacmix.spice
@@ -16,12 +16,12 @@ XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
-tran 10p 0.6u 0.4u 10p
+tran 10p 0.7u 0.5u 10p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 wrdata tran.txt v(ifp) v(ifn) iprobe
 echo "flo_hz = $&flo"
-echo "tstop_s = 0.6e-6"
+echo "tstop_s = 0.7e-6"
 echo "window_s = 200e-9"
 .endc
 .end

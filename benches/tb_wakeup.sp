@@ -20,7 +20,7 @@ XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
-tran 10p 0.9u 0.4u 10p
+tran 10p 1.0u 0.5u 10p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 wrdata live.txt v(ifp) v(ifn) iprobe
@@ -32,7 +32,7 @@ linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 wrdata wake.txt v(ifp) v(ifn) iprobe
 echo "flo_hz = $&flo"
-echo "tlive_s = 0.9e-6"
+echo "tlive_s = 1.0e-6"
 echo "window_s = 500e-9"
 echo "t_release_s = 100e-9"
 .endc

@@ -15,17 +15,17 @@ RECIPES = {name: recipe for name, recipe in json.loads((CASES / "post_gain.json"
 
 def build(folder, r):
     """A run folder as tb_gain.sp leaves it: run.log with the echoed parameters and a linearized tran.txt."""
-    t = np.arange(0.4e-6, 0.9e-6 + 1e-15, 50e-12)
+    t = np.arange(0.5e-6, 1.0e-6 + 1e-15, 50e-12)
     fif = r["frf"] - r["flo"]
     rf = 0.5 * r["rf_diff"] * np.sin(2 * np.pi * r["frf"] * t)
     iff = 0.5 * r["if_diff"] * np.sin(2 * np.pi * fif * t)
-    cm = r["cm"] + 2e-3 * r["drift_mv"] * (t - 0.4e-6) / 500e-9
+    cm = r["cm"] + 2e-3 * r["drift_mv"] * (t - 0.5e-6) / 500e-9
     columns = {"v(rfp)": rf, "v(rfn)": -rf, "v(ifp)": cm + iff, "v(ifn)": cm - iff, "vg": np.full_like(t, r["vg"]),
                "iprobe": np.full_like(t, -1e-6 * r["ibias_ua"]), "isup": np.full_like(t, -1e-3 * r["isup_ma"]),
                "igm": np.full_like(t, 0.8e-3)}
     rows = np.column_stack([t, *columns.values()])
     np.savetxt(folder / "tran.txt", rows, fmt="%.9e", header=" ".join(["time", *columns]), comments=" ")
-    (folder / "run.log").write_text(f"frf_hz = {r['frf']}\nflo_hz = {r['flo']}\narf_v = {r['arf']}\nvdd_v = {r['vdd']}\ntstop_s = 0.9e-6\nwindow_s = 500e-9\n")
+    (folder / "run.log").write_text(f"frf_hz = {r['frf']}\nflo_hz = {r['flo']}\narf_v = {r['arf']}\nvdd_v = {r['vdd']}\ntstop_s = 1.0e-6\nwindow_s = 500e-9\n")
 
 
 def post(bench, folder):

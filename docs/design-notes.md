@@ -89,8 +89,10 @@ name the run that made them (command, corner, netlist).
   used. Runs by hand on the decks signoff wrote (`tb_gain.sp`, tt, schematic).
 - **The row benches settled 1.5 us before their window.** That is the wake-up
   limit, not the corner's wake-up time the specification asks for, and it cost
-  three times the simulation. Fix: 0.4 us, checked against the wake-up row's
-  figure at every corner.
+  three times the simulation. Fix: 0.5 us, over the wake-up row's 0.214 us
+  at tt and 0.342 us at ss_cold (`signoff sim signoff/lacmix.toml wakeup
+  --corner tt,ss_cold`, schematic); the other corners are checked by the
+  sign-off run itself.
 
 ## Whole mixer
 
