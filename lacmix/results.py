@@ -13,7 +13,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = Path(__file__).parent.parent / "signoff" / "lacmix.limits.toml"
+SIGNOFF = Path(__file__).parent.parent / "signoff"
+LIMITS = SIGNOFF / "lacmix.limits.toml"
+PROJECT = SIGNOFF / "lacmix.toml"
 
 
 def limit_text(row):
@@ -35,18 +37,20 @@ def worst(row, values):
 def table(values_csv, run):
     spec = tomllib.loads(LIMITS.read_text())
     corners = [corner["name"] for corner in spec["corner"]]
+    # The specification's rows, then the project's own (review DR9), marked so.
+    own = [dict(row, name=row["name"] + " (project's own)", key=row["name"]) for row in tomllib.loads(PROJECT.read_text()).get("spec", [])]
     found, netlists = {}, set()
     with open(values_csv, newline="") as handle:
-        for line in csv.DictReader(handle):
-            corner = line["where"].split()[0]
+        for line in csv.DictReader(line for line in handle if not line.startswith("#")):
+            corner = line["where"].replace(",", " ").split()[0]
             found.setdefault((line["row"], corner), []).append(float(line["value"]))
             netlists.add(line["netlist"])
     lines = [f"Run: {run}; netlist: {', '.join(sorted(netlists)) or 'none'}.", "",
              "| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    for row in spec["spec"]:
+    for row in spec["spec"] + own:
         cells = []
         for corner in corners:
-            values = found.get((row["name"], corner))
+            values = found.get((row.get("key", row["name"]), corner))
             if values and row.get("samples"):
                 cells.append(f"{values[0]:.4g}")  # signoff writes the statistic itself
             elif values:

@@ -32,7 +32,35 @@ in the bias cell's supply. PD high powers the macro down.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on the schematic netlists (nothing is drawn yet). The
+table is written by `python3 -m lacmix.results build/signoff/lacmix/spec/values.csv RUN`
+from the values of the run it names; gain is the worst over f_RF = 2.400,
+2.454 and 2.480 GHz at each corner. model_agreement and the two stretch rows
+wait for the Verilog-A model and stand in `signoff/pending`.
+
+Run: `bash .ci/run` on a clean clone of commit be9b8d1 (its `make test` runs `signoff run signoff/lacmix.toml`), 2026-12-22, verdict SIGNOFF OPEN; netlist: schematic.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| conversion_gain | >= 6 dB | 8.247 | 6.977 | 8.536 | 8.607 | 6.828 |
+| compression | <= 1 dB | 0.04237 | -0.006665 | 0.01598 | 0.09303 | 0.05099 |
+| rf_match | <= -8 dB | -29.56 | -15.5 | -14.99 | -15.09 | -14.32 |
+| if_offset | sigma <= 8 mV over 40 seeds |  | 0.6719 |  |  |  |
+| wake_up | <= 1.5 us | 0.2141 | 0.3417 | 0.3676 | 0.1752 | 0.1335 |
+| cm_phase_margin | >= 55 deg | 90.05 | 94.78 | 96.47 | 92.72 | 87.55 |
+| active_power | <= 4.4 mW | 3.201 |  |  |  |  |
+| powerdown_current | <= 2 uA |  |  |  | 0.6854 |  |
+| model_agreement | <= 0.5 dB | not measured | not measured | not measured | not measured | not measured |
+| iip3 | >= 0 dBm (stretch) | not measured | not measured | not measured | not measured | not measured |
+| noise_figure | <= 14 dB (stretch) | not measured | not measured | not measured | not measured | not measured |
+| bias_startup (project's own) | >= 10 uA | 95.96 | 68.88 | 73.09 | 130.2 | 131.9 |
+| bias_wake (project's own) | <= 0.3 us | 0.1025 | 0.1805 | 0.1545 | 0.0775 | 0.07 |
+
+Side figures of the same run: IF common mode with the LO running 0.327-0.369 V,
+VG 0.435-0.748 V, input device current 0.530-1.130 mA a side (0.793 at tt),
+common-mode loop 11.1-13.5 dB of DC gain crossing at 3.4-9.8 MHz, supply
+current with PD asserted and the LO running 47.4 uA at ff_hot (over the plan's
+20 uA: pending), with PD at VDD/2 7.0 uA.
 
 ## Use
 

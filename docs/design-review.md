@@ -8,17 +8,35 @@ and shows it; "open" items stand in signoff/pending.
 
 | Fault | What shows it closed | Status |
 |---|---|---|
-| DR1 IGM flowed the wrong way | lacmix_bias sources IGM from a PMOS mirror (MPGM) into the NMOS replica of lacmix_gm; the gain bench prints i_gm_ma, the input device's drain current, at every corner | STATUS_DR1 |
-| DR2 a 5T OTA could not reach VG | VG from a diode-connected PMOS replica of a switch fed by IVG; the OTA (current-mirror, single stage) steers a correction into VG; vg_v and if_cm_v printed by the gain bench (LO running) and vg_static_v and if_cm_static_v by the cmloop bench (LO static) at every corner | STATUS_DR2 |
-| DR3 switches starved at -14 dBm | the compression row at every corner; p1db_dbm from a power sweep | STATUS_DR3 |
-| DR4 the sense network loaded the IF | superseded by R2-2: R_a to VSS, 5 kohm sense to CMS; the gain row; the quad block bench | STATUS_DR4 |
-| DR5 the IF amplifier fixture in the measured supply | the fixture has its own source VFIX in every bench; power and pdcurrent read the macro's VDD source only | STATUS_DR5 |
-| DR6 no buffered PD out of the bias cell | lacmix_bias gives PDX and PDB from a two-inverter buffer; the pdcurrent row and its PD-at-VDD/2 run (i_pd_mid_ua) | STATUS_DR6 |
+| DR1 IGM flowed the wrong way | lacmix_bias sources IGM from a PMOS mirror (MPGM) into the NMOS replica of lacmix_gm; the gain bench prints i_gm_ma, the input device's drain current, at every corner | closed: i_gm_ma 0.530 (ss_cold) to 1.130 (ff_hot) mA, 0.793 at tt (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
+| DR2 a 5T OTA could not reach VG | VG from a diode-connected PMOS replica of a switch fed by IVG; the OTA (current-mirror, single stage) steers a correction into VG; vg_v and if_cm_v printed by the gain bench (LO running) and vg_static_v and if_cm_static_v by the cmloop bench (LO static) at every corner | closed for the loop: vg_v 0.435-0.748 V with the LO running and the IF common mode 0.327-0.369 V over the corners; with the LO static VG reads 0.257 V at ss_cold and 0.323 V at ss_hot, under the plan's 0.4 V (0.3 V of OTA range plus 0.1 V), and the loop still holds (cm_phase_margin met) (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
+| DR3 switches starved at -14 dBm | the compression row at every corner; p1db_dbm from a power sweep | closed for the row: gain_drop_db at most 0.093 dB (ff_hot) against 1 dB (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22); p1db_dbm not built (pending) |
+| DR4 the sense network loaded the IF | superseded by R2-2: R_a to VSS, 5 kohm sense to CMS; the gain row; the quad block bench | closed: gain 6.83-8.83 dB over the corners (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22); differential load 909 ohm read by the quad block bench |
+| DR5 the IF amplifier fixture in the measured supply | the fixture has its own source VFIX in every bench; power and pdcurrent read the macro's VDD source only | closed: p_active_mw and i_pd_ua read the macro's VDD source only (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
+| DR6 no buffered PD out of the bias cell | lacmix_bias gives PDX and PDB from a two-inverter buffer; the pdcurrent row and its PD-at-VDD/2 run (i_pd_mid_ua) | closed: i_pd_ua and i_pd_mid_ua printed at ff_hot (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
 | DR7 the model left out the input network | waits for the model (model_agreement) | open: the model is not built yet |
-| DR8 LO-running transients started unsettled | every LO-running bench settles before a 500 ns window and prints cm_drift_mv; lacmix.post prints no row figure when it exceeds 1 mV (tests/test_post.py: the drifting case) | STATUS_DR8 |
-| DR9 operating-point benches in the zero state | the bias_startup row (a VDD sweep from 0 at every corner); every .op/.ac bench prints ibias_ua and no figure with the bias off (tests/test_post.py: the bias-off case) | STATUS_DR9 |
-| DR10 rsil's temperature coefficient | gain and compression rows at every corner; IF pole printed by the quad_cmloop block bench | STATUS_DR10 |
-| DR11 switch mismatch becomes offset | the if_offset row, 40 seeds at ss_cold | STATUS_DR11 |
-| DR12 the CI budget | CI's measured time and the slowest bench, in each closing note | STATUS_DR12 |
-| R2-1 the wake-up row passes when the bias never starts | tb_wakeup.sp runs the corner's live active state first; lacmix.post prints t_wake_us only when the released run ends within 2 % (bias current) and 10 mV (IF common mode) of it, and every LO-running bench prints ibias_ua and no figure with the bias off | STATUS_R21 |
-| R2-2 no voltage left for the common-mode sense | lacmix_ifload returns each R_a to VSS and senses through 5 kohm from each pin to CMS with 1.25 kohm from CMS to VSS (CMS = V_CM/3); if_cm_v and vg_v printed by the gain bench | STATUS_R22 |
+| DR8 LO-running transients started unsettled | every LO-running bench settles before a 500 ns window and prints cm_drift_mv; lacmix.post prints no row figure when it exceeds 1 mV (tests/test_post.py: the drifting case) | closed: every LO-running bench prints cm_drift_mv; at most 0.0003 mV in the gain runs (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
+| DR9 operating-point benches in the zero state | the bias_startup row (a VDD sweep from 0 at every corner); every .op/.ac bench prints ibias_ua and no figure with the bias off (tests/test_post.py: the bias-off case) | closed: ibias_min_ua 68.9-131.9 uA at the five corners; a missing start-up does not show in DC (leakage starts the core), so the planted start-up fault is aimed at the bias_wake row (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
+| DR10 rsil's temperature coefficient | gain and compression rows at every corner; IF pole printed by the quad_cmloop block bench | closed for the rows: gain and compression met at every corner; IF pole 20.1-43.5 MHz (`quad_cmloop`, five corners, block bench on ideal bias) |
+| DR11 switch mismatch becomes offset | the if_offset row, 40 seeds at ss_cold | closed: sigma of vos_mv 0.672 mV over 40 seeds at ss_cold (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
+| DR12 the CI budget | CI's measured time and the slowest bench, in each closing note | open: `bash .ci/run` took 63 minutes on 8 cores (3767 s for `make test`), about 400 core-minutes against 200; the slowest bench is wakeup, about 28 minutes a corner (a 1 us live run and a 4.1 us released run); a 1 us transient takes about 4-5 core-minutes against the plan's 2 (pending) |
+| R2-1 the wake-up row passes when the bias never starts | tb_wakeup.sp runs the corner's live active state first; lacmix.post prints t_wake_us only when the released run ends within 2 % (bias current) and 10 mV (IF common mode) of it, and every LO-running bench prints ibias_ua and no figure with the bias off | fixed: the live reference and the two guards, with tests/test_post.py cases for a drifting and a dead-bias run |
+| R2-2 no voltage left for the common-mode sense | lacmix_ifload returns each R_a to VSS and senses through 5 kohm from each pin to CMS with 1.25 kohm from CMS to VSS (CMS = V_CM/3); if_cm_v and vg_v printed by the gain bench | fixed: IF common mode 0.327-0.369 V with the LO running; gain 6.83-8.83 dB (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
+
+## Departures from the plan
+
+What the built circuit does otherwise than the architecture, and why:
+
+- lacmix_ifload returns each R_a to VSS and senses the common mode through
+  5 kohm from each IF pin to CMS with 1.25 kohm from CMS to VSS (R2-2).
+- The quad's replica has its gate on the switch gate nodes (DC-fed from VG
+  through the gate resistors), so it sees the LO as the switches do; IVG is
+  10 uA, not 40 uA, and the replica a quarter as wide, which raised the
+  common-mode loop gain above 0 dB at ss_cold (lacmix design notes, whole
+  mixer).
+- The transconductor's replica is 1:20 in current and 1:17 in width: at
+  L = 0.13 um the input devices, their drains near VDD, carry about 19 % more
+  per finger than the diode (lacmix design notes, transconductor).
+- lacmix_quad has no VSS port: its gate-feed rsil bodies sit on VDD, an AC
+  ground as VSS is; the drawn quad will need the substrate on VSS (layout,
+  pending).
