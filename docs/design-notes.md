@@ -91,8 +91,18 @@ name the run that made them (command, corner, netlist).
   limit, not the corner's wake-up time the specification asks for, and it cost
   three times the simulation. Fix: 0.5 us, over the wake-up row's 0.214 us
   at tt and 0.342 us at ss_cold (`signoff sim signoff/lacmix.toml wakeup
-  --corner tt,ss_cold`, schematic); the other corners are checked by the
-  sign-off run itself.
+  --corner tt,ss_cold`, schematic). The sign-off run then read 0.368 us at
+  ss_hot, the slowest corner, and 0.134-0.214 us at the others
+  (`signoff run signoff/lacmix.toml`, schematic).
+- **The first wake-up runs were cut off at 30 minutes.** Cause: signoff's
+  default time-out per run, against a 1 us live run and a 4.1 us released run
+  with the LO running (about 25 minutes at tt). Fix: `minutes = 90` on the
+  wakeup bench, and on the other LO-running benches 45 to 60.
+- **The first whole-mixer data files held one time column per vector.** Cause:
+  ngspice's wrdata writes a scale column before every vector unless told
+  otherwise. Fix: `set wr_singlescale` and `set wr_vecnames` in the
+  configuration's [spice] init, so every deck writes one time column and a
+  header of names, which lacmix.measure requires.
 
 ## Whole mixer
 
