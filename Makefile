@@ -6,9 +6,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lacmix_gm lacmix_quad lacmix_ifload lacmix_ota lacmix_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/lacmix.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# The drawn core: each cell is drawn by layout/lacmix_core.tcl with its own
+# layout/CELL.tcl, and has its own configuration signoff/CELL.toml (kind analog).
+DRAWN := lacmix_gm lacmix_quad lacmix_ota
+GDS := $(DRAWN:%=build/layout/%.gds)
 ROWS := gain compression s11 wakeup cmloop power pdcurrent
 
-.PHONY: all netlist typ corners mc test pytest signoff layout model datasheet clean
+.PHONY: all netlist gds typ corners mc test pytest signoff layout model datasheet clean
 all: typ
 
 netlist: $(NETLISTS)
@@ -43,8 +48,17 @@ test: pytest signoff
 	@echo "--- signoff/pending: what is not signed off yet ---"
 	@cat signoff/pending
 
-layout:
-	@echo "make layout: not built yet (pending: layout, the core is not drawn)" >&2; exit 1
+# Magic draws each cell of the core into build/layout/CELL.gds (never committed).
+gds: $(GDS)
+
+build/layout/%.gds: layout/%.tcl layout/lacmix_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && LACMIX_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lacmix_core.tcl > $*.magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for $* (build/layout/$*.magic.log)" >&2; exit 1; }
+
+# The drawn cells, then each one's own configuration: DRC, LVS, extraction and its block row.
+layout: netlist gds
+	@for c in $(DRAWN); do $(SIGNOFF) run signoff/$$c.toml || exit 1; done
 
 model:
 	@echo "make model: not built yet (pending: lacmix:spec:model_agreement, the Verilog-A model does not exist)" >&2; exit 1

@@ -2,7 +2,11 @@
 * Three transients of 2 us from the power-down operating point: LO stopped
 * (the row's figure), LO running, and PD held at VDD/2 (both information).
 * lacmix.post prints the mean supply current of the macro's VDD source over
-* the last 1 us of each, in uA, as a magnitude.
+* the last 1 us of each, in uA, as a magnitude. A fourth, short run with the
+* LO running saves every node over its last 20 ns (200 ns from the same
+* power-down operating point: the gate feeds settle in a few ns), and
+* lacmix.post prints the largest voltage across any two terminals of any
+* sg13_lv device in it (review R3-2: the LO on gates parked at VDD).
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .param pdfrac=1
@@ -27,6 +31,10 @@ tran 20p 2u 0 10p
 linearize
 let isup = vdd#branch
 wrdata pd_lo.txt isup
+reset
+save all
+tran 20p 200n 180n 10p
+write pd_lo_nodes.raw
 alterparam alo=0
 alterparam pdfrac=0.5
 reset

@@ -31,8 +31,8 @@ C {lab_pin.sym} 680 0 0 0 {name=l6 lab=VPB}
 C {lab_pin.sym} 720 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 720 0 0 1 {name=l8 lab=VDD}
 
-T {MPGM: 80 um / 1 um, 16 fingers of MP2's 5 um: 2 x I0 = 40 uA sourced out of IGM into the Gm replica diode (0.45-0.55 V), Vsd >= 0.35 V at 0.9 V} 1460 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPGM l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPGM: 320 um / 1 um, 64 fingers of MP2's 5 um: 8 x I0 = 160 uA sourced out of IGM into the four-finger Gm replica diode (0.45-0.55 V), Vsd >= 0.35 V at 0.9 V} 1460 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPGM l=1u w=320u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l9 lab=IGM}
 C {lab_pin.sym} 1380 0 0 0 {name=l10 lab=VPB}
 C {lab_pin.sym} 1420 -30 0 1 {name=l11 lab=VDD}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 2780 400 0 0 {name=l82 lab=VNB}
 C {lab_pin.sym} 2820 430 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 2820 400 0 1 {name=l84 lab=VSS}
 
-T {RS: 1 um x 570 um rsil, 4.0 kohm: sets I0 = 20 uA with MN1/MN2 at tt (IGM = 40 uA); 570 squares, the least that gives 20 uA at this MN1 density} 60 740 0 0 0.2 0.2 {}
+T {RS: 1 um x 570 um rsil, 4.0 kohm: sets I0 = 20 uA with MN1/MN2 at tt (IGM = 160 uA); 570 squares, the least that gives 20 uA at this MN1 density} 60 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=RS w=1e-6 l=570e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l33 lab=NS}
 C {lab_pin.sym} 0 830 0 0 {name=l34 lab=VSS}
@@ -210,3 +210,10 @@ C {lab_pin.sym} 4220 1570 0 1 {name=l109 lab=IOTA}
 C {lab_pin.sym} 4180 1600 0 0 {name=l110 lab=PDB}
 C {lab_pin.sym} 4220 1630 0 1 {name=l111 lab=NOTA}
 C {lab_pin.sym} 4220 1600 0 1 {name=l112 lab=VSS}
+
+T {MST2: 2 um / 0.5 um: second start-up injector, from VPB straight to VSS while X is high: it pulls VPB down without lifting VNB, so the detector MDET does not cut the start-up short. The first injector alone slewed VPB (about 3 pF with MPGM at 320 um) for 0.3 us at ss_cold. Off (X at VSS) once the core runs} 3560 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1200 0 0 {name=MST2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 1170 0 1 {name=l200 lab=VPB}
+C {lab_pin.sym} 3480 1200 0 0 {name=l201 lab=X}
+C {lab_pin.sym} 3520 1230 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 3520 1200 0 1 {name=l203 lab=VSS}

@@ -7,7 +7,7 @@ E {}
 T {lacmix_gm: inductively degenerated NMOS common-source pair. The RF enters at GP/GN (after Lg) through a series DC-block cap;
 CXP/CXN sit across gate and source so that Q_in (gate-source over pin voltage) is near 1.1 with Lg + Ls well under 12 nH;
 Ls (SP/SN to VSS) sets the 50 ohm real part per side; drains DP/DN go to VDD through the fold inductors LFA in the level above.
-Bias: IGM = 40 uA into the replica diode MR sets the common gate voltage IGM, fed to each gate through RGP/RGN; PDX high pulls it to VSS.} -560 -560 0 0 0.25 0.25 {}
+Bias: IGM = 160 uA into the four-finger replica diode MR sets the common gate voltage IGM, fed to each gate through RGP/RGN; PDX high pulls it to VSS.} -560 -560 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=GP}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=GN}
 C {iopin.sym} -600 -360 0 0 {name=p3 lab=SP}
@@ -53,13 +53,13 @@ T {RGN: as RGP, the other side} 40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=RGN w=0.5e-6 l=142e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l19 lab=IGM}
 C {lab_pin.sym} 0 430 0 0 {name=l20 lab=G1N}
-T {MR: 1 finger x 3.2 um / 0.13 um, diode: the unit finger of M1; IGM = 40 uA here gives 0.8 mA (20:1) in each 17-finger input device} 540 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=MR l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MR: 4 fingers x 3.2 um / 0.13 um, diode: four of M1's unit fingers, drawn inside the M1/M2 array (review R3-5): the replica's mismatch, about 7 % sigma with one finger, halves; IGM = 160 uA gives 0.8 mA (17:4 in fingers, about 19 % more per finger in M1 from DIBL) in each 17-finger input device} 540 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=MR l=0.13u w=12.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l21 lab=IGM}
 C {lab_pin.sym} 480 -200 0 0 {name=l22 lab=IGM}
 C {lab_pin.sym} 520 -170 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 520 -200 0 1 {name=l24 lab=VSS}
-T {MPD: 1 um / 0.13 um: pulls the replica gate to VSS in power-down (a few kohm against only gate capacitance); small, so its off leakage steals nothing from the 40 uA} 540 -20 0 0 0.2 0.2 {}
+T {MPD: 1 um / 0.13 um: pulls the replica gate to VSS in power-down (a few kohm against only gate capacitance); small, so its off leakage steals nothing from the 160 uA} 540 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l25 lab=IGM}
 C {lab_pin.sym} 480 0 0 0 {name=l26 lab=PDX}

@@ -12,7 +12,7 @@ C {iopin.sym} -600 -520 0 0 {name=p5 lab=PDB}
 C {iopin.sym} -600 -500 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -600 -480 0 0 {name=p7 lab=VSS}
 T {lacmix_ota: single-stage PMOS-input current-mirror (symmetrical) OTA. CMS up -> less current in M1 (D1) and more in M2 (D2) -> MN3 sinks less, MP6 sources more -> VG up -> switch current down -> IF common mode down.} -600 -700 0 0 0 0.2 0.2 {}
-T {Currents at balance: 10 uA (MPB) + 10 uA (tail) + 30 uA (MN4/MP5) + 30 uA (MP6/MN3) = 80 uA by design (about 95 uA read at tt: the mirrors run above ratio) <= 0.1 mA. Output range estimated (not simulated) from about 0.15 V (MN3 Vds,sat) to VDD - 0.15 V (MP6).} -600 -680 0 0 0 0.2 0.2 {}
+T {Currents at balance: 10 uA (MPB) + 10 uA (tail) + 30 uA (MN4/MP5) + 30 uA (MP6/MN3) = 80 uA by design (79.8 uA read at tt, lacmix_ota block bench ota_gm, extracted) <= 0.1 mA. Output range estimated (not simulated) from about 0.15 V (MN3 Vds,sat) to VDD - 0.15 V (MP6).} -600 -680 0 0 0 0.2 0.2 {}
 T {MPB: diode taking IOTA = 10 uA from the bias: 4 um / 1 um, L = 1 um for mirror accuracy, Vsg near 0.5 V} 80 -20 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=IOTA}
@@ -49,14 +49,14 @@ C {lab_pin.sym} 520 770 0 1 {name=l21 lab=D2}
 C {lab_pin.sym} 520 830 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 480 800 0 0 {name=l23 lab=D2}
 C {lab_pin.sym} 520 800 0 1 {name=l24 lab=VSS}
-T {MN3: output sink, 6:1 of MN1 (B = 6): sinks 30 uA at balance and up to 60 uA; gm_ota = 6 gm(M1). B = 7 read 108 uA in all at tt, over the 0.1 mA budget. L = 2 um (with MN1/MN2 at 1 um / 2 um) cut its power-down leakage but lifted D1 to 0.48 V, put M1 in triode and took the loop gain below 0 dB at ff_hot} 1080 780 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MN3 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN3: output sink, 6:1 of MN1 (B = 6), six 1 um fingers of MN1's unit, interdigitated with it in the drawn cell (one 6 um finger ran above ratio: 95 uA in all at tt against 80 uA drawn): sinks 30 uA at balance and up to 60 uA; gm_ota = 6 gm(M1). B = 7 read 108 uA in all at tt, over the 0.1 mA budget. L = 2 um (with MN1/MN2 at 1 um / 2 um) cut its power-down leakage but lifted D1 to 0.48 V, put M1 in triode and took the loop gain below 0 dB at ff_hot} 1080 780 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MN3 l=1u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 1 {name=l25 lab=VG}
 C {lab_pin.sym} 1020 830 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 980 800 0 0 {name=l27 lab=D1}
 C {lab_pin.sym} 1020 800 0 1 {name=l28 lab=VSS}
-T {MN4: 6:1 of MN2 into the PMOS mirror MP5/MP6} 1580 780 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MN4 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN4: 6:1 of MN2 into the PMOS mirror MP5/MP6, six 1 um fingers as MN3} 1580 780 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MN4 l=1u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l29 lab=PM}
 C {lab_pin.sym} 1520 830 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1480 800 0 0 {name=l31 lab=D2}

@@ -13,7 +13,9 @@ C {iopin.sym} -600 -500 0 0 {name=p6 lab=LON}
 C {iopin.sym} -600 -480 0 0 {name=p7 lab=VG}
 C {iopin.sym} -600 -460 0 0 {name=p8 lab=IFP}
 C {iopin.sym} -600 -440 0 0 {name=p9 lab=IFN}
-C {iopin.sym} -600 -420 0 0 {name=p10 lab=VDD}
+C {iopin.sym} -600 -420 0 0 {name=p10 lab=PDB}
+C {iopin.sym} -600 -400 0 0 {name=p11 lab=VDD}
+C {iopin.sym} -600 -380 0 0 {name=p12 lab=VSS}
 T {lacmix_quad: folded PMOS switching quad. DC of SBP/SBN comes from VDD through LFB (outside), so each switch current follows its own Vsg: no tail.} -600 -700 0 0 0 0.2 0.2 {}
 T {Gate groups: GP (driven by LOP) holds SBP->IFP (A) and SBN->IFN (C); GN (driven by LON) holds SBP->IFN (B) and SBN->IFP (D).} -600 -680 0 0 0 0.2 0.2 {}
 T {Array order for the common-centroid draw (one row, dummies at the ends): X A B D C  C D B A  A B D C  C D B A X} -600 -660 0 0 0 0.2 0.2 {}
@@ -153,11 +155,17 @@ T {CLN: Clo on the LON side, as CLP} 580 2180 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 2200 0 0 {name=CLN model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2170 0 1 {name=l87 lab=LON}
 C {lab_pin.sym} 500 2230 0 1 {name=l88 lab=GN}
-T {RGP: gate feed 0.5 um x 142 um = 2.0 kohm: with Clo + gate (1.75 pF) the high-pass corner is 45 MHz, far below the LO and far above the CM loop; body on VDD since the cell has no VSS port (rsil body is oxide capacitance only)} 80 2580 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 2600 0 0 {name=RGP w=0.5u l=142u model=rsil body=VDD spiceprefix=X b=0 m=1}
+T {RGP: gate feed 0.5 um x 142 um = 2.0 kohm: with Clo + gate (1.75 pF) the high-pass corner is 45 MHz, far below the LO and far above the CM loop; body on VSS, the substrate the drawn cell's ring ties (review R3-1)} 80 2580 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 2600 0 0 {name=RGP w=0.5u l=142u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2570 0 1 {name=l89 lab=VG}
 C {lab_pin.sym} 0 2630 0 1 {name=l90 lab=GP}
 T {RGN: gate feed on the LON side, as RGP} 580 2580 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 500 2600 0 0 {name=RGN w=0.5u l=142u model=rsil body=VDD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 500 2600 0 0 {name=RGN w=0.5u l=142u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 2570 0 1 {name=l91 lab=VG}
 C {lab_pin.sym} 500 2630 0 1 {name=l92 lab=GN}
+T {MPS: power-down short of the two gate groups (review R3-2), 40 um / 0.13 um in 8 fingers, gate on PDB: in power-down (PDB low) its few tens of ohm across GP-GN, against the 100 ohm LO source and the two Clo, leave each gate a few tens of mV of LO, so the switches stay off (Vsg near 0) and no gate rises far above VDD; active, its gate at VDD is above any gate voltage (VG + LO under VDD), so it is off and adds only its junction and overlap capacitance to GP and GN} 80 2980 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPS l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3030 0 1 {name=l93 lab=GN}
+C {lab_pin.sym} 20 2970 0 1 {name=l94 lab=GP}
+C {lab_pin.sym} -20 3000 0 0 {name=l95 lab=PDB}
+C {lab_pin.sym} 20 3000 0 1 {name=l96 lab=VDD}

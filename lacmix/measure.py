@@ -204,3 +204,141 @@ def phase_margin(frequency, loop):
     log_f = np.log10(frequency[k]) + fraction * (np.log10(frequency[k + 1]) - np.log10(frequency[k]))
     at = phase[k] + fraction * (phase[k + 1] - phase[k])
     return 180.0 + float(at), float(10 ** log_f), float(magnitude[0])
+
+
+# ngspice binary raw files and the devices of a netlist: the largest voltage
+# across any two terminals of a device (review R3-2).
+
+def read_raw(path):
+    """{vector name: array} from an ngspice binary raw file of real vectors (`write FILE`)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file; the simulation wrote no data")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no 'Binary:' section; not an ngspice binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    fields, names, in_variables = {}, [], False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1].lower())
+                continue
+            in_variables = False
+        if line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path}: complex vectors are not read here")
+    try:
+        nvars, npoints = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: the header gives no number of variables or points") from None
+    if len(names) != nvars:
+        raise MeasureError(f"{path}: the header lists {len(names)} variables, not {nvars}")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size != nvars * npoints or npoints < 1:
+        raise MeasureError(f"{path}: {data.size} values, not {nvars} x {npoints}")
+    data = data.reshape(npoints, nvars)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def _spice_lines(text):
+    """Logical lines of a SPICE netlist: continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def devices(text, models, others=()):
+    """The instances of the named subcircuit models (such as the kit's sg13_lv_nmos) anywhere in a
+    netlist, flattened from its top level as ngspice names them: a list of (path, [terminal nodes]).
+
+    Subcircuit-internal nodes are named PATH.node (ngspice's own naming, lower case); ground
+    (0) and .global nodes keep their names. A model that is neither a listed device nor a
+    subcircuit of the text nor one of `others` (kit devices not asked for) raises, so that
+    nothing is left out unseen.
+    """
+    models, others = {m.lower() for m in models}, {m.lower() for m in others}
+    subckts, top, current, globals_ = {}, [], None, {"0"}
+    for line in _spice_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            subckts[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif head == ".ends":
+            current = None
+        elif head == ".global":
+            globals_.update(w.lower() for w in words[1:])
+        elif head.startswith("x"):
+            (subckts[current][1] if current else top).append(words)
+        elif head.startswith("."):
+            continue
+        elif current:
+            subckts[current][1].append(words)
+
+    found = []
+
+    def expand(lines, prefix, mapping):
+        for words in lines:
+            if not words[0].lower().startswith("x"):
+                continue
+            tokens = [w for w in words[1:] if "=" not in w]
+            name, nodes, model = words[0].lower(), [t.lower() for t in tokens[:-1]], tokens[-1].lower()
+            path = f"{prefix}{name}"
+            flat = [mapping.get(n, n if (n in globals_ or not prefix) else f"{prefix}{n}") for n in nodes]
+            if model in models:
+                found.append((path, flat))
+            elif model in subckts:
+                ports, body = subckts[model]
+                if len(ports) != len(flat):
+                    raise MeasureError(f"{path}: {len(flat)} nodes for subcircuit {model} of {len(ports)} ports")
+                expand(body, f"{path}.", dict(zip(ports, flat)))
+            elif model not in others:
+                raise MeasureError(f"{path}: model {model} is neither a listed device nor a subcircuit of the netlist")
+
+    expand(top, "", {})
+    return found
+
+
+def largest_terminal_voltage(vectors, found):
+    """(volts, device path, terminal pair) of the largest |v(a) - v(b)| over time, across any two
+    terminals of any device in `found` (from devices()), from the node voltages `vectors` (read_raw)."""
+    best = (-1.0, "", "")
+    for path, nodes in found:
+        waves = []
+        for node in nodes:
+            if node in ("0", "gnd"):
+                waves.append(None)
+                continue
+            key = f"v({node})"
+            if key not in vectors:
+                raise MeasureError(f"{path}: no saved voltage of node {node}")
+            waves.append(vectors[key])
+        for i in range(len(nodes)):
+            for j in range(i + 1, len(nodes)):
+                a, b = waves[i], waves[j]
+                if a is None and b is None:
+                    continue
+                diff = (a if a is not None else 0.0) - (b if b is not None else 0.0)
+                peak = float(np.max(np.abs(diff)))
+                if peak > best[0]:
+                    best = (peak, path, f"{nodes[i]}-{nodes[j]}")
+    if best[0] < 0:
+        raise MeasureError("no device terminals to measure")
+    return best

@@ -164,6 +164,27 @@ def bench_power(folder):
         say("p_active_mw", vdd * current * 1e3)
 
 
+# The kit's devices of the review's voltage check (R3-2), and the other kit devices of the macro.
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+OTHER_DEVICES = ("cap_cmim", "rsil")
+
+
+def run_netlist(folder):
+    """The deck that ran in the folder (run.sp) with the files of its relative .include lines."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such file; cannot read the devices that ran")
+    text = deck.read_text(errors="replace")
+    parts = [text]
+    for name in re.findall(r"(?mi)^\s*\.include\s+\"?([^\s\"]+)", text):
+        path = folder / name
+        if not Path(name).is_absolute():
+            if not path.is_file():
+                raise MeasureError(f"{deck} includes {name}, which is not in the run folder")
+            parts.append(path.read_text(errors="replace"))
+    return "\n".join(parts)
+
+
 def bench_pdcurrent(folder):
     values = log_values(folder)
     for label, file in (("i_pd_ua", "pd.txt"), ("i_pd_lo_ua", "pd_lo.txt"), ("i_pd_mid_ua", "pd_mid.txt")):
@@ -174,6 +195,10 @@ def bench_pdcurrent(folder):
         if t1 < 2e-6:
             raise MeasureError(f"the power-down run lasts {t1:g} s, under the 2 us the specification asks for")
         say(label, abs(measure.mean_over(t, measure.column(data, "isup", path), t1 - 1e-6, t1)) * 1e6)
+    found = measure.devices(run_netlist(folder), MOS_MODELS, OTHER_DEVICES)
+    volts, device, pair = measure.largest_terminal_voltage(measure.read_raw(folder / "pd_lo_nodes.raw"), found)
+    note(f"with the LO running in power-down, the largest voltage across two terminals is {volts:.4g} V, {device} ({pair}), of {len(found)} sg13_lv devices")
+    say("vmax_pd_lo_v", volts)
 
 
 def bench_wakeup(folder):

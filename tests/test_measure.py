@@ -115,3 +115,41 @@ def test_reading_an_ac_file_pairs_complex_columns():
 def test_malformed_output_is_an_error(name, words):
     with pytest.raises(MeasureError, match=words):
         measure.read_wrdata(CASES / name)
+
+
+def test_devices_flatten_as_ngspice_names_them():
+    found = measure.devices((CASES / "netlist_two_levels.spice").read_text(), ["sg13_lv_nmos", "sg13_lv_pmos"], ["cap_cmim"])
+    assert found == [
+        ("xa.xm1", ["out", "in", "xa.mid", "0"]),
+        ("xa.xm2", ["xa.mid", "in", "0", "0"]),
+        ("xa.xl.xm3", ["out", "xa.xl.n1", "0", "0"]),
+    ]
+
+
+def test_an_unknown_model_is_not_passed_over():
+    with pytest.raises(MeasureError, match="cap_cmim"):
+        measure.devices((CASES / "netlist_two_levels.spice").read_text(), ["sg13_lv_nmos", "sg13_lv_pmos"])
+
+
+def test_largest_terminal_voltage_of_known_waves():
+    t = np.linspace(0, 1e-9, 101)
+    vectors = {"v(out)": 1.0 + 0.3 * np.sin(2 * np.pi * 1e9 * t), "v(in)": np.full_like(t, 0.2),
+               "v(xa.mid)": np.zeros_like(t), "v(xa.xl.n1)": np.full_like(t, -0.1)}
+    found = measure.devices((CASES / "netlist_two_levels.spice").read_text(), ["sg13_lv_nmos", "sg13_lv_pmos"], ["cap_cmim"])
+    volts, device, pair = measure.largest_terminal_voltage(vectors, found)
+    # out peaks at 1.3 V against ground (xm1's body, xa.xl.xm3's source and body) and against n1 at -0.1 V: 1.4 V
+    assert volts == pytest.approx(1.4, abs=1e-3)
+    assert (device, pair) == ("xa.xl.xm3", "out-xa.xl.n1")
+
+
+def test_read_raw_of_a_known_binary_file(tmp_path):
+    points = np.array([[0.0, 0.5, -1.0], [1e-9, 0.75, 2.0]])
+    header = "Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\nBinary:\n"
+    path = tmp_path / "t.raw"
+    path.write_bytes(header.encode() + points.astype("<f8").tobytes())
+    vectors = measure.read_raw(path)
+    assert list(vectors) == ["time", "v(a)", "v(b)"]
+    assert vectors["v(b)"].tolist() == [-1.0, 2.0]
+    path.write_bytes(header.encode() + points.astype("<f8").tobytes()[:-8])
+    with pytest.raises(MeasureError, match="not 3 x 2"):
+        measure.read_raw(path)

@@ -3,19 +3,14 @@
 * point; i_pd_bias_ua = the mean supply current of the cell (through the 0 V
 * probe) over the last 1 us, as a magnitude. Then the same with PD held at
 * VDD/2 (i_pd_mid_ua, information: it must stay bounded).
-* Loads as in the mixer (see bench bias_startup).
+* Loads as in the mixer (benches/blocks/bias_loads.spice).
 
 VDDS vsup 0 dc {vdd}
 VPROBE vsup vddb 0
 VPD pd 0 dc {vdd}
 XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
 
-VMGM igm igmd 0
-XLGM igmd igmd 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
-VMOTA iotad iota 0
-XLOTA iotad iotad vsup vsup sg13_lv_pmos w=8u l=1u ng=2 m=1
-VMVG ivgs ivg 0
-VIVG ivgs 0 dc 0.45
+.include benches/blocks/bias_loads.spice
 * the corner's supply, read back by the control section
 VVREF vddref 0 dc {vdd}
 RVREF vddref 0 1meg

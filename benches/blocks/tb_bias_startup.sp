@@ -5,21 +5,14 @@
 * In DC, device leakage alone carries the core out of the zero state even with
 * the start-up injector removed; a missing start-up shows in bench bias_wake
 * (from power-down the core then stays near zero current).
-* Loads as in the mixer: IGM into an NMOS diode (gate near 0.5 V, like the Gm
-* replica), IOTA from a PMOS diode to VDD (like the OTA's tail mirror), IVG from
-* a 0.45 V source (the VG net); each through a 0 V meter.
+* Loads as in the mixer (benches/blocks/bias_loads.spice).
 
 VDDS vsup 0 dc {vdd}
 VPROBE vsup vddb 0
 VPD pd 0 dc 0
 XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
 
-VMGM igm igmd 0
-XLGM igmd igmd 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
-VMOTA iotad iota 0
-XLOTA iotad iotad vsup vsup sg13_lv_pmos w=8u l=1u ng=2 m=1
-VMVG ivgs ivg 0
-VIVG ivgs 0 dc 0.45
+.include benches/blocks/bias_loads.spice
 * the corner's supply, read back by the control section
 VVREF vddref 0 dc {vdd}
 RVREF vddref 0 1meg

@@ -10,12 +10,7 @@ VPROBE vsup vddb 0
 VPD pd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
 
-VMGM igm igmd 0
-XLGM igmd igmd 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
-VMOTA iotad iota 0
-XLOTA iotad iotad vsup vsup sg13_lv_pmos w=8u l=1u ng=2 m=1
-VMVG ivgs ivg 0
-VIVG ivgs 0 dc 0.45
+.include benches/blocks/bias_loads.spice
 
 .control
 save i(vprobe) i(vmgm) v(vref)

@@ -4,9 +4,9 @@
 * and the input network's voltage gain q_in (gate-source over pin voltage).
 * The quad is stood in for by Cc = 3 pF (ideal, bench only), LFB to VDD, 150 ohm from each SB node
 * to VDD (the on-switches' 1/gm, an AC ground) and 0.3 pF from each SB node to VSS.
-.include spice/inductor_q10.spice
+.include spice/lacmix.spice
 * Lumped inductors per side (Q = 10): Lg, Ls set the match; LFA drain fold; LFB quad source fold.
-.param lg=1.7n ls=4.8n lfa=20n lfb=18n
+* Lg, Ls, LFA and LFB are the macro's own values (.param lines of spice/lacmix.spice).
 
 * Supply of the fold inductors and of the ideal IGM source
 VSUP VDDB 0 {vdd}
@@ -24,8 +24,8 @@ VIDP VDDB VDAP 0
 VIDN VDDB VDAN 0
 XLFAP VDAP DP inductor_q10 l={lfa}
 XLFAN VDAN DN inductor_q10 l={lfa}
-* Bias: ideal 40 uA pushed into IGM; PDX low (active)
-IIGM VDDB IGM 40u
+* Bias: ideal 160 uA pushed into IGM; PDX low (active)
+IIGM VDDB IGM 160u
 VPDX PDX 0 0
 Xgm GP GN SP SN DP DN IGM PDX 0 lacmix_gm
 * Quad stand-in (bench only)

@@ -4,11 +4,11 @@
 *     gate_swing_mv (peak gate-source swing a side; gate_node_swing_mv: gate to VSS) and i_sb_peak_ma (peak RF current into a quad
 *     source node, through its 150 ohm on-switch stand-in), over 30-50 ns.
 *  B: RF quiet; PDX at VDD and IGM's source off from the operating point to 1 us (i_pd_gm_ua, the
-*     mean current from B's LFA supply over 0.5-1 us), then PDX falls in 1 ns and the 40 uA steps on
+*     mean current from B's LFA supply over 0.5-1 us), then PDX falls in 1 ns and the 160 uA steps on
 *     at 1 us (t_feed_us: time until M1's drain current stays within 2 % of its final value).
-.include spice/inductor_q10.spice
+.include spice/lacmix.spice
 .include benches/fixtures.spice
-.param lg=1.7n ls=4.8n lfa=20n lfb=18n
+* Lg, Ls, LFA and LFB are the macro's own values (.param lines of spice/lacmix.spice).
 
 * ---- copy A: active, -14 dBm ----
 VSUPA VDDA 0 {vdd}
@@ -21,7 +21,7 @@ VIDPA VDDA DAPA 0
 VIDNA VDDA DANA 0
 XLFAPA DAPA DPA inductor_q10 l={lfa}
 XLFANA DANA DNA inductor_q10 l={lfa}
-IIGMA VDDA IGMA 40u
+IIGMA VDDA IGMA 160u
 VPDXA PDXA 0 0
 XA GPA GNA SPA SNA DPA DNA IGMA PDXA 0 lacmix_gm
 CCPA DPA SBPA 3p
@@ -47,7 +47,7 @@ VIDNB VDDB DANB 0
 XLFAPB DAPB DPB inductor_q10 l={lfa}
 XLFANB DANB DNB inductor_q10 l={lfa}
 VSUPIB VDDIB 0 {vdd}
-IIGMB VDDIB IGMB pulse(0 40u 1u 1n 1n 10u 20u)
+IIGMB VDDIB IGMB pulse(0 160u 1u 1n 1n 10u 20u)
 VPDXB PDXB 0 pulse({vdd} 0 1u 1n 1n 10u 20u)
 XB GPB GNB SPB SNB DPB DNB IGMB PDXB 0 lacmix_gm
 CCPB DPB SBPB 3p

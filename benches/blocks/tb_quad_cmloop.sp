@@ -3,17 +3,17 @@
 * copy 2 a shunt current, at the same break; T = (Tv Ti - 1) / (Tv + Ti + 2).
 * Copy 3 gives the IF pole: a differential test current into the IF pins, fixture on them.
 * Copy 4 is power-down (PDB low, bias currents zero): the quad's and the OTA's supply currents, VG pulled to VDD.
-* Stand-ins for the rest of the macro (bench only): fold inductors of 5 nH (Q = 10), ideal IVG = 10 uA
+* Stand-ins for the rest of the macro (bench only): the macro's fold inductors LFA and LFB (Q = 10), ideal IVG = 10 uA
 * sink from VG, ideal IOTA = 10 uA sink, VREF = 0.1167 V ideal.
-.include spice/inductor_q10.spice
+.include spice/lacmix.spice
 .include benches/fixtures.spice
 
 .subckt qbench VDDQ VDDO VGO VGQ IFP IFN ivg=10u iota=10u pdbv=1
-XLFAP VDDQ DP inductor_q10 l=5n
-XLFAN VDDQ DN inductor_q10 l=5n
-XLFBP VDDQ SBP inductor_q10 l=5n
-XLFBN VDDQ SBN inductor_q10 l=5n
-Xquad DP DN SBP SBN LOP LON VGQ IFP IFN VDDQ lacmix_quad
+XLFAP VDDQ DP inductor_q10 l={lfa}
+XLFAN VDDQ DN inductor_q10 l={lfa}
+XLFBP VDDQ SBP inductor_q10 l={lfb}
+XLFBN VDDQ SBN inductor_q10 l={lfb}
+Xquad DP DN SBP SBN LOP LON VGQ IFP IFN PDB VDDQ 0 lacmix_quad
 Xload IFP IFN CMS 0 lacmix_ifload
 Xota CMS VREF VGO IOTA PDB VDDO 0 lacmix_ota
 IVG VGQ 0 {ivg}

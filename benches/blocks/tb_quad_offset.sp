@@ -1,18 +1,18 @@
 * lacmix block bench quad_offset: IF differential DC offset of quad + IF load + OTA, RF quiet, LO running
-* Stand-ins for the rest of the macro (bench only): LFA = LFB = 5 nH (Q = 10) from VDD, no RF drive,
+* Stand-ins for the rest of the macro (bench only): LFA and LFB (Q = 10) from VDD, the macro's values, no RF drive,
 * ideal IVG = 10 uA sink from VG, ideal IOTA = 10 uA sink, VREF = 0.1167 V, PDB at VDD.
 * The LO's start settles in about 0.1 us here (Clo x R_g = 3.5 ns, CM loop crossing near 9 MHz);
 * window 0.2-0.4 us = 490 LO periods. vos_mv is printed only when the IF common mode drifts by
 * no more than 1 mV across the window. Run with --samples N for mismatch.
-.include spice/inductor_q10.spice
+.include spice/lacmix.spice
 .include benches/fixtures.spice
 
 VDD VDD 0 {vdd}
-XLFAP VDD DP inductor_q10 l=5n
-XLFAN VDD DN inductor_q10 l=5n
-XLFBP VDD SBP inductor_q10 l=5n
-XLFBN VDD SBN inductor_q10 l=5n
-Xquad DP DN SBP SBN LOP LON VG IFP IFN VDD lacmix_quad
+XLFAP VDD DP inductor_q10 l={lfa}
+XLFAN VDD DN inductor_q10 l={lfa}
+XLFBP VDD SBP inductor_q10 l={lfb}
+XLFBN VDD SBN inductor_q10 l={lfb}
+Xquad DP DN SBP SBN LOP LON VG IFP IFN PDB VDD 0 lacmix_quad
 Xload IFP IFN CMS 0 lacmix_ifload
 Xota CMS VREF VG IOTA PDB VDD 0 lacmix_ota
 IVG VG 0 10u

@@ -1,22 +1,22 @@
 * lacmix block bench quad_tran: quad + IF load + OTA, LO running, RF currents into DP/DN
 * Stand-ins for the rest of the macro (bench only): ideal RF currents at f_RF = 2.454 GHz into DP/DN
-* (antiphase, no DC), LFA = LFB = 5 nH (Q = 10) from VDD, ideal IVG = 10 uA sink from VG, ideal
+* (antiphase, no DC), LFA and LFB (Q = 10) from VDD, the macro's values, ideal IVG = 10 uA sink from VG, ideal
 * IOTA = 10 uA sink, VREF = 0.1167 V, PDB at VDD. LO 2.450 GHz from the bench LO source.
 * Settle 0.5 us (the LO start settles in about 0.2 us: Clo x R_g = 3.5 ns, CM loop crossing near 9 MHz),
 * then window 0.5-1.0 us (vsd_min_big_v: the smallest source-drain voltage of the four switches in the window): 2 IF, 1225 LO and 1227 RF periods. Figures printed only when the IF common
 * mode drifts by no more than 1 mV across the window.
-.include spice/inductor_q10.spice
+.include spice/lacmix.spice
 .include benches/fixtures.spice
 .param irf=0.05m aloq=0.3455
 
 VDD VDD 0 {vdd}
-XLFAP VDD DP inductor_q10 l=5n
-XLFAN VDD DN inductor_q10 l=5n
-XLFBP VDD SBP inductor_q10 l=5n
-XLFBN VDD SBN inductor_q10 l=5n
+XLFAP VDD DP inductor_q10 l={lfa}
+XLFAN VDD DN inductor_q10 l={lfa}
+XLFBP VDD SBP inductor_q10 l={lfb}
+XLFBN VDD SBN inductor_q10 l={lfb}
 IRFP DP 0 dc 0 sin(0 {irf} 2.454e9)
 IRFN DN 0 dc 0 sin(0 {-irf} 2.454e9)
-Xquad DP DN SBP SBN LOP LON VG IFP IFN VDD lacmix_quad
+Xquad DP DN SBP SBN LOP LON VG IFP IFN PDB VDD 0 lacmix_quad
 Xload IFP IFN CMS 0 lacmix_ifload
 Xota CMS VREF VG IOTA PDB VDD 0 lacmix_ota
 IVG VG 0 10u

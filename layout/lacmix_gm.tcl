@@ -1,0 +1,279 @@
+# lacmix_gm: the inductively degenerated NMOS pair, its replica bias diode,
+# the DC-block and gate-source MIM caps and the gate-feed resistors.
+#
+# Floorplan (x = 0 is the mirror axis; P half left, N half right; um):
+#
+#   y 40..45   RGP (left end G1P, right end IGM) and RGN (its mirror image),
+#              two straight 142 um rsil bars between VSS substrate taps; IGM on M3 above
+#   y 10..38   CXP | CXN (27.1 um cmim) over the transistors, IGM (M3) and
+#              PDX (M2) up the 4.4 um gap between them
+#   y -9..29   CBP (36.5 um cmim) lower left, CBN lower right; GP, GN on their
+#              Metal5 bottom plates at the side edges
+#   y -9..9    the transistor row in a VSS substrate ring:
+#     Dum | A B B A A B B A | R | A1 B1 | R | B A A B B A A B | Dum
+#     A = two M1 fingers sharing a drain (S G D G S), B = the same for M2,
+#     A1/B1 = one finger of M1/M2 (the 17th), R = two MR fingers, Dum = two
+#     fingers on VSS. Every island is its own diffusion with the same 0.6 um
+#     gap, so each finger sees the same STI on both sides. The right half is
+#     the left half mirrored with A and B swapped: the pair units' centroids
+#     fall on the axis for both devices, MR's on the axis exactly, and the two
+#     single fingers leave M1 and M2 0.04 um either side of it (17 is odd, so
+#     an exact common centroid in one row has no solution).
+#     Sources and drains: M1 strips down to four M2 rails, DP, DN, SN, SP from
+#     the row down under the left half and DN, DP, SP, SN under the right.
+#     Gates contact at the top: M1 stubs up to the M2 rails G1P, G1N (G1N, G1P
+#     under the right half) and IGM. So the right half is the left one
+#     mirrored with P and N swapped, wiring included; the rails change places
+#     in a twist at the axis (one of each pair on an M3 jumper). MR's sources
+#     and the dummies go on to the ring.
+#     MPD lies on its side above the IGM rail at the axis.
+#   DP, SP leave the rails at the left end for the pins on the bottom edge
+#   (Metal3) and SP climbs on Metal5 to CXP's bottom plate; DN, SN mirror that
+#   on the right. G1P and G1N leave at their ends up a via stack to TopMetal1,
+#   which joins the top plates of CBP and CXP (CBN and CXN) and RGP's end.
+
+# Place CHILD with its own origin at (x, y) um (the generators centre a device on it).
+proc gm_put {parent child x y {orient 0}} {
+    load $parent -silent
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $child child 0 0 $orient
+}
+
+# A via stack from metal FROM to metal TO (2..6) over one box, with its metal pads.
+proc gm_stack {from to x1 y1 x2 y2} {
+    set vias {2 via2 3 via3 4 via4 5 via5}
+    for {set m $from} {$m <= $to} {incr m} { wire metal$m $x1 $y1 $x2 $y2 }
+    for {set m $from} {$m < $to} {incr m} {
+        set v [dict get $vias $m]
+        if {$m == 5} {
+            # TopVia1 needs a wider metal surround than the lower vias
+            wire $v [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+        } else {
+            wire $v [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+        }
+    }
+}
+
+# A ptap strip (substrate contact with its metal1) in a box.
+proc gm_tap {x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    sg13g2::subconn_draw
+}
+
+proc draw_lacmix_gm {} {
+    set w 3.2 ;# finger width (um), L 0.13 um: the schematic's unit finger
+    mkdev sg13_lv_nmos gm_pair   w $w l 0.13 nf 2 topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0
+    mkdev sg13_lv_nmos gm_single w $w l 0.13 nf 1 topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0
+    mkdev sg13_lv_nmos gm_mpd    w 1.0 l 0.13 nf 1 topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0
+    mkdev cap_cmim gm_cb w 36.5 l 36.5 wmax 75 lmax 75 doports 0
+    mkdev cap_cmim gm_cx w 27.1 l 27.1 wmax 75 lmax 75 doports 0
+    mkdev rsil gm_rg w 0.5 l 142 guard 0 bar 0 doports 0
+    load lacmix_gm -silent
+
+    # Row geometry (device origin at y = 0): diffusion -1.695..1.505, S/D
+    # strips -1.625..1.435 (0.26 wide), gate pads 1.645..1.805 at the top.
+    set gap 0.6 ;# diffusion gap between islands
+    set wp 1.32 ;# width of a two-finger island
+    set ws 0.81 ;# width of a one-finger island
+    # rails (M2): name lo hi; source and drain rails as under the left half
+    # (under the right half a net takes its twin's place: DN that of DP, ...)
+    set rail {DP {-3.2 -2.0} DN {-4.8 -3.6} SN {-6.4 -5.2} SP {-8.0 -6.8}
+              G1P {2.4 3.0} G1N {4.0 4.6} IGM {5.1 5.7}}
+    # (the gate rails 1 um apart: G1P and G1N run side by side for 45 um)
+    set ringlo -9.3 ;# bottom of the substrate ring (its M1 reaches -9.35)
+    set ringhi 8.4  ;# top ring strip starts here
+
+    # Left half, from the centre outward: kind (A B R), unit size.
+    # Right half: the same with A and B swapped.
+    set left {A1 1 R 2 A 2 B 2 B 2 A 2 A 2 B 2 B 2 A 2 D 2}
+    set isl {}
+    set x 0.0
+    set first 1
+    foreach {k n} $left {
+        set wd [expr {$n == 2 ? $wp : $ws}]
+        if {$first} { set x [expr {$gap / 2.0 + $wd / 2.0}]; set first 0 } else {
+            set x [expr {$x + $wd / 2.0}]
+        }
+        set kr [string map {A B B A} $k]
+        lappend isl [list $k [expr {-$x}] $n] [list $kr $x $n]
+        set x [expr {$x + $wd / 2.0 + $gap}]
+    }
+    set xend [expr {$x - $gap}] ;# outer diffusion edge of the dummies
+
+    foreach it $isl {
+        lassign $it k cx n
+        if {$n == 2} {
+            gm_put lacmix_gm gm_pair $cx 0
+            set d [list $cx]
+            set s [list [expr {$cx - 0.51}] [expr {$cx + 0.51}]]
+            # join the two gate pads
+            wire metal1 [expr {$cx - 0.385}] 1.645 [expr {$cx + 0.385}] 1.805
+        } else {
+            gm_put lacmix_gm gm_single $cx 0
+            # the single finger's source faces the axis
+            set sgn [expr {$cx < 0 ? 1 : -1}]
+            set s [list [expr {$cx + $sgn * 0.255}]]
+            set d [list [expr {$cx - $sgn * 0.255}]]
+        }
+        switch $k {
+            A - A1 { set dn DP; set sn SP; set gn G1P }
+            B - B1 { set dn DN; set sn SN; set gn G1N }
+            R      { set dn IGM; set sn VSS; set gn IGM }
+            D      { set dn VSS; set sn VSS; set gn VSS }
+        }
+        # gate stub up to its rail (the dummies' to the ring); under the
+        # right half G1N takes G1P's rail and G1P G1N's
+        if {$gn eq "VSS"} { set gtop [expr {$ringhi + 0.1}] } else {
+            set rn [expr {$cx > 0 ? [string map {P N N P} $gn] : $gn}]
+            lassign [dict get $rail $rn] glo gtop
+        }
+        wire metal1 [expr {$cx - 0.15}] 1.645 [expr {$cx + 0.15}] $gtop
+        if {$gn ne "VSS"} {
+            wire via1 [expr {$cx - 0.1}] [expr {$glo + 0.1}] [expr {$cx + 0.1}] [expr {$gtop - 0.1}]
+        }
+        # source and drain strips down to their rails (VSS: to the ring)
+        foreach net [list $dn $sn] xs [list $d $s] {
+            foreach sx $xs {
+                if {$net eq "VSS"} {
+                    wire metal1 [expr {$sx - 0.13}] [expr {$ringlo + 0.1}] [expr {$sx + 0.13}] -1.5
+                } elseif {$net eq "IGM"} {
+                    # the replica's drain joins its own gate on M2: a diode
+                    wire via1 [expr {$sx - 0.1}] 0.4 [expr {$sx + 0.1}] 1.2
+                    wire via1 [expr {$sx - 0.1}] 1.7 [expr {$sx + 0.1}] 2.0
+                    wire metal2 [expr {$sx - 0.15}] 0.35 [expr {$sx + 0.15}] 2.05
+                } else {
+                    # under the right half a net takes its twin's rail
+                    set rn [expr {$cx > 0 ? [string map {P N N P} $net] : $net}]
+                    lassign [dict get $rail $rn] lo hi
+                    wire metal1 [expr {$sx - 0.13}] $lo [expr {$sx + 0.13}] -1.5
+                    wire via1 [expr {$sx - 0.1}] [expr {$lo + 0.1}] [expr {$sx + 0.1}] [expr {$hi - 0.1}]
+                }
+            }
+        }
+    }
+
+    # Rails. The P nets leave at the left end, the N nets at the right end.
+    # At the axis each pair of rails twists: DN, SN and G1N step across on M2,
+    # DP, SP and G1P on an M3 jumper over them (clear of A1's and B1's vias;
+    # the source twist sits 0.3 um right, clear of B1's source via).
+    set xa [expr {$xend - 0.2}] ;# past the outermost active strip
+    foreach {p n ex j} {DP DN 24.4 0.0 SP SN 27.0 0.3 G1P G1N 30.0 0.0} {
+        lassign [dict get $rail $p] plo phi ;# P's rail on the left, N's on the right
+        lassign [dict get $rail $n] nlo nhi ;# N's rail on the left, P's on the right
+        wire metal2 -$ex $plo [expr {$j - 0.45}] $phi
+        wire metal2 -$xa $nlo [expr {$j + 0.2}] $nhi
+        wire metal2 [expr {$j - 0.2}] [expr {min($plo, $nlo)}] [expr {$j + 0.2}] [expr {max($phi, $nhi)}]
+        wire metal2 [expr {$j - 0.2}] $plo $ex $phi
+        wire metal2 [expr {$j + 0.45}] $nlo $xa $nhi
+        wire via2 -1.6 [expr {$plo + 0.1}] -1.2 [expr {$phi - 0.1}]
+        wire metal3 -1.7 [expr {min($plo, $nlo)}] -1.1 [expr {max($phi, $nhi)}]
+        wire metal3 -1.7 $nlo 1.7 $nhi
+        wire via2 1.2 [expr {$nlo + 0.1}] 1.6 [expr {$nhi - 0.1}]
+    }
+    lassign [dict get $rail IGM] lo hi; wire metal2 -3.0 $lo 3.0 $hi
+
+    # Substrate ring around the row
+    set rx [expr {$xend + 1.5}]
+    gm_tap -$rx $ringlo [expr {-$rx + 0.3}] [expr {$ringhi + 0.3}]
+    gm_tap [expr {$rx - 0.3}] $ringlo $rx [expr {$ringhi + 0.3}]
+    gm_tap -$rx $ringlo $rx [expr {$ringlo + 0.3}]
+    gm_tap -$rx $ringhi $rx [expr {$ringhi + 0.3}]
+
+    # MPD on its side above the IGM rail: drain (lower strip) down to IGM,
+    # source (upper strip) up to the ring, gate pad to the right for PDX.
+    lassign [dict get $rail IGM] ilo ihi
+    set ym [expr {$ihi + 1.4}]
+    gm_put lacmix_gm gm_mpd 0 $ym 90
+    wire metal1 -0.335 [expr {$ilo + 0.1}] 0.335 [expr {$ym - 0.125}]
+    wire via1 -0.25 [expr {$ilo + 0.1}] 0.25 [expr {$ihi - 0.1}]
+    wire metal1 -0.335 [expr {$ym + 0.125}] 0.335 [expr {$ringhi + 0.1}]
+    wire metal1 0.545 [expr {$ym - 0.2}] 1.2 [expr {$ym + 0.2}]
+    wire via1 0.8 [expr {$ym - 0.15}] 1.15 [expr {$ym + 0.15}]
+
+    # Caps, mirrored about the axis: CB (36.5 um, M5 37.7 um square) in the
+    # lower corners, CX (27.1 um, M5 28.3 um) above the row, 4.4 um apart.
+    # Top plates (TopMetal1) are G1P / G1N; bottom plates (Metal5) GP / SP.
+    gm_put lacmix_gm gm_cb -50.65 9.85
+    gm_put lacmix_gm gm_cb 50.65 9.85
+    gm_put lacmix_gm gm_cx -16.55 24.35
+    gm_put lacmix_gm gm_cx 16.55 24.35
+    foreach sg {-1 1} {
+        # x' = sg * x: the left half is drawn for sg = -1, the right for +1
+        set X [list apply {{sg a b} {
+            set a [expr {$sg * $a}]; set b [expr {$sg * $b}]
+            return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]}} $sg]
+        set P [expr {$sg < 0}] ;# 1 on the P half
+        # G1P/G1N: rail end, stack up to TopMetal1, which joins CB's and CX's top plates
+        lassign [{*}$X 28.0 30.0] a b; gm_stack 2 6 $a 1.9 $b 5.1
+        lassign [{*}$X 28.0 33.0] a b; wire metal6 $a 1.9 $b 5.1
+        lassign [{*}$X 28.0 30.0] a b; wire metal6 $a 1.9 $b 11.8
+        # SP/SN: rail end, stack up to Metal5, straight up into CX's bottom plate,
+        # and down on Metal3 to the pin on the bottom edge
+        set srail [dict get $rail SP] ;# SN takes SP's place on the right
+        lassign [{*}$X 25.2 27.0] a b
+        gm_stack 2 5 $a [lindex $srail 0] $b [lindex $srail 1]
+        wire metal5 $a [lindex $srail 0] $b 10.8
+        wire metal3 $a -10.5 $b [lindex $srail 1]
+        # DP/DN: rail end, down on Metal3 to the pin on the bottom edge
+        set drail [dict get $rail DP]
+        lassign [{*}$X 23.2 24.4] a b
+        wire metal3 $a -10.5 $b [lindex $drail 1]
+        wire via2 [expr {$a + 0.1}] [expr {[lindex $drail 0] + 0.1}] [expr {$b - 0.1}] [expr {[lindex $drail 1] - 0.1}]
+        # GP/GN: CB's bottom plate out to the side edge on Metal5
+        lassign [{*}$X 69.5 78.6] a b; wire metal5 $a 8.85 $b 10.85
+    }
+
+    # Gate-feed resistors: two straight rsil bars, RGN the mirror image of RGP
+    # (offset 3 um either way so that the ends do not meet), with substrate
+    # taps below, between and above them (the generator's own guard ring
+    # breaks EXTB.c and Cnt.b, so it is off).
+    # RGP: G1P at its left end, IGM at its right; RGN: IGM left, G1N right.
+    set r1 40.5
+    set r2 [expr {$r1 + 2.02}]
+    gm_put lacmix_gm gm_rg -3.0 $r1 90
+    gm_put lacmix_gm gm_rg 3.0 $r2 90
+    # taps 0.86 um off a body's axis: its EXTBlock (0.43), EXTB.c (0.31), pSD (0.07) and 0.05 to spare
+    foreach y [list [expr {$r1 - 1.16}] [expr {$r1 + 0.86}] [expr {$r2 + 0.86}]] {
+        gm_tap -66.0 $y 66.0 [expr {$y + 0.3}]
+    }
+    foreach {sg y} [list -1 $r1 1 $r2] {
+        set X [list apply {{sg a b} {
+            set a [expr {$sg * $a}]; set b [expr {$sg * $b}]
+            return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]}} $sg]
+        # gate end (outer): M2 out of the guard ring, stack to TopMetal1,
+        # TopMetal1 down to CB's top plate
+        lassign [{*}$X 74.0 76.6] a b; wire metal2 $a [expr {$y - 0.3}] $b [expr {$y + 0.3}]
+        lassign [{*}$X 76.6 78.6] a b; gm_stack 2 6 $a [expr {$y - 1.0}] $b [expr {$y + 1.0}]
+        wire metal6 $a 26.0 $b [expr {$y + 1.0}]
+        lassign [{*}$X 67.0 78.6] a b; wire metal6 $a 26.0 $b 27.9
+        # IGM end (inner, at the other side): M2 out of the ring, Metal3 up to the IGM line
+        lassign [{*}$X -70.6 -68.0] a b; wire metal2 $a [expr {$y - 0.3}] $b [expr {$y + 0.3}]
+        lassign [{*}$X -70.5 -69.7] a b
+        wire via2 [expr {$a + 0.1}] [expr {$y - 0.2}] [expr {$b - 0.1}] [expr {$y + 0.2}]
+        wire metal3 $a [expr {$y - 0.3}] $b 45.0
+    }
+    # IGM: the rail up the gap between CXP and CXN on Metal3 to the line over the resistors
+    wire metal3 -70.5 44.2 70.5 45.0
+    wire metal3 -1.2 $ilo -0.6 46.0
+    wire via2 -1.1 [expr {$ilo + 0.1}] -0.7 [expr {$ihi - 0.1}]
+    # PDX: MPD's gate up the same gap on Metal2 to the top edge
+    wire metal2 0.75 [expr {$ym - 0.2}] 1.2 46.0
+    # VSS: the row's ring up to the resistors' taps on Metal1 (across both bars)
+    wire metal1 -0.3 $ringhi 0.3 [expr {$r2 + 1.16}]
+
+    # Inner nets named as in the schematic (probes), then the ports in order
+    foreach n {G1P G1N} {
+        lassign [dict get $rail $n] lo hi
+        box values 0um ${lo}um 0um ${hi}um
+        label $n c metal2
+    }
+    pin GP metal5 -78.6 8.85 -77.6 10.85 1
+    pin GN metal5 77.6 8.85 78.6 10.85 2
+    pin SP metal3 -27.0 -10.5 -25.2 -9.5 3
+    pin SN metal3 25.2 -10.5 27.0 -9.5 4
+    pin DP metal3 -24.4 -10.5 -23.2 -9.5 5
+    pin DN metal3 23.2 -10.5 24.4 -9.5 6
+    pin IGM metal3 -1.2 45.0 -0.6 46.0 7
+    pin PDX metal2 0.75 45.0 1.2 46.0 8
+    pin VSS metal1 -5.0 $ringlo 5.0 [expr {$ringlo + 0.3}] 9
+}
