@@ -56,6 +56,17 @@ name the run that made them (command, corner, netlist).
 
 ## Bias (lacmix_bias)
 
+- **The four-finger Gm replica made the bias wake slow: 0.421 us at ss_cold**,
+  over the 0.3 us budget (`signoff sim signoff/lacmix.toml bias_wake --corner
+  ss_cold`, schematic). Cause: IGM rose from 40 to 160 uA (review R3-5), so
+  MPGM grew from 80 to 320 um and VPB carried about 2.3 times the gate area;
+  the start-up injector MST pulls VPB down only through VNB, and as VNB rises
+  the detector MDET pulls the injector's gate X back down (to 0.6-0.7 V), so
+  VPB slewed on a few uA for 0.3 us. A wider MST (2 um) changed nothing
+  (0.4295 us). Fix: a second injector MST2 from VPB straight to VSS, gated by
+  X, which does not lift VNB: 0.064-0.138 us over the five corners (`bias_wake`,
+  schematic). The planted start-up fault now removes both injectors.
+
 - **VREF = I x R spread from -28 % to +37 % over the corners.** Cause: with a
   constant-gm current I x R goes as 1/(mu Cox R), and rsil's corner and
   temperature coefficient did not cancel the mobility. Fix: VREF is the Vsg of
@@ -76,6 +87,29 @@ name the run that made them (command, corner, netlist).
   bias_wake row, whose bench prints no settling time for a core that stayed off.
 
 ## Simulation cost
+
+- **An extraction written finger by finger costs about four times the
+  schematic in every transient.** Magic writes each MOS finger as a device: the
+  drawn Gm cell has 43, the quad 82 and the OTA 47 against 4, 21 and 13 on the
+  schematics. The gain bench at tt (1 us, f_RF = 2.454 GHz) took 13.0 minutes
+  with every multi-finger device split into single fingers, against 3.1
+  minutes on the schematic (runs by hand on the same decks, `signoff sim
+  signoff/lacmix.toml gain --corner tt -j 1`, schematic and a split copy).
+  Fix: lacmix.merge joins the fingers that stand in parallel (same gate, body,
+  length and diffusion nets) into one device with their summed width, junction
+  areas and perimeters, keeping every extracted capacitor and net, and
+  signoff/lacmix.toml takes that netlist (`extracted` of each drawn cell).
+  The gain bench at tt on the extracted core then took 131 s. The joined
+  netlist draws one mismatch sample a device, as the schematic's multi-finger
+  devices do (next note).
+- **A multi-finger device draws one length mismatch.** The kit's mismatch
+  model gives each instance a length error of 2 nm sigma that does not shrink
+  with its fingers, besides the area-scaled threshold term. The Gm input
+  current's spread over 20 seeds at ss_cold read 7.1 % on the schematic (M1 one
+  17-finger instance) and 5.5 % on the drawn cell's finger-by-finger extraction
+  (`signoff run signoff/lacmix_gm.toml`, row gm_current_spread). The joined
+  netlist of the macro's benches reads as the schematic does, the pessimistic
+  side; the offset row (0.67 mV against 8 mV on the schematic) has the margin.
 
 - **One whole-mixer transient of 2 us took over 7 minutes and was cut off.**
   Cause: with reltol = 1e-4 and the default chgtol and trtol, the charge-based
@@ -105,6 +139,45 @@ name the run that made them (command, corner, netlist).
   header of names, which lacmix.measure requires.
 
 ## Whole mixer
+
+- **With the LO running in power-down the macro drew 47.4 uA at ff_hot**, and
+  the gates, held at VDD through 2 kohm, swung with the LO to about VDD + 0.29 V
+  (1.39 V to the IF drains near 0 V, on 1.2 V devices; review R3-2). Cause: Clo
+  couples the whole LO onto the gates, and at its negative peaks the switches
+  see 0.3 V of Vsg with 1.1 V across them. Fix: MPS, a 40 um PMOS between the
+  two gate groups GP and GN, on while PDB is low: 1.55 uA with the LO running,
+  and 1.2485 V the largest voltage across two terminals of any sg13_lv device
+  (the switch MB1, drain to gate; `signoff sim signoff/lacmix.toml pdcurrent
+  --corner ff_hot`, schematic). Active, its gate at VDD sits above every gate
+  voltage, so it stays off.
+- **The fold tanks resonated above the band**: the differential impedance at
+  DP/DN peaked at 3.6 GHz on the schematic and 2.85 GHz on the extracted core
+  with LFA 20 nH and LFB 18 nH (review R3-3; bench fold_tank, tt). Cause: Cc
+  (22 ohm at 2.44 GHz) makes DP and SBP one node, so LFA and LFB stand in
+  parallel (9.5 nH) across both nodes' capacitance, and that tank was still
+  inductive in the band, taking RF current from the switches. Fix: LFA 28 nH
+  and LFB 26 nH (13.5 nH in parallel): the peak at 2.42-2.455 GHz over the five
+  corners on the extracted core. The gain at tt, 2.454 GHz rose from 8.28 dB
+  (schematic, old tanks) to 9.27 dB (extracted core, new tanks).
+- **The gain missed the plan's 7.5 dB at ff_cold, 2.48 GHz: 7.38 dB**
+  (extracted core, `signoff sim signoff/lacmix.toml gain --corner ff_cold --at
+  frf=2.48e9`; review R3-4). Cause: rsil is lowest there (bcs and cold), and
+  R_a sets the gain. Fix: R_a 541 -> 597 ohm (170 um) and C_L 5.9 -> 5.3 pF,
+  so the IF pole stays.
+- **The drawn OTA read 80 uA and 14-20 % less gm than its schematic.** Cause:
+  the schematic drew MN3 and MN4 as one 6 um finger, which runs above its 6:1
+  ratio against the 1 um diodes; the drawing interdigitates six 1 um fingers,
+  the intended ratio. Fix: the schematic now says ng = 6 as drawn; the loop
+  still has 8.1-11.3 dB of DC gain and 94-106 deg of phase margin
+  (`cmloop`, five corners, extracted core).
+- **A faulted drawing cannot be extracted by `signoff extract`**: it matches
+  the layout against the schematic first and refused the OTA with its input
+  pins swapped ("nets wired differently"). So each planted OTA fault changes
+  the schematic and the drawing alike, and the OTA's own configuration catches
+  it on its rows (the reversed feedback on ota_gm, the missing VG pull-up on
+  ota_pd_pullup). At the macro, the same reversal at the top level left the
+  cmloop bench with no figure ("not negative feedback", the specification's
+  no-value case) rather than a figure that fails.
 
 - **The common-mode loop gain fell below 0 dB at ss_cold in the whole mixer**,
   so the loop never crossed 0 dB and cm_phase_margin had no value
