@@ -4,6 +4,8 @@
 * and the input network's voltage gain q_in (gate-source over pin voltage).
 * The quad is stood in for by Cc = 3 pF (ideal, bench only), LFB to VDD, 150 ohm from each SB node
 * to VDD (the on-switches' 1/gm, an AC ground) and 0.3 pF from each SB node to VSS.
+* M1's gm and Vdsat come from device probes (@n.xgm.xm1...), which name the schematic's
+* devices: run it with --schematic (signoff sim signoff/lacmix.toml gm_ac --schematic).
 .include spice/lacmix.spice
 * Lumped inductors per side (Q = 10): Lg, Ls set the match; LFA drain fold; LFB quad source fold.
 * Lg, Ls, LFA and LFB are the macro's own values (.param lines of spice/lacmix.spice).

@@ -15,7 +15,7 @@ constant-gm bias with start-up and power-down complete it.
 
 ```
  VDD ─────┬──────────────┬──────────────────────────────────────┐
-          LFA (20 nH)     LFB (18 nH)                            │
+          LFA (28 nH)     LFB (26 nH)                            │
  RFP ─Lg─┐│  Cc (cmim)    │                                       │
  RFN ─Lg─┤│  ┌──||──┐     │     LOP/LON ─Clo─┐                    │
      [lacmix_gm]─DP/DN─┘  └─SBP/SBN─[lacmix_quad]── IFP/IFN ──┬── IF amplifier
@@ -27,8 +27,33 @@ constant-gm bias with start-up and power-down complete it.
 
 Leaf cells are hand-written xschem schematics in `cells/`; the top level is
 `spice/lacmix.spice` (ports VDD VSS PD RFP RFN LOP LON IFP IFN), with the
-lumped inductors (Q = 10 at 2.45 GHz, outside the drawn core) and a 0 V probe
-in the bias cell's supply. PD high powers the macro down.
+lumped inductors (Q = 10 at 2.45 GHz, outside the drawn core), a 0 V probe
+in the bias cell's supply and the route loads between the drawn cells. PD high
+powers the macro down; the LO may keep running then.
+
+## The drawn core
+
+The transconductor, the quad with its coupling and LO capacitors, and the OTA
+are drawn by one Magic Tcl script, `layout/lacmix_core.tcl`, with the kit's
+device generators: each cell's placement and straight wires are in
+`layout/CELL.tcl`. The bias and the IF load stay on their schematics. Each
+drawn cell has its own configuration (`signoff/CELL.toml`: DRC with the kit's
+KLayout deck, LVS, extraction of capacitance, and a row on the cell alone);
+the macro's sign-off simulates every drawn cell from its extraction, with the
+fingers that stand in parallel joined into one device (`lacmix.merge`).
+
+| Cell | Size | What the drawing holds |
+|---|---|---|
+| lacmix_gm | 157 x 57 um | M1/M2 interdigitated in one row, the replica's four fingers in two pairs about its centre, end dummies; CB/CX cap pairs and the gate-feed rsil mirrored |
+| lacmix_quad | 104 x 108 um | the 16 switch units and 2 dummies in one row, X A B D C C D B A \| A B D C C D B A X, the replicas and the power-down short at the centre; Cc and Clo pairs mirrored; VDD-shielded signal tracks; substrate ring on VSS |
+| lacmix_ota | 130 x 85 um | the input pair common-centroid (A B B A A B B A with dummies), the 6:1 NMOS mirrors interdigitated about the pair's centre line, MP5/MP6 interdigitated; the two 6 pF compensation capacitors |
+
+![lacmix_gm](docs/layout_lacmix_gm.png)
+![lacmix_quad](docs/layout_lacmix_quad.png)
+![lacmix_ota](docs/layout_lacmix_ota.png)
+
+The pictures are written by `$PYTHON_EXE layout/png.py` from the GDS that
+`make gds` draws (GDS is never committed).
 
 ## Results
 
@@ -68,20 +93,24 @@ On a fresh machine (the tools below are installed, `pip install -r
 requirements.txt` done):
 
     make typ      # the whole mixer on transistors at tt, RF 2.454 GHz, LO 2.450 GHz
-    make test     # known-answer tests of the measurements, then the sign-off run
+    make test     # known-answer tests, each drawn cell's configuration, then the sign-off run
 
 `make corners` runs every row's bench at every corner of its row, `make mc`
-the offset's 40 fixed-seed mismatch samples at ss_cold. `make layout`,
-`make model` and `make datasheet` are not built yet: each says so and names
-its pending item.
+the offset's 40 fixed-seed mismatch samples at ss_cold, `make layout` draws
+the core and runs each drawn cell's own configuration (DRC, LVS, extraction,
+its row). `make model` and `make datasheet` are not built yet: each says so
+and names its pending item. lacmix has no logic beyond the power-down
+inverters inside the bias cell, so it has no synthesis or OpenROAD flow.
 
 ## Tools the project needs
 
 ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem (netlists the
-leaf cells at build time), Python 3 with the packages of `requirements.txt`,
-and `signoff`, the project's sign-off. `make test` runs
-`signoff run signoff/lacmix.toml`; its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+leaf cells at build time), Magic (draws the core), KLayout (signoff's DRC;
+its Python module draws the README's pictures), Python 3 with the packages of
+`requirements.txt`, and `signoff`, the project's sign-off. `make test` runs
+`signoff run` on each drawn cell's configuration and then
+`signoff run signoff/lacmix.toml`; each run's last line is its verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which CI prints: each unmet row with its best
 figure and reason, and each part of the brief not built yet.
 
@@ -90,9 +119,10 @@ figure and reason, and each part of the brief not built yet.
 | Folder | What |
 |---|---|
 | `cells/` | the five leaf cells (xschem) |
-| `spice/` | the top level and the lumped inductor |
+| `spice/` | the top level (inductor values, route loads) and the lumped inductor |
+| `layout/` | the Magic script of the drawn core, one file a cell, and the pictures' generator |
 | `benches/` | one ngspice deck per row, the fixtures; `benches/blocks/` the block benches |
-| `lacmix/` | measurements (`measure.py`) and the benches' post scripts (`post.py`) |
-| `tests/` | known-answer tests; their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the specification's limits (locked copy) and the pending list |
+| `lacmix/` | measurements (`measure.py`), the benches' post scripts (`post.py`), the README's table (`results.py`) and the extraction's finger joining (`merge.py`) |
+| `tests/` | known-answer tests; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `signoff/` | the configuration, each drawn cell's configuration, the specification's limits (locked copy) and the pending list |
 | `docs/` | design notes (each failure, its cause and fix) and the review table |

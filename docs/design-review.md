@@ -3,7 +3,8 @@
 The project's record of the faults found in the plan: for each, the bench,
 figure or test that shows it closed, and its status. DR1 to DR12 are the
 review of the plan (lacmix design review of the plan); R2-1 and R2-2 are the
-cases of the second review of the plan. "Closed" means the named run was made
+cases of the second review of the plan; R3-1 to R3-8 are the review of the
+first cut, before the core was drawn. "Closed" means the named run was made
 and shows it; "open" items stand in signoff/pending.
 
 | Fault | What shows it closed | Status |
@@ -22,6 +23,14 @@ and shows it; "open" items stand in signoff/pending.
 | DR12 the CI budget | CI's measured time and the slowest bench, in each closing note | open: `bash .ci/run` took 63 minutes on 8 cores (3767 s for `make test`), about 400 core-minutes against 200; the slowest bench is wakeup, about 28 minutes a corner (a 1 us live run and a 4.1 us released run); a 1 us transient takes about 4-5 core-minutes against the plan's 2 (pending) |
 | R2-1 the wake-up row passes when the bias never starts | tb_wakeup.sp runs the corner's live active state first; lacmix.post prints t_wake_us only when the released run ends within 2 % (bias current) and 10 mV (IF common mode) of it, and every LO-running bench prints ibias_ua and no figure with the bias off | fixed: the live reference and the two guards, with tests/test_post.py cases for a drifting and a dead-bias run |
 | R2-2 no voltage left for the common-mode sense | lacmix_ifload returns each R_a to VSS and senses through 5 kohm from each pin to CMS with 1.25 kohm from CMS to VSS (CMS = V_CM/3); if_cm_v and vg_v printed by the gain bench | fixed: IF common mode 0.327-0.369 V with the LO running; gain 6.83-8.83 dB (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
+| R3-1 lacmix_quad had no VSS port | lacmix_quad has VSS (and PDB) ports; its gate-feed rsil bodies sit on VSS; the drawn cell's substrate ring is on VSS; the top level and the quad block benches connect them | closed: `signoff run signoff/lacmix_quad.toml` passes drc, lvs and pex with the ring on VSS; the quad block benches run on the new ports (`quad_cmloop`, tt, extracted core: 94.5 deg, loop gain 11.9 dB) |
+| R3-2 power-down with the LO running: 47.4 uA, gates to VDD + 0.29 V | MPS, a 40 um PMOS across the two gate groups, on in power-down; the pdcurrent bench prints i_pd_lo_ua and vmax_pd_lo_v, the largest voltage across any two terminals of any sg13_lv device (a 200 ns run with the LO running, every node saved over its last 20 ns); project rows pd_lo_current (<= 20 uA) and pd_lo_vmax (<= 1.32 V) at ff_hot | closed: 1.55 uA and 1.2485 V (switch MB1, drain to gate) at ff_hot (`signoff sim signoff/lacmix.toml pdcurrent --corner ff_hot`, schematic); the sign-off run's figures on the extracted core are in the README |
+| R3-3 fold tanks above the band | bench fold_tank (differential impedance at DP/DN, LO static in balance, whole macro on the extracted core) prints f_peak_ghz; project row fold_tank (2.35-2.55 GHz) at every corner; LFA 28 nH and LFB 26 nH; the comment in spice/lacmix.spice corrected | closed: the peak sat at 2.85 GHz with 20/18 nH and now at 2.42-2.455 GHz over the five corners (`signoff sim signoff/lacmix.toml fold_tank`, extracted core) |
+| R3-4 gain margin 0.83 dB | project rows gain_budget (>= 7.5 dB at every corner and band edge), compression_budget (<= 0.5 dB) and s11_budget (<= -10 dB); the re-centred tanks and R_a 597 ohm (C_L 5.3 pF keeps the IF pole) | closed on the runs named: gain 8.12 dB worst (ff_cold, 2.48 GHz) to 11.37 dB (ss_hot, 2.40 GHz); gain drop 0.054 dB at ff_hot (with R_a 541 ohm); S11 -13.8 dB worst (ff_cold) (`signoff sim signoff/lacmix.toml gain/compression/s11`, extracted core); the sign-off run's figures are in the README |
+| R3-5 the Gm replica one finger outside the array | MR is four of M1's fingers, drawn at the centre of the M1/M2 row (IGM 160 uA); project row gm_current_spread in the Gm cell's own configuration: sigma/mean of one input device's current over 20 seeds at ss_cold, <= 6 % | closed: 5.5 % on the drawn cell's extraction (`signoff run signoff/lacmix_gm.toml`); the schematic reads 7.1 %, since the kit draws one length error a multi-finger instance (design notes, simulation cost) |
+| R3-6 quad block benches with 5 nH folds | the inductor values are .param lines in spice/lacmix.spice, which every block bench includes | closed: no block bench sets an inductor value of its own (`grep inductor_q10 benches/blocks`) |
+| R3-7 the DC sweep cannot catch a missing start-up | bench bias_ramp: supply ramps of 10 ns and 1 us from 0 V, PD low; project row bias_ramp (least bias current over the last 0.5 us, >= 10 uA) at every corner; the planted start-up fault (both injectors removed) stays on bias_wake, the shorter bench, which catches it | closed: 152-291 uA over the corners; with the fault, 0.019 uA at ss_cold on bias_ramp and no settling on bias_wake (`signoff sim signoff/lacmix.toml bias_ramp bias_wake`, schematic) |
+| R3-8 CI cost with the extracted core | where the time went: a finger-by-finger extraction costs about four times the schematic in every transient (gain at tt: 13.0 against 3.1 minutes); the drawn cells' fingers are joined in the netlist the macro simulates (lacmix.merge), every capacitor kept; .ci/run prints the core-minutes summed over runs | see the README for the clean-clone CI run's minutes and core-minutes; nothing the specification's part 3 fixes was cut |
 
 ## Departures from the plan
 
@@ -34,9 +43,14 @@ What the built circuit does otherwise than the architecture, and why:
   10 uA, not 40 uA, and the replica a quarter as wide, which raised the
   common-mode loop gain above 0 dB at ss_cold (lacmix design notes, whole
   mixer).
-- The transconductor's replica is 1:20 in current and 1:17 in width: at
-  L = 0.13 um the input devices, their drains near VDD, carry about 19 % more
-  per finger than the diode (lacmix design notes, transconductor).
-- lacmix_quad has no VSS port: its gate-feed rsil bodies sit on VDD, an AC
-  ground as VSS is; the drawn quad will need the substrate on VSS (layout,
-  pending).
+- The transconductor's input devices, their drains near VDD, carry about 19 %
+  more per finger than the replica diode at L = 0.13 um (lacmix design notes,
+  transconductor): 17:4 in fingers gives 0.8 mA on 160 uA.
+- The transconductor's replica is four of M1's fingers at the centre of the
+  M1/M2 row, fed 160 uA (the plan: a 1:20 diode on 40 uA), review R3-5.
+- lacmix_quad has a PDB port and MPS, a power-down short across its two gate
+  groups (review R3-2), and a VSS port (R3-1).
+- The fold inductors are 28 nH (LFA) and 26 nH (LFB), which centre the one tank
+  that Cc makes of each side's two nodes (R3-3).
+- The drawn cells are simulated from their extraction with the fingers that
+  stand in parallel joined (R3-8).
