@@ -57,35 +57,66 @@ The pictures are written by `$PYTHON_EXE layout/png.py` from the GDS that
 
 ## Results
 
-Every figure below is on the schematic netlists (nothing is drawn yet). The
-table is written by `python3 -m lacmix.results build/signoff/lacmix/spec/values.csv RUN`
-from the values of the run it names; gain is the worst over f_RF = 2.400,
-2.454 and 2.480 GHz at each corner. model_agreement and the two stretch rows
-wait for the Verilog-A model and stand in `signoff/pending`.
+Every figure below is from one run on the extracted core: lacmix_gm,
+lacmix_quad and lacmix_ota simulated from signoff's extraction of their drawn
+layouts (capacitance only, fingers in parallel joined by `lacmix.merge`), the
+bias and the IF load on their schematics, with the route loads of
+`spice/lacmix.spice`. (signoff's values.csv tags each value `schematic`,
+since two cells are not drawn.) The table is written by
+`python3 -m lacmix.results build/signoff/lacmix/spec/values.csv RUN` from that
+run's values; gain is the worst over f_RF = 2.400, 2.454 and 2.480 GHz at each
+corner. model_agreement and the two stretch rows wait for the Verilog-A model
+and stand in `signoff/pending`.
 
-Run: `bash .ci/run` on a clean clone of commit be9b8d1 (its `make test` runs `signoff run signoff/lacmix.toml`), 2026-12-22, verdict SIGNOFF OPEN; netlist: schematic.
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit db71da7 (its
+`make test` runs each drawn cell's configuration, each SIGNOFF PASS, then
+`signoff run signoff/lacmix.toml`), 2026-12-23, verdict SIGNOFF OPEN (only
+model_agreement open); 2103 s on 8 cores, 239.4 core-minutes; netlist:
+extracted core (drawn cells), schematic bias and IF load.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| conversion_gain | >= 6 dB | 8.247 | 6.977 | 8.536 | 8.607 | 6.828 |
-| compression | <= 1 dB | 0.04237 | -0.006665 | 0.01598 | 0.09303 | 0.05099 |
-| rf_match | <= -8 dB | -29.56 | -15.5 | -14.99 | -15.09 | -14.32 |
-| if_offset | sigma <= 8 mV over 40 seeds |  | 0.6719 |  |  |  |
-| wake_up | <= 1.5 us | 0.2141 | 0.3417 | 0.3676 | 0.1752 | 0.1335 |
-| cm_phase_margin | >= 55 deg | 90.05 | 94.78 | 96.47 | 92.72 | 87.55 |
-| active_power | <= 4.4 mW | 3.201 |  |  |  |  |
-| powerdown_current | <= 2 uA |  |  |  | 0.6854 |  |
+| conversion_gain | >= 6 dB | 9.86 | 8.397 | 10.65 | 10.56 | 8.121 |
+| compression | <= 1 dB | 0.04168 | 0.01253 | 0.03349 | 0.06018 | 0.04257 |
+| rf_match | <= -8 dB | -22.96 | -14.97 | -14.33 | -15.07 | -13.81 |
+| if_offset | sigma <= 8 mV over 40 seeds |  | 0.5666 |  |  |  |
+| wake_up | <= 1.5 us | 0.2176 | 0.3241 | 0.3903 | 0.1862 | 0.1303 |
+| cm_phase_margin | >= 55 deg | 94.22 | 102.4 | 100.6 | 94.93 | 91.71 |
+| active_power | <= 4.4 mW | 3.172 |  |  |  |  |
+| powerdown_current | <= 2 uA |  |  |  | 0.6798 |  |
 | model_agreement | <= 0.5 dB | not measured | not measured | not measured | not measured | not measured |
 | iip3 | >= 0 dBm (stretch) | not measured | not measured | not measured | not measured | not measured |
 | noise_figure | <= 14 dB (stretch) | not measured | not measured | not measured | not measured | not measured |
-| bias_startup (project's own) | >= 10 uA | 95.96 | 68.88 | 73.09 | 130.2 | 131.9 |
-| bias_wake (project's own) | <= 0.3 us | 0.1025 | 0.1805 | 0.1545 | 0.0775 | 0.07 |
+| bias_startup (project's own) | >= 10 uA | 211.9 | 151 | 161.4 | 289.9 | 291.5 |
+| bias_wake (project's own) | <= 0.3 us | 0.067 | 0.137 | 0.138 | 0.103 | 0.064 |
+| bias_ramp (project's own) | >= 10 uA | 213.3 | 152.3 | 162.4 | 291.3 | 293.2 |
+| pd_lo_current (project's own) | <= 20 uA |  |  |  | 1.426 |  |
+| pd_lo_vmax (project's own) | <= 1.32 V |  |  |  | 1.246 |  |
+| fold_tank (project's own) | >= 2.35 and <= 2.55 GHz | 2.45 | 2.445 | 2.435 | 2.46 | 2.43 |
+| gain_budget (project's own) | >= 7.5 dB | 9.86 | 8.397 | 10.65 | 10.56 | 8.121 |
+| compression_budget (project's own) | <= 0.5 dB | 0.04168 | 0.01253 | 0.03349 | 0.06018 | 0.04257 |
+| s11_budget (project's own) | <= -10 dB | -22.96 | -14.97 | -14.33 | -15.07 | -13.81 |
 
-Side figures of the same run: IF common mode with the LO running 0.327-0.369 V,
-VG 0.435-0.748 V, input device current 0.530-1.130 mA a side (0.793 at tt),
-common-mode loop 11.1-13.5 dB of DC gain crossing at 3.4-9.8 MHz, supply
-current with PD asserted and the LO running 47.4 uA at ff_hot (over the plan's
-20 uA: pending), with PD at VDD/2 7.0 uA.
+Side figures of the same run: IF common mode with the LO running 0.322-0.370 V,
+VG 0.437-0.746 V (static 0.261-0.592 V), input device current 0.528-1.126 mA a
+side (0.789 at tt), common-mode loop 9.1-12.3 dB of DC gain crossing at
+2.8-8.3 MHz, supply current with PD asserted and the LO running 1.43 uA at
+ff_hot, with PD at VDD/2 7.0 uA; the largest voltage across two terminals of
+any sg13_lv device in power-down with the LO running 1.246 V (a switch, gate to
+IF drain). The three planted faults are caught: the missing start-up by
+bias_wake (this configuration), the reversed common-mode feedback by ota_gm
+and the missing VG pull-up by ota_pd_pullup (signoff/lacmix_ota.toml).
+
+The drawn cells' own configurations in the same run (tt, ss_cold, ff_hot; each
+SIGNOFF PASS with drc, lvs and pex clean):
+
+| Cell | Area | Wiring | Row | Worst value | Limit |
+|---|---|---|---|---|---|
+| lacmix_gm | 8882 um2 | 247 fF | gm_current | 0.730 mA (ss_cold) | 0.5 to 1.3 mA |
+| lacmix_gm | | | gm_current_spread | 5.5 % sigma/mean, 20 seeds (ss_cold) | <= 6 % |
+| lacmix_quad | 11232 um2 | 502 fF | quad_switch_current | 304.8 uA (ss_cold) | 270 to 370 uA |
+| lacmix_ota | 11058 um2 | 170 fF | ota_gm | 574 uS (ff_hot) | 500 to 1000 uS |
+| lacmix_ota | | | ota_pd_pullup | 182 uA (ss_cold) | >= 50 uA |
 
 ## Use
 

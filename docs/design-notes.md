@@ -109,7 +109,18 @@ name the run that made them (command, corner, netlist).
   17-finger instance) and 5.5 % on the drawn cell's finger-by-finger extraction
   (`signoff run signoff/lacmix_gm.toml`, row gm_current_spread). The joined
   netlist of the macro's benches reads as the schematic does, the pessimistic
-  side; the offset row (0.67 mV against 8 mV on the schematic) has the margin.
+  side; the offset row (0.57 mV against 8 mV on the extracted core) has the
+  margin.
+- **Where the sign-off's time goes, on the extracted core** (`bash .ci/run`
+  on a clean clone of db71da7, 2103 s on 8 cores, 239.4 core-minutes, each
+  run's time read from its folder): offset 83 core-minutes (40 seeds of
+  0.7 us), wakeup 75 (five corners of a 1 us live and a 4.1 us released run),
+  gain 40 (15 runs of 1 us), compression 27 (ten), pdcurrent 9, power 3; the
+  .ac, DC and block benches and the drawn cells' DRC, LVS and extraction a few
+  minutes. Nothing that the specification's part 3 fixes (windows, settling,
+  the wake-up's 4 us) was cut, so no figure moved; the slowest corner's
+  extracted wake-up is 0.390 us (ss_hot), under the 0.5 us every LO-running
+  bench settles.
 
 - **One whole-mixer transient of 2 us took over 7 minutes and was cut off.**
   Cause: with reltol = 1e-4 and the default chgtol and trtol, the charge-based
