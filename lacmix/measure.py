@@ -287,17 +287,11 @@ def devices(text, models, others=()):
             globals_.update(w.lower() for w in words[1:])
         elif head.startswith("x"):
             (subckts[current][1] if current else top).append(words)
-        elif head.startswith("."):
-            continue
-        elif current:
-            subckts[current][1].append(words)
 
     found = []
 
     def expand(lines, prefix, mapping):
         for words in lines:
-            if not words[0].lower().startswith("x"):
-                continue
             tokens = [w for w in words[1:] if "=" not in w]
             name, nodes, model = words[0].lower(), [t.lower() for t in tokens[:-1]], tokens[-1].lower()
             path = f"{prefix}{name}"
