@@ -13,6 +13,8 @@ DRAWN := lacmix_gm lacmix_quad lacmix_ota
 GDS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 ROWS := gain compression s11 wakeup cmloop power pdcurrent fold_tank bias_startup bias_wake bias_ramp
+# The Verilog-A model, compiled for the generic x86-64 target (never the host's own CPU).
+OSDI := build/model/lacmix.osdi
 
 .PHONY: all netlist gds extracted typ corners mc test pytest signoff layout model datasheet clean
 all: typ
@@ -27,22 +29,22 @@ build/netlist/%.spice: cells/%.sch
 
 # The whole mixer on transistors at tt, RF 2.454 GHz, LO 2.450 GHz.
 # Two calls: the .ac benches take no f_RF.
-typ: netlist extracted
+typ: netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) gain compression power --corner tt --at frf=2.454e9
 	$(SIGNOFF) sim $(CONFIG) s11 cmloop --corner tt
 
 # Every row's bench at every corner of its row (the offset's mismatch is `make mc`).
-corners: netlist extracted
+corners: netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) $(ROWS) --samples 0
 
 # The offset row: 40 fixed-seed mismatch samples at ss_cold.
-mc: netlist extracted
+mc: netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) offset
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist extracted
+signoff: netlist extracted $(OSDI)
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest layout signoff
@@ -69,11 +71,53 @@ build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice lacmix/
 layout: netlist gds
 	@for c in $(DRAWN); do $(SIGNOFF) run signoff/$$c.toml || exit 1; done
 
-model:
-	@echo "make model: not built yet (pending: lacmix:spec:model_agreement, the Verilog-A model does not exist)" >&2; exit 1
+$(OSDI): model/lacmix.va
+	@mkdir -p build/model
+	openvaf --target_cpu generic -o $@ $<
 
-datasheet:
-	@echo "make datasheet: not built yet (pending: datasheet)" >&2; exit 1
+# The model bench at every corner: block runs, the fit, the transistors' gain and the model's
+# (model/fit.py). Each corner's parameters land in its run folder (fit.json, lacmix_CORNER.model).
+model: netlist extracted $(OSDI)
+	$(SIGNOFF) sim $(CONFIG) model
+
+# The datasheet: docs/datasheet.md and docs/ds_*.png, written by lacmix.datasheet from the values
+# the runs wrote. It reads the sign-off run (build/signoff/lacmix, made by `make signoff` or
+# `make test`; run here when it is missing) and these recorded runs at tt, each in its own folder
+# of build/datasheet/: the transistors' power sweep for P1dB (review DR3), more f_RF points over
+# the band, the two-tone and its one-tone numerical floor at the step cap TWOTONE_STEP (at 10 ps the
+# products stand 78.6 dB over that floor; 5 and 2 ps moved IIP3 by 0.11 dB at most), and the
+# model bench at tt with its power and band sweeps (--at sweep=1).
+DS := build/datasheet
+TWOTONE_STEP ?= 10p
+DS_RUNS := $(DS)/psweep.done $(DS)/band.done $(DS)/twotone_$(TWOTONE_STEP).done $(DS)/floor_$(TWOTONE_STEP).done $(DS)/model.done
+
+datasheet: $(DS_RUNS) | build/signoff/lacmix/report.json
+	$(PYTHON) -m lacmix.datasheet --signoff build/signoff/lacmix --datasheet $(DS) --out docs
+
+build/signoff/lacmix/report.json: | netlist extracted $(OSDI)
+	$(SIGNOFF) run $(CONFIG)
+
+$(DS)/psweep.done: | netlist extracted $(OSDI)
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --at frf=2.454e9 --at prf=-40,-30,-20,-14,-10,-8,-6,-4,-2,0 --out $(DS)/psweep
+	$(PYTHON) -m lacmix.twotone --p1db $(DS)/psweep
+	@touch $@
+
+$(DS)/band.done: | netlist extracted $(OSDI)
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --at frf=2.42e9,2.44e9,2.46e9 --out $(DS)/band
+	@touch $@
+
+$(DS)/twotone_%.done: | netlist extracted $(OSDI)
+	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at tmax=$* --out $(DS)/twotone_$*
+	@touch $@
+
+$(DS)/floor_%.done: | netlist extracted $(OSDI)
+	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at tmax=$* --at tone2=0 --out $(DS)/floor_$*
+	$(PYTHON) -m lacmix.twotone $(DS)/twotone_$*/spec/twotone/tt_tmax_$* $(DS)/floor_$*/spec/twotone/tt_tmax_$*_tone2_0.0
+	@touch $@
+
+$(DS)/model.done: | netlist extracted $(OSDI)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at sweep=1 --out $(DS)/model
+	@touch $@
 
 clean:
 	rm -rf build

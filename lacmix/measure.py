@@ -119,6 +119,24 @@ def db(ratio):
     return 20.0 * math.log10(ratio)
 
 
+# Third-order intercept.
+
+def intercept_side(products):
+    """Which of the two third-order products (2 f1 - f2 beside f1, 2 f2 - f1 beside f2) is the larger."""
+    if len(products) != 2:
+        raise MeasureError("a two-tone run has two third-order products")
+    return 0 if products[0] >= products[1] else 1
+
+
+def iip3_dbm(prf_dbm, fundamentals, products):
+    """IIP3 referred to one tone's available power: prf + (fund - IM3) / 2 in dB, with the larger
+    third-order product and the fundamental beside it (the lower of the two intercepts)."""
+    k = intercept_side(products)
+    if not (fundamentals[k] > 0 and products[k] > 0):
+        raise MeasureError("a two-tone run needs positive tone amplitudes")
+    return prf_dbm + db(fundamentals[k] / products[k]) / 2.0
+
+
 # RF match.
 
 def s11_db(frequency, z, z0=100.0):

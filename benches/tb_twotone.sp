@@ -1,0 +1,69 @@
+* lacmix two-tone: two RF tones of equal available power, 1 MHz apart, LO running (datasheet, IIP3 on the transistors)
+* The whole mixer on transistors, a two-tone RF source, the LO source and the
+* IF amplifier fixture. The tones are at 2.454 and 2.455 GHz with the LO at
+* 2.450 GHz: IF tones at 4 and 5 MHz, third-order products (2f1-f2, 2f2-f1)
+* at 3 and 6 MHz. The run settles 0.5 us (at least every corner's wake-up
+* time, review DR8, as the gain bench) and keeps a window of 1 us, which holds
+* whole periods of 1 MHz, both RF tones, the LO and every IF tone;
+* lacmix.twotone takes the DFT amplitudes at the macro's pins.
+* prf is the available power of each tone into 100 ohm; tone2=0 turns the
+* second tone off (the numerical-floor run: the 3 and 6 MHz bins with one
+* tone); tmax is the step cap, tightened by parameter until the products
+* stand 30 dB above that floor.
+.include spice/lacmix.spice
+.include benches/fixtures.spice
+.param prf=-30
+.param tone2=1
+.param tmax=10p
+.param flo=2.450e9
+.param frf1=2.454e9
+.param frf2=2.455e9
+.csparam flo={flo}
+.csparam frf1={frf1}
+.csparam frf2={frf2}
+.csparam prfv={prf}
+.csparam tone2v={tone2}
+.csparam tmaxv={tmax}
+.csparam arf={sqrt(800*pow(10,(prf-30)/10))/2}
+.csparam vddv={vdd}
+
+* The two-tone RF source: the fixtures' lacmix_rfsrc with a second sine in
+* series on each side. 100 ohm differential (50 ohm from each side's EMF to its
+* pin), no DC; ARF is one side's peak EMF for one tone (as lacmix_rfsrc, so each
+* tone alone is P dBm available), the second tone scaled by ON2.
+.subckt lacmix_rf2src RFP RFN VSS arf=0 f1=2.454e9 f2=2.455e9 on2=1
+VP1 EP1 VSS dc 0 sin(0 {arf} {f1} 0 0 0)
+VP2 EP EP1 dc 0 sin(0 {arf*on2} {f2} 0 0 0)
+VN1 EN1 VSS dc 0 sin(0 {arf} {f1} 0 0 180)
+VN2 EN EN1 dc 0 sin(0 {arf*on2} {f2} 0 0 180)
+RP EP RFP 50
+RN EN RFN 50
+.ends lacmix_rf2src
+
+VDD vdd 0 {vdd}
+VFIX vfix 0 {vdd}
+VPD pd 0 0
+XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
+XRF rfp rfn 0 lacmix_rf2src arf={sqrt(800*pow(10,(prf-30)/10))/2} f1={frf1} f2={frf2} on2={tone2}
+XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
+XIF ifp ifn vfix 0 lacmix_ifamp
+.control
+save v(rfp) v(rfn) v(ifp) v(ifn) vdd#branch v.xdut.xcore.vprobe#branch
+* 10 ps output grid (linearize), the step capped at tmax.
+tran 10p 1.5u 0.5u $&tmaxv
+linearize
+let iprobe = v.xdut.xcore.vprobe#branch
+let isup = vdd#branch
+wrdata tran.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe isup
+echo "flo_hz = $&flo"
+echo "frf1_hz = $&frf1"
+echo "frf2_hz = $&frf2"
+echo "prf_dbm = $&prfv"
+echo "tone2 = $&tone2v"
+echo "tmax_s = $&tmaxv"
+echo "arf_v = $&arf"
+echo "vdd_v = $&vddv"
+echo "tstop_s = 1.5e-6"
+echo "window_s = 1.0e-6"
+.endc
+.end

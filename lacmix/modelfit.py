@@ -1,0 +1,192 @@
+"""The arithmetic of the model's fit: each function turns a block run's data into
+parameters of model/lacmix.va, or a model run's data into a figure.
+
+The model's signal path and its parameters are described at the top of
+model/lacmix.va; model/fit.py runs the blocks and calls these. Every function
+raises FitError where the data cannot give the parameter (a negative resistance,
+a conversion the switching function cannot reach), never a stand-in value.
+"""
+
+import math
+
+import numpy as np
+from scipy import optimize, signal
+
+from . import measure
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0  # the noise figure's reference temperature, K
+
+
+class FitError(Exception):
+    """A block run's data cannot give the model's parameter."""
+
+
+def series_rlc(frequency, z):
+    """(R, L, C) of the series R + jwL + 1/(jwC) nearest, in least squares, to z over the sweep."""
+    w = 2 * np.pi * np.asarray(frequency, float)
+    z = np.asarray(z, complex)
+    r = float(np.mean(z.real))
+    # X = w L - (1/C) / w is linear in L and 1/C; scaled to the band's centre so that both columns weigh alike
+    w0 = float(np.mean(w))
+    basis = np.column_stack([w / w0, -w0 / w])
+    (a, b), *_ = np.linalg.lstsq(basis, z.imag, rcond=None)
+    l, inverse_c = a / w0, b * w0
+    if not (r > 0 and l > 0 and inverse_c > 0):
+        raise FitError(f"the input impedance is no series R, L, C with positive values (R {r:.4g}, L {l:.4g}, 1/C {inverse_c:.4g})")
+    return r, float(l), float(1.0 / inverse_c)
+
+
+def series_rlc_z(frequency, r, l, c):
+    w = 2 * np.pi * np.asarray(frequency, float)
+    return r + 1j * (w * l - 1.0 / (w * c))
+
+
+def gate_transfer(frequency, l, r, c):
+    """v across the gate capacitor per differential pin voltage, for the series R, L, C port."""
+    w = 2 * np.pi * np.asarray(frequency, float)
+    return (1.0 / (1j * w * c)) / series_rlc_z(frequency, r, l, c)
+
+
+def inductor_y(frequency, l, q=10.0, f_q=2.45e9):
+    """Admittance of a lumped inductor with the project's series loss (Q at f_q)."""
+    w = 2 * np.pi * np.asarray(frequency, float)
+    return 1.0 / (2 * np.pi * f_q * l / q + 1j * w * l)
+
+
+def fold_node(frequency, z_side, lf, q=10.0):
+    """(cf, gsw) of the fold node, from its impedance per side with the tank inductance lf.
+
+    The node's admittance less the tank inductor's is taken as cf in parallel
+    with the switches' input conductance gsw; both are averages over the sweep.
+    """
+    frequency = np.asarray(frequency, float)
+    rest = 1.0 / np.asarray(z_side, complex) - inductor_y(frequency, lf, q)
+    gsw = float(np.mean(rest.real))
+    cf = float(np.mean(rest.imag / (2 * np.pi * frequency)))
+    if not gsw > 0:
+        raise FitError(f"the fold node shows no conductance into the switches ({gsw:.4g} S)")
+    if cf < 0:
+        raise FitError(f"the fold node's susceptance beyond its tank is inductive ({cf:.4g} F)")
+    return cf, gsw
+
+
+def fold_share(frequency, lf, cf, gsw, q=10.0):
+    """The share of the drain current that reaches the switches: gsw over the node's admittance."""
+    w = 2 * np.pi * np.asarray(frequency, float)
+    return gsw / (inductor_y(frequency, lf, q) + 1j * w * cf + gsw)
+
+
+def if_load(frequency, z_side):
+    """(rd, cd): the differential R || C nearest to the IF impedance per side (z_side = Zd / 2)."""
+    frequency = np.asarray(frequency, float)
+    y = 1.0 / np.asarray(z_side, complex)
+    g = float(np.mean(y.real))
+    c_side = float(np.mean(y.imag / (2 * np.pi * frequency)))
+    if not g > 0 or c_side < 0:
+        raise FitError(f"the IF impedance is no R || C (G {g:.4g} S, C {c_side:.4g} F a side)")
+    return 2.0 / g, c_side / 2.0
+
+
+def if_load_z_side(frequency, rd, cd):
+    w = 2 * np.pi * np.asarray(frequency, float)
+    return (rd / 2) / (1 + 1j * w * rd * cd)
+
+
+def lo_pin_waveform(flo, swing, rs, rlo, clo, edge=50e-12, points=2000, periods=20):
+    """One period of the differential LO pin voltage in steady state: the bench's trapezoid EMF
+    (each side +-swing, 0-100 % edges of `edge`, 50 % duty) through rs into rlo || clo a side."""
+    period = 1.0 / flo
+    dt = period / points
+    t = np.arange(points * periods) * dt
+    phase = np.mod(t, period)
+    half = 0.5 * period
+    # one side's EMF: rises from -swing at 0 over `edge`, high to half, falls over `edge`
+    emf = np.where(phase < edge, -swing + 2 * swing * phase / edge,
+          np.where(phase < half, swing,
+          np.where(phase < half + edge, swing - 2 * swing * (phase - half) / edge, -swing)))
+    # v' = (emf - v)/(rs clo) - v/(rlo clo): a first-order low pass, discretized exactly
+    tau = rs * rlo * clo / (rs + rlo)
+    gain = rlo / (rs + rlo)
+    if tau <= 0:
+        v = gain * emf
+    else:
+        a = math.exp(-dt / tau)
+        v = signal.lfilter([gain * (1 - a)], [1, -a], emf, zi=[-gain * swing * a])[0]
+    side = v[-points:]
+    return np.arange(points) * dt, 2 * side  # the other side is its mirror: differential = 2 x one side
+
+
+def split_width(x, v):
+    """w of a tanh(x / w) + b nearest, in least squares, to a switch pair's current split against
+    its differential gate voltage x, read as v (an IF voltage proportional to the split)."""
+    x, v = np.asarray(x, float), np.asarray(v, float)
+    span = 0.5 * (v[-1] - v[0])
+    if abs(span) <= 1e-6 * max(1e-12, np.max(abs(v))) or len(x) < 5:
+        raise FitError("the switches' split does not change over the sweep")
+    try:
+        (amplitude, width, offset), _ = optimize.curve_fit(
+            lambda x, a, w, b: a * np.tanh(x / w) + b, x, v, p0=[span, 0.25 * np.max(abs(x)), 0.5 * (v[-1] + v[0])])
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"the fit of the switches' split did not converge ({error})") from None
+    if not 0 < abs(width) < np.max(abs(x)):
+        raise FitError(f"the switches' split is no tanh inside the sweep (width {width:.4g} V)")
+    return float(abs(width))
+
+
+def switching_share(v_lo, vlo):
+    """c1 = |s1| / 2: the IF current per RF current amplitude of s = tanh(v_lo / vlo) over one LO period."""
+    s = np.tanh(np.asarray(v_lo, float) / vlo)
+    n = len(s)
+    s1 = 2.0 / n * abs(np.sum(s * np.exp(-2j * np.pi * np.arange(n) / n)))
+    return s1 / 2
+
+
+def iip3_amplitude(drive, fundamentals, products):
+    """The drive amplitude at the intercept, from one tone's drive and the responses (referred to the
+    same point) at the two tones and at their third-order products, the larger product taken with
+    the fundamental beside it."""
+    k = measure.intercept_side(products)
+    if not (drive > 0 and fundamentals[k] > 0 and products[k] > 0):
+        raise FitError("the two-tone run gives no positive amplitudes")
+    return drive * math.sqrt(fundamentals[k] / products[k])
+
+
+def vsat_from_im3(a_pin, fundamental, product, h_gate):
+    """vsat of i = gm vsat tanh(v / vsat) from a two-tone run.
+
+    a_pin: one tone's differential pin amplitude; fundamental, product: the current's
+    amplitude at a tone and at its third-order product; h_gate: |gate voltage / pin voltage|.
+    For tanh, the intercept of one tone's gate amplitude is 2 vsat.
+    """
+    if not (a_pin > 0 and fundamental > 0 and product > 0):
+        raise FitError("the two-tone run gives no positive amplitudes")
+    a_intercept = a_pin * math.sqrt(fundamental / product)
+    return abs(h_gate) * a_intercept / 2
+
+
+def available_emf(prf_dbm):
+    """Differential peak EMF of the 100 ohm source for prf_dbm available."""
+    return math.sqrt(800.0 * 10 ** ((prf_dbm - 30) / 10))
+
+
+def dsb_noise_figure(n_total_rf, n_source_rf, temperature, n_if, gain, z_in, rs=100.0):
+    """The double-sideband noise figure estimate of a switching mixer, as a ratio.
+
+    n_total_rf, n_source_rf: output noise densities at the two RF sidebands (LO static,
+    one switch pair on) from all sources and from the source resistors alone (at the
+    simulated temperature); n_if: the output noise density at the IF from the IF-band
+    sources; gain: the conversion voltage gain from the RF pins (linear); z_in: the RF
+    port impedance. The RF part is the ratio of the noises that reach the switches,
+    the source's taken at T0; the IF part is referred to the source's noise at the pins
+    of both sidebands, converted with the gain. Harmonic folding is left out.
+    """
+    n_total_rf = float(np.sum(n_total_rf))
+    n_source = float(np.sum(n_source_rf))
+    if not (n_total_rf > 0 and n_source > 0 and n_if >= 0 and gain > 0):
+        raise FitError("the noise runs give no positive densities")
+    source_t0 = n_source * T0 / temperature
+    f_rf = 1.0 + (n_total_rf - n_source) / source_t0
+    divider = abs(z_in / (z_in + rs)) ** 2
+    source_if = 2.0 * gain ** 2 * 4 * BOLTZMANN * T0 * rs * divider
+    return f_rf + n_if / source_if, f_rf, source_if

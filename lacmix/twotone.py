@@ -1,0 +1,294 @@
+"""Third-order intercept (two tones) and 1 dB compression point (power sweep) of the transistor mixer.
+
+Three command forms, each printing 'name = number' lines and exiting non-zero
+with a message where the data are missing or malformed:
+
+    python3 -m lacmix.twotone [RUN_FOLDER]
+        The post of benches/tb_twotone.sp: reads the run folder ($SIGNOFF_DIR,
+        or the folder named) and prints cm_drift_mv, ibias_ua and if_cm_v (as
+        lacmix.post's settled()), prf_dbm, the IF differential amplitudes of
+        the two tones (fund_lo_v at f_RF1 - f_LO, fund_hi_v at f_RF2 - f_LO)
+        and of the third-order products (im3_lo_v at 2 f_IF1 - f_IF2, im3_hi_v
+        at 2 f_IF2 - f_IF1), the RF differential pin amplitude of each tone
+        (vin_lo_v, vin_hi_v), and iip3_dbm. With the second tone off
+        (tone2 = 0, the numerical-floor run) it prints floor_lo_v and
+        floor_hi_v, the same two product bins with one tone, in place of the
+        products and the intercept.
+
+    python3 -m lacmix.twotone TWO_TONE_FOLDER FLOOR_FOLDER
+        im3_above_floor_db: the smaller of the two products over its own bin
+        in the floor run (same tones, LO, power and step cap); exits 1 when it
+        is under 30 dB, since the products are then not told from the
+        simulator's numerical floor.
+
+    python3 -m lacmix.twotone --p1db DIR
+        p1db_dbm from the gain benches' run folders DIR/spec/gain/*/ of a power
+        sweep (`signoff sim ... gain --at prf=...`), with the table of each
+        point's gain_db (or the note printed in its place) and gain_avail_db.
+        Each point's power is the last `.param prf=` of its run.sp (the one
+        signoff appends for --at), checked against the EMF the deck echoed.
+        p1db_dbm is the available input power at which the pin-referred
+        gain_db (the compression row's gain) falls 1 dB under its value at the
+        lowest power, by linear interpolation of the gain in dB against the
+        power in dBm between the two points that straddle that line
+        (p1db_dbm()); it needs gain_db at every point. p1db_avail_dbm is the
+        same from gain_avail_db, referred to the source.
+
+IIP3 is extrapolated from one product and its neighbouring fundamental:
+iip3_dbm = prf + (20 log10(fund / im3)) / 2, taken with the larger of the two
+products (the 3 MHz product against the 4 MHz tone, or the 6 MHz product
+against the 5 MHz tone); with fundamentals of near equal size that is the
+lower of the two intercepts. It is referred to prf, the available power of
+one tone from the 100 ohm source. As each transient bench, the run prints
+no intercept where the IF common mode drifts more than 1 mV across its window
+or the bias core is off. With two tones the IF common mode also carries
+their 1 MHz beat (second order), and each half of the 1 us window is half its
+period, so cm_drift_mv there holds part of that beat as well as any drift.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, post
+from .measure import MeasureError
+from .post import need, note, say
+
+# The products must stand this far above the one-tone run's bins to be read as the circuit's.
+FLOOR_MARGIN_DB = 30.0
+# The compression point: the gain this far under its value at the lowest power of the sweep.
+COMPRESSION_DB = 1.0
+
+
+def frequencies(values):
+    """The RF tones, the LO, the IF tones and the third-order products of a two-tone run, in Hz."""
+    flo, f1, f2 = need(values, "flo_hz"), need(values, "frf1_hz"), need(values, "frf2_hz")
+    fif1, fif2 = abs(f1 - flo), abs(f2 - flo)
+    if not 0 < fif1 < fif2:
+        raise MeasureError(f"the IF tones ({fif1:g}, {fif2:g} Hz) must be distinct, the first the lower")
+    im_lo, im_hi = 2 * fif1 - fif2, 2 * fif2 - fif1
+    if im_lo <= 0:
+        raise MeasureError(f"the lower third-order product lies at {im_lo:g} Hz: the tones are too far apart for this IF")
+    return {"rf1": f1, "rf2": f2, "lo": flo, "if1": fif1, "if2": fif2, "im_lo": im_lo, "im_hi": im_hi}
+
+
+def iip3_dbm(prf, fund_lo, fund_hi, im3_lo, im3_hi):
+    """The intercept from the larger product and its neighbouring fundamental, referred to prf (lacmix.measure)."""
+    return measure.iip3_dbm(prf, [fund_lo, fund_hi], [im3_lo, im3_hi])
+
+
+class Run:
+    """One two-tone run folder: its echoed parameters and the DFT amplitudes over its window."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.values = post.log_values(self.folder)
+        self.prf = need(self.values, "prf_dbm")
+        self.tone2 = need(self.values, "tone2")
+        self.tmax = need(self.values, "tmax_s")
+        self.f = frequencies(self.values)
+        self.tran = post.Tran(self.folder, "tran.txt", self.values)
+        measure.whole_periods(self.tran.window, [self.f["rf1"], self.f["rf2"], self.f["lo"], self.f["if1"],
+                                                 self.f["if2"], self.f["im_lo"], self.f["im_hi"]])
+        t = self.tran
+        self.vif = t.v("v(ifp)") - t.v("v(ifn)")
+        self.vin = t.v("v(rfp)") - t.v("v(rfn)")
+
+    def if_amplitude(self, key):
+        return self.tran.amplitude(self.vif, self.f[key])
+
+    def rf_amplitude(self, key):
+        return self.tran.amplitude(self.vin, self.f[key])
+
+    @property
+    def two_tones(self):
+        if self.tone2 not in (0.0, 1.0):
+            raise MeasureError(f"tone2 = {self.tone2:g}: the second tone is either on (1) or off (0)")
+        return self.tone2 == 1.0
+
+
+def bench_twotone(folder):
+    run = Run(folder)
+    good = post.settled(run.tran)
+    say("prf_dbm", run.prf)
+    say("tmax_ps", run.tmax * 1e12)
+    fund_lo, vin_lo = run.if_amplitude("if1"), run.rf_amplitude("rf1")
+    say("fund_lo_v", fund_lo)
+    say("vin_lo_v", vin_lo)
+    lo, hi = run.if_amplitude("im_lo"), run.if_amplitude("im_hi")
+    if not run.two_tones:
+        say("floor_lo_v", lo)
+        say("floor_hi_v", hi)
+        return
+    fund_hi, vin_hi = run.if_amplitude("if2"), run.rf_amplitude("rf2")
+    say("fund_hi_v", fund_hi)
+    say("vin_hi_v", vin_hi)
+    say("im3_lo_v", lo)
+    say("im3_hi_v", hi)
+    if good:
+        say("iip3_dbm", iip3_dbm(run.prf, fund_lo, fund_hi, lo, hi))
+
+
+def im3_above_floor_db(two_tone_folder, floor_folder):
+    """(margin in dB, [(label, product, floor) per side]): the smaller product-over-floor ratio."""
+    run, floor = Run(two_tone_folder), Run(floor_folder)
+    if not run.two_tones:
+        raise MeasureError(f"{two_tone_folder} is a one-tone run (tone2 = 0), not a two-tone run")
+    if floor.two_tones:
+        raise MeasureError(f"{floor_folder} is a two-tone run, not a floor run (tone2 = 0)")
+    for key in ("flo_hz", "frf1_hz", "frf2_hz", "prf_dbm", "tmax_s", "vdd_v"):
+        a, b = need(run.values, key), need(floor.values, key)
+        if not math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-15):
+            raise MeasureError(f"the two runs differ in {key} ({a:g}, {b:g}): the floor is not this run's")
+    sides = []
+    for label, key in (("lo", "im_lo"), ("hi", "im_hi")):
+        sides.append((label, run.if_amplitude(key), floor.if_amplitude(key)))
+    margins = []
+    for label, product, bin_ in sides:
+        if not bin_ > 0:
+            raise MeasureError(f"the floor run's {label} bin is {bin_}: no ratio")
+        margins.append(measure.db(product / bin_))
+    return min(margins), sides
+
+
+# The power sweep.
+
+def p1db_dbm(powers, gains, drop=COMPRESSION_DB):
+    """The input power at which the gain first falls `drop` dB under its value at the lowest power.
+
+    Linear interpolation of the gain in dB against the power in dBm between the last point above
+    the line and the first point on or under it; raises where the sweep never reaches the line.
+    """
+    powers, gains = np.asarray(powers, float), np.asarray(gains, float)
+    if powers.ndim != 1 or powers.shape != gains.shape or len(powers) < 2:
+        raise MeasureError("P1dB needs a gain at each of at least two powers")
+    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(gains))):
+        raise MeasureError("a power or a gain of the sweep is not finite")
+    order = np.argsort(powers)
+    powers, gains = powers[order], gains[order]
+    if np.any(np.diff(powers) <= 0):
+        raise MeasureError("a power stands twice in the sweep")
+    line = gains[0] - drop
+    under = np.nonzero(gains <= line)[0]
+    if not len(under):
+        raise MeasureError(f"the gain stays within {drop:g} dB of its {powers[0]:g} dBm value up to {powers[-1]:g} dBm:"
+                           " P1dB lies above the sweep")
+    k = under[0]
+    if k == 0:
+        raise MeasureError("the lowest power is its own reference")
+    fraction = (gains[k - 1] - line) / (gains[k - 1] - gains[k])
+    return float(powers[k - 1] + fraction * (powers[k] - powers[k - 1]))
+
+
+FIGURE = re.compile(r"(?m)^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def last_param(text, name):
+    """The value of the last `.param NAME=` line of a deck (the one signoff appends for --at)."""
+    found = re.findall(rf"(?mi)^\s*\.param\s+(?:.*\s)?{name}\s*=\s*([-+0-9.eE]+)(?=\s|$)", text)
+    if not found:
+        raise MeasureError(f"the deck has no .param {name}=")
+    return float(found[-1])
+
+
+def sweep_point(folder):
+    """One run folder of the gain bench: prf, frf from run.sp; the figures and notes of post.log."""
+    folder = Path(folder)
+    deck, log = folder / "run.sp", folder / "post.log"
+    for path in (deck, log):
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file")
+    text = deck.read_text(errors="replace")
+    prf, frf = last_param(text, "prf"), last_param(text, "frf")
+    arf = need(post.log_values(folder), "arf_v")
+    # The source that ran: its EMF must be the one this power gives (lacmix_rfsrc).
+    expected = math.sqrt(800 * 10 ** ((prf - 30) / 10)) / 2
+    if not math.isclose(arf, expected, rel_tol=1e-3):
+        raise MeasureError(f"{folder}: the deck ran an EMF of {arf:g} V, not the {expected:g} V of {prf:g} dBm")
+    body = log.read_text(errors="replace")
+    figures = {name.lower(): float(value) for name, value in FIGURE.findall(body)}
+    if "gain_avail_db" not in figures:
+        raise MeasureError(f"{log} holds no gain_avail_db")
+    notes = [line[len("note:"):].strip() for line in body.splitlines() if line.startswith("note:")]
+    return {"folder": folder, "prf": prf, "frf": frf, "figures": figures, "notes": notes}
+
+
+def sweep(directory):
+    folders = sorted(p for p in (Path(directory) / "spec" / "gain").glob("*") if p.is_dir())
+    if len(folders) < 2:
+        raise MeasureError(f"{directory}/spec/gain holds {len(folders)} run folders, not a sweep")
+    points = sorted((sweep_point(f) for f in folders), key=lambda p: p["prf"])
+    if len({p["frf"] for p in points}) != 1:
+        raise MeasureError("the sweep's runs are at different RF frequencies")
+    return points
+
+
+def report_p1db(directory):
+    points = sweep(directory)
+    print(f"{'prf_dbm':>8} {'gain_db':>9} {'gain_avail_db':>14} {'cm_drift_mv':>12}  folder")
+    for p in points:
+        fig = p["figures"]
+        gain = f"{fig['gain_db']:9.4f}" if "gain_db" in fig else f"{'-':>9}"
+        drift = f"{fig['cm_drift_mv']:12.4g}" if "cm_drift_mv" in fig else f"{'-':>12}"
+        print(f"{p['prf']:8g} {gain} {fig['gain_avail_db']:14.4f} {drift}  {p['folder'].name}")
+        for text in p["notes"]:
+            print(f"#   {p['prf']:g} dBm: {text}")
+    powers = [p["prf"] for p in points]
+    say("frf_hz", points[0]["frf"])
+    # The compression row's gain is the pin-referred gain_db; the available gain's point is printed beside it.
+    if all("gain_db" in p["figures"] for p in points):
+        say("p1db_dbm", p1db_dbm(powers, [p["figures"]["gain_db"] for p in points]))
+    else:
+        note("gain_db is missing at some powers (unsettled runs): no p1db_dbm")
+    say("p1db_avail_dbm", p1db_dbm(powers, [p["figures"]["gain_avail_db"] for p in points]))
+
+
+USAGE = ("usage: python3 -m lacmix.twotone [RUN_FOLDER]\n"
+         "       python3 -m lacmix.twotone TWO_TONE_FOLDER FLOOR_FOLDER\n"
+         "       python3 -m lacmix.twotone --p1db DIR")
+
+
+def main(argv):
+    args = argv[1:]
+    try:
+        if args[:1] == ["--p1db"]:
+            if len(args) != 2 or not Path(args[1]).is_dir():
+                print(USAGE, file=sys.stderr)
+                return 2
+            report_p1db(args[1])
+            return 0
+        if len(args) == 2:
+            for folder in args:
+                if not Path(folder).is_dir():
+                    print(f"error: no run folder {folder}", file=sys.stderr)
+                    return 2
+            margin, sides = im3_above_floor_db(*args)
+            for label, product, floor in sides:
+                say(f"im3_{label}_v", product)
+                say(f"floor_{label}_v", floor)
+            say("im3_above_floor_db", margin)
+            if margin < FLOOR_MARGIN_DB:
+                print(f"error: the products stand {margin:.3g} dB above the numerical floor, under {FLOOR_MARGIN_DB:g} dB:"
+                      " tighten the step cap", file=sys.stderr)
+                return 1
+            return 0
+        if len(args) > 1:
+            print(USAGE, file=sys.stderr)
+            return 2
+        raw = args[0] if args else os.environ.get("SIGNOFF_DIR", "")
+        if not raw or not Path(raw).is_dir():
+            print(f"error: no run folder ({raw!r}); set SIGNOFF_DIR or name it", file=sys.stderr)
+            return 2
+        bench_twotone(Path(raw))
+        return 0
+    except MeasureError as error:
+        print(f"error: twotone: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,6 @@
+* The cells of bench bias_startup
+* lacmix_bias
+.subckt lacmix_bias A B
+R1 A B 1
+.ends lacmix_bias
+

@@ -1,0 +1,140 @@
+"""Known-answer tests of the model fit's arithmetic (lacmix.modelfit)."""
+
+import math
+
+import numpy as np
+import pytest
+
+from lacmix import measure, modelfit
+from lacmix.modelfit import FitError
+
+BAND = np.linspace(2.40e9, 2.48e9, 81)
+
+
+def test_series_rlc_recovers_its_values():
+    z = modelfit.series_rlc_z(BAND, 97.0, 6.4e-9, 0.66e-12)
+    r, l, c = modelfit.series_rlc(BAND, z)
+    assert r == pytest.approx(97.0)
+    assert l == pytest.approx(6.4e-9, rel=1e-6)
+    assert c == pytest.approx(0.66e-12, rel=1e-6)
+
+
+def test_series_rlc_refuses_a_negative_resistance():
+    with pytest.raises(FitError):
+        modelfit.series_rlc(BAND, modelfit.series_rlc_z(BAND, -5.0, 6e-9, 0.7e-12))
+
+
+def test_gate_transfer_at_series_resonance_is_the_capacitor_q():
+    l, c, r = 6e-9, 0.7e-12, 100.0
+    f0 = 1 / (2 * math.pi * math.sqrt(l * c))
+    h = modelfit.gate_transfer(np.array([f0]), l, r, c)[0]
+    assert abs(h) == pytest.approx(1 / (2 * math.pi * f0 * c * r), rel=1e-9)
+
+
+def test_fold_node_recovers_cf_and_gsw():
+    lf, cf, gsw = 13.5e-9, 0.31e-12, 0.012
+    z = 1 / (modelfit.inductor_y(BAND, lf) + 2j * np.pi * BAND * cf + gsw)
+    got_cf, got_gsw = modelfit.fold_node(BAND, z, lf)
+    assert got_cf == pytest.approx(cf, rel=1e-9)
+    assert got_gsw == pytest.approx(gsw, rel=1e-9)
+    share = modelfit.fold_share(BAND, lf, cf, gsw)
+    assert np.all(abs(share) < 1)
+
+
+def test_if_load_recovers_r_and_c():
+    f = np.array([1e6, 2e6, 4e6, 8e6, 16e6])
+    z = modelfit.if_load_z_side(f, 1150.0, 2.7e-12)
+    rd, cd = modelfit.if_load(f, z)
+    assert rd == pytest.approx(1150.0)
+    assert cd == pytest.approx(2.7e-12)
+
+
+def test_hard_switching_gives_two_over_pi():
+    # a square wave of +-1 mixes an RF current into the IF at 2/pi of its amplitude
+    v = np.where(np.arange(1000) < 500, 1.0, -1.0)
+    assert modelfit.switching_share(v, 1e-6) == pytest.approx(2 / math.pi, rel=1e-3)
+
+
+def test_weak_switching_is_linear():
+    # tanh(x) = x for small x: a sine of amplitude A through 1/vlo gives s1 = A / vlo
+    n = 4000
+    v = 0.01 * np.sin(2 * np.pi * np.arange(n) / n)
+    assert modelfit.switching_share(v, 10.0) == pytest.approx(0.5 * 0.01 / 10.0, rel=1e-6)
+
+
+def test_switching_share_of_the_model_lo_falls_with_vlo():
+    _, v = modelfit.lo_pin_waveform(2.45e9, 0.3455, 50.0, 2e4, 60e-15)
+    shares = [modelfit.switching_share(v, vlo) for vlo in (0.01, 0.1, 0.3, 1.0)]
+    assert shares[0] == pytest.approx(2 / math.pi, rel=0.02)
+    assert all(a > b for a, b in zip(shares, shares[1:]))
+
+
+def test_lo_pin_waveform_of_an_unloaded_port_is_the_emf():
+    t, v = modelfit.lo_pin_waveform(2.45e9, 0.3455, 50.0, 1e12, 0.0)
+    assert v.max() == pytest.approx(0.691, rel=1e-6)
+    assert v.min() == pytest.approx(-0.691, rel=1e-6)
+    assert t[-1] < 1 / 2.45e9
+
+
+def test_vsat_from_the_im3_of_a_tanh():
+    # two tones of gate amplitude A into gm vsat tanh(v / vsat): IM3 / fund = A^2 / (4 vsat^2) for small A
+    vsat, a = 0.4, 0.02
+    n = 20000
+    t = np.arange(n) / n
+    v = a * (np.cos(2 * np.pi * 10 * t) + np.cos(2 * np.pi * 11 * t))
+    i = vsat * np.tanh(v / vsat)
+    spectrum = 2 / n * abs(np.fft.rfft(i))
+    got = modelfit.vsat_from_im3(a, spectrum[10], spectrum[9], 1.0)
+    assert got == pytest.approx(vsat, rel=2e-3)
+    # the pin amplitude scaled by the gate transfer
+    assert modelfit.vsat_from_im3(a / 2, spectrum[10], spectrum[9], 2.0) == pytest.approx(got)
+
+
+def test_iip3_of_a_cubic():
+    # y = x - x^3 / 3 with two tones of amplitude A: IM3 = A^3 / 4; IIP3 amplitude 2
+    a = 0.01
+    fund, product = a, a ** 3 / 4
+    prf = -30.0
+    # the intercept lies 20 log10(2 / a) above the tone amplitude
+    assert measure.iip3_dbm(prf, [fund, fund], [product, product / 2]) == pytest.approx(prf + 20 * math.log10(2 / a))
+    # the fundamental beside the larger product is the one taken
+    assert measure.iip3_dbm(prf, [fund / 2, fund], [product / 2, product]) == pytest.approx(prf + 20 * math.log10(2 / a))
+
+
+def test_available_emf():
+    # 0 dBm into 100 ohm: 1 mW = E^2 / (8 R), E = sqrt(0.8) V peak
+    assert modelfit.available_emf(0.0) == pytest.approx(math.sqrt(0.8))
+
+
+def test_noiseless_mixer_at_t0_has_0_db():
+    n_src = [1e-17, 1e-17]
+    f, f_rf, _ = modelfit.dsb_noise_figure(n_src, n_src, modelfit.T0, 0.0, 3.0, 100.0 + 0j)
+    assert f == pytest.approx(1.0)
+    assert f_rf == pytest.approx(1.0)
+
+
+def test_if_noise_referred_to_both_sidebands():
+    # matched port, gain 2: the source's DSB noise at the IF is 2 x 4 x 4kT0 x 100 x 1/4
+    gain = 2.0
+    source_if = 2 * gain ** 2 * 4 * modelfit.BOLTZMANN * modelfit.T0 * 100 * 0.25
+    f, _, got_source = modelfit.dsb_noise_figure([1e-17], [1e-17], modelfit.T0, source_if, gain, 100.0 + 0j)
+    assert got_source == pytest.approx(source_if)
+    assert f == pytest.approx(2.0)
+
+
+def test_split_width_of_a_tanh():
+    x = np.linspace(-0.6, 0.6, 121)
+    v = 0.004 * np.tanh(x / 0.15) + 0.001  # a split read through a gain, with an offset
+    assert modelfit.split_width(x, v) == pytest.approx(0.15, rel=1e-4)
+
+
+def test_split_width_refuses_a_flat_sweep():
+    x = np.linspace(-0.6, 0.6, 121)
+    with pytest.raises(FitError):
+        modelfit.split_width(x, np.full_like(x, 0.35))
+
+
+def test_iip3_amplitude_of_a_cubic():
+    # y = x - x^3 / 3, two tones of amplitude A: products A^3 / 4, intercept amplitude 2
+    a = 0.05
+    assert modelfit.iip3_amplitude(a, [a, a], [a ** 3 / 8, a ** 3 / 4]) == pytest.approx(2.0)

@@ -121,24 +121,47 @@ SIGNOFF PASS with drc, lvs and pex clean):
 ## Use
 
 On a fresh machine (the tools below are installed, `pip install -r
-requirements.txt` done):
+requirements.txt` done), from a clean clone:
 
-    make typ      # the whole mixer on transistors at tt, RF 2.454 GHz, LO 2.450 GHz
-    make test     # known-answer tests, each drawn cell's configuration, then the sign-off run
+    make typ         # whole mixer on transistors, RF 2.454 GHz, LO 2.450 GHz, typical
+    make corners     # every row's bench at every corner of its row
+    make mc          # the offset's 40 fixed-seed mismatch samples at 0.9 V, slow, -20 C
+    make layout      # Magic draws the core; each drawn cell's DRC, LVS, extraction and row
+    make model       # fits the Verilog-A model from block runs at every corner, against the transistors
+    make datasheet   # docs/datasheet.md and its plots, each tagged model, schematic or extracted
+    make test        # known-answer tests, each drawn cell's configuration, then the sign-off run
 
-`make corners` runs every row's bench at every corner of its row, `make mc`
-the offset's 40 fixed-seed mismatch samples at ss_cold, `make layout` draws
-the core and runs each drawn cell's own configuration (DRC, LVS, extraction,
-its row). `make model` and `make datasheet` are not built yet: each says so
-and names its pending item. lacmix has no logic beyond the power-down
-inverters inside the bias cell, so it has no synthesis or OpenROAD flow.
+`make model` compiles model/lacmix.va with OpenVAF (for the generic x86-64
+target) into build/model/lacmix.osdi and runs the model bench at every corner;
+each corner's fitted parameters land in its run folder (fit.json and
+lacmix_CORNER.model, a .model card for the `lacmix` module). `make datasheet`
+reads the sign-off run (build/signoff/lacmix; it runs `signoff run` where
+that is missing) and makes its own recorded runs at tt in build/datasheet/: the
+transistors' power sweep for P1dB, more f_RF points over the band, the
+two-tone with its one-tone numerical floor, and the model bench with its power
+and band sweeps; then `python3 -m lacmix.datasheet` writes
+[docs/datasheet.md](docs/datasheet.md) and docs/ds_*.png. On 8 cores it takes
+about 30 minutes besides the sign-off run; run it without `-j` (each
+`signoff sim` takes every core).
+
+The model, for an SoC simulation in place of the transistors: load
+build/model/lacmix.osdi (`pre_osdi` or `osdi` in ngspice), instance it as
+`N1 VDD VSS PD RFP RFN LOP LON IFP IFN lacmix_tt` with the card of the corner
+wanted. It carries the RF port's impedance over the band, the
+transconductance and its compression, the fold tank, the switching (tanh of
+the LO pin voltage), the switches' compression, the IF load with its pole and
+common mode, a static offset, power-down and the supply current, and the
+mixer's own IF noise as a white source (in a .noise at its operating point).
+
+lacmix has no logic beyond the power-down inverters inside the bias cell, so
+it has no synthesis or OpenROAD flow.
 
 ## Tools the project needs
 
 ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem (netlists the
 leaf cells at build time), Magic (draws the core), KLayout (signoff's DRC;
 its Python module draws the README's pictures), Python 3 with the packages of
-`requirements.txt`, and `signoff`, the project's sign-off. `make test` runs
+`requirements.txt`, OpenVAF (compiles the model), and `signoff`, the project's sign-off. `make test` runs
 `signoff run` on each drawn cell's configuration and then
 `signoff run signoff/lacmix.toml`; each run's last line is its verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -153,7 +176,8 @@ figure and reason, and each part of the brief not built yet.
 | `spice/` | the top level (inductor values, route loads) and the lumped inductor |
 | `layout/` | the Magic script of the drawn core, one file a cell, and the pictures' generator |
 | `benches/` | one ngspice deck per row, the fixtures; `benches/blocks/` the block benches |
-| `lacmix/` | measurements (`measure.py`), the benches' post scripts (`post.py`), the README's table (`results.py`) and the extraction's finger joining (`merge.py`) |
+| `model/` | the Verilog-A model (`lacmix.va`) and the model bench (`fit.py`) |
+| `lacmix/` | measurements (`measure.py`), the benches' post scripts (`post.py`), the two-tone and P1dB (`twotone.py`), the model fit's arithmetic (`modelfit.py`), the datasheet's generator (`datasheet.py`), the README's table (`results.py`) and the extraction's finger joining (`merge.py`) |
 | `tests/` | known-answer tests; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | the configuration, each drawn cell's configuration, the specification's limits (locked copy) and the pending list |
-| `docs/` | design notes (each failure, its cause and fix) and the review table |
+| `docs/` | the datasheet (generated), design notes (each failure, its cause and fix) and the review table |

@@ -203,3 +203,89 @@ name the run that made them (command, corner, netlist).
   transconductance over the 12 pF on VG, stays: 11.3 dB, 4.9 MHz, 94.8 deg at
   ss_cold; 12.9 dB, 6.3 MHz, 90.0 deg at tt; 12.2 dB, 6.1 MHz, 92.7 deg at
   ff_hot (`cmloop`, schematic).
+
+## Model (model/lacmix.va, the model bench model/fit.py)
+
+The model's signal path is in the head of model/lacmix.va; model/fit.py runs
+the blocks at each corner (through $SIGNOFF_NETLIST: the drawn core extracted,
+the bias and IF load schematic), fits the parameters, and holds the model's
+gain against the transistors' own run of the gain bench at 2.454 GHz. The
+figures below come from `signoff sim signoff/lacmix.toml model` (by hand,
+extracted core) unless a note names another run.
+
+- **The input impedance read 117 ohm with the fold nodes held at VDD**,
+  against 108 ohm in the macro as it is (tt). Cause: the first front-end run
+  held DP/DN at VDD to read the transconductor's short-circuit current, and the
+  held drains change the input through the gate-drain capacitance; the model's
+  port would have been fitted to an impedance the macro does not have, and the
+  pin voltage per EMF would have been 0.65 dB off. Fix: the front run reads
+  the input impedance and the pin voltage per EMF with the hold released, then
+  the short-circuit current per EMF with it made (two .ac runs, one deck). The
+  back run drives that current into the fold nodes with the transconductor in
+  place (its output admittance there): a Norton split of the chain, whose
+  product reads within 0.1 dB of the transistors' gain at tt, ss_cold and
+  ff_hot.
+- **The quad's block run asked more conversion than any switching function
+  gives**: 0.6468 at tt against 2/pi = 0.6366, the conversion of a square wave.
+  Cause: the first fit read the IF load (500 ohm a side) and the fold node's
+  share of the current (0.913) from .ac runs with one switch pair held on;
+  with the switches commutating the IF load reads 521 ohm a side and the share
+  0.908. Fix: the back run reads both while the LO runs, from two small IF test
+  currents (12 and 26 MHz) and the fold node's voltage at f_RF. The conversion
+  then read 0.626 at tt, but 0.6385 at ff_cold, still over 2/pi: the switches'
+  input, varying at 2 f_LO, turns part of the RF current into an image-band
+  current that the LO converts as well, which no static share holds. Fix: the
+  commutation width vlo comes from the switches' DC current split against
+  their gate voltage (run split, a tanh fit: 0.21-0.25 V at the gates over the
+  corners) and the LO's coupling from the pins to the gates (run lo); the
+  remainder is the commutation efficiency kc (0.986-1.032 over the corners).
+- **The model's gain read 0.19 dB low at a 10 ps step cap** (tt: 9.851 dB; 2 ps
+  10.031, 1 ps 10.037, 0.5 ps 10.039 dB; the model_gain deck run by hand at
+  each cap). Cause: tanh(V(LO)/vlo) switches the RF current within the LO's
+  50 ps edges as an algebraic current, which no charge's truncation error
+  watches, so a 10 ps step cuts the edges. Fix: the model's gain runs at a
+  1 ps cap and its two-tone at 2 ps (about 25 and 35 s a run); the transistors
+  keep the gain bench's 10 ps, where the switch gates are charged nodes.
+- **The first IIP3 of the model was its transconductor's alone**, 9.1 dBm at tt
+  against 6.49 dBm on the transistors (two-tone at a 10 ps cap, `make
+  datasheet` runs). Cause: only vsat (the front end's third-order products,
+  run vsat) compressed the model; the switches' starving (review DR3) was not
+  in it. Fix: the back run drives two tones, 10 MHz apart at the -30 dBm level,
+  and its third-order products, referred back to the switches' current through
+  the IF load, give isat, the switches' compression. The model then reads
+  3.99-6.70 dBm over the corners and 4.91 dBm at tt, 1.5 dB under the
+  transistors' 6.43 dBm (2 ps cap): the model's two tanh add their products in
+  phase, the transistors' partly cancel. It stays on the pending list.
+- **The noise figure's source part counted one sideband.** Cause: an `ac lin 2`
+  after two .noise runs in one deck wrote one point, and the source's noise was
+  summed over it alone (nf_rf_db read 10.6 dB at tt). Fix: `ac lin 9` over the
+  two sidebands, the end points taken, the frequencies checked against the
+  .noise run's: nf_rf_db 7.61 dB at tt. The estimate then reads 12.48-15.05 dB
+  over the corners, over the stretch row's 14 dB at ss_cold and ss_hot. The
+  IF-band part dominates (13.7-22.8 of the noise factor against 4.0-9.2 for the
+  RF band): with one pair on, LFB holds the switches' sources at IF, so the
+  conducting switches' own noise reaches the IF load undegenerated; ngspice's
+  per-device listing at ss_hot ranks the two conducting switches first, then
+  R_a and the 5 kohm sense resistors (its integrated values were not read
+  further). A stretch row: listed, not worked on.
+
+**Review DR7, shown.** Each row below is one corner of the model bench (five
+corners, `signoff sim signoff/lacmix.toml model`, extracted core, before the
+sign-off run). gain_error_db is the model against the transistors; the two
+columns beside it are the same error with one part of the model left out and
+nothing refitted to make up for it: the input network (the Gm cell's own
+transconductance from its gate-source ports, acting on the pin voltage, in
+place of gm on the fitted R, L, C; it misses Q_in, 1.30-1.65) and the fold
+tank (the fold node's share of the current, 0.74-1.02 dB of loss, taken as 1;
+kc is fitted with that share divided out, so it does not absorb it).
+
+| Corner | gain_error_db | without the input network | without the fold tank |
+|---|---|---|---|
+| tt | 0.026 | 3.68 | 0.87 |
+| ss_cold | 0.094 | 4.01 | 0.93 |
+| ss_hot | 0.082 | 4.25 | 1.10 |
+| ff_hot | 0.019 | 2.86 | 0.84 |
+| ff_cold | 0.005 | 2.30 | 0.74 |
+
+Either part left out moves the error by more than the whole model leaves, at
+every corner; the input network's is larger than the model_agreement limit.

@@ -15,7 +15,7 @@ and shows it; "open" items stand in signoff/pending.
 | DR4 the sense network loaded the IF | superseded by R2-2: R_a to VSS, 5 kohm sense to CMS; the gain row; the quad block bench | closed: gain 8.12-11.37 dB over the corners (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23); differential load 991 ohm read by the quad_cmloop block bench (tt, extracted core) |
 | DR5 the IF amplifier fixture in the measured supply | the fixture has its own source VFIX in every bench; power and pdcurrent read the macro's VDD source only | closed: p_active_mw 3.17 mW and i_pd_ua 0.680 uA read the macro's VDD source only (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
 | DR6 no buffered PD out of the bias cell | lacmix_bias gives PDX and PDB from a two-inverter buffer; the pdcurrent row and its PD-at-VDD/2 run (i_pd_mid_ua) | closed: i_pd_ua 0.680 uA and i_pd_mid_ua 6.97 uA at ff_hot (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
-| DR7 the model left out the input network | waits for the model (model_agreement) | open: the model is not built yet |
+| DR7 the model left out the input network | the model carries the RF port as a fitted series R, L, C and its transconductance acts on the capacitor's voltage (the input network), and the fold node's tank and share; both fitted from the front and back block runs with Lg, Ls, LFA, LFB, Cc and the 100 ohm source in place; the model bench prints gain_error_db and the error with each part left out (dr7_no_input_network_error_db, dr7_no_fold_tank_error_db) | closed: gain_error_db 0.005-0.094 dB over the five corners; without the input network 2.30-4.25 dB, without the fold tank 0.74-1.10 dB, at every corner more than the model leaves (`signoff sim signoff/lacmix.toml model`, extracted core; design notes, model) |
 | DR8 LO-running transients started unsettled | every LO-running bench settles before a 500 ns window and prints cm_drift_mv; lacmix.post prints no row figure when it exceeds 1 mV (tests/test_post.py: the drifting case) | closed: every LO-running bench prints cm_drift_mv; at most 0.0012 mV in the gain runs (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
 | DR9 operating-point benches in the zero state | the bias_startup row (a VDD sweep from 0 at every corner); every .op/.ac bench prints ibias_ua and no figure with the bias off (tests/test_post.py: the bias-off case) | closed: ibias_min_ua 151-291 uA at the five corners (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23); the supply ramps of R3-7 beside it; a missing start-up does not show in DC (leakage starts the core), so the planted start-up fault is aimed at the bias_wake row |
 | DR10 rsil's temperature coefficient | gain and compression rows at every corner; IF pole printed by the quad_cmloop block bench | closed for the rows: gain and compression met at every corner (`bash .ci/run`, clean clone of db71da7, extracted core); IF pole 20.1-43.5 MHz over the five corners with R_a 541 ohm and C_L 5.9 pF (`quad_cmloop`, block bench on ideal bias, schematic); with R_a 597 ohm and C_L 5.3 pF it reads 29.3 MHz at tt (`quad_cmloop`, extracted core); the other corners were not re-run |
@@ -54,3 +54,11 @@ What the built circuit does otherwise than the architecture, and why:
   that Cc makes of each side's two nodes (R3-3).
 - The drawn cells are simulated from their extraction with the fingers that
   stand in parallel joined (R3-8).
+- The model (architecture, model) adds two parameters to the plan's: kc, the
+  commutation efficiency beside the tanh width vlo, since the quad converts up
+  to 3 % more than the square-wave 2/pi that a static fold share allows; and
+  isat, the switches' compression, since the transconductor's alone left the
+  model's IIP3 2.6 dB over the transistors'. The fold tank is one node a side
+  (LFA || LFB with the capacitance beyond it and the switches' conductance),
+  read while the LO runs; the transconductance is split at the fold nodes as a
+  Norton current (lacmix design notes, model).
