@@ -11,7 +11,7 @@ and shows it; "open" items stand in signoff/pending.
 |---|---|---|
 | DR1 IGM flowed the wrong way | lacmix_bias sources IGM from a PMOS mirror (MPGM) into the NMOS replica of lacmix_gm; the gain bench prints i_gm_ma, the input device's drain current, at every corner | closed: i_gm_ma 0.528 (ss_cold) to 1.126 (ff_hot) mA, 0.789 at tt (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
 | DR2 a 5T OTA could not reach VG | VG from a diode-connected PMOS replica of a switch fed by IVG; the OTA (current-mirror, single stage) steers a correction into VG; vg_v and if_cm_v printed by the gain bench (LO running) and vg_static_v and if_cm_static_v by the cmloop bench (LO static) at every corner | closed for the loop: vg_v 0.437-0.746 V with the LO running and the IF common mode 0.322-0.370 V over the corners; with the LO static VG reads 0.261 V at ss_cold and 0.328 V at ss_hot, under the plan's 0.4 V (0.3 V of OTA range plus 0.1 V), and the loop still holds (cm_phase_margin 91.7 deg worst) (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23); the static figure stays open (pending) |
-| DR3 switches starved at -14 dBm | the compression row at every corner; p1db_dbm from a power sweep | closed for the row: gain_drop_db at most 0.060 dB (ff_hot) against 1 dB (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23); p1db_dbm not built (pending) |
+| DR3 switches starved at -14 dBm | the compression row at every corner; p1db_dbm from a power sweep of the gain bench at tt, -40 to 0 dBm (a recorded run of `make datasheet`, `python3 -m lacmix.twotone --p1db`) | closed: gain_drop_db at most 0.060 dB (ff_hot) against 1 dB (`bash .ci/run`, clean clone of db71da7, extracted core); P1dB -1.69 dBm at tt on the pin-referred gain (-2.91 dBm on the gain referred to the source), the gain within 0.2 dB of its small-signal value up to -8 dBm (`signoff sim signoff/lacmix.toml gain --corner tt --at frf=2.454e9 --at prf=-40,...,0`, extracted core); the model's P1dB, -4.0 dBm, stands 2.3 dB under it (pending) |
 | DR4 the sense network loaded the IF | superseded by R2-2: R_a to VSS, 5 kohm sense to CMS; the gain row; the quad block bench | closed: gain 8.12-11.37 dB over the corners (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23); differential load 991 ohm read by the quad_cmloop block bench (tt, extracted core) |
 | DR5 the IF amplifier fixture in the measured supply | the fixture has its own source VFIX in every bench; power and pdcurrent read the macro's VDD source only | closed: p_active_mw 3.17 mW and i_pd_ua 0.680 uA read the macro's VDD source only (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
 | DR6 no buffered PD out of the bias cell | lacmix_bias gives PDX and PDB from a two-inverter buffer; the pdcurrent row and its PD-at-VDD/2 run (i_pd_mid_ua) | closed: i_pd_ua 0.680 uA and i_pd_mid_ua 6.97 uA at ff_hot (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
