@@ -15,7 +15,8 @@
 //   supply      I(VDD) = en idd + ipd
 // en is 1 with PD low and 0 with PD high (a smooth step at VDD/2). The parameters are
 // fitted at each corner from block runs (model/fit.py); the defaults below are the
-// tt fit's round numbers, for a first simulation only.
+// tt fit's, rounded (the sign-off run of the model bench at tt, extracted core), for a
+// first simulation only: each corner's own card is lacmix_CORNER.model in its run folder.
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -27,35 +28,35 @@ module lacmix(VDD, VSS, PD, RFP, RFN, LOP, LON, IFP, IFN);
     electrical g_p, g_n, x_p, x_n, kin_p, kin_n, kf_p, kf_n;
 
     // RF port: differential series R, L, C (fitted to the input impedance over the band)
-    parameter real rin = 100.0 from (0:inf);    // ohm
-    parameter real lin = 6.5e-9 from (0:inf);   // H
-    parameter real cin = 0.65e-12 from (0:inf); // F
+    parameter real rin = 109.0 from (0:inf);    // ohm
+    parameter real lin = 12.6e-9 from (0:inf);  // H
+    parameter real cin = 0.347e-12 from (0:inf); // F
     // transconductance on the gate capacitor's voltage, and its compression
-    parameter real gm = 0.04 from [0:inf);      // S, differential current per differential voltage
-    parameter real vsat = 0.5 from (0:inf);     // V
+    parameter real gm = 6.33e-3 from [0:inf);   // S, differential current per differential voltage
+    parameter real vsat = 1.14 from (0:inf);    // V
     // fold tank and the switches' input, per side
     parameter real lf = 13.5e-9 from (0:inf);   // H
     parameter real rlf = 20.8 from [0:inf);     // ohm, the inductors' series loss (Q = 10)
-    parameter real cf = 0.3e-12 from [0:inf);   // F
-    parameter real gsw = 0.011 from (0:inf);    // S
+    parameter real cf = 0.361e-12 from [0:inf); // F
+    parameter real gsw = 5.23e-3 from (0:inf);  // S
     // switching function
-    parameter real vlo = 0.2 from (0:inf);      // V, at the LO pins
-    parameter real kc = 1.0 from (0:inf);       // commutation efficiency
-    parameter real isat = 1e-3 from (0:inf);    // A, the switches' compression
+    parameter real vlo = 0.303 from (0:inf);    // V, at the LO pins
+    parameter real kc = 1.017 from (0:inf);     // commutation efficiency
+    parameter real isat = 2.58e-3 from (0:inf); // A, the switches' compression
     // IF load, differential R || C, and its common mode and offset
-    parameter real rd = 1100.0 from (0:inf);    // ohm
-    parameter real cd = 2.6e-12 from [0:inf);   // F
-    parameter real vcm = 0.35;                  // V
+    parameter real rd = 1045.0 from (0:inf);    // ohm
+    parameter real cd = 5.50e-12 from [0:inf);  // F
+    parameter real vcm = 0.353;                 // V
     parameter real vos = 0.0;                   // V, static differential output offset
     // LO port, per side to VSS
-    parameter real rlo = 1.0e4 from (0:inf);    // ohm
-    parameter real clo = 50e-15 from [0:inf);   // F
+    parameter real rlo = 2817.0 from (0:inf);   // ohm
+    parameter real clo = 0.274e-12 from [0:inf); // F
     // supply and power-down
-    parameter real idd = 3.2e-3 from [0:inf);   // A, active
-    parameter real ipd = 0.5e-6 from [0:inf);   // A, powered down
+    parameter real idd = 3.17e-3 from [0:inf);  // A, active
+    parameter real ipd = 12.4e-9 from [0:inf);  // A, powered down
     parameter real vpdw = 0.02 from (0:inf);    // V, width of the PD threshold
     // excess output noise: per IF pin, a white current (A^2/Hz) into its load
-    parameter real sif = 0.0 from [0:inf);
+    parameter real sif = 3.65e-22 from [0:inf);  // A^2/Hz
 
     real en, vg, id, isw, s, ic;
 

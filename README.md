@@ -65,14 +65,20 @@ bias and the IF load on their schematics, with the route loads of
 since two cells are not drawn.) The table is written by
 `python3 -m lacmix.results build/signoff/lacmix/spec/values.csv RUN` from that
 run's values; gain is the worst over f_RF = 2.400, 2.454 and 2.480 GHz at each
-corner. model_agreement and the two stretch rows wait for the Verilog-A model
-and stand in `signoff/pending`.
+corner. The model rows come from the model bench (model/fit.py), which fits
+model/lacmix.va from block runs at each corner and runs the transistors' own
+conversion gain beside the model's: model_agreement is |G_model - G_transistors|
+at 2.454 GHz; iip3 and noise_figure are the model's (the noise figure an
+estimate from .noise on the blocks with the LO static, one switch pair on).
+The stretch noise figure misses 14 dB at ss_cold and ss_hot; it stands in
+`signoff/pending`, which gates nothing. The full table with margins and the
+plots are in [the datasheet](docs/datasheet.md).
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit db71da7 (its
-`make test` runs each drawn cell's configuration, each SIGNOFF PASS, then
-`signoff run signoff/lacmix.toml`), 2026-12-23, verdict SIGNOFF OPEN (only
-model_agreement open); 2103 s on 8 cores, 239.4 core-minutes; netlist:
-extracted core (drawn cells), schematic bias and IF load.
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit a8322d8 (its
+`make test` runs the known-answer tests, each drawn cell's configuration, each
+SIGNOFF PASS, then `signoff run signoff/lacmix.toml`), 2026-12-23, verdict
+SIGNOFF PASS; 2114 s on 8 cores, 248.0 core-minutes; netlist: extracted core
+(drawn cells), schematic bias and IF load.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -84,9 +90,9 @@ extracted core (drawn cells), schematic bias and IF load.
 | cm_phase_margin | >= 55 deg | 94.22 | 102.4 | 100.6 | 94.93 | 91.71 |
 | active_power | <= 4.4 mW | 3.172 |  |  |  |  |
 | powerdown_current | <= 2 uA |  |  |  | 0.6798 |  |
-| model_agreement | <= 0.5 dB | not measured | not measured | not measured | not measured | not measured |
-| iip3 | >= 0 dBm (stretch) | not measured | not measured | not measured | not measured | not measured |
-| noise_figure | <= 14 dB (stretch) | not measured | not measured | not measured | not measured | not measured |
+| model_agreement | <= 0.5 dB | 0.02581 | 0.09366 | 0.08207 | 0.01949 | 0.00483 |
+| iip3 | >= 0 dBm (stretch) | 4.91 | 4.336 | 3.985 | 4.936 | 6.701 |
+| noise_figure | <= 14 dB (stretch) | 13.63 | 14.48 | 15.05 | 13.07 | 12.48 |
 | bias_startup (project's own) | >= 10 uA | 211.9 | 151 | 161.4 | 289.9 | 291.5 |
 | bias_wake (project's own) | <= 0.3 us | 0.067 | 0.137 | 0.138 | 0.103 | 0.064 |
 | bias_ramp (project's own) | >= 10 uA | 213.3 | 152.3 | 162.4 | 291.3 | 293.2 |
@@ -96,6 +102,12 @@ extracted core (drawn cells), schematic bias and IF load.
 | gain_budget (project's own) | >= 7.5 dB | 9.86 | 8.397 | 10.65 | 10.56 | 8.121 |
 | compression_budget (project's own) | <= 0.5 dB | 0.04168 | 0.01253 | 0.03349 | 0.06018 | 0.04257 |
 | s11_budget (project's own) | <= -10 dB | -22.96 | -14.97 | -14.33 | -15.07 | -13.81 |
+
+Model against transistors beyond the rows, at tt (the datasheet's recorded
+runs, extracted core): gain over 2.40-2.48 GHz within 0.05 dB of the
+transistors' points; IIP3 4.91 dBm on the model against 6.43 dBm on the
+transistors; P1dB -4.0 dBm against -1.69 dBm (pin-referred gain). The model
+errs low in large signal by 1.5 and 2.3 dB; that stands in `signoff/pending`.
 
 Side figures of the same run: IF common mode with the LO running 0.322-0.370 V,
 VG 0.437-0.746 V (static 0.261-0.592 V), input device current 0.528-1.126 mA a

@@ -117,7 +117,11 @@ name the run that made them (command, corner, netlist).
   0.7 us), wakeup 75 (five corners of a 1 us live and a 4.1 us released run),
   gain 40 (15 runs of 1 us), compression 27 (ten), pdcurrent 9, power 3; the
   .ac, DC and block benches and the drawn cells' DRC, LVS and extraction a few
-  minutes. Nothing that the specification's part 3 fixes (windows, settling,
+  minutes. With the model bench (`bash .ci/run` on a clean clone of a8322d8,
+  2114 s on 8 cores, 248.0 core-minutes; each run's time from its folder's
+  first and last file): offset 65, wakeup 65, gain 41, model 36 (412-456 s a
+  corner: two whole-mixer transients, the gain bench's and the back run, and
+  the model's runs), compression 26 minutes. Nothing that the specification's part 3 fixes (windows, settling,
   the wake-up's 4 us) was cut, so no figure moved; the slowest corner's
   extracted wake-up is 0.390 us (ss_hot), under the 0.5 us every LO-running
   bench settles.
@@ -236,9 +240,10 @@ extracted core) unless a note names another run.
   input, varying at 2 f_LO, turns part of the RF current into an image-band
   current that the LO converts as well, which no static share holds. Fix: the
   commutation width vlo comes from the switches' DC current split against
-  their gate voltage (run split, a tanh fit: 0.21-0.25 V at the gates over the
-  corners) and the LO's coupling from the pins to the gates (run lo); the
-  remainder is the commutation efficiency kc (0.986-1.032 over the corners).
+  their gate voltage (run split, a fit of a tanh: 0.225-0.274 V at the gates
+  over the corners) and the LO's coupling from the pins to the gates (run lo);
+  the remainder is the commutation efficiency kc, 0.993-1.049 over the corners
+  (`bash .ci/run` on a clean clone of a8322d8, the sign-off's model bench).
 - **The model's gain read 0.19 dB low at a 10 ps step cap** (tt: 9.851 dB; 2 ps
   10.031, 1 ps 10.037, 0.5 ps 10.039 dB; the model_gain deck run by hand at
   each cap). Cause: tanh(V(LO)/vlo) switches the RF current within the LO's
@@ -269,9 +274,9 @@ extracted core) unless a note names another run.
   R_a and the 5 kohm sense resistors (its integrated values were not read
   further). A stretch row: listed, not worked on.
 
-**Review DR7, shown.** Each row below is one corner of the model bench (five
-corners, `signoff sim signoff/lacmix.toml model`, extracted core, before the
-sign-off run). gain_error_db is the model against the transistors; the two
+**Review DR7, shown.** Each row below is one corner of the model bench in the
+sign-off run (`bash .ci/run` on a clean clone of a8322d8, extracted core; the
+same figures as the run by hand before it). gain_error_db is the model against the transistors; the two
 columns beside it are the same error with one part of the model left out and
 nothing refitted to make up for it: the input network (the Gm cell's own
 transconductance from its gate-source ports, acting on the pin voltage, in

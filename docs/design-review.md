@@ -15,12 +15,12 @@ and shows it; "open" items stand in signoff/pending.
 | DR4 the sense network loaded the IF | superseded by R2-2: R_a to VSS, 5 kohm sense to CMS; the gain row; the quad block bench | closed: gain 8.12-11.37 dB over the corners (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23); differential load 991 ohm read by the quad_cmloop block bench (tt, extracted core) |
 | DR5 the IF amplifier fixture in the measured supply | the fixture has its own source VFIX in every bench; power and pdcurrent read the macro's VDD source only | closed: p_active_mw 3.17 mW and i_pd_ua 0.680 uA read the macro's VDD source only (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
 | DR6 no buffered PD out of the bias cell | lacmix_bias gives PDX and PDB from a two-inverter buffer; the pdcurrent row and its PD-at-VDD/2 run (i_pd_mid_ua) | closed: i_pd_ua 0.680 uA and i_pd_mid_ua 6.97 uA at ff_hot (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
-| DR7 the model left out the input network | the model carries the RF port as a fitted series R, L, C and its transconductance acts on the capacitor's voltage (the input network), and the fold node's tank and share; both fitted from the front and back block runs with Lg, Ls, LFA, LFB, Cc and the 100 ohm source in place; the model bench prints gain_error_db and the error with each part left out (dr7_no_input_network_error_db, dr7_no_fold_tank_error_db) | closed: gain_error_db 0.005-0.094 dB over the five corners; without the input network 2.30-4.25 dB, without the fold tank 0.74-1.10 dB, at every corner more than the model leaves (`signoff sim signoff/lacmix.toml model`, extracted core; design notes, model) |
+| DR7 the model left out the input network | the model carries the RF port as a fitted series R, L, C and its transconductance acts on the capacitor's voltage (the input network), and the fold node's tank and share; both fitted from the front and back block runs with Lg, Ls, LFA, LFB, Cc and the 100 ohm source in place; the model bench prints gain_error_db and the error with each part left out (dr7_no_input_network_error_db, dr7_no_fold_tank_error_db) | closed: gain_error_db 0.005-0.094 dB over the five corners; without the input network 2.30-4.25 dB, without the fold tank 0.74-1.10 dB, at every corner more than the model leaves (`bash .ci/run`, clean clone of a8322d8, extracted core; design notes, model) |
 | DR8 LO-running transients started unsettled | every LO-running bench settles before a 500 ns window and prints cm_drift_mv; lacmix.post prints no row figure when it exceeds 1 mV (tests/test_post.py: the drifting case) | closed: every LO-running bench prints cm_drift_mv; at most 0.0012 mV in the gain runs (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
 | DR9 operating-point benches in the zero state | the bias_startup row (a VDD sweep from 0 at every corner); every .op/.ac bench prints ibias_ua and no figure with the bias off (tests/test_post.py: the bias-off case) | closed: ibias_min_ua 151-291 uA at the five corners (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23); the supply ramps of R3-7 beside it; a missing start-up does not show in DC (leakage starts the core), so the planted start-up fault is aimed at the bias_wake row |
 | DR10 rsil's temperature coefficient | gain and compression rows at every corner; IF pole printed by the quad_cmloop block bench | closed for the rows: gain and compression met at every corner (`bash .ci/run`, clean clone of db71da7, extracted core); IF pole 20.1-43.5 MHz over the five corners with R_a 541 ohm and C_L 5.9 pF (`quad_cmloop`, block bench on ideal bias, schematic); with R_a 597 ohm and C_L 5.3 pF it reads 29.3 MHz at tt (`quad_cmloop`, extracted core); the other corners were not re-run |
 | DR11 switch mismatch becomes offset | the if_offset row, 40 seeds at ss_cold | closed: sigma of vos_mv 0.567 mV over 40 seeds at ss_cold (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
-| DR12 the CI budget | CI's measured time and core-minutes (.ci/run prints both), and the slowest bench, in each closing note | open against the plan's 200 core-minutes (pending), met against the 300 of review R3-8: `bash .ci/run` on a clean clone of db71da7 with the extracted core took 2103 s on 8 cores and 239.4 core-minutes (offset 83, wakeup 75, gain 40, compression 27, pdcurrent 9, power 3); the slowest bench is wakeup, about 15 minutes a corner (a 1 us live run and a 4.1 us released run); on 2 cores the run would take about 2 hours |
+| DR12 the CI budget | CI's measured time and core-minutes (.ci/run prints both), and the slowest bench, in each closing note | open against the plan's 200 core-minutes (pending), met against the 300 of review R3-8: `bash .ci/run` on a clean clone of a8322d8 with the extracted core and the model bench took 2114 s on 8 cores and 248.0 core-minutes (offset 65, wakeup 65, gain 41, model 36, compression 26, each run's time from its folder); the slowest bench is wakeup, about 13 minutes a corner; on 2 cores the run would take about 2 hours |
 | R2-1 the wake-up row passes when the bias never starts | tb_wakeup.sp runs the corner's live active state first; lacmix.post prints t_wake_us only when the released run ends within 2 % (bias current) and 10 mV (IF common mode) of it, and every LO-running bench prints ibias_ua and no figure with the bias off | fixed: the live reference and the two guards, with tests/test_post.py cases for a drifting and a dead-bias run |
 | R2-2 no voltage left for the common-mode sense | lacmix_ifload returns each R_a to VSS and senses through 5 kohm from each pin to CMS with 1.25 kohm from CMS to VSS (CMS = V_CM/3); if_cm_v and vg_v printed by the gain bench | fixed: IF common mode 0.327-0.369 V with the LO running; gain 6.83-8.83 dB (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
 | R3-1 lacmix_quad had no VSS port | lacmix_quad has VSS (and PDB) ports; its gate-feed rsil bodies sit on VSS; the drawn cell's substrate ring is on VSS; the top level and the quad block benches connect them | closed: `signoff run signoff/lacmix_quad.toml` passes drc, lvs and pex with the ring on VSS; the quad block benches run on the new ports (`quad_cmloop`, tt, extracted core: 94.5 deg, loop gain 11.9 dB) |
