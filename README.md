@@ -103,11 +103,14 @@ SIGNOFF PASS; 2114 s on 8 cores, 248.0 core-minutes; netlist: extracted core
 | compression_budget (project's own) | <= 0.5 dB | 0.04168 | 0.01253 | 0.03349 | 0.06018 | 0.04257 |
 | s11_budget (project's own) | <= -10 dB | -22.96 | -14.97 | -14.33 | -15.07 | -13.81 |
 
-Model against transistors beyond the rows, at tt (the datasheet's recorded
-runs, extracted core): gain over 2.40-2.48 GHz within 0.05 dB of the
-transistors' points; IIP3 4.91 dBm on the model against 6.43 dBm on the
-transistors; P1dB -4.0 dBm against -1.69 dBm (pin-referred gain). The model
-errs low in large signal by 1.5 and 2.3 dB; that stands in `signoff/pending`.
+Model against transistors beyond the rows, at tt (`make datasheet` in the
+same clean clone after its CI run, extracted core): gain over 2.40-2.48 GHz
+within 0.05 dB of the transistors' points; IIP3 4.91 dBm on the model against
+6.49 dBm on the transistors (two-tone at a 10 ps step cap, the products 78.6 dB
+over the one-tone numerical floor); P1dB -4.0 dBm against -1.69 dBm
+(pin-referred gain). The model errs low in large signal, by 1.6 and 2.3 dB;
+that stands in `signoff/pending`. [The datasheet](docs/datasheet.md) and its
+plots were written by that `make datasheet`.
 
 Side figures of the same run: IF common mode with the LO running 0.322-0.370 V,
 VG 0.437-0.746 V (static 0.261-0.592 V), input device current 0.528-1.126 mA a

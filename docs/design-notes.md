@@ -258,9 +258,11 @@ extracted core) unless a note names another run.
   in it. Fix: the back run drives two tones, 10 MHz apart at the -30 dBm level,
   and its third-order products, referred back to the switches' current through
   the IF load, give isat, the switches' compression. The model then reads
-  3.99-6.70 dBm over the corners and 4.91 dBm at tt, 1.5 dB under the
-  transistors' 6.43 dBm (2 ps cap): the model's two tanh add their products in
-  phase, the transistors' partly cancel. It stays on the pending list.
+  3.99-6.70 dBm over the corners and 4.91 dBm at tt, 1.6 dB under the
+  transistors' 6.49 dBm (10 ps cap; 6.38 and 6.43 dBm at 5 and 2 ps): the
+  model's two tanh add their products in phase, the transistors' partly
+  cancel. It stays on the pending list, with the P1dB (-4.0 dBm on the model,
+  -1.69 dBm on the transistors).
 - **The noise figure's source part counted one sideband.** Cause: an `ac lin 2`
   after two .noise runs in one deck wrote one point, and the source's noise was
   summed over it alone (nf_rf_db read 10.6 dB at tt). Fix: `ac lin 9` over the
