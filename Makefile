@@ -110,7 +110,7 @@ $(DS)/twotone_%.done: | netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at tmax=$* --out $(DS)/twotone_$*
 	@touch $@
 
-$(DS)/floor_%.done: | netlist extracted $(OSDI)
+$(DS)/floor_%.done: $(DS)/twotone_%.done | netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at tmax=$* --at tone2=0 --out $(DS)/floor_$*
 	$(PYTHON) -m lacmix.twotone $(DS)/twotone_$*/spec/twotone/tt_tmax_$* $(DS)/floor_$*/spec/twotone/tt_tmax_$*_tone2_0.0
 	@touch $@
