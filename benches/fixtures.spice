@@ -38,3 +38,16 @@ VN EN VSS pulse({alo} {-alo} 0 50p 50p {0.5/flo-50p} {1/flo})
 RP EP LOP 50
 RN EN LON 50
 .ends lacmix_losrc
+
+* The two-tone RF source: lacmix_rfsrc with a second sine in series on each
+* side. 100 ohm differential (50 ohm from each side's EMF to its
+* pin), no DC; ARF is one side's peak EMF for one tone (as lacmix_rfsrc, so each
+* tone alone is P dBm available), the second tone scaled by ON2.
+.subckt lacmix_rf2src RFP RFN VSS arf=0 f1=2.454e9 f2=2.455e9 on2=1
+VP1 EP1 VSS dc 0 sin(0 {arf} {f1} 0 0 0)
+VP2 EP EP1 dc 0 sin(0 {arf*on2} {f2} 0 0 0)
+VN1 EN1 VSS dc 0 sin(0 {arf} {f1} 0 0 180)
+VN2 EN EN1 dc 0 sin(0 {arf*on2} {f2} 0 0 180)
+RP EP RFP 50
+RN EN RFN 50
+.ends lacmix_rf2src

@@ -27,19 +27,6 @@
 .csparam arf={sqrt(800*pow(10,(prf-30)/10))/2}
 .csparam vddv={vdd}
 
-* The two-tone RF source: the fixtures' lacmix_rfsrc with a second sine in
-* series on each side. 100 ohm differential (50 ohm from each side's EMF to its
-* pin), no DC; ARF is one side's peak EMF for one tone (as lacmix_rfsrc, so each
-* tone alone is P dBm available), the second tone scaled by ON2.
-.subckt lacmix_rf2src RFP RFN VSS arf=0 f1=2.454e9 f2=2.455e9 on2=1
-VP1 EP1 VSS dc 0 sin(0 {arf} {f1} 0 0 0)
-VP2 EP EP1 dc 0 sin(0 {arf*on2} {f2} 0 0 0)
-VN1 EN1 VSS dc 0 sin(0 {arf} {f1} 0 0 180)
-VN2 EN EN1 dc 0 sin(0 {arf*on2} {f2} 0 0 180)
-RP EP RFP 50
-RN EN RFN 50
-.ends lacmix_rf2src
-
 VDD vdd 0 {vdd}
 VFIX vfix 0 {vdd}
 VPD pd 0 0

@@ -52,25 +52,7 @@ def need_file(path):
     return path
 
 
-def read_log(path):
-    """The 'name = number' lines of a post.log, and its 'note:' lines; any other line is an error."""
-    path = need_file(path)
-    values, notes = {}, []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        text = line.strip()
-        if not text:
-            continue
-        if text.startswith("note:"):
-            notes.append(text[5:].strip())
-            continue
-        match = re.fullmatch(r"([a-z]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)", text, re.I)
-        if not match:
-            raise Missing(f"{path}, line {number}: not a 'name = number' line: {text[:80]}")
-        value = float(match.group(2))
-        if not math.isfinite(value):
-            raise Missing(f"{path}, line {number}: {match.group(1)} is not finite")
-        values[match.group(1).lower()] = value
-    return values, notes
+read_log = post.post_log
 
 
 def log_value(values, name, path):
@@ -79,30 +61,7 @@ def log_value(values, name, path):
     return values[name]
 
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    """A SPICE number such as 2.454e9, -40, 10p or 1meg; None if the text is not one."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        return None
-    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
-
-
-def deck_params(folder):
-    """{name: value} of a run.sp's numeric .param assignments; the last assignment of a name wins
-    (signoff writes a run's --at values after the deck's own lines)."""
-    path = need_file(Path(folder) / "run.sp")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if not line.lower().startswith(".param"):
-            continue
-        for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)(?=\s|$)", line[6:]):
-            number = spice_number(value)
-            if number is not None:
-                found[name.lower()] = number
-    return found
+deck_params, spice_number = post.deck_params, post.spice_number
 
 
 def drawn_cells():
@@ -366,24 +325,14 @@ def gain_runs(folder):
         raise Missing(f"{base}: no run folders")
     out = []
     for run in runs:
-        params = deck_params(run)
-        for name in ("frf", "prf"):
-            if name not in params:
-                raise Missing(f"{run / 'run.sp'}: no .param {name}=")
-        # The deck's own echo of what ran must agree with the .param lines read here.
-        echoed = post.log_values(need_file(run / "run.log").parent)
-        frf_ran, arf_ran = log_value(echoed, "frf_hz", run / "run.log"), log_value(echoed, "arf_v", run / "run.log")
-        if not math.isclose(frf_ran, params["frf"], rel_tol=1e-6):
-            raise Missing(f"{run / 'run.log'}: frf_hz = {frf_ran:g}, not the run.sp's .param frf={params['frf']:g}")
-        if not math.isclose(arf_ran, float(source_emf_v(params["prf"])) / 2, rel_tol=1e-3):
-            raise Missing(f"{run / 'run.log'}: arf_v = {arf_ran:g} V, not the half EMF of the run.sp's prf {params['prf']:g} dBm")
-        values, notes = read_log(run / "post.log")
+        point = post.gain_run(run)
+        values = point["figures"]
         for name in ("gain_avail_db", "cm_drift_mv"):
             log_value(values, name, run / "post.log")
         if "arf_v" in values:
             raise Missing(f"{run / 'post.log'}: an arf_v beside the deck's own")
-        values["arf_v"] = arf_ran  # each side's source amplitude, which gain_avail_db is referred to
-        out.append((params["frf"], params["prf"], values, notes, run))
+        values["arf_v"] = point["arf"]  # each side's source amplitude, which gain_avail_db is referred to
+        out.append((point["frf"], point["prf"], values, point["notes"], run))
     return out
 
 

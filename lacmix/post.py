@@ -40,18 +40,97 @@ def note(text):
     print(f"note: {text}")
 
 
-def log_values(folder):
-    """The 'name = number' lines that the deck echoed in run.log."""
-    log = folder / "run.log"
-    if not log.is_file():
-        raise MeasureError(f"{log}: no such file")
+NUMBER_LINE = re.compile(r"(?m)^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def echoed(path):
+    """The 'name = number' lines of a log (a deck's echoes among ngspice's own lines)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
     found = {}
-    for name, value in re.findall(r"(?m)^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace")):
+    for name, value in NUMBER_LINE.findall(path.read_text(errors="replace")):
         try:
             found[name.lower()] = float(value)
         except ValueError:
             continue
     return found
+
+
+def log_values(folder):
+    """The 'name = number' lines that the deck echoed in run.log."""
+    return echoed(Path(folder) / "run.log")
+
+
+def post_log(path):
+    """The 'name = number' lines of a post.log, and its 'note:' lines; any other line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values, notes = {}, []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        text = line.strip()
+        if not text:
+            continue
+        if text.startswith("note:"):
+            notes.append(text[5:].strip())
+            continue
+        match = re.fullmatch(r"([a-z]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)", text, re.I)
+        if not match:
+            raise MeasureError(f"{path}, line {number}: not a 'name = number' line: {text[:80]}")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}, line {number}: {match.group(1)} is not finite")
+        values[match.group(1).lower()] = value
+    return values, notes
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number such as 2.454e9, -40, 10p or 1meg; None if the text is not one."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def deck_params(folder):
+    """{name: value} of a run.sp's numeric .param assignments; the last assignment of a name wins
+    (signoff writes a run's --at values after the deck's own lines)."""
+    path = Path(folder) / "run.sp"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)(?=\s|$)", line[6:]):
+            number = spice_number(value)
+            if number is not None:
+                found[name.lower()] = number
+    return found
+
+
+def gain_run(folder):
+    """One run folder of the gain bench (benches/tb_gain.sp): its f_RF and available power from
+    run.sp's last .param lines, checked against what the deck echoed (frf_hz, and arf_v, the EMF
+    that power gives each side), and post.log's figures and notes."""
+    folder = Path(folder)
+    params = deck_params(folder)
+    for name in ("frf", "prf"):
+        if name not in params:
+            raise MeasureError(f"{folder / 'run.sp'}: no .param {name}=")
+    ran = log_values(folder)
+    frf_ran, arf_ran = need(ran, "frf_hz"), need(ran, "arf_v")
+    if not math.isclose(frf_ran, params["frf"], rel_tol=1e-6):
+        raise MeasureError(f"{folder / 'run.log'}: frf_hz = {frf_ran:g}, not the run.sp's .param frf={params['frf']:g}")
+    arf = math.sqrt(800 * 10 ** ((params["prf"] - 30) / 10)) / 2
+    if not math.isclose(arf_ran, arf, rel_tol=1e-3):
+        raise MeasureError(f"{folder}: the deck ran an EMF of {arf_ran:g} V a side, not the {arf:g} V of {params['prf']:g} dBm")
+    figures, notes = post_log(folder / "post.log")
+    return {"folder": folder, "frf": params["frf"], "prf": params["prf"], "arf": arf_ran, "figures": figures, "notes": notes}
 
 
 def need(values, name):

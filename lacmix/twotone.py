@@ -48,7 +48,6 @@ period, so cm_drift_mv there holds part of that beat as well as any drift.
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -184,37 +183,12 @@ def p1db_dbm(powers, gains, drop=COMPRESSION_DB):
     return float(powers[k - 1] + fraction * (powers[k] - powers[k - 1]))
 
 
-FIGURE = re.compile(r"(?m)^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def last_param(text, name):
-    """The value of the last `.param NAME=` line of a deck (the one signoff appends for --at)."""
-    found = re.findall(rf"(?mi)^\s*\.param\s+(?:.*\s)?{name}\s*=\s*([-+0-9.eE]+)(?=\s|$)", text)
-    if not found:
-        raise MeasureError(f"the deck has no .param {name}=")
-    return float(found[-1])
-
-
 def sweep_point(folder):
-    """One run folder of the gain bench: prf, frf from run.sp; the figures and notes of post.log."""
-    folder = Path(folder)
-    deck, log = folder / "run.sp", folder / "post.log"
-    for path in (deck, log):
-        if not path.is_file():
-            raise MeasureError(f"{path}: no such file")
-    text = deck.read_text(errors="replace")
-    prf, frf = last_param(text, "prf"), last_param(text, "frf")
-    arf = need(post.log_values(folder), "arf_v")
-    # The source that ran: its EMF must be the one this power gives (lacmix_rfsrc).
-    expected = math.sqrt(800 * 10 ** ((prf - 30) / 10)) / 2
-    if not math.isclose(arf, expected, rel_tol=1e-3):
-        raise MeasureError(f"{folder}: the deck ran an EMF of {arf:g} V, not the {expected:g} V of {prf:g} dBm")
-    body = log.read_text(errors="replace")
-    figures = {name.lower(): float(value) for name, value in FIGURE.findall(body)}
-    if "gain_avail_db" not in figures:
-        raise MeasureError(f"{log} holds no gain_avail_db")
-    notes = [line[len("note:"):].strip() for line in body.splitlines() if line.startswith("note:")]
-    return {"folder": folder, "prf": prf, "frf": frf, "figures": figures, "notes": notes}
+    """One run folder of the gain bench (lacmix.post's gain_run), which must print gain_avail_db."""
+    point = post.gain_run(folder)
+    if "gain_avail_db" not in point["figures"]:
+        raise MeasureError(f"{point['folder'] / 'post.log'} holds no gain_avail_db")
+    return point
 
 
 def sweep(directory):

@@ -120,7 +120,7 @@ class Bench:
         bad = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I) or "no such" in line.lower()]
         if done.returncode != 0 or bad:
             raise FitError(f"{name}: ngspice failed (exit {done.returncode}; {'; '.join(bad[:3])}); see {log}")
-        return {k.lower(): float(v) for k, v in re.findall(r"(?m)^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+        return post.echoed(log)
 
     def data(self, file):
         return measure.read_wrdata(self.dir / file)
@@ -143,6 +143,8 @@ VFIX vfix 0 {vdd}
 VPD pd 0 0
 XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
 """
+# the same with PD asserted
+RIG_PD = RIG.replace("VPD pd 0 0", "VPD pd 0 {vdd}")
 FIXTURE = "XIF ifp ifn vfix 0 lacmix_ifamp"
 # the fold nodes held at VDD (DC and AC): the drain current is the transconductor's short-circuit current
 HOLD_FOLD = """
@@ -220,12 +222,7 @@ def vsat(bench, fit):
     a = modelfit.available_emf(prf) / 2
     bench.run("vsat", f"""{RIG}{FIXTURE}{HOLD_FOLD}
 XLO lop lon 0 lacmix_losrc alo=0
-VP1 ep1 0 dc 0 sin(0 {a} {f1})
-VP2 ep ep1 dc 0 sin(0 {a} {f2})
-VN1 en1 0 dc 0 sin(0 {-a} {f1})
-VN2 en en1 dc 0 sin(0 {-a} {f2})
-RP ep rfp 50
-RN en rfn 50
+XRF rfp rfn 0 lacmix_rf2src arf={a} f1={f1} f2={f2}
 .control
 save vscp#branch vscn#branch
 tran 5p 150n 50n 5p
@@ -244,7 +241,7 @@ wrdata vsat.txt iscp iscn
     a_pin = 2 * a * fit["pin_per_emf"]
     k = measure.intercept_side(products)  # the larger product and the fundamental beside it, as iip3_dbm takes them
     value = modelfit.vsat_from_im3(a_pin, fund[k], products[k], fit["h_gate"])
-    return dict(vsat=value, front_im3_dbc=20 * math.log10(max(products) / np.mean(fund)),
+    return dict(vsat=value, front_im3_dbc=20 * math.log10(products[k] / fund[k]),
                 front_iip3_dbm=measure.iip3_dbm(prf, fund, products))
 
 
@@ -351,16 +348,11 @@ wrdata back.txt v(xdut.xcore.dp) v(xdut.xcore.dn) v(ifp) v(ifn) isup iprobe
                 vos=measure.mean_over(t, vd, t0, t1), idd=-measure.mean_over(t, measure.column(d, "isup"), t0, t1),
                 back_drift_mv=drift, rd=rd, cd=cd, lf=lf, rlf=2 * math.pi * 2.45e9 * lf / 10, cf=cf, gsw=gsw,
                 fold_share=share, z_fold=complex(z_fold), z_if_12mhz=complex(z_if[0]), isat=i_intercept / 2,
-                back_im3_dbc=20 * math.log10(max(products) / fund[int(np.argmax(products))]))
+                back_im3_dbc=20 * math.log10(max(products) / fund[measure.intercept_side(products)]))
 
 
 def power_down(bench):
-    bench.run("pd", """
-VDD vdd 0 {vdd}
-VFIX vfix 0 {vdd}
-VPD pd 0 {vdd}
-XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
-XIF ifp ifn vfix 0 lacmix_ifamp
+    bench.run("pd", f"""{RIG_PD}{FIXTURE}
 XRF rfp rfn 0 lacmix_rfsrc arf=0
 XLO lop lon 0 lacmix_losrc alo=0
 .control
@@ -457,14 +449,8 @@ def model_gain(bench, params, prf=-40.0, frf=FRF, name="model_gain"):
 
 def model_two_tone(bench, params, tmax, second=True):
     a = modelfit.available_emf(TWO_TONE_PRF) / 2
-    b = a if second else 0.0
     f1, f2 = FRF, FRF + 1e6
-    source = f"""VP1 ep1 0 dc 0 sin(0 {a} {f1})
-VP2 ep ep1 dc 0 sin(0 {b} {f2})
-VN1 en1 0 dc 0 sin(0 {-a} {f1})
-VN2 en en1 dc 0 sin(0 {-b} {f2})
-RP ep rfp 50
-RN en rfn 50"""
+    source = f"XRF rfp rfn 0 lacmix_rf2src arf={a} f1={f1} f2={f2} on2={1 if second else 0}"
     name = f"model_{'twotone' if second else 'floor'}_{tmax}"
     d = model_run(bench, name, params, source, "1.1u", "0.1u", tmax, "v(rfp) v(rfn) v(ifp) v(ifn)")
     t = measure.column(d, "time")

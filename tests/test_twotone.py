@@ -176,7 +176,7 @@ def write_point(directory, prf, gain_avail, gain=None, frf=2.454e9, arf=None):
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(f"* run at tt\n.param frf={frf}\n.param frf=2.454e9\n.param prf=-40\n"
                                    f"tran 10p 1.0u 0.5u 10p\n.param frf={frf}\n.param prf={prf}\n.end\n")
-    (folder / "run.log").write_text(f"arf_v = {emf(prf) if arf is None else arf}\n")
+    (folder / "run.log").write_text(f"frf_hz = {frf}\narf_v = {emf(prf) if arf is None else arf}\n")
     lines = ["cm_drift_mv = 0.01", "ibias_ua = 213", f"gain_avail_db = {gain_avail}"]
     lines += [f"gain_db = {gain}"] if gain is not None else ["note: the IF common mode drifts 2 mV across the window, over 1.0 mV: no figure"]
     (folder / "post.log").write_text("\n".join(lines) + "\n")
