@@ -3,8 +3,9 @@
 * (VGI), in lacmix_open. First a 1 V series voltage injection (VINJ), then a
 * 1 A shunt current injection into VGO (IINJ); lacmix.post combines the two
 * return ratios (Middlebrook) and prints pm_deg = 180 + phase at the first
-* 0 dB crossing, ugf_mhz and the DC loop gain. No figure when the bias core
-* is off (review DR9).
+* 0 dB crossing, ugf_mhz and the DC loop gain, and from the operating point the
+* OTA input pair's source-drain voltage. No figure when the bias core is off
+* (review DR9).
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .param av=1
@@ -21,7 +22,7 @@ XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 op
 let iprobe = v.xdut.vprobe#branch
-wrdata op.txt iprobe v(vgi) v(ifp) v(ifn)
+wrdata op.txt iprobe v(vgi) v(ifp) v(ifn) v(xdut.xota.tail) v(xdut.xota.d1) v(xdut.xota.d2)
 ac dec 20 1k 3g
 wrdata ac_v.txt v(vgo) v(vgi)
 alterparam av=0

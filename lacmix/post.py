@@ -200,6 +200,9 @@ def bench_gain(folder):
     say("vg_v", tran.mean(tran.v("vg")))
     say("i_gm_ma", tran.mean(tran.v("igm")) * 1e3)
     say("gain_avail_db", measure.db(vif / arf))
+    # The fixture's tail source needs about 0.1 V across it: the least over the window.
+    _, headroom = measure.window(tran.t, tran.v("ifamp_headroom"), tran.t0, tran.t1)
+    say("if_amp_headroom_v", float(np.min(headroom)))
     if good:
         say("gain_db", gain)
 
@@ -346,6 +349,9 @@ def bench_cmloop(folder):
     say("ibias_ua", ibias)
     say("vg_static_v", float(measure.column(op, "v(vgi)")[0]))
     say("if_cm_static_v", 0.5 * float(measure.column(op, "v(ifp)")[0] + measure.column(op, "v(ifn)")[0]))
+    tail = float(measure.column(op, "v(xdut.xota.tail)")[0])
+    vsd = [tail - float(measure.column(op, f"v(xdut.xota.{d})")[0]) for d in ("d1", "d2")]
+    say("ota_pair_vsd_v", min(vsd))
     voltage, current = measure.read_wrdata(folder / "ac_v.txt"), measure.read_wrdata(folder / "ac_i.txt")
     frequency = measure.column(voltage, "frequency")
     if not np.allclose(frequency, measure.column(current, "frequency")):

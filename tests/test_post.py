@@ -22,7 +22,8 @@ def build(folder, r):
     cm = r["cm"] + 2e-3 * r["drift_mv"] * (t - 0.5e-6) / 500e-9
     columns = {"v(rfp)": rf, "v(rfn)": -rf, "v(ifp)": cm + iff, "v(ifn)": cm - iff, "vg": np.full_like(t, r["vg"]),
                "iprobe": np.full_like(t, -1e-6 * r["ibias_ua"]), "isup": np.full_like(t, -1e-3 * r["isup_ma"]),
-               "igm": np.full_like(t, 0.8e-3)}
+               "igm": np.full_like(t, 0.8e-3),
+               "ifamp_headroom": r["headroom"] + 0.02 * np.sin(2 * np.pi * fif * t)}
     rows = np.column_stack([t, *columns.values()])
     np.savetxt(folder / "tran.txt", rows, fmt="%.9e", header=" ".join(["time", *columns]), comments=" ")
     (folder / "run.log").write_text(f"frf_hz = {r['frf']}\nflo_hz = {r['flo']}\narf_v = {r['arf']}\nvdd_v = {r['vdd']}\ntstop_s = 1.0e-6\nwindow_s = 500e-9\n")
