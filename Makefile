@@ -80,7 +80,7 @@ $(OSDI): model/lacmix.va
 model: netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) model
 
-# The datasheet: docs/datasheet.md and docs/ds_*.png, written by lacmix.datasheet from the values
+# The datasheet: doc/datasheet.md and doc/ds_*.png, written by lacmix.datasheet from the values
 # the runs wrote. It reads the sign-off run (build/signoff/lacmix, made by `make signoff` or
 # `make test`; run here when it is missing) and these recorded runs at tt, each in its own folder
 # of build/datasheet/: the transistors' power sweep for P1dB (review DR3), more f_RF points over
@@ -92,7 +92,7 @@ TWOTONE_STEP ?= 10p
 DS_RUNS := $(DS)/psweep.done $(DS)/band.done $(DS)/twotone_$(TWOTONE_STEP).done $(DS)/floor_$(TWOTONE_STEP).done $(DS)/model.done
 
 datasheet: $(DS_RUNS) | build/signoff/lacmix/report.json
-	$(PYTHON) -m lacmix.datasheet --signoff build/signoff/lacmix --datasheet $(DS) --out docs
+	$(PYTHON) -m lacmix.datasheet --signoff build/signoff/lacmix --datasheet $(DS) --out doc
 
 build/signoff/lacmix/report.json: | netlist extracted $(OSDI)
 	$(SIGNOFF) run $(CONFIG)

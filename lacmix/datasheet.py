@@ -3,7 +3,7 @@
     python3 -m lacmix.datasheet [--signoff DIR] [--datasheet DIR] [--out DIR] [--partial]
 
 Defaults: build/signoff/lacmix (a `signoff run signoff/lacmix.toml`), build/datasheet
-(the datasheet runs, each a `signoff sim ... --out` folder) and docs. It writes
+(the datasheet runs, each a `signoff sim ... --out` folder) and doc. It writes
 OUT/datasheet.md and OUT/ds_*.png. Every figure is read from a file that a run
 wrote; none is computed where the run gave none. Each value and plot is tagged
 from the cells.spice of the run that made it: "extracted" where every drawn cell
@@ -719,7 +719,7 @@ def figure_cmloop(ctx):
 def layout_part(ctx):
     lines = []
     for name in LAYOUT_PICTURES:
-        path = need_file(ROOT / "docs" / name)
+        path = need_file(ROOT / "doc" / name)
         lines.append(f"![{name[len('layout_'):-4]}]({os.path.relpath(path, ctx.out)})")
     return ("The drawn core (transconductor, coupling capacitors, switching quad and OTA; the layout pictures committed "
             "with the cells):\n\n" + "\n\n".join(lines))
@@ -849,7 +849,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lacmix.datasheet", description=__doc__.split("\n\n")[0])
     parser.add_argument("--signoff", default="build/signoff/lacmix")
     parser.add_argument("--datasheet", default="build/datasheet")
-    parser.add_argument("--out", default="docs")
+    parser.add_argument("--out", default="doc")
     parser.add_argument("--partial", action="store_true", help="write what can be read, marked INCOMPLETE; still exit 1")
     args = parser.parse_args(argv)
     ctx = Context(args.signoff, args.datasheet, args.out, args.partial)

@@ -1,4 +1,4 @@
-"""Pictures of the drawn cells for the README: build/layout/CELL.gds to docs/layout_CELL.png.
+"""Pictures of the drawn cells for the README: build/layout/CELL.gds to doc/layout_CELL.png.
 
 Run with the Python that has the klayout module ($PYTHON_EXE):
     $PYTHON_EXE layout/png.py lacmix_gm lacmix_quad lacmix_ota
@@ -29,7 +29,7 @@ def add_text_chunk(png, keyword, text):
 
 def draw(cell):
     gds = ROOT / "build" / "layout" / f"{cell}.gds"
-    png = ROOT / "docs" / f"layout_{cell}.png"
+    png = ROOT / "doc" / f"layout_{cell}.png"
     if not gds.is_file():
         raise SystemExit(f"error: {gds}: no such file (make gds first)")
     view = lay.LayoutView()

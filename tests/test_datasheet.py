@@ -40,7 +40,7 @@ def number(cell):
 
 @pytest.fixture(scope="module")
 def sheet(tmp_path_factory):
-    out = tmp_path_factory.mktemp("docs")
+    out = tmp_path_factory.mktemp("doc")
     code = datasheet.main(["--signoff", str(SIGNOFF), "--datasheet", str(RUNS), "--out", str(out)])
     return code, out, (out / "datasheet.md").read_text() if (out / "datasheet.md").is_file() else ""
 

@@ -48,9 +48,9 @@ fingers that stand in parallel joined into one device (`lacmix.merge`).
 | lacmix_quad | 104 x 108 um | the 16 switch units and 2 dummies in one row, X A B D C C D B A \| A B D C C D B A X, the replicas and the power-down short at the centre; Cc and Clo pairs mirrored; VDD-shielded signal tracks; substrate ring on VSS |
 | lacmix_ota | 130 x 85 um | the input pair common-centroid (A B B A A B B A with dummies), the 6:1 NMOS mirrors interdigitated about the pair's centre line, MP5/MP6 interdigitated; the two 6 pF compensation capacitors |
 
-![lacmix_gm](docs/layout_lacmix_gm.png)
-![lacmix_quad](docs/layout_lacmix_quad.png)
-![lacmix_ota](docs/layout_lacmix_ota.png)
+![lacmix_gm](doc/layout_lacmix_gm.png)
+![lacmix_quad](doc/layout_lacmix_quad.png)
+![lacmix_ota](doc/layout_lacmix_ota.png)
 
 The pictures are written by `$PYTHON_EXE layout/png.py` from the GDS that
 `make gds` draws (GDS is never committed).
@@ -72,7 +72,7 @@ at 2.454 GHz; iip3 and noise_figure are the model's (the noise figure an
 estimate from .noise on the blocks with the LO static, one switch pair on).
 The stretch noise figure misses 14 dB at ss_cold and ss_hot; it stands in
 `signoff/pending`, which gates nothing. The full table with margins and the
-plots are in [the datasheet](docs/datasheet.md).
+plots are in [the datasheet](doc/datasheet.md).
 
 Run: `bash .ci/run` with an empty HOME on a clean clone of commit a8322d8 (its
 `make test` runs the known-answer tests, each drawn cell's configuration, each
@@ -109,7 +109,7 @@ within 0.05 dB of the transistors' points; IIP3 4.91 dBm on the model against
 6.49 dBm on the transistors (two-tone at a 10 ps step cap, the products 78.6 dB
 over the one-tone numerical floor); P1dB -4.0 dBm against -1.69 dBm
 (pin-referred gain). The model errs low in large signal, by 1.6 and 2.3 dB;
-that stands in `signoff/pending`. [The datasheet](docs/datasheet.md) and its
+that stands in `signoff/pending`. [The datasheet](doc/datasheet.md) and its
 plots were written by that `make datasheet`.
 
 Side figures of the same run: IF common mode with the LO running 0.322-0.370 V,
@@ -143,7 +143,7 @@ requirements.txt` done), from a clean clone:
     make mc          # the offset's 40 fixed-seed mismatch samples at 0.9 V, slow, -20 C
     make layout      # Magic draws the core; each drawn cell's DRC, LVS, extraction and row
     make model       # fits the Verilog-A model from block runs at every corner, against the transistors
-    make datasheet   # docs/datasheet.md and its plots, each tagged model, schematic or extracted
+    make datasheet   # doc/datasheet.md and its plots, each tagged model, schematic or extracted
     make test        # known-answer tests, each drawn cell's configuration, then the sign-off run
 
 `make model` compiles model/lacmix.va with OpenVAF (for the generic x86-64
@@ -155,7 +155,7 @@ that is missing) and makes its own recorded runs at tt in build/datasheet/: the
 transistors' power sweep for P1dB, more f_RF points over the band, the
 two-tone with its one-tone numerical floor, and the model bench with its power
 and band sweeps; then `python3 -m lacmix.datasheet` writes
-[docs/datasheet.md](docs/datasheet.md) and docs/ds_*.png. On 8 cores it takes
+[doc/datasheet.md](doc/datasheet.md) and doc/ds_*.png. On 8 cores it takes
 about 30 minutes besides the sign-off run; run it without `-j` (each
 `signoff sim` takes every core).
 
@@ -195,4 +195,4 @@ figure and reason, and each part of the brief not built yet.
 | `lacmix/` | measurements (`measure.py`), the benches' post scripts (`post.py`), the two-tone and P1dB (`twotone.py`), the model fit's arithmetic (`modelfit.py`), the datasheet's generator (`datasheet.py`), the README's table (`results.py`) and the extraction's finger joining (`merge.py`) |
 | `tests/` | known-answer tests; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | the configuration, each drawn cell's configuration, the specification's limits (locked copy) and the pending list |
-| `docs/` | the datasheet (generated), design notes (each failure, its cause and fix) and the review table |
+| `doc/` | the datasheet (generated), design notes (each failure, its cause and fix) and the design review table (`design_review.rst`) |

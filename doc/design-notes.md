@@ -3,7 +3,7 @@
 Each design failure met on the way: what failed, its cause, its fix. Figures
 name the run that made them (command, corner, netlist).
 
-## Transconductor (lacmix_gm, input match, fold inductors)
+## 1. Transconductor (lacmix_gm, input match, fold inductors)
 
 - **Drain current 1.04 mA a side, not 0.8 mA, with a 1:20 width replica.**
   Cause: at L = 0.13 um the drain-induced barrier lowering makes each M1 finger,
@@ -26,7 +26,7 @@ name the run that made them (command, corner, netlist).
   overshoot, and the bench then gave no figure. Fix: settling is found by a
   vector test in the control section.
 
-## Quad, IF load and OTA (lacmix_quad, lacmix_ifload, lacmix_ota)
+## 2. Quad, IF load and OTA (lacmix_quad, lacmix_ifload, lacmix_ota)
 
 - **The common-mode loop had 1.6 dB of loop gain.** Cause: a 10 um OTA input
   pair in moderate inversion. Fix: a 40 um / 0.5 um pair in weak inversion and
@@ -54,7 +54,7 @@ name the run that made them (command, corner, netlist).
   of the control section are lost when a transient makes a new plot. Fix: two
   runs written out in full.
 
-## Bias (lacmix_bias)
+## 3. Bias (lacmix_bias)
 
 - **The four-finger Gm replica made the bias wake slow: 0.421 us at ss_cold**,
   over the 0.3 us budget (`signoff sim signoff/lacmix.toml bias_wake --corner
@@ -86,7 +86,7 @@ name the run that made them (command, corner, netlist).
   the planted start-up fault (tests/faults/no_startup.patch) is aimed at the
   bias_wake row, whose bench prints no settling time for a core that stayed off.
 
-## Simulation cost
+## 4. Simulation cost
 
 - **An extraction written finger by finger costs about four times the
   schematic in every transient.** Magic writes each MOS finger as a device: the
@@ -153,7 +153,7 @@ name the run that made them (command, corner, netlist).
   configuration's [spice] init, so every deck writes one time column and a
   header of names, which lacmix.measure requires.
 
-## Whole mixer
+## 5. Whole mixer
 
 - **With the LO running in power-down the macro drew 47.4 uA at ff_hot**, and
   the gates, held at VDD through 2 kohm, swung with the LO to about VDD + 0.29 V
@@ -208,7 +208,7 @@ name the run that made them (command, corner, netlist).
   ss_cold; 12.9 dB, 6.3 MHz, 90.0 deg at tt; 12.2 dB, 6.1 MHz, 92.7 deg at
   ff_hot (`cmloop`, schematic).
 
-## Model (model/lacmix.va, the model bench model/fit.py)
+## 6. Model (model/lacmix.va, the model bench model/fit.py)
 
 The model's signal path is in the head of model/lacmix.va; model/fit.py runs
 the blocks at each corner (through $SIGNOFF_NETLIST: the drawn core extracted,
@@ -296,3 +296,64 @@ kc is fitted with that share divided out, so it does not absorb it).
 
 Either part left out moves the error by more than the whole model leaves, at
 every corner; the input network's is larger than the model_agreement limit.
+
+## 7. Departures from the plan
+
+What the built circuit does otherwise than the architecture, and why:
+
+- lacmix_ifload returns each R_a to VSS and senses the common mode through
+  5 kohm from each IF pin to CMS with 1.25 kohm from CMS to VSS (R2-2).
+- The quad's replica has its gate on the switch gate nodes (DC-fed from VG
+  through the gate resistors), so it sees the LO as the switches do; IVG is
+  10 uA, not 40 uA, and the replica a quarter as wide, which raised the
+  common-mode loop gain above 0 dB at ss_cold (lacmix design notes, whole
+  mixer).
+- The transconductor's input devices, their drains near VDD, carry about 19 %
+  more per finger than the replica diode at L = 0.13 um (lacmix design notes,
+  transconductor): 17:4 in fingers gives 0.8 mA on 160 uA.
+- The transconductor's replica is four of M1's fingers at the centre of the
+  M1/M2 row, fed 160 uA (the plan: a 1:20 diode on 40 uA), review R3-5.
+- lacmix_quad has a PDB port and MPS, a power-down short across its two gate
+  groups (review R3-2), and a VSS port (R3-1).
+- The fold inductors are 28 nH (LFA) and 26 nH (LFB), which centre the one tank
+  that Cc makes of each side's two nodes (R3-3).
+- The drawn cells are simulated from their extraction with the fingers that
+  stand in parallel joined (R3-8).
+- The model (architecture, model) adds two parameters to the plan's: kc, the
+  commutation efficiency beside the tanh width vlo, since the quad converts up
+  to 3 % more than the square-wave 2/pi that a static fold share allows; and
+  isat, the switches' compression, since the transconductor's alone left the
+  model's IIP3 2.6 dB over the transistors'. The fold tank is one node a side
+  (LFA || LFB with the capacitance beyond it and the switches' conductance),
+  read while the LO runs; the transconductance is split at the fold nodes as a
+  Norton current (lacmix design notes, model).
+
+## 8. Figures of the review items
+
+The figures that closed, or left open, each item of the lacmix design review
+table, from the runs named; the table names the covering run and its status.
+
+| Item | Figures (run) |
+|---|---|
+| DR1 | closed: i_gm_ma 0.528 (ss_cold) to 1.126 (ff_hot) mA, 0.789 at tt (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
+| DR2 | closed for the loop: vg_v 0.437-0.746 V with the LO running and the IF common mode 0.322-0.370 V over the corners; with the LO static VG reads 0.261 V at ss_cold and 0.328 V at ss_hot, under the plan's 0.4 V (0.3 V of OTA range plus 0.1 V), and the loop still holds (cm_phase_margin 91.7 deg worst) (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23); the static figure stays open (pending) |
+| DR3 | closed: gain_drop_db at most 0.060 dB (ff_hot) against 1 dB (`bash .ci/run`, clean clone of db71da7, extracted core); P1dB -1.69 dBm at tt on the pin-referred gain (-2.91 dBm on the gain referred to the source), the gain within 0.2 dB of its small-signal value up to -8 dBm (`signoff sim signoff/lacmix.toml gain --corner tt --at frf=2.454e9 --at prf=-40,...,0`, extracted core); the model's P1dB, -4.0 dBm, stands 2.3 dB under it (pending) |
+| DR4 | closed: gain 8.12-11.37 dB over the corners (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23); differential load 991 ohm read by the quad_cmloop block bench (tt, extracted core) |
+| DR5 | closed: p_active_mw 3.17 mW and i_pd_ua 0.680 uA read the macro's VDD source only (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
+| DR6 | closed: i_pd_ua 0.680 uA and i_pd_mid_ua 6.97 uA at ff_hot (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
+| DR7 | closed: gain_error_db 0.005-0.094 dB over the five corners; without the input network 2.30-4.25 dB, without the fold tank 0.74-1.10 dB, at every corner more than the model leaves (`bash .ci/run`, clean clone of a8322d8, extracted core; design notes, model) |
+| DR8 | closed: every LO-running bench prints cm_drift_mv; at most 0.0012 mV in the gain runs (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
+| DR9 | closed: ibias_min_ua 151-291 uA at the five corners (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23); the supply ramps of R3-7 beside it; a missing start-up does not show in DC (leakage starts the core), so the planted start-up fault is aimed at the bias_wake row |
+| DR10 | closed for the rows: gain and compression met at every corner (`bash .ci/run`, clean clone of db71da7, extracted core); IF pole 20.1-43.5 MHz over the five corners with R_a 541 ohm and C_L 5.9 pF (`quad_cmloop`, block bench on ideal bias, schematic); with R_a 597 ohm and C_L 5.3 pF it reads 29.3 MHz at tt (`quad_cmloop`, extracted core); the other corners were not re-run |
+| DR11 | closed: sigma of vos_mv 0.567 mV over 40 seeds at ss_cold (`bash .ci/run`, clean clone of db71da7, extracted core, 2026-12-23) |
+| DR12 | open against the plan's 200 core-minutes (pending), met against the 300 of review R3-8: `bash .ci/run` on a clean clone of a8322d8 with the extracted core and the model bench took 2114 s on 8 cores and 248.0 core-minutes (offset 65, wakeup 65, gain 41, model 36, compression 26, each run's time from its folder); the slowest bench is wakeup, about 13 minutes a corner; on 2 cores the run would take about 2 hours |
+| R2-1 | fixed: the live reference and the two guards, with tests/test_post.py cases for a drifting and a dead-bias run |
+| R2-2 | fixed: IF common mode 0.327-0.369 V with the LO running; gain 6.83-8.83 dB (`signoff run signoff/lacmix.toml`, schematic, 2026-12-22) |
+| R3-1 | closed: `signoff run signoff/lacmix_quad.toml` passes drc, lvs and pex with the ring on VSS; the quad block benches run on the new ports (`quad_cmloop`, tt, extracted core: 94.5 deg, loop gain 11.9 dB) |
+| R3-2 | closed: 1.43 uA and 1.246 V (a switch, gate to IF drain) at ff_hot on the extracted core (`bash .ci/run`, clean clone of db71da7); 1.55 uA and 1.2485 V on the schematic (`signoff sim signoff/lacmix.toml pdcurrent --corner ff_hot`) |
+| R3-3 | closed: the peak sat at 2.85 GHz with 20/18 nH and now at 2.43-2.46 GHz over the five corners (`bash .ci/run`, clean clone of db71da7, extracted core) |
+| R3-4 | closed: gain 8.12 dB worst (ff_cold, 2.48 GHz) to 11.37 dB (ss_hot, 2.40 GHz); gain drop 0.060 dB worst (ff_hot); S11 -13.8 dB worst (ff_cold) (`bash .ci/run`, clean clone of db71da7, extracted core). R_a bought the step from 7.38 to 8.12 dB at ff_cold, 2.48 GHz; the tanks the step from 8.28 to 9.27 dB at tt (design notes, whole mixer) |
+| R3-5 | closed: 5.5 % on the drawn cell's extraction (`signoff run signoff/lacmix_gm.toml`); the schematic reads 7.1 %, since the kit draws one length error a multi-finger instance (design notes, simulation cost) |
+| R3-6 | closed: no block bench sets an inductor value of its own (`grep inductor_q10 benches/blocks`) |
+| R3-7 | closed: 152-293 uA over the corners (`bash .ci/run`, clean clone of db71da7); with the fault, 0.019 uA at ss_cold on bias_ramp and no settling on bias_wake (`signoff sim signoff/lacmix.toml bias_ramp bias_wake`, schematic); the sign-off run's faults check caught it on bias_wake |
+| R3-8 | closed: 2103 s on 8 cores and 239.4 core-minutes on the extracted core (`bash .ci/run`, clean clone of db71da7), under 60 minutes and 300 core-minutes; nothing the specification's part 3 fixes was cut, so no figure moved by a cut |
