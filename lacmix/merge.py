@@ -4,13 +4,21 @@ Magic's extraction writes a MOS finger by finger: a drawn switch unit of four
 fingers becomes four devices, and the whole mixer about 2.5 times the
 schematic's device count, which costs the transient benches as much again
 (lacmix design notes, simulation cost). This keeps the extraction's every
-capacitor and net, and joins MOS lines that stand in parallel (same model,
-gate, body, length and the same two diffusion nets, in either order) into one
-line with the summed width, ng = the number of fingers and the summed junction
-areas and perimeters: what LVS does when it compares, and what the kit's
-model does with ng. Fingers in parallel see the same voltages, so only the
-mismatch of a Monte Carlo run is drawn once for the joined device, as it is
-for the schematic's multi-finger device.
+capacitor and net, and joins MOS lines that stand in parallel (the same gate,
+body and two diffusion nets, in either order) into one line with the summed
+width, ng = the number of fingers and the summed junction areas and
+perimeters: what LVS does when it compares, and what the kit's model does
+with ng. Fingers in parallel see the same voltages, so only the mismatch of a
+Monte Carlo run is drawn once for the joined device, as it is for the
+schematic's multi-finger device.
+
+The kit's ng device is ng equal fingers, so a group is joined only when its
+fingers agree in all but orientation (drain and source exchanged): the same
+model, width per finger, length and every other parameter but the junction
+areas and perimeters, which are summed. A group whose fingers differ is
+refused, naming two of its fingers and the parameter, with exit 1. A shorted
+dummy (gate, drain and source on one net) carries no channel current and is
+no finger of a device: it is written as extracted, never joined.
 
     python3 -m lacmix.merge build/extracted/CELL.spice build/extracted/CELL.merged.spice
 """
@@ -21,6 +29,8 @@ from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+# summed, and free to differ between fingers (end fingers have less junction)
+JUNCTION = ("ad", "as", "pd", "ps")
 UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -45,9 +55,38 @@ def logical_lines(text):
     return lines
 
 
+def same_value(a, b):
+    """Two parameter values agree: equal as numbers where both are numbers, else as text."""
+    if a is None or b is None:
+        return a is b
+    try:
+        x, y = number(a), number(b)
+    except MergeError:
+        return a.lower() == b.lower()
+    return x == y or abs(x - y) <= 1e-9 * max(abs(x), abs(y))
+
+
+def check_agree(group, name, model, params, key):
+    """Refuse a finger that differs from its group's first in anything but orientation."""
+    first = group["name"]
+    nets = sorted(key[2]) * (2 if len(key[2]) == 1 else 1)
+    where = f"gate {key[0]}, body {key[1]}, between {nets[0]} and {nets[1]}"
+    if model != group["model"]:
+        raise MergeError(f"{first} and {name} stand in parallel ({where}) but differ in model: "
+                         f"{group['model']} against {model}; fingers are joined only when they agree in all but orientation")
+    rest = group["rest"]
+    for field in sorted(set(rest) | set(params)):
+        if field in JUNCTION:
+            continue
+        if not same_value(rest.get(field), params.get(field)):
+            raise MergeError(f"{first} and {name} stand in parallel ({where}) but differ in {field}: "
+                             f"{rest.get(field, '(none)')} against {params.get(field, '(none)')}; "
+                             f"fingers are joined only when they agree in all but orientation")
+
+
 def merge(text):
     """The netlist with parallel MOS fingers joined; returns (text, fingers read, devices written)."""
-    out, groups, order, fingers = [], {}, [], 0
+    out, groups, order, fingers, dummies = [], {}, [], 0, 0
     for line in logical_lines(text):
         words = line.split()
         if len(words) >= 6 and words[0][0] in "xX" and words[5].lower() in MOS:
@@ -60,25 +99,31 @@ def merge(text):
                 params[key.lower()] = value
             if params.get("ng", "1") not in ("1", "1.0") or params.get("m", "1") not in ("1", "1.0"):
                 raise MergeError(f"{name}: already has ng or m; only single fingers are joined")
-            key = (model.lower(), g, b, frozenset((d, s)), params.get("l"), params.get("pre_layout"))
+            fingers += 1
+            if d == g == s:
+                out.append(line)
+                dummies += 1
+                continue
+            key = (g, b, frozenset((d, s)))
             if key not in groups:
-                groups[key] = {"name": name, "d": d, "s": s, "ng": 0, "sums": dict.fromkeys(SUMMED, 0.0), "rest": params}
+                groups[key] = {"name": name, "model": model.lower(), "d": d, "s": s, "ng": 0,
+                               "sums": dict.fromkeys(SUMMED, 0.0), "rest": params}
                 order.append(key)
                 out.append(key)
             group = groups[key]
+            check_agree(group, name, model.lower(), params, key)
             swapped = d != group["d"]
             for field in SUMMED:
                 source = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(field, field) if swapped else field
                 group["sums"][field] += number(params.get(source, "0"))
             group["ng"] += 1
-            fingers += 1
         else:
             out.append(line)
     lines = []
     for item in out:
         if isinstance(item, tuple):
             group = groups[item]
-            model, g, b = item[0], item[1], item[2]
+            model, g, b = group["model"], item[0], item[1]
             sums = group["sums"]
             rest = "".join(f" {k}={v}" for k, v in group["rest"].items() if k not in SUMMED + ("ng", "m", "l"))
             lines.append(
@@ -87,7 +132,7 @@ def merge(text):
             )
         else:
             lines.append(item)
-    return "\n".join(lines) + "\n", fingers, len(order)
+    return "\n".join(lines) + "\n", fingers, len(order) + dummies
 
 
 def main(argv):
