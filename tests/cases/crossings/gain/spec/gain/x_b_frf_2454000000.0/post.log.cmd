@@ -1,0 +1,1 @@
+cd /work && python3 -m lacmix.post gain
