@@ -59,21 +59,21 @@ C {lab_pin.sym} 680 400 0 0 {name=l22 lab=VNB}
 C {lab_pin.sym} 720 430 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 720 400 0 1 {name=l24 lab=VSS}
 
-T {MNVG: 4 um / 1 um, one finger of MN1's 4 um: I0 / 2 = 10 uA sunk from the VG net (0.4-0.55 V); a small replica current keeps the VG node's impedance (1/gm of the replica) high, which sets the common-mode loop gain} 1460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNVG l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNVG: 2 um / 1 um: I0 / 4 = 5 uA sunk from the VG net; the replica at the switches' current density with the IF common mode at 0.15 V, so the OTA's correction, and the imbalance of its pair, stay small (10 uA left the pair 0.03 V apart at ff_hot)} 1460 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNVG l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l25 lab=NVG}
 C {lab_pin.sym} 1380 400 0 0 {name=l26 lab=VNB}
 C {lab_pin.sym} 1420 430 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1420 400 0 1 {name=l28 lab=VSS}
 
-T {MNOTA: 4 um / 1 um, one finger of MN1's 4 um: I0 / 2 = 10 uA sunk from the OTA's PMOS diode (pin near VDD - 0.5 V)} 2160 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MNOTA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNOTA: 1.55 um / 1 um: I0 / 5.2 = 3.9 uA sunk from the OTA's PMOS diode; sets the OTA's gm, and so the common-mode loop's crossing: 3.2 MHz at ss_hot to 9.9 MHz at ff_cold (10 uA gave 7.8-20.6 MHz and 55 deg at ff_hot)} 2160 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MNOTA l=1u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 1 {name=l29 lab=NOTA}
 C {lab_pin.sym} 2080 400 0 0 {name=l30 lab=VNB}
 C {lab_pin.sym} 2120 430 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 2120 400 0 1 {name=l32 lab=VSS}
 
-T {MNREF: 4 um / 1 um, one finger of MN1's 4 um: I0 / 2 = 10 uA sunk from VREF through the follower MF; weak inversion, so it stays saturated at Vds = VREF = 0.12 V} 2860 340 0 0 0.2 0.2 {}
+T {MNREF: 4 um / 1 um, one finger of MN1's 4 um: I0 / 2 = 10 uA sunk from VREF through the follower MF; weak inversion, so it stays saturated at Vds = VREF = 0.15 V} 2860 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MNREF l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l81 lab=VREF}
 C {lab_pin.sym} 2780 400 0 0 {name=l82 lab=VNB}
@@ -85,15 +85,15 @@ C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=RS w=1e-6 l=570e-6 model=rsil body=VSS sp
 C {lab_pin.sym} 0 770 0 0 {name=l33 lab=NS}
 C {lab_pin.sym} 0 830 0 0 {name=l34 lab=VSS}
 
-T {MQ: 21 um / 2 um, 4 fingers, PMOS diode, source and body on VQ, gate and drain on VSS: VQ = |Vgs_p| at 10 uA (1 uA per square); with MF this width puts VREF at 0.115-0.119 V over the five corners; L = 2 um for area against threshold mismatch} 760 740 0 0 0.2 0.2 {}
+T {MQ: 21 um / 2 um, 4 fingers, PMOS diode, source and body on VQ, gate and drain on VSS: VQ = |Vgs_p| at 10 uA (1 uA per square); with MF this width puts VREF at 0.150-0.161 V over the five corners; L = 2 um for area against threshold mismatch} 760 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MQ l=2u w=21u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 830 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 680 800 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 720 770 0 1 {name=l87 lab=VQ}
 C {lab_pin.sym} 720 800 0 1 {name=l88 lab=VQ}
 
-T {MF: 4 um / 1.5 um, 2 fingers, NMOS follower at 10 uA (3.75 uA per square): VREF = VQ - Vgs_n; this density is where the temperature drifts of MQ and MF cancel (VREF moves under 3 mV from -20 to 85 C) and their process shifts nearly cancel} 1460 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MF l=1.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MF: 7 um / 1.5 um, 2 fingers, NMOS follower at 10 uA (2.1 uA per square): VREF = VQ - Vgs_n, 0.15 V at ss_cold to 0.16 V at 85 C; the IF common mode follows it, low enough for the IF amplifier's tail at 0.9 V, high enough for the OTA pair's source-drain voltage (4 um gave 0.117 V)} 1460 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MF l=1.5u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 1380 800 0 0 {name=l90 lab=VQ}
 C {lab_pin.sym} 1420 830 0 1 {name=l91 lab=VREF}

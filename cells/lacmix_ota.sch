@@ -12,20 +12,20 @@ C {iopin.sym} -600 -520 0 0 {name=p5 lab=PDB}
 C {iopin.sym} -600 -500 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -600 -480 0 0 {name=p7 lab=VSS}
 T {lacmix_ota: single-stage PMOS-input current-mirror (symmetrical) OTA. CMS up -> less current in M1 (D1) and more in M2 (D2) -> MN3 sinks less, MP6 sources more -> VG up -> switch current down -> IF common mode down.} -600 -700 0 0 0 0.2 0.2 {}
-T {Currents at balance: 10 uA (MPB) + 10 uA (tail) + 30 uA (MN4/MP5) + 30 uA (MP6/MN3) = 80 uA by design (79.8 uA read at tt, lacmix_ota block bench ota_gm, extracted) <= 0.1 mA. Output range estimated (not simulated) from about 0.15 V (MN3 Vds,sat) to VDD - 0.15 V (MP6).} -600 -680 0 0 0 0.2 0.2 {}
-T {MPB: diode taking IOTA = 10 uA from the bias: 4 um / 1 um, L = 1 um for mirror accuracy, Vsg near 0.5 V} 80 -20 0 0 0 0.2 0.2 {}
+T {Currents at balance, per uA of IOTA: 1 (MPB) + 1 (tail) + 3 (MN4/MP5) + 3 (MP6/MN3) = 8; IOTA is 3.9 uA from the bias, about 31 uA in all. Output range estimated (not simulated) from about 0.15 V (MN3 Vds,sat) to VDD - 0.15 V (MP6).} -600 -680 0 0 0 0.2 0.2 {}
+T {MPB: diode taking IOTA (3.9 uA) from the bias: 4 um / 1 um, L = 1 um for mirror accuracy, Vsg near 0.5 V} 80 -20 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=IOTA}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IOTA}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {MPT: tail 1:1 with MPB (10 uA): at 0.9 V ss_cold its Vsd is 0.2 V against a Vsd,sat near 0.1 V} 580 -20 0 0 0 0.2 0.2 {}
+T {MPT: tail 1:1 with MPB: at 0.9 V ss_cold its Vsd is about 0.27 V (TAIL near 0.63 V with the gates at 0.15 V)} 580 -20 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 520 -30 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 480 0 0 0 {name=l7 lab=IOTA}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VDD}
-T {M1: input on CMS: 40 um / 0.5 um at 5 uA, weak inversion (gm/Id near 25): highest gm for the current and a low Vsg, so the tail keeps headroom with the gates near 0.12 V; body on VDD} 80 380 0 0 0 0.2 0.2 {}
+T {M1: input on CMS: 40 um / 0.5 um at 2 uA, weak inversion (gm/Id near 25): highest gm for the current and a low Vsg, so the tail keeps headroom with the gates near 0.15 V; body on VDD} 80 380 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l9 lab=D1}
 C {lab_pin.sym} 20 370 0 1 {name=l10 lab=TAIL}
@@ -37,37 +37,37 @@ C {lab_pin.sym} 520 430 0 1 {name=l13 lab=D2}
 C {lab_pin.sym} 520 370 0 1 {name=l14 lab=TAIL}
 C {lab_pin.sym} 480 400 0 0 {name=l15 lab=VREF}
 C {lab_pin.sym} 520 400 0 1 {name=l16 lab=VDD}
-T {MN1: diode load of M1: 1 um / 1 um, Vgs near 0.35 V so M1 stays saturated (drain below its gate + |Vtp|)} 80 780 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MN1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN1: diode load of M1: 2 um / 1 um, Vgs 0.32-0.40 V, so M1's source-drain voltage is 0.22-0.25 V over the corners (1 um gave 0.09 V at 85 C, the edge of saturation)} 80 780 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=D1}
 C {lab_pin.sym} 20 830 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l19 lab=D1}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSS}
 T {MN2: diode load of M2, as MN1} 580 780 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 770 0 1 {name=l21 lab=D2}
 C {lab_pin.sym} 520 830 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 480 800 0 0 {name=l23 lab=D2}
 C {lab_pin.sym} 520 800 0 1 {name=l24 lab=VSS}
-T {MN3: output sink, 6:1 of MN1 (B = 6), six 1 um fingers of MN1's unit, interdigitated with it in the drawn cell (one 6 um finger ran above ratio: 95 uA in all at tt against 80 uA drawn): sinks 30 uA at balance and up to 60 uA; gm_ota = 6 gm(M1). B = 7 read 108 uA in all at tt, over the 0.1 mA budget. L = 2 um (with MN1/MN2 at 1 um / 2 um) cut its power-down leakage but lifted D1 to 0.48 V, put M1 in triode and took the loop gain below 0 dB at ff_hot} 1080 780 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MN3 l=1u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN3: output sink, 6:1 of MN1 (B = 6), six 1 um fingers of MN1's unit, interdigitated with it in the drawn cell (one 6 um finger ran above ratio: 95 uA in all at tt against 80 uA drawn): sinks 3 IOTA at balance and up to 6 IOTA; gm_ota = 6 gm(M1); 2 um fingers as MN1. B = 7 read 108 uA in all at tt, over the 0.1 mA budget. L = 2 um (with MN1/MN2 at 1 um / 2 um) cut its power-down leakage but lifted D1 to 0.48 V, put M1 in triode and took the loop gain below 0 dB at ff_hot} 1080 780 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MN3 l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 1 {name=l25 lab=VG}
 C {lab_pin.sym} 1020 830 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 980 800 0 0 {name=l27 lab=D1}
 C {lab_pin.sym} 1020 800 0 1 {name=l28 lab=VSS}
-T {MN4: 6:1 of MN2 into the PMOS mirror MP5/MP6, six 1 um fingers as MN3} 1580 780 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MN4 l=1u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN4: 6:1 of MN2 into the PMOS mirror MP5/MP6, six 2 um fingers as MN3} 1580 780 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MN4 l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l29 lab=PM}
 C {lab_pin.sym} 1520 830 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1480 800 0 0 {name=l31 lab=D2}
 C {lab_pin.sym} 1520 800 0 1 {name=l32 lab=VSS}
-T {MP5: diode of the output PMOS mirror at 30 uA: 12 um / 0.5 um keeps Vsd,sat of MP6 near 0.12 V, so the output reaches VDD - 0.15 V} 1080 -20 0 0 0 0.2 0.2 {}
+T {MP5: diode of the output PMOS mirror at 3 IOTA: 12 um / 0.5 um keeps Vsd,sat of MP6 near 0.12 V, so the output reaches VDD - 0.15 V} 1080 -20 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP5 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l33 lab=PM}
 C {lab_pin.sym} 1020 -30 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l35 lab=PM}
 C {lab_pin.sym} 1020 0 0 1 {name=l36 lab=VDD}
-T {MP6: output source, 1:1 of MP5: sources 30 uA at balance and up to 60 uA into VG} 1580 -20 0 0 0 0.2 0.2 {}
+T {MP6: output source, 1:1 of MP5: sources 3 IOTA at balance and up to 6 IOTA into VG} 1580 -20 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP6 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 1 {name=l37 lab=VG}
 C {lab_pin.sym} 1520 -30 0 1 {name=l38 lab=VDD}

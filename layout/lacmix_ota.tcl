@@ -2,7 +2,7 @@
 # (cells/lacmix_ota.sch). Floorplan, bottom to top; X0 is the centre line of
 # the input pair and of the NMOS mirrors:
 #   - VSS: a substrate-tap ring round the NMOS row; its bottom side is the VSS rail.
-#   - NMOS row, 16 units of 1 um / 1 um, one finger each, mirrored about X0:
+#   - NMOS row, 16 units of 2 um / 1 um, one finger each, mirrored about X0:
 #       dummy | MN4 MN4 MN4 MN2 MN4 MN4 MN4 | MN3 MN3 MN3 MN1 MN3 MN3 MN3 | dummy
 #     each 6:1 mirror interdigitated round its diode, the two halves mirror
 #     images; gates of a half joined by a metal1 bar (D2 left, D1 right).
@@ -61,13 +61,13 @@ proc draw_lacmix_ota {} {
     mkdev sg13_lv_pmos ota_mpbt w 4 l 1 nf 4 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
     mkdev sg13_lv_pmos ota_pds w 0.5 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
     mkdev sg13_lv_pmos ota_pdl w 4 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
-    mkdev sg13_lv_nmos ota_nu w 1 l 1 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
+    mkdev sg13_lv_nmos ota_nu w 2 l 1 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
     mkdev cap_cmim ota_cc w 63 l 63 wmax 63 lmax 63 doports 0
     load lacmix_ota -silent
 
-    # --- NMOS row: unit i at X0-16.5+2.2i, origin y 3.8 ---
-    # strips at +-0.69 (y 3.275..4.135), gate pad y 4.345..4.505
-    set yn 3.8; set sb 3.275; set st 4.135; set yvss 1.25; set npm 2.75; set nvg 2.15
+    # --- NMOS row: unit i at X0-16.5+2.2i, origin y 3.3 ---
+    # strips at +-0.69 (y 2.275..4.135), gate pad y 4.345..4.505
+    set yn 3.3; set sb 2.275; set st 4.135; set yvss 0.25; set npm 1.75; set nvg 1.15
     for {set i 0} {$i < 16} {incr i} {
         set c [expr {$X0-16.5+2.2*$i}]
         ota_dev ota_nu $c $yn N$i
@@ -100,10 +100,10 @@ proc draw_lacmix_ota {} {
     ota_bus metal2 [expr {$X0-13.65}] [expr {$X0+15.14}] $nvg
 
     # substrate-tap ring on VSS
-    foreach {x1 y1 x2 y2} [list [expr {$X0-18.6}] 1.0 [expr {$X0+18.6}] 1.5 \
+    foreach {x1 y1 x2 y2} [list [expr {$X0-18.6}] 0.0 [expr {$X0+18.6}] 0.5 \
                                [expr {$X0-18.6}] 5.2 [expr {$X0+18.6}] 5.7 \
-                               [expr {$X0-18.6}] 1.0 [expr {$X0-18.1}] 5.7 \
-                               [expr {$X0+18.1}] 1.0 [expr {$X0+18.6}] 5.7] {
+                               [expr {$X0-18.6}] 0.0 [expr {$X0-18.1}] 5.7 \
+                               [expr {$X0+18.1}] 0.0 [expr {$X0+18.6}] 5.7] {
         box values ${x1}um ${y1}um ${x2}um ${y2}um
         sg13g2::subconn_draw
     }
@@ -256,5 +256,5 @@ proc draw_lacmix_ota {} {
     pin IOTA metal2 [expr {$X0+18.0}] [expr {$t2-0.15}] [expr {$X0+19.0}] [expr {$t2+0.15}] 4
     pin PDB metal2 [expr {$x1-0.85}] [expr {$gP-0.15}] [expr {$x1+0.15}] [expr {$gP+0.15}] 5
     pin VDD metal1 [expr {$X0-20.6}] 17.6 [expr {$X0-19.6}] 18.6 6
-    pin VSS metal1 [expr {$X0-18.6}] 1.0 [expr {$X0-17.6}] 1.5 7
+    pin VSS metal1 [expr {$X0-18.6}] 0.0 [expr {$X0-17.6}] 0.5 7
 }

@@ -3,12 +3,12 @@
 * copy 2 a shunt current, at the same break; T = (Tv Ti - 1) / (Tv + Ti + 2).
 * Copy 3 gives the IF pole: a differential test current into the IF pins, fixture on them.
 * Copy 4 is power-down (PDB low, bias currents zero): the quad's and the OTA's supply currents, VG pulled to VDD.
-* Stand-ins for the rest of the macro (bench only): the macro's fold inductors LFA and LFB (Q = 10), ideal IVG = 10 uA
-* sink from VG, ideal IOTA = 10 uA sink, VREF = 0.1167 V ideal.
+* Stand-ins for the rest of the macro (bench only): the macro's fold inductors LFA and LFB (Q = 10), ideal IVG = 5 uA
+* sink from VG, ideal IOTA = 3.9 uA sink, VREF = 0.155 V ideal.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 
-.subckt qbench VDDQ VDDO VGO VGQ IFP IFN ivg=10u iota=10u pdbv=1
+.subckt qbench VDDQ VDDO VGO VGQ IFP IFN ivg=5u iota=3.9u pdbv=1
 XLFAP VDDQ DP inductor_q10 l={lfa}
 XLFAN VDDQ DN inductor_q10 l={lfa}
 XLFBP VDDQ SBP inductor_q10 l={lfb}
@@ -18,7 +18,7 @@ Xload IFP IFN CMS 0 lacmix_ifload
 Xota CMS VREF VGO IOTA PDB VDDO 0 lacmix_ota
 IVG VGQ 0 {ivg}
 IIOTA IOTA 0 {iota}
-VREF VREF 0 0.1167
+VREF VREF 0 0.155
 VPDB PDB 0 {pdbv*vdd}
 VFIX VFIX 0 {vdd}
 Xif IFP IFN VFIX 0 lacmix_ifamp

@@ -1,7 +1,7 @@
 * lacmix block bench quad_tran: quad + IF load + OTA, LO running, RF currents into DP/DN
 * Stand-ins for the rest of the macro (bench only): ideal RF currents at f_RF = 2.454 GHz into DP/DN
-* (antiphase, no DC), LFA and LFB (Q = 10) from VDD, the macro's values, ideal IVG = 10 uA sink from VG, ideal
-* IOTA = 10 uA sink, VREF = 0.1167 V, PDB at VDD. LO 2.450 GHz from the bench LO source.
+* (antiphase, no DC), LFA and LFB (Q = 10) from VDD, the macro's values, ideal IVG = 5 uA sink from VG, ideal
+* IOTA = 3.9 uA sink, VREF = 0.155 V, PDB at VDD. LO 2.450 GHz from the bench LO source.
 * Settle 0.5 us (the LO start settles in about 0.2 us: Clo x R_g = 3.5 ns, CM loop crossing near 9 MHz),
 * then window 0.5-1.0 us (vsd_min_big_v: the smallest source-drain voltage of the four switches in the window): 2 IF, 1225 LO and 1227 RF periods. Figures printed only when the IF common
 * mode drifts by no more than 1 mV across the window.
@@ -19,9 +19,9 @@ IRFN DN 0 dc 0 sin(0 {-irf} 2.454e9)
 Xquad DP DN SBP SBN LOP LON VG IFP IFN PDB VDD 0 lacmix_quad
 Xload IFP IFN CMS 0 lacmix_ifload
 Xota CMS VREF VG IOTA PDB VDD 0 lacmix_ota
-IVG VG 0 10u
-IIOTA IOTA 0 10u
-VREF VREF 0 0.1167
+IVG VG 0 5u
+IIOTA IOTA 0 3.9u
+VREF VREF 0 0.155
 VPDB PDB 0 {vdd}
 VFIX VFIX 0 {vdd}
 Xif IFP IFN VFIX 0 lacmix_ifamp
