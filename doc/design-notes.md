@@ -302,12 +302,15 @@ every corner; the input network's is larger than the model_agreement limit.
 What the built circuit does otherwise than the architecture, and why:
 
 - lacmix_ifload returns each R_a to VSS and senses the common mode through
-  5 kohm from each IF pin to CMS with 1.25 kohm from CMS to VSS (R2-2).
+  5 kohm from each IF pin to CMS (R2-2); the 1.25 kohm foot from CMS to VSS
+  is gone (R4-1), so CMS = V_CM, and VREF (0.150-0.161 V) is the IF common
+  mode, not the plan's 0.35 V.
 - The quad's replica has its gate on the switch gate nodes (DC-fed from VG
   through the gate resistors), so it sees the LO as the switches do; IVG is
-  10 uA, not 40 uA, and the replica a quarter as wide, which raised the
+  5 uA, not 40 uA, and the replica a quarter as wide, which raised the
   common-mode loop gain above 0 dB at ss_cold (lacmix design notes, whole
-  mixer).
+  mixer) and, at 5 uA, keeps the OTA's pair balanced at the lower IF common
+  mode (section 9). The OTA runs on 3.9 uA, not 10 uA (the loop's crossing).
 - The transconductor's input devices, their drains near VDD, carry about 19 %
   more per finger than the replica diode at L = 0.13 um (lacmix design notes,
   transconductor): 17:4 in fingers gives 0.8 mA on 160 uA.
@@ -357,3 +360,88 @@ table, from the runs named; the table names the covering run and its status.
 | R3-6 | closed: no block bench sets an inductor value of its own (`grep inductor_q10 benches/blocks`) |
 | R3-7 | closed: 152-293 uA over the corners (`bash .ci/run`, clean clone of db71da7); with the fault, 0.019 uA at ss_cold on bias_ramp and no settling on bias_wake (`signoff sim signoff/lacmix.toml bias_ramp bias_wake`, schematic); the sign-off run's faults check caught it on bias_wake |
 | R3-8 | closed: 2103 s on 8 cores and 239.4 core-minutes on the extracted core (`bash .ci/run`, clean clone of db71da7), under 60 minutes and 300 core-minutes; nothing the specification's part 3 fixes was cut, so no figure moved by a cut |
+
+## 9. The IF common mode, the OTA's headroom and the loop (review R4-1 to R4-3)
+
+The IF amplifier fixture's input pair needs about 0.61 V of source-gate
+voltage at ss_cold, so with the IF common mode at 0.31-0.32 V its ideal tail
+sat above its own 0.9 V supply (static operating point of the cmloop bench:
+VFIX less the tail node read -0.009 V at ss_cold and -0.009 V at ss_hot), and
+the OTA's input pair sat at 0.091-0.125 V of source-drain voltage. Each step
+below is one change, read at the operating point of the cmloop bench with the
+LO static (a deck of that bench with the named change, extracted core, every
+corner), unless a line names another run.
+
+| Step | Change | IF common mode (V) | Tail headroom, ss_cold (V) | Pair Vsd, worst (V) | Loop crossing (MHz) | Phase margin (deg) |
+|---|---|---|---|---|---|---|
+| 0 | as signed off (foot 1.25 kohm, CMS = V_CM / 3) | 0.306-0.353 | -0.009 | 0.091 (ss_hot) | 2.82-8.30 | 91.7-102.4 |
+| 1 | foot removed (CMS = V_CM), VREF 0.17 V ideal | 0.172-0.184 | 0.104 | 0.126 (ff_hot) | not run | not run |
+| 2 | and IVG 10 to 5 uA | 0.165-0.174 | 0.110 | 0.143 (ss_hot) | not run | not run |
+| 3 | and the OTA's NMOS mirrors 1 to 2 um a finger | 0.165-0.175 | 0.110 | 0.210 (ss_hot) | 7.84-20.65 | 55.0 (ff_hot) |
+| 4 | and IOTA 10 to 5 uA (MNOTA 2 um) | 0.149-0.174 | 0.123 | 0.228 (ss_cold) | 4.15-12.35 | 68.5 |
+| 5 | and IOTA 4 uA (MNOTA 1.6 um) | 0.147-0.175 | 0.125 | 0.231 (ss_cold) | 3.36-10.41 | 72.2 |
+| 6 | and VREF 0.150-0.161 V (MF 4 to 7 um) | 0.141-0.165 | 0.130 | 0.225 (ss_cold) | 3.27-10.18 | 72.9 |
+| 7 | and IOTA 3.9 uA (MNOTA 1.55 um): as built | 0.140-0.165 | 0.131 | 0.226 (ss_cold) | 3.17-9.93 | 73.3 |
+
+Steps 1 to 2 used an ideal VREF source and steps 1 to 3 an extraction of the
+OTA with its mirror widths edited by hand (the deck's netlist), to choose the
+sizes; step 3 onward ran `signoff sim signoff/lacmix.toml cmloop` and step 7
+the OTA as drawn again (`signoff run signoff/lacmix_ota.toml`: drc, lvs, pex,
+its two rows and two faults pass).
+
+- **Step 1 alone left the OTA's pair unbalanced**: with the quad at half its
+  current the replica, still fed 10 uA, put VG too low, the OTA sourced the
+  difference, and its two drains stood 0.03-0.04 V apart (ff_hot). IVG 5 uA
+  puts the replica at the switches' new current density.
+- **Step 2 left the pair at 0.14 V at 85 C**: MN1 and MN2, 1 um / 1 um at
+  5 uA, sat in moderate inversion at 0.40-0.47 V. A higher VREF alone could
+  not reach 0.15 V, since CMS can be at most the IF common mode, which the
+  fixture caps near 0.19 V at ss_cold. 2 um fingers cut the diodes' Vgs by
+  about 0.06 V.
+- **Step 3 raised the loop's gain threefold** (the sense ratio from 1/3 to 1;
+  the switches' gm at half the current takes back less than that): the
+  crossing reached 20.6 MHz at ff_cold and the phase margin fell to 55.0 deg
+  at ff_hot, at the row's limit. The crossing moves with the OTA's
+  transconductance, set by IOTA, over the 12 pF on VG; IOTA 3.9 uA puts it at
+  3.17 MHz (ss_hot) to 9.93 MHz (ff_cold), inside the plan's 3-10 MHz with
+  1.3 % to spare at ff_cold, and the phase margin at 73.3-90.4 deg. The
+  crossing spreads 3.1:1 over the corners, with the OTA's current (the
+  constant-gm bias, 152-294 uA of probe current) and the thermal voltage, so
+  no scale of IOTA gives more room than that.
+- **VREF moved from 0.117 V to 0.150-0.161 V** (MF 4 to 7 um): low enough
+  that the IF common mode, 0.147 V at ss_cold with the LO running, leaves the
+  fixture's tail 0.114 V (gain bench, every f_RF, the least over the window;
+  0.131 V at the static operating point; 0.1 V is the row), high
+  enough for the pair.
+
+**What the lower IF common mode cost.** The quad's DC falls with the IF
+common mode (R_a is fixed by the gain), from about 0.59 to 0.25 mA a side.
+Each figure is from `signoff sim signoff/lacmix.toml BENCH`, extracted core,
+against the clean-clone CI of a8322d8.
+
+| Figure | Before | After | Run |
+|---|---|---|---|
+| gain, worst (dB) | 8.12 (ff_cold, 2.48 GHz) | 7.84 (ff_cold, 2.48 GHz) | gain, 15 runs |
+| gain at ss_cold, 2.454 GHz (dB) | 8.40 | 8.26 | gain |
+| gain drop at -14 dBm, worst (dB) | 0.060 (ff_hot) | 0.414 (ff_hot, IOTA 4 uA and VREF 0.16 V: step 5) | compression, ff_hot and ss_cold |
+| active power, tt (mW) | 3.17 | 2.38 | power |
+| power-down current, ff_hot (uA) | 0.680 | 0.854 | pdcurrent |
+| wake-up, ss_hot (us) | 0.390 | 0.395 | wakeup |
+| VG with the LO static, ss_cold (V) | 0.261 | 0.346 | cmloop |
+
+The gain drop at ff_hot is the largest cost: at half the DC the RF current
+peaks nearer the switches' current at -14 dBm (review DR3), 0.414 dB against
+the plan's 0.5 dB and the specification's 1 dB. The offset and the noise
+figure of the sign-off run are in the lacmix design review table's covering
+runs.
+
+- **VG with the LO static stays under the plan's 0.4 V at ss_cold.** Three
+  recorded attempts: the design as signed off read 0.261 V; this design
+  (IF common mode 0.14 V static) 0.346 V; a trial with VREF 0.10 V (ideal
+  source, IF common mode 0.098 V) 0.372 V, at a cost in compression the plan
+  does not allow. With the LO static all four switches carry the quad's
+  current on the gate bias alone, and at ss_cold their threshold asks
+  0.54 V of source-gate voltage; 0.4 V needs switches several times wider.
+  The loop holds there (73-90 deg), and the OTA's sink, MN3 at 2 um fingers,
+  works down to about its saturation voltage, near 0.1 V (estimated, not
+  simulated).
