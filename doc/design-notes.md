@@ -445,3 +445,59 @@ runs.
   The loop holds there (73-90 deg), and the OTA's sink, MN3 at 2 um fingers,
   works down to about its saturation voltage, near 0.1 V (estimated, not
   simulated).
+
+## 10. The crossings (`make crossings`, outside CI)
+
+The crossings are the combinations of process, supply, temperature and
+passives that the five sign-off corners do not hold: slow MOS at 1.1 V cold
+(wcs), fast at 0.9 V hot (bcs), slow MOS with bcs passives and fast with wcs
+(cold and hot), and the mixed corners sf and fs at 0.9 V cold and 1.1 V hot
+(typical passives). `make crossings` runs each block's shortest bench
+(gmcell_op, quadcell_op, ota_gm, bias_startup, bias_wake, bias_ramp), the
+macro's .ac benches (s11, fold_tank, cmloop, quad_cmloop) and one gain run
+at f_RF = 2.454 GHz at each crossing, and prints a table
+(`lacmix.crossings`). The table below is from `make crossings
+SIGNOFF_JOBS=1` on a clean clone of d1f518a (extracted core for the drawn
+cells, schematic bias and IF load; 24.0 minutes on one core). Bold marks a
+value outside a row's limit.
+
+| Figure (row limit) | ss_1v1_cold | ff_0v9_hot | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | sf_0v9_cold | sf_1v1_hot | fs_0v9_cold | fs_1v1_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain_db (>= 6; budget >= 7.5) | 8.85 | 10.05 | **7.458** | 9.797 | 9.219 | 11.37 | 8.138 | 10.74 | 8.488 | 11.09 |
+| if_amp_headroom_v (>= 0.1) | 0.277 | 0.208 | 0.111 | 0.118 | 0.364 | 0.376 | 0.202 | 0.375 | 0.104 | 0.277 |
+| ota_pair_vsd_v (>= 0.15) | 0.259 | 0.218 | 0.223 | 0.227 | 0.256 | 0.249 | 0.158 | 0.181 | 0.296 | 0.331 |
+| pm_deg (>= 55) | 81.2 | 78.7 | 89.9 | 84.6 | 74.4 | 73.3 | 87.3 | 78.5 | 84.2 | 73.3 |
+| s11_max_db (<= -8; budget <= -10) | -16.67 | -17.62 | -18.33 | -19.54 | -17.86 | -17.00 | -23.84 | -24.63 | -24.16 | -24.04 |
+| f_peak_ghz (2.35-2.55) | 2.45 | 2.46 | 2.46 | 2.455 | 2.45 | 2.45 | 2.45 | 2.455 | 2.45 | 2.45 |
+| gm_ota_us (500-1000) | 818 | 606 | 755 | 566 | 866 | 649 | 765 | 610 | 791 | 639 |
+| gmcell_op i_d_ma (0.5-1.3) | 0.792 | 0.839 | 0.730 | 0.772 | 0.854 | 0.917 | 0.744 | 0.864 | 0.772 | 0.901 |
+| quadcell_op i_switch_ua (270-370) | 319 | 298 | 305 | 303 | 314 | 310 | 302 | 312 | 305 | 315 |
+| t_bias_us (<= 0.3) | 0.112 | 0.135 | 0.100 | 0.153 | 0.087 | 0.098 | 0.111 | 0.053 | 0.043 | 0.114 |
+| vref_v | 0.157 | 0.154 | 0.156 | 0.165 | 0.146 | 0.154 | 0.112 | 0.128 | 0.187 | 0.201 |
+
+ota_pd_pullup (at least 182 uA), bias_startup (180 uA) and bias_ramp
+(181 uA) were met at every crossing; quad_cmloop's phase margin read
+73.2-85.2 deg; every gain run settled (|cm_drift_mv| at most 0.0002). Not
+run at the crossings: wake-up, compression, power-down current and the band
+edges (their cost).
+
+- **The gain misses the plan's 7.5 dB at slow MOS with bcs passives**:
+  7.458 dB at x_ss_bcs_cold, 2.454 GHz (the specification's 6 dB holds).
+  Cause: bcs rsil lowers R_a; quad_cmloop reads 755 ohm of differential load
+  there against 996 ohm at ss_cold (-2.4 dB), and the constant-gm bias, with
+  more current on the lower resistance, wins back part of it (ss_cold reads
+  8.26 dB). The sign-off pairs slow MOS with wcs, the high-load side, so no
+  corner shows it. Not mended: it stands in signoff/pending. The band edges
+  were not run there; 2.48 GHz is the lowest edge at the corners.
+- **VREF spreads at the mixed corners**: 0.146-0.165 V where N and P move
+  together, 0.112 V at sf_0v9_cold and 0.187-0.201 V at fs. The IF common
+  mode follows VREF, so fs at 0.9 V cold leaves the fixture's tail 0.104 V
+  (row 0.1 V) and sf at 0.9 V cold the OTA's pair 0.158 V (row 0.15 V): met
+  by 4 mV and 8 mV.
+- **The first look, on 3e8a4af** (before the IF common mode was lowered),
+  missed ota_pair_vsd at 8 of the 10 crossings (0.046 V worst, sf_1v1_hot),
+  if_amp_headroom at 6 (-0.087 V worst, fs_0v9_cold) and ota_gm at three hot
+  crossings (386 uS worst, sf_1v1_hot); d1f518a cleared all three.
+- **gm_ac runs only on the schematic** (it probes the Gm cell's inner device
+  by name), so the transconductor's crossing bench is gmcell_op, with s11,
+  fold_tank and gain on the whole macro.
