@@ -145,6 +145,7 @@ requirements.txt` done), from a clean clone:
     make model       # fits the Verilog-A model from block runs at every corner, against the transistors
     make datasheet   # doc/datasheet.md and its plots, each tagged model, schematic or extracted
     make test        # known-answer tests, each drawn cell's configuration, then the sign-off run
+    make crossings   # the blocks' short benches and one gain run at the ten crossings of the corners (outside CI)
 
 `make model` compiles model/lacmix.va with OpenVAF (for the generic x86-64
 target) into build/model/lacmix.osdi and runs the model bench at every corner;
