@@ -1,9 +1,11 @@
 * lacmix compression: the gain at -40 dBm and at -14 dBm, f_RF = 2.454 GHz (specification, how each row is measured: compression)
 * Two runs of the conversion-gain conditions, one at each input power; each
-* settles 0.5 us (at least every corner's wake-up time) and keeps its last 500 ns. lacmix.post prints
+* settles for the corner's tsettle (benches/settle.spice: its wake-up time
+* with margin) and keeps the 500 ns after it. lacmix.post prints
 * gain_drop_db = G(-40) - G(-14).
 .include spice/lacmix.spice
 .include benches/fixtures.spice
+.include benches/settle.spice
 .param frf=2.454e9
 .param prf=-40
 .csparam frf={frf}
@@ -17,20 +19,22 @@ XLO lop lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
-tran 10p 1.0u 0.5u 10p
+let tstop = tsettle + 500n
+tran 10p $&tstop $&tsettle 10p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 wrdata tran_small.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe
 alterparam prf=-14
 reset
 save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
-tran 10p 1.0u 0.5u 10p
+tran 10p $&tstop $&tsettle 10p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 wrdata tran_large.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe
 echo "frf_hz = $&frf"
 echo "flo_hz = $&flo"
-echo "tstop_s = 1.0e-6"
+echo "tsettle_s = $&tsettle"
+echo "tstop_s = $&tstop"
 echo "window_s = 500e-9"
 .endc
 .end

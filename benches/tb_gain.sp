@@ -1,14 +1,18 @@
 * lacmix conversion_gain: RF at -40 dBm, LO running (specification, how each row is measured: conversion_gain)
 * The whole mixer on transistors, the RF and LO sources and the IF amplifier
-* fixture. The run settles 0.5 us (at least every corner's wake-up time,
-* review DR8) and keeps the last 500 ns, which hold whole RF, LO and IF
-* periods; lacmix.post
-* takes the 4 MHz and f_RF DFT amplitudes at the macro's pins, and the IF
-* amplifier tail's headroom (VFIX less its tail node) over the window.
+* fixture. The run settles for the corner's tsettle (benches/settle.spice:
+* its wake-up time with margin, review DR8) and keeps a window of whole RF,
+* LO and IF periods: 250 ns where f_RF x 250 ns is whole (2.400, 2.480 GHz),
+* else 500 ns (2.454 GHz). lacmix.post takes the 4 MHz and f_RF DFT
+* amplitudes at the macro's pins, and the IF amplifier tail's headroom
+* (VFIX less its tail node) over the window.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
+.include benches/settle.spice
 .param frf=2.454e9
 .param prf=-40
+.param twindow={abs(frf*250n - floor(frf*250n + 0.5)) < 1e-3 ? 250n : 500n}
+.csparam twindow={twindow}
 .csparam frf={frf}
 .csparam flo={frf-4e6}
 .csparam arf={sqrt(800*pow(10,(prf-30)/10))/2}
@@ -22,7 +26,8 @@ XLO lop lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.vg) vdd#branch v.xdut.xcore.vprobe#branch l.xdut.xcore.xlfap.l1#branch v(vfix) v(xif.tail)
-tran 10p 1.0u 0.5u 10p
+let tstop = tsettle + twindow
+tran 10p $&tstop $&tsettle 10p
 linearize
 let vg = v(xdut.vg)
 let iprobe = v.xdut.xcore.vprobe#branch
@@ -34,7 +39,8 @@ echo "frf_hz = $&frf"
 echo "flo_hz = $&flo"
 echo "arf_v = $&arf"
 echo "vdd_v = $&vddv"
-echo "tstop_s = 1.0e-6"
-echo "window_s = 500e-9"
+echo "tsettle_s = $&tsettle"
+echo "tstop_s = $&tstop"
+echo "window_s = $&twindow"
 .endc
 .end

@@ -1,10 +1,14 @@
 * lacmix if_offset: RF quiet, LO running at 2.450 GHz (specification, how each row is measured: if_offset)
 * One mismatch sample a run (signoff draws the seed). The RF sources are quiet
-* and their 50 ohm terminate the pins. The run settles 0.5 us (at least every
-* corner's wake-up time) and keeps the last 200 ns (490 whole LO periods);
-* lacmix.post prints vos_mv, the signed mean of V(IFP)-V(IFN).
+* and their 50 ohm terminate the pins. The run settles for the corner's
+* tsettle (benches/settle.spice: its wake-up time with margin) and keeps the
+* 200 ns after it (490 whole LO periods); lacmix.post prints vos_mv, the
+* signed mean of V(IFP)-V(IFN). The step is capped at 20 ps: against 10 ps,
+* vos_mv moved at most 0.023 mV on seeds 1-5 at ss_cold, in a run 10-17 %
+* shorter.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
+.include benches/settle.spice
 .param flo=2.450e9
 .csparam flo={flo}
 VDD vdd 0 {vdd}
@@ -16,12 +20,14 @@ XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
-tran 10p 0.7u 0.5u 10p
+let tstop = tsettle + 200n
+tran 20p $&tstop $&tsettle 20p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 wrdata tran.txt v(ifp) v(ifn) iprobe
 echo "flo_hz = $&flo"
-echo "tstop_s = 0.7e-6"
+echo "tsettle_s = $&tsettle"
+echo "tstop_s = $&tstop"
 echo "window_s = 200e-9"
 .endc
 .end

@@ -2,9 +2,10 @@
 * The whole mixer on transistors, a two-tone RF source, the LO source and the
 * IF amplifier fixture. The tones are at 2.454 and 2.455 GHz with the LO at
 * 2.450 GHz: IF tones at 4 and 5 MHz, third-order products (2f1-f2, 2f2-f1)
-* at 3 and 6 MHz. The run settles 0.5 us (at least every corner's wake-up
-* time, review DR8, as the gain bench) and keeps a window of 1 us, which holds
-* whole periods of 1 MHz, both RF tones, the LO and every IF tone;
+* at 3 and 6 MHz. The run settles for the corner's tsettle (benches/
+* settle.spice: its wake-up time with margin, review DR8, as the gain bench)
+* and keeps the 1 us after it, which holds whole periods of 1 MHz, both RF
+* tones, the LO and every IF tone;
 * lacmix.twotone takes the DFT amplitudes at the macro's pins.
 * prf is the available power of each tone into 100 ohm; tone2=0 turns the
 * second tone off (the numerical-floor run: the 3 and 6 MHz bins with one
@@ -12,6 +13,7 @@
 * stand 30 dB above that floor.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
+.include benches/settle.spice
 .param prf=-30
 .param tone2=1
 .param tmax=10p
@@ -37,7 +39,8 @@ XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) vdd#branch v.xdut.xcore.vprobe#branch
 * 10 ps output grid (linearize), the step capped at tmax.
-tran 10p 1.5u 0.5u $&tmaxv
+let tstop = tsettle + 1u
+tran 10p $&tstop $&tsettle $&tmaxv
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 let isup = vdd#branch
@@ -50,7 +53,8 @@ echo "tone2 = $&tone2v"
 echo "tmax_s = $&tmaxv"
 echo "arf_v = $&arf"
 echo "vdd_v = $&vddv"
-echo "tstop_s = 1.5e-6"
+echo "tsettle_s = $&tsettle"
+echo "tstop_s = $&tstop"
 echo "window_s = 1.0e-6"
 .endc
 .end

@@ -18,7 +18,8 @@ schematics). Each block run is a deck of its own, written and run here:
           nodes: the switches' current split against x (vlo, with the coupling)
   back    transient, LO running, RF quiet, two ideal RF currents into DP/DN (2.454
           and 2.464 GHz, each the size that -30 dBm gives there) and two small IF
-          test currents into the IF pins: the fold node's impedance (cf, gsw) and the
+          test currents into the IF pins, a 500 ns window after the corner's settling
+          (benches/settle.spice): the fold node's impedance (cf, gsw) and the
           IF impedance (rd, cd), both as they stand with the switches commutating;
           the conversion from the fold node to the IF (kc), the switches' third-order
           products (isat), the IF common mode (vcm), the offset (vos), the supply
@@ -298,7 +299,8 @@ def back(bench, fit):
     iinj = 0.5 * fit["isc_per_emf"] * modelfit.available_emf(-30)
     f1, f2 = FRF, FRF + 10e6
     itest, ftest = 1e-6, [12e6, 26e6]
-    bench.run("back", f"""{RIG}{FIXTURE}
+    values = bench.run("back", f"""{RIG}{FIXTURE}
+.include {ROOT}/benches/settle.spice
 XRF rfp rfn 0 lacmix_rfsrc arf=0
 XLO lop lon 0 lacmix_losrc alo={ALO} flo={FLO}
 IDP 0 xdut.xcore.dp dc 0 sin(0 {iinj} {f1})
@@ -311,15 +313,19 @@ IUP 0 ifp dc 0 sin(0 {itest} {ftest[1]})
 IUN 0 ifn dc 0 sin(0 {-itest} {ftest[1]})
 .control
 save v(xdut.xcore.dp) v(xdut.xcore.dn) v(ifp) v(ifn) vdd#branch v.xdut.xcore.vprobe#branch
-tran 10p 1.0u 0.5u 10p
+let tstop = tsettle + 500n
+tran 10p $&tstop $&tsettle 10p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 let isup = vdd#branch
 wrdata back.txt v(xdut.xcore.dp) v(xdut.xcore.dn) v(ifp) v(ifn) isup iprobe
+echo "tsettle_s = $&tsettle"
 .endc""")
     d = bench.data("back.txt")
     t = measure.column(d, "time")
-    t0, t1 = 0.5e-6, 1.0e-6
+    # the 500 ns after the corner's settling (benches/settle.spice)
+    t0 = post.need(values, "tsettle_s")
+    t1 = t0 + 0.5e-6
     fif = [f1 - FLO, f2 - FLO]
     fim = [abs(2 * f1 - f2 - FLO), 2 * f2 - f1 - FLO]  # 2 f1 - f2 lands under the LO: its IF is the image's
     measure.whole_periods(t1 - t0, [f1, f2, FLO] + fif + fim + ftest)

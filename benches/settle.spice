@@ -1,0 +1,78 @@
+* ------------------------------------------------------------------------
+* settle.spice  each corner's settling before an LO-running window
+* ------------------------------------------------------------------------
+* Included by every LO-running deck (gain, compression, offset, power,
+* wake-up's live run, two-tone) and by model/fit.py's whole-mixer runs.
+* Each value is the corner's extracted wake-up time (wakeup bench,
+* t_wake_us) plus 10 %, rounded up to 10 ns. The control block leaves the
+* vector tsettle (s): the value of the corner whose MOS and passive
+* libraries, supply and temperature the run has, else the largest value
+* (crossings, other supplies). Wake-up figures: `signoff sim
+* signoff/lacmix.toml wakeup`, each corner, extracted core of d1f518a.
+*
+*                       settling   wake-up    corner
+.csparam settle_tt      = 0.27u  $ 0.236 us   tt       1.0 V   27 C
+.csparam settle_ss_cold = 0.51u  $ 0.464 us   ss_cold  0.9 V  -20 C
+.csparam settle_ss_hot  = 0.44u  $ 0.395 us   ss_hot   0.9 V   85 C
+.csparam settle_ff_hot  = 0.16u  $ 0.143 us   ff_hot   1.1 V   85 C
+.csparam settle_ff_cold = 0.15u  $ 0.135 us   ff_cold  1.1 V  -20 C
+* the corner as the kit's libraries and signoff set it
+.csparam settle_ntox    = {sg13g2_lv_nmos_toxo}
+.csparam settle_ptox    = {sg13g2_lv_pmos_toxo}
+.csparam settle_rsil    = {rsh_rsil}
+.csparam settle_cpara   = {cap_cpara}
+.csparam settle_vdd     = {vdd}
+.control
+let settle_temp = $temp
+* MOS library: 0 tt, 1 ss, 2 ff, 9 other
+let settle_mos = 9
+if abs(settle_ntox - 1.00) < 1e-6 & abs(settle_ptox - 1.00) < 1e-6
+  let settle_mos = 0
+end
+if abs(settle_ntox - 1.04) < 1e-6 & abs(settle_ptox - 1.04) < 1e-6
+  let settle_mos = 1
+end
+if abs(settle_ntox - 0.96) < 1e-6 & abs(settle_ptox - 0.96) < 1e-6
+  let settle_mos = 2
+end
+* passives: 0 typ, 1 wcs, 2 bcs, 9 other
+let settle_pas = 9
+if abs(settle_rsil - 7.00) < 1e-6 & abs(settle_cpara - 1.0) < 1e-6
+  let settle_pas = 0
+end
+if abs(settle_rsil - 7.98) < 1e-6 & abs(settle_cpara - 1.1) < 1e-6
+  let settle_pas = 1
+end
+if abs(settle_rsil - 6.02) < 1e-6 & abs(settle_cpara - 0.9) < 1e-6
+  let settle_pas = 2
+end
+* the largest, then the corner's own
+let tsettle = settle_tt
+if settle_ss_cold > tsettle
+  let tsettle = settle_ss_cold
+end
+if settle_ss_hot > tsettle
+  let tsettle = settle_ss_hot
+end
+if settle_ff_hot > tsettle
+  let tsettle = settle_ff_hot
+end
+if settle_ff_cold > tsettle
+  let tsettle = settle_ff_cold
+end
+if settle_mos = 0 & settle_pas = 0 & abs(settle_vdd - 1.0) < 1e-6 & abs(settle_temp - 27) < 1e-6
+  let tsettle = settle_tt
+end
+if settle_mos = 1 & settle_pas = 1 & abs(settle_vdd - 0.9) < 1e-6 & abs(settle_temp + 20) < 1e-6
+  let tsettle = settle_ss_cold
+end
+if settle_mos = 1 & settle_pas = 1 & abs(settle_vdd - 0.9) < 1e-6 & abs(settle_temp - 85) < 1e-6
+  let tsettle = settle_ss_hot
+end
+if settle_mos = 2 & settle_pas = 2 & abs(settle_vdd - 1.1) < 1e-6 & abs(settle_temp - 85) < 1e-6
+  let tsettle = settle_ff_hot
+end
+if settle_mos = 2 & settle_pas = 2 & abs(settle_vdd - 1.1) < 1e-6 & abs(settle_temp + 20) < 1e-6
+  let tsettle = settle_ff_cold
+end
+.endc
