@@ -1,12 +1,18 @@
 * lacmix wake_up: from the power-down pin's release with the LO running (specification, how each row is measured: wake_up)
-* First a live run (PD low throughout, LO running, 2 us) gives the corner's
-* live active state. Then PD is held high from the operating point, which
-* holds the bias at zero current, the LO runs from t = 0, PD falls in 1 ns at
-* 100 ns, and the run lasts 4 us after the release. lacmix.post prints
-* t_wake_us only when the released run ends in the live state (bias current
-* within 2 %, IF common mode within 10 mV): a macro that never woke gives none.
+* First a live run (PD low throughout, LO running) settles for the corner's
+* tsettle (benches/settle.spice: its wake-up time with margin) and keeps
+* 100 ns (245 whole LO periods): the corner's live active state. Then PD is
+* held high from the operating point, which holds the bias at zero current,
+* the LO runs from t = 0, PD falls in 1 ns at 100 ns, and the run lasts 4 us
+* after the release. lacmix.post prints t_wake_us only when the released run
+* ends in the live state (bias current within 2 %, IF common mode within
+* 10 mV) and neither run's IF common mode drifts over 1 mV across its
+* window: a macro that never woke gives none. Both runs cap the step at
+* 20 ps: against 10 ps, t_wake_us moved 0.2 ns at tt, ss_hot and ss_cold,
+* the released run 26 % shorter at tt (a 50 ps cap ran slower than 20 ps).
 .include spice/lacmix.spice
 .include benches/fixtures.spice
+.include benches/settle.spice
 .param flo=2.450e9
 .param pdhigh=0
 .csparam flo={flo}
@@ -20,20 +26,22 @@ XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
-tran 10p 1.0u 0.5u 10p
+let tlive = tsettle + 100n
+tran 20p $&tlive $&tsettle 20p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 wrdata live.txt v(ifp) v(ifn) iprobe
 alterparam pdhigh=$&vddv
 reset
 save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
-tran 20p 4.1u 0 10p
+tran 20p 4.1u 0 20p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 wrdata wake.txt v(ifp) v(ifn) iprobe
 echo "flo_hz = $&flo"
-echo "tlive_s = 1.0e-6"
-echo "window_s = 500e-9"
+echo "tsettle_s = $&tsettle"
+echo "tlive_s = $&tlive"
+echo "live_window_s = 100e-9"
 echo "t_release_s = 100e-9"
 .endc
 .end

@@ -28,6 +28,7 @@ CM_DRIFT_MAX_MV = 1.0
 # Wake-up guard: the final state must be the corner's live active state.
 WAKE_IBIAS_MATCH = 0.02
 WAKE_CM_MATCH_V = 0.010
+WAKE_FINAL_S = 0.5e-6
 
 
 def say(name, value):
@@ -297,17 +298,30 @@ def bench_wakeup(folder):
     cm = 0.5 * (measure.column(data, "v(ifp)", path) + measure.column(data, "v(ifn)", path))
     tc, cm_smooth = measure.moving_mean(t, cm, 2.0 / flo)
     tb, ib_smooth = measure.moving_mean(t, ibias, 2.0 / flo)
-    final_cm = measure.mean_over(tc, cm_smooth, t_end - 0.5e-6, tc[-1])
-    final_ib = measure.mean_over(tb, ib_smooth, t_end - 0.5e-6, tb[-1])
+    final_cm = measure.mean_over(tc, cm_smooth, t_end - WAKE_FINAL_S, tc[-1])
+    final_ib = measure.mean_over(tb, ib_smooth, t_end - WAKE_FINAL_S, tb[-1])
+    # the final window's drift, on whole LO periods of the raw common mode
+    measure.whole_periods(WAKE_FINAL_S, [flo])
+    drift = 1e3 * measure.drift(t, cm, t_end - WAKE_FINAL_S, t_end)
     say("ibias_final_ua", final_ib)
     say("if_cm_final_v", final_cm)
-    reference = Tran(folder, "live.txt", values | {"tstop_s": need(values, "tlive_s")})
-    live_ib, live_cm = reference.ibias_ua(), reference.mean(reference.common_mode())
+    say("cm_drift_mv", drift)
+    live_window = need(values, "live_window_s")
+    measure.whole_periods(live_window, [flo])
+    reference = Tran(folder, "live.txt", values | {"tstop_s": need(values, "tlive_s"), "window_s": live_window})
+    live_ib, live_cm, live_drift = reference.ibias_ua(), reference.mean(reference.common_mode()), reference.drift_mv()
     say("ibias_live_ua", live_ib)
     say("if_cm_live_v", live_cm)
+    say("cm_drift_live_mv", live_drift)
     good = True
     if live_ib < IBIAS_ON_UA:
         note(f"the live reference run has {live_ib:.3g} uA of bias current: the bias core is off, no figure")
+        good = False
+    if abs(live_drift) > CM_DRIFT_MAX_MV:
+        note(f"the live reference run's IF common mode drifts {live_drift:.3g} mV across its window, over {CM_DRIFT_MAX_MV} mV: no figure")
+        good = False
+    if abs(drift) > CM_DRIFT_MAX_MV:
+        note(f"after the release the IF common mode still drifts {drift:.3g} mV across the last 0.5 us, over {CM_DRIFT_MAX_MV} mV: no figure")
         good = False
     if abs(final_ib - live_ib) > WAKE_IBIAS_MATCH * live_ib:
         note(f"after the release the bias current ends at {final_ib:.4g} uA, not the live {live_ib:.4g} uA: the macro did not wake, no figure")

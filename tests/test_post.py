@@ -75,3 +75,44 @@ def test_a_missing_parameter_is_an_error(tmp_path):
 def test_an_unknown_bench_is_a_usage_error(tmp_path):
     done, _ = post("nobench", tmp_path)
     assert done.returncode == 2
+
+
+WAKE = {name: recipe for name, recipe in json.loads((CASES / "post_wakeup.json").read_text()).items() if name != "about"}
+RELEASE, T_END, T_SETTLE, LIVE = 100e-9, 4.1e-6, 0.26e-6, 100e-9
+
+
+def build_wakeup(folder, r, t_end=T_END):
+    """A run folder as tb_wakeup.sp leaves it: run.log, live.txt (the live reference) and wake.txt (the released run)."""
+    t = np.arange(0.0, t_end + 1e-15, 100e-12)
+    rise = np.where(t >= RELEASE, 1.0 - np.exp(-np.clip(t - RELEASE, 0, None) / (1e-9 * r["tau_ns"])), 0.0)
+    last = np.clip(t - (t_end - 0.5e-6), 0, None) / 0.5e-6
+    cm = r["cm_final"] * rise + 1e-3 * r["final_drift_mv"] * last
+    columns = {"v(ifp)": cm, "v(ifn)": cm, "iprobe": -1e-6 * r["ib_final_ua"] * rise}
+    np.savetxt(folder / "wake.txt", np.column_stack([t, *columns.values()]), fmt="%.9e", header=" ".join(["time", *columns]), comments=" ")
+    tl = np.arange(T_SETTLE, T_SETTLE + LIVE + 1e-15, 100e-12)
+    cml = r["live_cm"] + 1e-3 * r["live_drift_mv"] * (tl - T_SETTLE) / LIVE
+    live = {"v(ifp)": cml, "v(ifn)": cml, "iprobe": np.full_like(tl, -1e-6 * r["live_ib_ua"])}
+    np.savetxt(folder / "live.txt", np.column_stack([tl, *live.values()]), fmt="%.9e", header=" ".join(["time", *live]), comments=" ")
+    (folder / "run.log").write_text(f"flo_hz = 2.45E+09\ntsettle_s = {T_SETTLE}\ntlive_s = {T_SETTLE + LIVE}\n"
+                                    f"live_window_s = 100e-9\nt_release_s = 100e-9\n")
+
+
+@pytest.mark.parametrize("name", sorted(WAKE))
+def test_wakeup_from_known_rises(tmp_path, name):
+    recipe = WAKE[name]
+    build_wakeup(tmp_path, recipe)
+    done, values = post("wakeup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    for key, value in recipe["expect"].items():
+        assert values[key] == pytest.approx(value, abs=1e-3), key
+    for key in recipe.get("absent", []):
+        assert key not in values
+    if "says" in recipe:
+        assert recipe["says"] in done.stdout
+
+
+def test_a_wakeup_run_under_4_us_after_the_release_is_an_error(tmp_path):
+    build_wakeup(tmp_path, WAKE["woke"], t_end=4.0e-6)
+    done, values = post("wakeup", tmp_path)
+    assert done.returncode == 1 and "t_wake_us" not in values
+    assert "under 4 us" in done.stderr
