@@ -1,8 +1,8 @@
 * lacmix compression: the gain at -40 dBm and at -14 dBm, f_RF = 2.454 GHz (specification, how each row is measured: compression)
-* Two runs of the conversion-gain conditions, one at each input power; each
-* settles for the corner's tsettle (benches/settle.spice: its wake-up time
-* with margin) and keeps the 500 ns after it. lacmix.post prints
-* gain_drop_db = G(-40) - G(-14).
+* Two runs of the conversion-gain conditions, one at each input power; the
+* -40 dBm run settles for the corner's tsettle (benches/settle.spice: its
+* wake-up time with margin), the -14 dBm run for tsettle_large, and each
+* keeps the 500 ns after it. lacmix.post prints gain_drop_db = G(-40) - G(-14).
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .include benches/settle.spice
@@ -18,23 +18,24 @@ XRF rfp rfn 0 lacmix_rfsrc arf={sqrt(800*pow(10,(prf-30)/10))/2} frf={frf}
 XLO lop lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
+let tstop_small = tsettle + 500n
+let tstop_large = tsettle_large + 500n
 save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
-let tstop = tsettle + 500n
-tran 10p $&tstop $&tsettle 10p
+tran 10p $&tstop_small $&tsettle 10p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 wrdata tran_small.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe
 alterparam prf=-14
 reset
 save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
-tran 10p $&tstop $&tsettle 10p
+tran 10p $&tstop_large $&tsettle_large 10p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
 wrdata tran_large.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe
 echo "frf_hz = $&frf"
 echo "flo_hz = $&flo"
-echo "tsettle_s = $&tsettle"
-echo "tstop_s = $&tstop"
+echo "tstop_small_s = $&tstop_small"
+echo "tstop_large_s = $&tstop_large"
 echo "window_s = 500e-9"
 .endc
 .end

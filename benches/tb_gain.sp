@@ -1,7 +1,8 @@
 * lacmix conversion_gain: RF at -40 dBm, LO running (specification, how each row is measured: conversion_gain)
 * The whole mixer on transistors, the RF and LO sources and the IF amplifier
 * fixture. The run settles for the corner's tsettle (benches/settle.spice:
-* its wake-up time with margin, review DR8) and keeps a window of whole RF,
+* its wake-up time with margin, review DR8; tsettle_large above -20 dBm,
+* as the datasheet's power sweep runs it) and keeps a window of whole RF,
 * LO and IF periods: 250 ns where f_RF x 250 ns is whole (2.400, 2.480 GHz),
 * else 500 ns (2.454 GHz). lacmix.post takes the 4 MHz and f_RF DFT
 * amplitudes at the macro's pins, and the IF amplifier tail's headroom
@@ -13,6 +14,7 @@
 .param prf=-40
 .param twindow={abs(frf*250n - floor(frf*250n + 0.5)) < 1e-3 ? 250n : 500n}
 .csparam twindow={twindow}
+.csparam prfv={prf}
 .csparam frf={frf}
 .csparam flo={frf-4e6}
 .csparam arf={sqrt(800*pow(10,(prf-30)/10))/2}
@@ -26,8 +28,12 @@ XLO lop lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.vg) vdd#branch v.xdut.xcore.vprobe#branch l.xdut.xcore.xlfap.l1#branch v(vfix) v(xif.tail)
-let tstop = tsettle + twindow
-tran 10p $&tstop $&tsettle 10p
+let tset = tsettle
+if prfv > -20
+  let tset = tsettle_large
+end
+let tstop = tset + twindow
+tran 10p $&tstop $&tset 10p
 linearize
 let vg = v(xdut.vg)
 let iprobe = v.xdut.xcore.vprobe#branch
@@ -39,7 +45,7 @@ echo "frf_hz = $&frf"
 echo "flo_hz = $&flo"
 echo "arf_v = $&arf"
 echo "vdd_v = $&vddv"
-echo "tsettle_s = $&tsettle"
+echo "tsettle_s = $&tset"
 echo "tstop_s = $&tstop"
 echo "window_s = $&twindow"
 .endc

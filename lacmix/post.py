@@ -213,7 +213,8 @@ def bench_compression(folder):
     frf, flo = need(values, "frf_hz"), need(values, "flo_hz")
     gains, good = [], True
     for label, file in (("_small", "tran_small.txt"), ("_large", "tran_large.txt")):
-        tran = Tran(folder, file, values)
+        # each run keeps the window after its own settling
+        tran = Tran(folder, file, values | {"tstop_s": need(values, f"tstop{label}_s")})
         good = settled(tran, label) and good
         gain, _ = tran.gain_db(frf, flo)
         say(f"gain{label}_db", gain)

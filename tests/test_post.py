@@ -116,3 +116,21 @@ def test_a_wakeup_run_under_4_us_after_the_release_is_an_error(tmp_path):
     done, values = post("wakeup", tmp_path)
     assert done.returncode == 1 and "t_wake_us" not in values
     assert "under 4 us" in done.stderr
+
+
+def test_compression_reads_each_run_after_its_own_settling(tmp_path):
+    """The -40 dBm run kept from 0.27 us, the -14 dBm run from 0.5 us; the IF tone 1 dB lower at -14 dBm."""
+    frf, flo = 2.454e9, 2.450e9
+    for file, start, if_diff in (("tran_small.txt", 0.27e-6, 0.0120), ("tran_large.txt", 0.5e-6, 0.0120 * 10 ** (-1 / 20))):
+        t = np.arange(start, start + 500e-9 + 1e-15, 50e-12)
+        rf = 0.5 * 0.0040 * np.sin(2 * np.pi * frf * t)
+        iff = 0.5 * if_diff * np.sin(2 * np.pi * (frf - flo) * t)
+        columns = {"v(rfp)": rf, "v(rfn)": -rf, "v(ifp)": 0.17 + iff, "v(ifn)": 0.17 - iff, "iprobe": np.full_like(t, -2e-4)}
+        np.savetxt(tmp_path / file, np.column_stack([t, *columns.values()]), fmt="%.9e", header=" ".join(["time", *columns]), comments=" ")
+    (tmp_path / "run.log").write_text(f"frf_hz = {frf}\nflo_hz = {flo}\ntstop_small_s = 7.7e-07\ntstop_large_s = 1e-06\nwindow_s = 500e-9\n")
+    done, values = post("compression", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["gain_drop_db"] == pytest.approx(1.0, abs=1e-3)
+    (tmp_path / "run.log").write_text(f"frf_hz = {frf}\nflo_hz = {flo}\ntstop_s = 1e-06\nwindow_s = 500e-9\n")
+    done, values = post("compression", tmp_path)
+    assert done.returncode == 1 and "tstop_small_s" in done.stderr
