@@ -151,19 +151,19 @@ Each item of the design review (DR: the review of the plan; R2: its second revie
    * - R4-1
      - ss_cold and ss_hot at 0.9 V: the IF amplifier fixture's ideal tail sits above its own supply (xif.tail 0.9088/0.9092 V, VFIX 0.9 V)
      - blocker
-     - lower IF common mode
+     - lower IF common mode: the IF load's sense foot removed (CMS = V_CM), VREF 0.150-0.161 V; IF common mode 0.14-0.17 V
      - project row if_amp_headroom (gain bench, at least 0.1 V at every corner and band edge)
      - open: the lead fills the run
    * - R4-2
      - the OTA input pair at the edge of saturation: source-drain 0.091 V at ss_hot and ff_hot, 0.112 V at ss_cold
      - major
-     - none recorded yet
+     - the OTA's NMOS mirrors 2 um a finger (drawn again); CMS raised to the IF common mode (0.15-0.16 V); IVG 5 uA keeps the pair balanced
      - project row ota_pair_vsd (cmloop bench, at least 0.15 V at every corner)
      - open: the lead fills the run
    * - R4-3
      - the common-mode loop crosses at 2.82 MHz at ss_hot (plan 3-10 MHz); VG with the LO static 0.261 V at ss_cold (plan 0.4 V)
      - major
-     - none recorded yet
+     - IOTA 3.9 uA puts the crossing at 3.2-9.9 MHz; for VG with the LO static none that holds (switches several times wider): three recorded attempts (design notes, section 9)
      - cmloop bench, ugf_mhz and vg_static_v at every corner
      - open: the lead fills the run
    * - R4-4
