@@ -153,6 +153,48 @@ name the run that made them (command, corner, netlist).
   configuration's [spice] init, so every deck writes one time column and a
   header of names, which lacmix.measure requires.
 
+- **Every LO-running bench settled 0.5 us, whatever its corner's wake-up.**
+  Fix: each settles for its own corner's extracted wake-up time plus 10 %,
+  rounded up to 10 ns (benches/settle.spice, the one place; the corner is read
+  from the kit's libraries, vdd and .temp, and any other combination takes the
+  largest value): 0.27, 0.51, 0.44, 0.16 and 0.15 us at tt, ss_cold, ss_hot,
+  ff_hot and ff_cold on the circuit of d1f518a (wake-up 0.236, 0.464, 0.395,
+  0.143, 0.135 us, `signoff sim signoff/lacmix.toml wakeup`, extracted core).
+  The gain window is 250 ns at 2.400 and 2.480 GHz, where it holds whole RF,
+  LO and IF periods, and 500 ns at 2.454 GHz. On the same netlist before and
+  after (extracted core of d35e8cf, `signoff sim`): the gain at tt and ss_hot,
+  three f_RF each, moved at most 0.0001 dB; compression at tt and ss_hot at
+  most 0.000003 dB; power at tt 0.00001 mW; the offset over seeds 1-5 at
+  ss_cold at most 0.007 mV; the model's gain_error_db at tt and ss_hot at
+  most 0.000001 dB. On the circuit of d1f518a: the gain at ss_cold, 2.454 GHz,
+  8.26113 dB before and after; the offset over seeds 1-3 at most 0.023 mV (with
+  the 20 ps cap below).
+- **The -14 dBm run settles slower than the wake-up.** On the circuit of
+  d1f518a at ff_hot, after the corner's 0.16 us, the compression bench's
+  large-signal run drifted 1.0039 mV across its window and printed no
+  gain_drop_db (its IF common mode stands 13 mV above the small-signal run's).
+  A run saved from t = 0 read the drift 1.24, 0.14 and 0.005 mV after 0.15,
+  0.25 and 0.4 us at ff_hot (0.76, 0.33, 0.06 mV at tt). Fix: runs above
+  -20 dBm settle at least 0.5 us (tsettle_large); ff_hot then reads 0.413313 dB
+  against 0.413308 dB with 0.5 us on both runs.
+- **The step cap is no general lever.** At 10 ps the gain run averaged 7.9 ps
+  a step; a 20 ps cap shortened it only 13 % (each point needs more
+  iterations) and moved the gain 0.21 dB at tt and 0.29 dB at ss_hot, and the
+  power-down current with the LO running by 16 %: gain, compression, power,
+  the model and pdcurrent keep 10 ps. The offset and the wake-up take 20 ps:
+  the offset moved at most 0.023 mV and t_wake_us 0.2 ns (0.21764 to 0.217454
+  us at tt, 0.390291 to 0.390482 us at ss_hot, extracted core of d35e8cf), for
+  runs 10-26 % shorter. At 50 ps the wake-up ran slower than at 20 ps.
+- **The wake-up's live reference ran 1 us.** Fix: it settles for the corner's
+  tsettle and keeps a 100 ns window (245 LO periods); lacmix.post also refuses
+  a released run whose IF common mode drifts over 1 mV across its last 0.5 us,
+  and a live run that drifts (known-answer cases in tests/test_post.py).
+- **The lower IF common mode made the ss_cold runs dearer**: its wake-up rose
+  from 0.324 to 0.464 us, so the offset's 40 seeds settle 0.51 us, and each
+  simulated microsecond costs about 20 % more there (offset seed 1: 93.0 s on
+  d1f518a against 77.7 s on d35e8cf, the same number of time points). The
+  sign-off's core-minutes are in the review table's DR12 row.
+
 ## 5. Whole mixer
 
 - **With the LO running in power-down the macro drew 47.4 uA at ff_hot**, and
