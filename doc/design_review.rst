@@ -87,7 +87,7 @@ Each item of the design review (DR: the review of the plan; R2: its second revie
      - major
      - a budget in core-minutes: the whole CI at most 200, one transient at most 2
      - time and core-minutes printed by .ci/run (``bash .ci/run``, clean clone of 11e6a36, extracted core with the model bench)
-     - open: pending
+     - open: pending (205.2 core-minutes, ``bash .ci/run``, clean clone of 97c5c53)
    * - R2-1
      - wake_up at every corner: the row passes when the bias never starts
      - major
@@ -153,28 +153,28 @@ Each item of the design review (DR: the review of the plan; R2: its second revie
      - blocker
      - lower IF common mode: the IF load's sense foot removed (CMS = V_CM), VREF 0.150-0.161 V; IF common mode 0.14-0.17 V
      - project row if_amp_headroom (gain bench, at least 0.1 V at every corner and band edge)
-     - open: the lead fills the run
+     - closed: if_amp_headroom 0.114 V worst (ss_cold, 2.48 GHz), gain 7.84 dB worst (``bash .ci/run``, clean clone of 97c5c53, extracted core)
    * - R4-2
      - the OTA input pair at the edge of saturation: source-drain 0.091 V at ss_hot and ff_hot, 0.112 V at ss_cold
      - major
      - the OTA's NMOS mirrors 2 um a finger (drawn again); CMS raised to the IF common mode (0.15-0.16 V); IVG 5 uA keeps the pair balanced
      - project row ota_pair_vsd (cmloop bench, at least 0.15 V at every corner)
-     - open: the lead fills the run
+     - closed: ota_pair_vsd 0.226 V worst (ss_cold) (``bash .ci/run``, clean clone of 97c5c53, extracted core)
    * - R4-3
      - the common-mode loop crosses at 2.82 MHz at ss_hot (plan 3-10 MHz); VG with the LO static 0.261 V at ss_cold (plan 0.4 V)
      - major
      - IOTA 3.9 uA puts the crossing at 3.2-9.9 MHz; for VG with the LO static none that holds (switches several times wider): three recorded attempts (design notes, section 9)
      - cmloop bench, ugf_mhz and vg_static_v at every corner
-     - open: the lead fills the run
+     - closed for the crossing: 3.17-9.93 MHz, 73.3-90.4 deg (``bash .ci/run``, clean clone of 97c5c53, extracted core); VG static 0.346 V at ss_cold, open: pending
    * - R4-4
      - any extraction whose parallel fingers differ: lacmix.merge joined them without checking that their sizes agree
      - major
      - lacmix.merge refuses a group whose fingers differ in anything but orientation, naming the devices and the parameter
      - known-answer test in tests/test_merge.py
-     - open: the lead fills the run
+     - closed: tests/test_merge.py, 10 passed in the same run's pytest; the three cells merge
    * - R4-5
      - if_offset: the row judged the sigma only, so a systematic offset would never show
      - major
      - the offset's mean judged too
      - project row if_offset_mean (mean of vos_mv over the 40 seeds, at most 1 mV in magnitude)
-     - open: the lead fills the run
+     - closed: mean 0.029 mV, sigma 0.342 mV over 40 seeds at ss_cold (``bash .ci/run``, clean clone of 97c5c53, extracted core)

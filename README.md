@@ -74,36 +74,41 @@ The stretch noise figure misses 14 dB at ss_cold and ss_hot; it stands in
 `signoff/pending`, which gates nothing. The full table with margins and the
 plots are in [the datasheet](doc/datasheet.md).
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit a8322d8 (its
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit 97c5c53 (its
 `make test` runs the known-answer tests, each drawn cell's configuration, each
 SIGNOFF PASS, then `signoff run signoff/lacmix.toml`), 2026-12-23, verdict
-SIGNOFF PASS; 2114 s on 8 cores, 248.0 core-minutes; netlist: extracted core
-(drawn cells), schematic bias and IF load.
+SIGNOFF PASS; 1778 s on 8 cores, 205.2 core-minutes (over the 180 of the
+budget: signoff/pending); netlist: extracted core (drawn cells), schematic
+bias and IF load. The stretch IIP3 misses 0 dBm at tt, ff_hot and ff_cold
+since the IF common mode was lowered (signoff/pending).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| conversion_gain | >= 6 dB | 9.86 | 8.397 | 10.65 | 10.56 | 8.121 |
-| compression | <= 1 dB | 0.04168 | 0.01253 | 0.03349 | 0.06018 | 0.04257 |
-| rf_match | <= -8 dB | -22.96 | -14.97 | -14.33 | -15.07 | -13.81 |
-| if_offset | sigma <= 8 mV over 40 seeds |  | 0.5666 |  |  |  |
-| wake_up | <= 1.5 us | 0.2176 | 0.3241 | 0.3903 | 0.1862 | 0.1303 |
-| cm_phase_margin | >= 55 deg | 94.22 | 102.4 | 100.6 | 94.93 | 91.71 |
-| active_power | <= 4.4 mW | 3.172 |  |  |  |  |
-| powerdown_current | <= 2 uA |  |  |  | 0.6798 |  |
-| model_agreement | <= 0.5 dB | 0.02581 | 0.09366 | 0.08207 | 0.01949 | 0.00483 |
-| iip3 | >= 0 dBm (stretch) | 4.91 | 4.336 | 3.985 | 4.936 | 6.701 |
-| noise_figure | <= 14 dB (stretch) | 13.63 | 14.48 | 15.05 | 13.07 | 12.48 |
-| bias_startup (project's own) | >= 10 uA | 211.9 | 151 | 161.4 | 289.9 | 291.5 |
-| bias_wake (project's own) | <= 0.3 us | 0.067 | 0.137 | 0.138 | 0.103 | 0.064 |
-| bias_ramp (project's own) | >= 10 uA | 213.3 | 152.3 | 162.4 | 291.3 | 293.2 |
-| pd_lo_current (project's own) | <= 20 uA |  |  |  | 1.426 |  |
+| conversion_gain | >= 6 dB | 9.501 | 8.022 | 10.17 | 10.18 | 7.838 |
+| compression | <= 1 dB | 0.2888 | 0.1763 | 0.3601 | 0.4133 | 0.2126 |
+| rf_match | <= -8 dB | -24.31 | -14.81 | -13.99 | -15.8 | -14.31 |
+| if_offset | sigma <= 8 mV over 40 seeds |  | 0.3416 |  |  |  |
+| wake_up | <= 1.5 us | 0.2364 | 0.4636 | 0.3954 | 0.1434 | 0.1352 |
+| cm_phase_margin | >= 55 deg | 79.84 | 90.36 | 85.02 | 73.26 | 74.63 |
+| active_power | <= 4.4 mW | 2.381 |  |  |  |  |
+| powerdown_current | <= 2 uA |  |  |  | 0.8538 |  |
+| model_agreement | <= 0.5 dB | 0.03858 | 0.0332 | 0.01942 | 0.08201 | 0.06006 |
+| iip3 | >= 0 dBm (stretch) | -0.2488 | 1.403 | 0.3723 | -1.888 | -0.4612 |
+| noise_figure | <= 14 dB (stretch) | 12.25 | 13.1 | 13.95 | 11.7 | 10.89 |
+| bias_startup (project's own) | >= 10 uA | 212.4 | 151.2 | 161.9 | 291.2 | 292 |
+| bias_wake (project's own) | <= 0.3 us | 0.0475 | 0.1345 | 0.142 | 0.1045 | 0.0595 |
+| bias_ramp (project's own) | >= 10 uA | 213.8 | 152.5 | 162.9 | 292.5 | 293.7 |
+| pd_lo_current (project's own) | <= 20 uA |  |  |  | 1.6 |  |
 | pd_lo_vmax (project's own) | <= 1.32 V |  |  |  | 1.246 |  |
-| fold_tank (project's own) | >= 2.35 and <= 2.55 GHz | 2.45 | 2.445 | 2.435 | 2.46 | 2.43 |
-| gain_budget (project's own) | >= 7.5 dB | 9.86 | 8.397 | 10.65 | 10.56 | 8.121 |
-| compression_budget (project's own) | <= 0.5 dB | 0.04168 | 0.01253 | 0.03349 | 0.06018 | 0.04257 |
-| s11_budget (project's own) | <= -10 dB | -22.96 | -14.97 | -14.33 | -15.07 | -13.81 |
+| fold_tank (project's own) | >= 2.35 and <= 2.55 GHz | 2.45 | 2.44 | 2.435 | 2.465 | 2.47 |
+| gain_budget (project's own) | >= 7.5 dB | 9.501 | 8.022 | 10.17 | 10.18 | 7.838 |
+| compression_budget (project's own) | <= 0.5 dB | 0.2888 | 0.1763 | 0.3601 | 0.4133 | 0.2126 |
+| s11_budget (project's own) | <= -10 dB | -24.31 | -14.81 | -13.99 | -15.8 | -14.31 |
+| if_amp_headroom (project's own) | >= 0.1 V | 0.2336 | 0.1143 | 0.121 | 0.3719 | 0.3599 |
+| ota_pair_vsd (project's own) | >= 0.15 V | 0.2486 | 0.2256 | 0.2318 | 0.2438 | 0.2539 |
+| if_offset_mean (project's own) | mean >= -1 and <= 1 mV over 40 seeds |  | 0.02922 |  |  |  |
 
-Model against transistors beyond the rows, at tt (`make datasheet` in the
+Model against transistors beyond the rows, at tt, on the circuit before the IF common mode was lowered (not re-run since; `make datasheet` in the
 same clean clone after its CI run, extracted core): gain over 2.40-2.48 GHz
 within 0.05 dB of the transistors' points; IIP3 4.91 dBm on the model against
 6.49 dBm on the transistors (two-tone at a 10 ps step cap, the products 78.6 dB
@@ -112,15 +117,15 @@ over the one-tone numerical floor); P1dB -4.0 dBm against -1.69 dBm
 that stands in `signoff/pending`. [The datasheet](doc/datasheet.md) and its
 plots were written by that `make datasheet`.
 
-Side figures of the same run: IF common mode with the LO running 0.322-0.370 V,
-VG 0.437-0.746 V (static 0.261-0.592 V), input device current 0.528-1.126 mA a
-side (0.789 at tt), common-mode loop 9.1-12.3 dB of DC gain crossing at
-2.8-8.3 MHz, supply current with PD asserted and the LO running 1.43 uA at
-ff_hot, with PD at VDD/2 7.0 uA; the largest voltage across two terminals of
-any sg13_lv device in power-down with the LO running 1.246 V (a switch, gate to
-IF drain). The three planted faults are caught: the missing start-up by
-bias_wake (this configuration), the reversed common-mode feedback by ota_gm
-and the missing VG pull-up by ota_pd_pullup (signoff/lacmix_ota.toml).
+Side figures of the same run: IF common mode with the LO running 0.147-0.171 V,
+VG 0.557-0.882 V (static 0.346-0.692 V), the common-mode loop crossing at
+3.17-9.93 MHz; supply current with PD asserted and the LO running 1.60 uA at
+ff_hot; the largest voltage across two terminals of any sg13_lv device in
+power-down with the LO running 1.246 V. Five planted faults are caught: the
+missing start-up by bias_wake and the LFB value typed 36 nH by fold_tank (this
+configuration), the reversed common-mode feedback by ota_gm and the missing VG
+pull-up by ota_pd_pullup (signoff/lacmix_ota.toml), and one switch's gate
+drawn on the wrong LO line by lvs (signoff/lacmix_quad.toml).
 
 The drawn cells' own configurations in the same run (tt, ss_cold, ff_hot; each
 SIGNOFF PASS with drc, lvs and pex clean):

@@ -465,7 +465,7 @@ against the clean-clone CI of a8322d8.
 |---|---|---|---|
 | gain, worst (dB) | 8.12 (ff_cold, 2.48 GHz) | 7.84 (ff_cold, 2.48 GHz) | gain, 15 runs |
 | gain at ss_cold, 2.454 GHz (dB) | 8.40 | 8.26 | gain |
-| gain drop at -14 dBm, worst (dB) | 0.060 (ff_hot) | 0.414 (ff_hot, IOTA 4 uA and VREF 0.16 V: step 5) | compression, ff_hot and ss_cold |
+| gain drop at -14 dBm, worst (dB) | 0.060 (ff_hot) | 0.413 (ff_hot) | compression, every corner (`bash .ci/run`, clean clone of 97c5c53) |
 | active power, tt (mW) | 3.17 | 2.38 | power |
 | power-down current, ff_hot (uA) | 0.680 | 0.854 | pdcurrent |
 | wake-up, ss_hot (us) | 0.390 | 0.395 | wakeup |
@@ -473,9 +473,12 @@ against the clean-clone CI of a8322d8.
 
 The gain drop at ff_hot is the largest cost: at half the DC the RF current
 peaks nearer the switches' current at -14 dBm (review DR3), 0.414 dB against
-the plan's 0.5 dB and the specification's 1 dB. The offset and the noise
-figure of the sign-off run are in the lacmix design review table's covering
-runs.
+the plan's 0.5 dB and the specification's 1 dB. In the sign-off run (`bash
+.ci/run`, clean clone of 97c5c53, extracted core) the offset's sigma reads
+0.342 mV and its mean 0.029 mV over 40 seeds (0.567 mV sigma before), the
+model's noise figure estimate 10.9-13.95 dB (14.48-15.05 dB at the slow
+corners before, now under 14 dB), and the model's IIP3 -1.89 to 1.40 dBm
+(3.99-6.70 dBm before): the stretch IIP3 is now missed (signoff/pending).
 
 - **VG with the LO static stays under the plan's 0.4 V at ss_cold.** Three
   recorded attempts: the design as signed off read 0.261 V; this design
