@@ -119,7 +119,7 @@ $(DS)/model.done: | netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at sweep=1 --out $(DS)/model
 	@touch $@
 
-# The corners' crossings (signoff/lacmix_crossings.toml), run once outside CI: the blocks' short
+# The corners' crossings (crossings/lacmix_crossings.toml), run once outside CI: the blocks' short
 # benches, the macro's .ac benches and the gain at 2.454 GHz at each crossing, one signoff sim call
 # a group into build/crossings/GROUP with its exit status in GROUP.rc; then lacmix.crossings prints
 # the table (build/crossings/table.md) and fails where a run failed or printed no figure.
@@ -128,11 +128,11 @@ $(DS)/model.done: | netlist extracted $(OSDI)
 CROSS := build/crossings
 SIGNOFF_JOBS ?=
 CROSSINGS = $(shell $(PYTHON) -m lacmix.crossings --corners)
-cross_sim = set -o pipefail; $(SIGNOFF) sim signoff/lacmix_crossings.toml $(2) --corner $(CROSSINGS) \
+cross_sim = set -o pipefail; $(SIGNOFF) sim crossings/lacmix_crossings.toml $(2) --corner $(CROSSINGS) \
 	$(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) --out $(CROSS)/$(1) 2>&1 | tee $(CROSS)/$(1).log; echo $$? > $(CROSS)/$(1).rc
 
 crossings: netlist extracted $(OSDI)
-	@test -n "$(CROSSINGS)" || { echo "no crossings read from signoff/lacmix_crossings.toml" >&2; exit 1; }
+	@test -n "$(CROSSINGS)" || { echo "no crossings read from crossings/lacmix_crossings.toml" >&2; exit 1; }
 	rm -rf $(CROSS) && mkdir -p $(CROSS)
 	$(call cross_sim,blocks,gmcell_op quadcell_op quad_cmloop ota_gm bias_startup bias_wake bias_ramp)
 	$(call cross_sim,macro,fold_tank s11 cmloop)

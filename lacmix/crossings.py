@@ -22,8 +22,9 @@ from pathlib import Path
 from .measure import MeasureError
 from .post import echoed, post_log
 
-SIGNOFF = Path(__file__).parent.parent / "signoff"
-CONFIG = SIGNOFF / "lacmix_crossings.toml"
+ROOT = Path(__file__).parent.parent
+SIGNOFF = ROOT / "signoff"
+CONFIG = ROOT / "crossings" / "lacmix_crossings.toml"
 # Every configuration whose rows read a figure shown here.
 ROW_FILES = ["lacmix.limits.toml", "lacmix.toml", "lacmix_gm.toml", "lacmix_quad.toml", "lacmix_ota.toml"]
 

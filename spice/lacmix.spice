@@ -31,7 +31,7 @@ XLSN SN VSS inductor_q10 l={ls}
 * extracted core (bench fold_tank); its parallel loss, Q w L = 2.1 kohm a side, stands far
 * above the quad's input (about 65 ohm a side), so the RF current reaches the switches.
 * At 20 nH and 18 nH the tank peaked at 2.85 GHz and shunted RF current in the band.
-* LFB drops 28 mV at the quad's 0.7 mA a side.
+* The quad's DC flows through LFB's series resistance, so SBP and SBN sit a little under VDD.
 XLFAP VDD DP inductor_q10 l={lfa}
 XLFAN VDD DN inductor_q10 l={lfa}
 XLFBP VDD SBP inductor_q10 l={lfb}

@@ -1,4 +1,4 @@
-# Rows for tests/test_crossings.py, written by hand.
+# Rows for tests/test_crossings.py
 [[spec]]
 name   = "ota_gm"
 figure = "ota_gm.gm_ota_us"

@@ -21,11 +21,11 @@ constant-gm bias with start-up and power-down complete it.
      [lacmix_gm]─DP/DN─┘  └─SBP/SBN─[lacmix_quad]── IFP/IFN ──┬── IF amplifier
       │ Ls          ▲ IGM, PDX          ▲ VG (PMOS replica      │
      VSS            │                   │  + OTA correction) [lacmix_ifload]
-                    │              [lacmix_ota] ◄── CMS = V_CM/3, VREF
+                    │              [lacmix_ota] ◄── CMS = V_CM, VREF
               [lacmix_bias] ── IGM (sourced), IOTA, IVG (sunk), VREF, PDX, PDB ◄── PD
 ```
 
-Leaf cells are hand-written xschem schematics in `cells/`; the top level is
+Leaf cells are xschem schematics in `cells/`; the top level is
 `spice/lacmix.spice` (ports VDD VSS PD RFP RFN LOP LON IFP IFN), with the
 lumped inductors (Q = 10 at 2.45 GHz, outside the drawn core), a 0 V probe
 in the bias cell's supply and the route loads between the drawn cells. PD high
@@ -70,9 +70,10 @@ model/lacmix.va from block runs at each corner and runs the transistors' own
 conversion gain beside the model's: model_agreement is |G_model - G_transistors|
 at 2.454 GHz; iip3 and noise_figure are the model's (the noise figure an
 estimate from .noise on the blocks with the LO static, one switch pair on).
-The stretch noise figure misses 14 dB at ss_cold and ss_hot; it stands in
-`signoff/pending`, which gates nothing. The full table with margins and the
-plots are in [the datasheet](doc/datasheet.md).
+In that run the stretch noise figure is met, 13.95 dB at worst (ss_hot), and
+the stretch IIP3 is missed. It stands in `signoff/pending`, which gates
+nothing. The full table with margins and the plots are in
+[the datasheet](doc/datasheet.md).
 
 Run: `bash .ci/run` with an empty HOME on a clean clone of commit 97c5c53 (its
 `make test` runs the known-answer tests, each drawn cell's configuration, each
@@ -187,7 +188,7 @@ its Python module draws the README's pictures), Python 3 with the packages of
 `signoff run signoff/lacmix.toml`; each run's last line is its verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which CI prints: each unmet row with its best
-figure and reason, and each part of the brief not built yet.
+figure and reason, and each part of the specification not built yet.
 
 ## Layout of the repository
 
@@ -200,5 +201,6 @@ figure and reason, and each part of the brief not built yet.
 | `model/` | the Verilog-A model (`lacmix.va`) and the model bench (`fit.py`) |
 | `lacmix/` | measurements (`measure.py`), the benches' post scripts (`post.py`), the two-tone and P1dB (`twotone.py`), the model fit's arithmetic (`modelfit.py`), the datasheet's generator (`datasheet.py`), the README's table (`results.py`) and the extraction's finger joining (`merge.py`) |
 | `tests/` | known-answer tests; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
-| `signoff/` | the configuration, each drawn cell's configuration, the specification's limits (locked copy) and the pending list |
+| `signoff/` | the configuration, each drawn cell's configuration and the corners they include (`include/`), the specification's limits (locked copy) and the pending list |
+| `crossings/` | the crossings' configuration (`make crossings`, outside CI) |
 | `doc/` | the datasheet (generated), design notes (each failure, its cause and fix) and the design review table (`design_review.rst`) |

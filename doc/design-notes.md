@@ -93,8 +93,8 @@ name the run that made them (command, corner, netlist).
   drawn Gm cell has 43, the quad 82 and the OTA 47 against 4, 21 and 13 on the
   schematics. The gain bench at tt (1 us, f_RF = 2.454 GHz) took 13.0 minutes
   with every multi-finger device split into single fingers, against 3.1
-  minutes on the schematic (runs by hand on the same decks, `signoff sim
-  signoff/lacmix.toml gain --corner tt -j 1`, schematic and a split copy).
+  minutes on the schematic (`signoff sim signoff/lacmix.toml gain --corner tt
+  -j 1` once on the schematic and once on a split copy, same decks).
   Fix: lacmix.merge joins the fingers that stand in parallel (same gate, body,
   length and diffusion nets) into one device with their summed width, junction
   areas and perimeters, keeping every extracted capacitor and net, and
@@ -135,7 +135,8 @@ name the run that made them (command, corner, netlist).
   8.2748 dB at the default tolerances (about 20 minutes), 8.2596 dB with
   chgtol = 1e-12 (350 s), 8.2589 dB with chgtol = 1e-12 and trtol = 20 (220 s);
   a 20 ps step cap read 8.234 dB and reltol = 1e-3 read 8.144 dB, so neither is
-  used. Runs by hand on the decks signoff wrote (`tb_gain.sp`, tt, schematic).
+  used. Each figure is one run of the deck that signoff wrote (`tb_gain.sp`,
+  tt, schematic) with its options set as named.
 - **The row benches settled 1.5 us before their window.** That is the wake-up
   limit, not the corner's wake-up time the specification asks for, and it cost
   three times the simulation. Fix: 0.5 us, over the wake-up row's 0.214 us
@@ -256,7 +257,7 @@ The model's signal path is in the head of model/lacmix.va; model/fit.py runs
 the blocks at each corner (through $SIGNOFF_NETLIST: the drawn core extracted,
 the bias and IF load schematic), fits the parameters, and holds the model's
 gain against the transistors' own run of the gain bench at 2.454 GHz. The
-figures below come from `signoff sim signoff/lacmix.toml model` (by hand,
+figures below come from `signoff sim signoff/lacmix.toml model` (outside CI,
 extracted core) unless a note names another run.
 
 - **The input impedance read 117 ohm with the fold nodes held at VDD**,
@@ -287,7 +288,7 @@ extracted core) unless a note names another run.
   the remainder is the commutation efficiency kc, 0.993-1.049 over the corners
   (`bash .ci/run` on a clean clone of a8322d8, the sign-off's model bench).
 - **The model's gain read 0.19 dB low at a 10 ps step cap** (tt: 9.851 dB; 2 ps
-  10.031, 1 ps 10.037, 0.5 ps 10.039 dB; the model_gain deck run by hand at
+  10.031, 1 ps 10.037, 0.5 ps 10.039 dB; the model_gain deck run once at
   each cap). Cause: tanh(V(LO)/vlo) switches the RF current within the LO's
   50 ps edges as an algebraic current, which no charge's truncation error
   watches, so a 10 ps step cuts the edges. Fix: the model's gain runs at a
@@ -320,7 +321,7 @@ extracted core) unless a note names another run.
 
 **Review DR7, shown.** Each row below is one corner of the model bench in the
 sign-off run (`bash .ci/run` on a clean clone of a8322d8, extracted core; the
-same figures as the run by hand before it). gain_error_db is the model against the transistors; the two
+same figures as the `signoff sim` of the model bench before it). gain_error_db is the model against the transistors; the two
 columns beside it are the same error with one part of the model left out and
 nothing refitted to make up for it: the input network (the Gm cell's own
 transconductance from its gate-source ports, acting on the pin voltage, in
@@ -426,7 +427,7 @@ corner), unless a line names another run.
 | 7 | and IOTA 3.9 uA (MNOTA 1.55 um): as built | 0.140-0.165 | 0.131 | 0.226 (ss_cold) | 3.17-9.93 | 73.3 |
 
 Steps 1 to 2 used an ideal VREF source and steps 1 to 3 an extraction of the
-OTA with its mirror widths edited by hand (the deck's netlist), to choose the
+OTA in the deck's netlist, edited to the named mirror widths, to choose the
 sizes; step 3 onward ran `signoff sim signoff/lacmix.toml cmloop` and step 7
 the OTA as drawn again (`signoff run signoff/lacmix_ota.toml`: drc, lvs, pex,
 its two rows and two faults pass).
@@ -497,10 +498,11 @@ The crossings are the combinations of process, supply, temperature and
 passives that the five sign-off corners do not hold: slow MOS at 1.1 V cold
 (wcs), fast at 0.9 V hot (bcs), slow MOS with bcs passives and fast with wcs
 (cold and hot), and the mixed corners sf and fs at 0.9 V cold and 1.1 V hot
-(typical passives). `make crossings` runs each block's shortest bench
-(gmcell_op, quadcell_op, ota_gm, bias_startup, bias_wake, bias_ramp), the
-macro's .ac benches (s11, fold_tank, cmloop, quad_cmloop) and one gain run
-at f_RF = 2.454 GHz at each crossing, and prints a table
+(typical passives). They are the corners of crossings/lacmix_crossings.toml,
+a configuration that CI does not run. `make crossings` runs each block's
+shortest bench (gmcell_op, quadcell_op, ota_gm, bias_startup, bias_wake,
+bias_ramp), the macro's .ac benches (s11, fold_tank, cmloop, quad_cmloop)
+and one gain run at f_RF = 2.454 GHz at each crossing, and prints a table
 (`lacmix.crossings`). The table below is from `make crossings
 SIGNOFF_JOBS=1` on a clean clone of d1f518a (extracted core for the drawn
 cells, schematic bias and IF load; 24.0 minutes on one core). Bold marks a
