@@ -8,17 +8,18 @@
 * vector tsettle (s): the value of the corner whose MOS and passive
 * libraries, supply and temperature the run has, else the largest value
 * (crossings, other supplies). Wake-up figures: `signoff sim
-* signoff/lacmix.toml wakeup`, each corner, extracted core of d1f518a.
+* signoff/lacmix.toml wakeup`, each corner, extracted core, with the
+* replica reference and the wake-up assist.
 * A large-signal run (compression's -14 dBm, the gain bench above -20 dBm)
 * settles tsettle_large, at least settle_large: its IF common mode moves
 * with the signal (13 mV at -14 dBm) and settles slower than the wake-up.
 *
 *                       settling   wake-up    corner
-.csparam settle_tt      = 0.27u  $ 0.236 us   tt       1.0 V   27 C
-.csparam settle_ss_cold = 0.51u  $ 0.464 us   ss_cold  0.9 V  -20 C
-.csparam settle_ss_hot  = 0.44u  $ 0.395 us   ss_hot   0.9 V   85 C
-.csparam settle_ff_hot  = 0.16u  $ 0.143 us   ff_hot   1.1 V   85 C
-.csparam settle_ff_cold = 0.15u  $ 0.135 us   ff_cold  1.1 V  -20 C
+.csparam settle_tt      = 0.18u  $ 0.160 us   tt       1.0 V   27 C
+.csparam settle_ss_cold = 0.31u  $ 0.280 us   ss_cold  0.9 V  -20 C
+.csparam settle_ss_hot  = 0.25u  $ 0.221 us   ss_hot   0.9 V   85 C
+.csparam settle_ff_hot  = 0.16u  $ 0.139 us   ff_hot   1.1 V   85 C
+.csparam settle_ff_cold = 0.16u  $ 0.144 us   ff_cold  1.1 V  -20 C
 .csparam settle_large   = 0.50u  $ -14 dBm: drift 1.0 mV at 0.16 us (ff_hot)
 * the corner as the kit's libraries and signoff set it
 .csparam settle_ntox    = {sg13g2_lv_nmos_toxo}

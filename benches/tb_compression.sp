@@ -2,7 +2,9 @@
 * Two runs of the conversion-gain conditions, one at each input power; the
 * -40 dBm run settles for the corner's tsettle (benches/settle.spice: its
 * wake-up time with margin), the -14 dBm run for tsettle_large, and each
-* keeps the 500 ns after it. lacmix.post prints gain_drop_db = G(-40) - G(-14).
+* keeps the 500 ns after it. lacmix.post prints gain_drop_db = G(-40) - G(-14)
+* and the IF amplifier tail's headroom (VFIX less its tail node), the least
+* over both windows.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .include benches/settle.spice
@@ -20,18 +22,20 @@ XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 let tstop_small = tsettle + 500n
 let tstop_large = tsettle_large + 500n
-save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
+save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch v(vfix) v(xif.tail)
 tran 10p $&tstop_small $&tsettle 10p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
-wrdata tran_small.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe
+let ifamp_headroom = v(vfix)-v(xif.tail)
+wrdata tran_small.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe ifamp_headroom
 alterparam prf=-14
 reset
-save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
+save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch v(vfix) v(xif.tail)
 tran 10p $&tstop_large $&tsettle_large 10p
 linearize
 let iprobe = v.xdut.xcore.vprobe#branch
-wrdata tran_large.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe
+let ifamp_headroom = v(vfix)-v(xif.tail)
+wrdata tran_large.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe ifamp_headroom
 echo "frf_hz = $&frf"
 echo "flo_hz = $&flo"
 echo "tstop_small_s = $&tstop_small"

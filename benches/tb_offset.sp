@@ -5,7 +5,9 @@
 * 200 ns after it (490 whole LO periods); lacmix.post prints vos_mv, the
 * signed mean of V(IFP)-V(IFN). The step is capped at 20 ps: against 10 ps,
 * vos_mv moved at most 0.023 mV on seeds 1-5 at ss_cold, in a run 10-17 %
-* shorter.
+* shorter. Under that cap the truncation error, not the cap, set the step:
+* the run loosens trtol from 20 to 100, 33 % shorter, vos_mv moved at most
+* 0.036 mV on seeds 1-3 at ss_cold.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .include benches/settle.spice
@@ -19,6 +21,7 @@ XRF rfp rfn 0 lacmix_rfsrc arf=0
 XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
+option trtol=100
 save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
 let tstop = tsettle + 200n
 tran 20p $&tstop $&tsettle 20p

@@ -10,6 +10,10 @@
 * window: a macro that never woke gives none. Both runs cap the step at
 * 20 ps: against 10 ps, t_wake_us moved 0.2 ns at tt, ss_hot and ss_cold,
 * the released run 26 % shorter at tt (a 50 ps cap ran slower than 20 ps).
+* Under that cap the truncation error set the step: both runs loosen trtol
+* from 20 to 100, the bench 29-33 % shorter, t_wake_us 1.9 to 3.3 ns lower
+* at tt, ss_hot and ss_cold. The reset restores the deck's options, so the
+* released run sets trtol again.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .include benches/settle.spice
@@ -25,6 +29,7 @@ XRF rfp rfn 0 lacmix_rfsrc arf=0
 XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
+option trtol=100
 save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
 let tlive = tsettle + 100n
 tran 20p $&tlive $&tsettle 20p
@@ -33,6 +38,7 @@ let iprobe = v.xdut.xcore.vprobe#branch
 wrdata live.txt v(ifp) v(ifn) iprobe
 alterparam pdhigh=$&vddv
 reset
+option trtol=100
 save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
 tran 20p 4.1u 0 20p
 linearize

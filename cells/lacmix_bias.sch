@@ -6,7 +6,8 @@ S {}
 E {}
 T {lacmix_bias: constant-gm (beta-multiplier) core MP1/MP2/MN1/MN2/RS with start-up MST/MDET/MPU; PD buffer MI1/MI2 giving PDB and PDX;
 power-down switches MSW*; mirrors: IGM sourced (MPGM), IVG and IOTA sunk (MNVG, MNOTA);
-VREF = |Vgs| of the PMOS diode MQ less Vgs of the NMOS follower MF, both fed from the core: the two thresholds fall alike with temperature and move alike with process.} -400 -500 0 0 0.3 0.3 {}
+VREF = VDD - V_m - Vsg of MRF, a replica of the IF amplifier's input device: the IF common mode follows what the next stage can take.
+V_m = VX * RM2 / RM1, a resistor ratio times VX = |Vgs| of MQ less Vgs of MF, so V_m holds 0.26-0.29 V over the corners.} -400 -500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=PD}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=IGM}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=IOTA}
@@ -38,7 +39,7 @@ C {lab_pin.sym} 1380 0 0 0 {name=l10 lab=VPB}
 C {lab_pin.sym} 1420 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 1420 0 0 1 {name=l12 lab=VDD}
 
-T {MPQ: 20 um / 1 um, 4 fingers of 5 um: I0 / 2 = 10 uA into the VREF diode MQ; 10 uA rather than 5 lets MQ and MF be twice the area, for half the mismatch variance in VREF} 2160 -60 0 0 0.2 0.2 {}
+T {MPQ: 20 um / 1 um, 4 fingers of 5 um: I0 / 2 = 10 uA into the PMOS diode MQ} 2160 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPQ l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l13 lab=VQ}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=VPB}
@@ -73,8 +74,8 @@ C {lab_pin.sym} 2080 400 0 0 {name=l30 lab=VNB}
 C {lab_pin.sym} 2120 430 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 2120 400 0 1 {name=l32 lab=VSS}
 
-T {MNREF: 4 um / 1 um, one finger of MN1's 4 um: I0 / 2 = 10 uA sunk from VREF through the follower MF; weak inversion, so it stays saturated at Vds = VREF = 0.15 V} 2860 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MNREF l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNREF: 1 um / 1 um, a quarter of MN1's 4 um finger: I0 / 8 = 2.5 uA sunk from VREF through the replica MRF; weak inversion, so it stays saturated at Vds = VREF = 0.14 V (ss_cold)} 2860 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MNREF l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l81 lab=VREF}
 C {lab_pin.sym} 2780 400 0 0 {name=l82 lab=VNB}
 C {lab_pin.sym} 2820 430 0 1 {name=l83 lab=VSS}
@@ -85,18 +86,18 @@ C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=RS w=1e-6 l=570e-6 model=rsil body=VSS sp
 C {lab_pin.sym} 0 770 0 0 {name=l33 lab=NS}
 C {lab_pin.sym} 0 830 0 0 {name=l34 lab=VSS}
 
-T {MQ: 21 um / 2 um, 4 fingers, PMOS diode, source and body on VQ, gate and drain on VSS: VQ = |Vgs_p| at 10 uA (1 uA per square); with MF this width puts VREF at 0.150-0.161 V over the five corners; L = 2 um for area against threshold mismatch} 760 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MQ l=2u w=21u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MQ: 80 um / 2 um, 4 fingers, PMOS diode, source and body on VQ, gate and drain on VSS: VQ = |Vgs_p| at 10 uA, weak inversion (0.25 uA per square), so VX = VQ - Vgs(MF) stays at 0.087-0.093 V over the corners (21 um read 0.15-0.19 V, rising 40 mV from ss to ff); L = 2 um for area against threshold mismatch} 760 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MQ l=2u w=60u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 830 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 680 800 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 720 770 0 1 {name=l87 lab=VQ}
 C {lab_pin.sym} 720 800 0 1 {name=l88 lab=VQ}
 
-T {MF: 7 um / 1.5 um, 2 fingers, NMOS follower at 10 uA (2.1 uA per square): VREF = VQ - Vgs_n, 0.15 V at ss_cold to 0.16 V at 85 C; the IF common mode follows it, low enough for the IF amplifier's tail at 0.9 V, high enough for the OTA pair's source-drain voltage (4 um gave 0.117 V)} 1460 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MF l=1.5u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 770 0 1 {name=l89 lab=VDD}
+T {MF: 28 um / 1.5 um, 2 fingers, NMOS follower: VX = VQ - Vgs_n across RM1, so it carries VX / RM1, about 47 uA, from the margin resistor RM2 through MSF; wide, so its Vgs moves with process as MQ's does} 1460 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MF l=1.5u w=28u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 1 {name=l89 lab=SF}
 C {lab_pin.sym} 1380 800 0 0 {name=l90 lab=VQ}
-C {lab_pin.sym} 1420 830 0 1 {name=l91 lab=VREF}
+C {lab_pin.sym} 1420 830 0 1 {name=l91 lab=VX}
 C {lab_pin.sym} 1420 800 0 1 {name=l92 lab=VSS}
 
 T {MST: 0.5 um / 0.5 um: start-up injector from VPB into VNB while X is high; its current is limited by the two core diodes it feeds, and Vgs = X - VNB < 0 once the core runs} 60 1140 0 0 0.2 0.2 {}
@@ -155,12 +156,12 @@ C {lab_pin.sym} 1380 1600 0 0 {name=l94 lab=PDX}
 C {lab_pin.sym} 1420 1630 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1420 1600 0 1 {name=l96 lab=VSS}
 
-T {MSWR: 0.5 um / 0.3 um: power-down switch taking VREF to 0} 2160 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1600 0 0 {name=MSWR l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1570 0 1 {name=l97 lab=VREF}
-C {lab_pin.sym} 2080 1600 0 0 {name=l98 lab=PDX}
-C {lab_pin.sym} 2120 1630 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 2120 1600 0 1 {name=l100 lab=VSS}
+T {MSWR: 0.5 um / 0.3 um: power-down switch holding VREF at VDD (PDB low), so the replica MRF has no Vsg and carries nothing} 2160 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1600 0 0 {name=MSWR l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1630 0 1 {name=l97 lab=VREF}
+C {lab_pin.sym} 2080 1600 0 0 {name=l98 lab=PDB}
+C {lab_pin.sym} 2120 1570 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 2120 1600 0 1 {name=l100 lab=VDD}
 
 T {MI1P: 1 um / 0.5 um: PD input inverter, pull-up of PDB; L = 0.5 um bounds leakage at ff_hot and the crowbar current with PD at VDD/2} 60 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MI1P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -217,3 +218,83 @@ C {lab_pin.sym} 3520 1170 0 1 {name=l200 lab=VPB}
 C {lab_pin.sym} 3480 1200 0 0 {name=l201 lab=X}
 C {lab_pin.sym} 3520 1230 0 1 {name=l202 lab=VSS}
 C {lab_pin.sym} 3520 1200 0 1 {name=l203 lab=VSS}
+
+T {MRF: 3.2 um / 0.5 um, 2 fingers, PMOS diode from S to VREF, body on VDD: the IF amplifier's input device (L = 0.5 um, body on its supply, source V_m under it) at a quarter of its current density, 2.5 uA; at the fixture's own density the bias current's spread (0.71x at ss_cold to 1.37x at ff) moved the tail headroom over 100 mV across the corners, at a quarter 65 mV} 2160 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MRF l=0.5u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 830 0 1 {name=l204 lab=VREF}
+C {lab_pin.sym} 2080 800 0 0 {name=l205 lab=VREF}
+C {lab_pin.sym} 2120 770 0 1 {name=l206 lab=S}
+C {lab_pin.sym} 2120 800 0 1 {name=l207 lab=VDD}
+
+T {RM1: 0.5 um x 135 um rsil, 1.9 kohm: sets the follower's current, VX / RM1} 2860 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2800 800 0 0 {name=RM1 w=0.5e-6 l=135e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 770 0 0 {name=l208 lab=VX}
+C {lab_pin.sym} 2800 830 0 0 {name=l209 lab=VSS}
+
+T {RM2: 0.5 um x 371 um rsil, 5.2 kohm: the margin V_m = VX * RM2 / RM1 (plus MRF's 2.5 uA), about 0.27 V; it sets the IF amplifier's tail headroom, least over the window with the LO running, at 0.118 V (ss_hot) to 0.198 V (ff_hot) at -40 dBm and 0.101 V at -14 dBm (ss_hot): 1 um moves it 0.7 mV} 3560 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 3500 800 0 0 {name=RM2 w=0.5e-6 l=371e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 770 0 0 {name=l210 lab=VDD}
+C {lab_pin.sym} 3500 830 0 0 {name=l211 lab=S}
+
+T {Wake-up assist: from power-down the common-mode loop must pull VG from VDD to its operating point, about 0.34 V lower with the LO running, across CC1 + CC2 (12 pF) with the OTA's sink alone (about 28 uA at ss_cold, 0.24 us of the 0.46 us wake-up). For a fixed time after the core starts MNB adds its sink. The time and the sink both scale with I0, so the charge it takes from VG, and the step in VG (about 0.2 V), hold over the corners: no feedback from VG, so no limit cycle. A detector on VG was tried first and cycled around the operating point with the LO running.} 60 2340 0 0 0.2 0.2 {}
+
+T {MPT: 2.5 um / 1 um, a sixteenth of MP2: I0 / 16 = 1.25 uA charging the timer node NT} 60 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MPT l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 1 {name=l212 lab=NT}
+C {lab_pin.sym} -20 2600 0 0 {name=l213 lab=VPB}
+C {lab_pin.sym} 20 2570 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 20 2600 0 1 {name=l215 lab=VDD}
+
+T {CT: 9 um x 9 um = 0.12 pF timer capacitor: NT reaches the inverter's threshold about 50 ns after the core starts} 760 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 2600 0 0 {name=CT model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 2570 0 0 {name=l216 lab=NT}
+C {lab_pin.sym} 700 2630 0 0 {name=l217 lab=VSS}
+
+T {MTR: 0.5 um / 0.3 um: holds NT at VSS in power-down (PDX high), which arms the timer for the next release} 1460 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2600 0 0 {name=MTR l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2570 0 1 {name=l218 lab=NT}
+C {lab_pin.sym} 1380 2600 0 0 {name=l219 lab=PDX}
+C {lab_pin.sym} 1420 2630 0 1 {name=l220 lab=VSS}
+C {lab_pin.sym} 1420 2600 0 1 {name=l221 lab=VSS}
+
+T {MIBP: 0.5 um / 0.5 um: inverter on NT, pull-up of the assist enable NE, its source on PDB, so NE cannot rise in power-down} 2160 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2600 0 0 {name=MIBP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2630 0 1 {name=l224 lab=NE}
+C {lab_pin.sym} 2080 2600 0 0 {name=l225 lab=NT}
+C {lab_pin.sym} 2120 2570 0 1 {name=l226 lab=PDB}
+C {lab_pin.sym} 2120 2600 0 1 {name=l227 lab=VDD}
+
+T {MIBN: 0.5 um / 0.5 um: inverter on NT, pull-down of NE; NT sits at a rail in operation and in power-down, so the inverter draws no current there} 2860 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2600 0 0 {name=MIBN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2570 0 1 {name=l228 lab=NE}
+C {lab_pin.sym} 2780 2600 0 0 {name=l229 lab=NT}
+C {lab_pin.sym} 2820 2630 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 2820 2600 0 1 {name=l231 lab=VSS}
+
+T {MBS: 4 um / 0.13 um: assist switch from the VG net (IVG pin), on while NE is high} 3560 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 2600 0 0 {name=MBS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 2570 0 1 {name=l232 lab=IVG}
+C {lab_pin.sym} 3480 2600 0 0 {name=l233 lab=NE}
+C {lab_pin.sym} 3520 2630 0 1 {name=l234 lab=NBS}
+C {lab_pin.sym} 3520 2600 0 1 {name=l235 lab=VSS}
+
+T {MNB: 20 um / 1 um, 4 fingers of 5 um: 2.5 x I0 = 50 uA sunk from VG while the assist is on, about twice the OTA's sink; off with the core in power-down, where MBS is off and stacks with it against leakage from VG (0.25 uA at ff_hot with MBS left on)} 4260 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 2600 0 0 {name=MNB l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 2570 0 1 {name=l236 lab=NBS}
+C {lab_pin.sym} 4180 2600 0 0 {name=l237 lab=VNB}
+C {lab_pin.sym} 4220 2630 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 4220 2600 0 1 {name=l239 lab=VSS}
+
+T {MNEP: 0.5 um / 0.3 um: holds NE at VSS in power-down (PDX high), so MBS is off} 60 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MNEP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l240 lab=NE}
+C {lab_pin.sym} -20 3000 0 0 {name=l241 lab=PDX}
+C {lab_pin.sym} 20 3030 0 1 {name=l242 lab=VSS}
+C {lab_pin.sym} 20 3000 0 1 {name=l243 lab=VSS}
+
+T {MSF: 24 um / 0.13 um, 2 fingers: power-down switch in MF's drain (PDX low when active): off, it stacks with MF, which leaked 0.58 uA from VDD through RM2 at ff_hot alone; on, its drop leaves MF saturated at ss_cold, where its gate has only VDD less V_m (4 um moved VX 16 mV there)} 760 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3000 0 0 {name=MSF l=0.13u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 3030 0 1 {name=l244 lab=SF}
+C {lab_pin.sym} 680 3000 0 0 {name=l245 lab=PDX}
+C {lab_pin.sym} 720 2970 0 1 {name=l246 lab=S}
+C {lab_pin.sym} 720 3000 0 1 {name=l247 lab=VDD}

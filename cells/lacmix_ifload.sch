@@ -28,10 +28,16 @@ C {sg13g2_pr/rsil.sym} 500 400 0 0 {name=RSN w=0.5u l=356.5u model=rsil body=VSS
 C {lab_pin.sym} 500 370 0 1 {name=l7 lab=IFN}
 C {lab_pin.sym} 500 430 0 1 {name=l8 lab=CMS}
 T {CL: C_L 59.3 um x 59.3 um = 5.3 pF across the IF pins (10.6 pF a half-circuit; cut from 5.9 pF with R_a raised 10 %, so R_a C_L and the IF pole stay where they were, plus about 0.25 pF of switch drains and IF amplifier): IF pole near 29 MHz at tt, the middle of 18-45 MHz on a log scale, so the 0.73x-1.35x rsil spread and the cmim spread stay inside. Differential only: it keeps the IF pole out of the common-mode loop} 80 780 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CL model=cap_cmim w=59.3u l=59.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CL model=cap_cmim w=56.4u l=56.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l11 lab=IFP}
 C {lab_pin.sym} 0 830 0 1 {name=l12 lab=IFN}
 T {CS: CMS filter 18 um x 18 um = 0.5 pF: with the 2.5 kohm of the sense pair a 127 MHz pole that strips the 2 f_LO common-mode ripple before the OTA, far above the CM loop crossing} 580 780 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=CS model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 770 0 1 {name=l13 lab=CMS}
 C {lab_pin.sym} 500 830 0 1 {name=l14 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CCP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 1 {name=l15 lab=IFP}
+C {lab_pin.sym} 1000 830 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1500 800 0 0 {name=CCN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 770 0 1 {name=l17 lab=IFN}
+C {lab_pin.sym} 1500 830 0 1 {name=l18 lab=VSS}

@@ -160,6 +160,10 @@ class Tran:
     def amplitude(self, y, frequency):
         return measure.amplitude(self.t, y, frequency, self.t0, self.t1)
 
+    def least(self, name):
+        _, y = measure.window(self.t, self.v(name), self.t0, self.t1)
+        return float(np.min(y))
+
     def common_mode(self):
         return 0.5 * (self.v("v(ifp)") + self.v("v(ifn)"))
 
@@ -202,8 +206,7 @@ def bench_gain(folder):
     say("i_gm_ma", tran.mean(tran.v("igm")) * 1e3)
     say("gain_avail_db", measure.db(vif / arf))
     # The fixture's tail source needs about 0.1 V across it: the least over the window.
-    _, headroom = measure.window(tran.t, tran.v("ifamp_headroom"), tran.t0, tran.t1)
-    say("if_amp_headroom_v", float(np.min(headroom)))
+    say("if_amp_headroom_v", tran.least("ifamp_headroom"))
     if good:
         say("gain_db", gain)
 
@@ -211,7 +214,7 @@ def bench_gain(folder):
 def bench_compression(folder):
     values = log_values(folder)
     frf, flo = need(values, "frf_hz"), need(values, "flo_hz")
-    gains, good = [], True
+    gains, headrooms, good = [], [], True
     for label, file in (("_small", "tran_small.txt"), ("_large", "tran_large.txt")):
         # each run keeps the window after its own settling
         tran = Tran(folder, file, values | {"tstop_s": need(values, f"tstop{label}_s")})
@@ -219,6 +222,9 @@ def bench_compression(folder):
         gain, _ = tran.gain_db(frf, flo)
         say(f"gain{label}_db", gain)
         gains.append(gain)
+        headrooms.append(tran.least("ifamp_headroom"))
+        say(f"if_amp_headroom{label}_v", headrooms[-1])
+    say("if_amp_headroom_v", min(headrooms))
     if good:
         say("gain_drop_db", gains[0] - gains[1])
 

@@ -118,16 +118,35 @@ def test_a_wakeup_run_under_4_us_after_the_release_is_an_error(tmp_path):
     assert "under 4 us" in done.stderr
 
 
-def test_compression_reads_each_run_after_its_own_settling(tmp_path):
-    """The -40 dBm run kept from 0.27 us, the -14 dBm run from 0.5 us; the IF tone 1 dB lower at -14 dBm."""
+def build_compression(folder, headroom_small, headroom_large):
+    """Both runs of tb_compression.sp: the -40 dBm run kept from 0.27 us, the -14 dBm run from 0.5 us,
+    the IF tone 1 dB lower at -14 dBm; each run's tail headroom a 10 mV sine about its mean."""
     frf, flo = 2.454e9, 2.450e9
-    for file, start, if_diff in (("tran_small.txt", 0.27e-6, 0.0120), ("tran_large.txt", 0.5e-6, 0.0120 * 10 ** (-1 / 20))):
+    runs = (("tran_small.txt", 0.27e-6, 0.0120, headroom_small), ("tran_large.txt", 0.5e-6, 0.0120 * 10 ** (-1 / 20), headroom_large))
+    for file, start, if_diff, headroom in runs:
         t = np.arange(start, start + 500e-9 + 1e-15, 50e-12)
         rf = 0.5 * 0.0040 * np.sin(2 * np.pi * frf * t)
         iff = 0.5 * if_diff * np.sin(2 * np.pi * (frf - flo) * t)
-        columns = {"v(rfp)": rf, "v(rfn)": -rf, "v(ifp)": 0.17 + iff, "v(ifn)": 0.17 - iff, "iprobe": np.full_like(t, -2e-4)}
-        np.savetxt(tmp_path / file, np.column_stack([t, *columns.values()]), fmt="%.9e", header=" ".join(["time", *columns]), comments=" ")
-    (tmp_path / "run.log").write_text(f"frf_hz = {frf}\nflo_hz = {flo}\ntstop_small_s = 7.7e-07\ntstop_large_s = 1e-06\nwindow_s = 500e-9\n")
+        columns = {"v(rfp)": rf, "v(rfn)": -rf, "v(ifp)": 0.17 + iff, "v(ifn)": 0.17 - iff, "iprobe": np.full_like(t, -2e-4),
+                   "ifamp_headroom": headroom + 0.01 * np.sin(2 * np.pi * 2 * flo * t)}
+        np.savetxt(folder / file, np.column_stack([t, *columns.values()]), fmt="%.9e", header=" ".join(["time", *columns]), comments=" ")
+    (folder / "run.log").write_text(f"frf_hz = {frf}\nflo_hz = {flo}\ntstop_small_s = 7.7e-07\ntstop_large_s = 1e-06\nwindow_s = 500e-9\n")
+
+
+@pytest.mark.parametrize("small, large", [(0.15, 0.12), (0.12, 0.15)])
+def test_compression_headroom_is_the_least_of_both_runs(tmp_path, small, large):
+    build_compression(tmp_path, small, large)
+    done, values = post("compression", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["if_amp_headroom_small_v"] == pytest.approx(small - 0.01, abs=2e-4)
+    assert values["if_amp_headroom_large_v"] == pytest.approx(large - 0.01, abs=2e-4)
+    assert values["if_amp_headroom_v"] == pytest.approx(0.11, abs=2e-4)
+
+
+def test_compression_reads_each_run_after_its_own_settling(tmp_path):
+    """The gain drop of the two runs, each read over the window after its own settling."""
+    frf, flo = 2.454e9, 2.450e9
+    build_compression(tmp_path, 0.15, 0.12)
     done, values = post("compression", tmp_path)
     assert done.returncode == 0, done.stderr
     assert values["gain_drop_db"] == pytest.approx(1.0, abs=1e-3)

@@ -195,6 +195,32 @@ name the run that made them (command, corner, netlist).
   simulated microsecond costs about 20 % more there (offset seed 1: 93.0 s on
   d1f518a against 77.7 s on d35e8cf, the same number of time points). The
   sign-off's core-minutes are in the review table's DR12 row.
+- **Under their 20 ps cap the offset and the wake-up stepped on truncation
+  error.** One offset run (ss_cold, seed 1) took 81178 time points, 13859 of
+  them rejected, 3.2 iterations a point, and spent 90 % of its time loading the
+  devices and 6 % in the matrix; a 40 ps cap took 5 % fewer points and ran
+  longer. Fix: both decks set trtol = 100 in their own control block (the
+  wake-up sets it again after its reset, which restores the deck's options).
+  The decks capped at 10 ps keep the configuration's trtol = 20. On the
+  extracted core of b844f4b (`signoff sim`, one core a run): the offset over
+  seeds 1-3 at ss_cold 0.150404, -0.274215, 0.695644 mV before and 0.162223,
+  -0.276955, 0.731693 mV after, 284 s to 191 s; t_wake_us 0.236421 to
+  0.234561 us at tt (577 s to 396 s), 0.395402 to 0.392535 us at ss_hot
+  (568 s to 403 s) and 0.463554 to 0.460286 us at ss_cold (615 s to 411 s).
+  trtol = 50 read 0.234448 and 0.460301 us at tt and ss_cold in 429 and
+  435 s, and the offset in 202 s.
+- **Solver settings tried and not taken.** KLU: the model bench's .noise
+  refuses it, and the matrix is 6 % of a run. reltol = 2e-4 and 3e-4: the
+  offset 21 and 27 % shorter, but the tolerance the kit's MOS models need
+  stays. method=trap: as fast as trtol = 50 on the offset, but the
+  configuration keeps gear. abstol = 1e-10 with vntol = 1e-5, and
+  chgtol = 1e-11: no shorter, or longer. A 40 ps cap on top of trtol = 50:
+  6 % more off the offset, with vos_mv moved 0.009 mV on seed 2.
+  trtol = 100 in the configuration, for every deck: the 10 ps decks keep
+  their time points and run 5-17 % shorter (gain at 2.454 GHz, tt and
+  ss_cold, unmoved at 1e-5 dB; compression at tt 0.288834 to 0.290043 dB;
+  the model bench at tt and pdcurrent at ff_hot unmoved), but the block,
+  bias and model runs at the other corners are not yet run with it.
 
 ## 5. Whole mixer
 
@@ -548,3 +574,70 @@ edges (their cost).
 - **gm_ac runs only on the schematic** (it probes the Gm cell's inner device
   by name), so the transconductor's crossing bench is gmcell_op, with s11,
   fold_tank and gain on the whole macro.
+
+## 11. The IF common mode from a replica of the IF amplifier (review R5-1)
+
+VREF, and with it the IF common mode, now follows what the IF amplifier
+fixture can take: VREF = VDD - V_m - Vsg(MRF), where MRF is a PMOS replica of
+the fixture's input device (L = 0.5 um, body on VDD, its source V_m under
+VDD as the fixture's source sits under its tail) and V_m = VX * RM2 / RM1 is
+a resistor ratio times VX, the source-gate voltage of the PMOS diode MQ less
+the gate-source voltage of the NMOS follower MF. The branch is off in
+power-down (MSF, MSWQ, MSWR). Each step below was read with `signoff sim
+signoff/lacmix.toml BENCH --corner C -j 1`, extracted core, unless a line
+names another run. "Headroom" is the row's figure: VFIX less the fixture's
+tail node, least over the window, LO running.
+
+| Step | Change | Headroom at -40 dBm (V) | Headroom at -14 dBm, worst (V) | Gain drop ss_cold / ss_hot / tt (dB) | Loop crossing (MHz), phase margin (deg) |
+|---|---|---|---|---|---|
+| 0 | as signed off (VREF 0.150-0.161 V from VSS) | 0.114 (ss_cold) to 0.36-0.37 (1.1 V) | not printed | 0.176 / 0.360 / 0.29 | 3.17-9.93, 73.3-90.4 |
+| 1 | replica at a quarter density, V_m from RM2 / RM1 (MQ 80 um, RM2 400 um) | 0.120 (ss_hot) to 0.198 (ff_cold) | 0.104 (ss_hot) | 0.228 / 0.352 / 0.098 | 3.17-11.79, 63.8-89.4 |
+| 2 | and 1 pF from each IF pin to VSS, C_L 5.3 to 4.8 pF | 0.133 (ss_cold) to 0.205 (ff_hot) | 0.117 (ss_cold) | 0.233 / not run / not run | 10.73, 61.9 at ff_hot |
+| 3 | and MQ 60 um, RM2 371 um, MSF 24 um: as built | 0.118 (ss_hot) to 0.198 (ff_hot) | 0.101 (ss_hot) | 0.172 / 0.289 / 0.094 | 3.28-11.67, 61.9-88.7 |
+
+- **At the fixture's own current density the replica could not hold the
+  window.** Its density follows the constant-gm core (0.71 times the tt
+  current at ss_cold, 1.37 times at ff), while the fixture's tail is a fixed
+  50 uA, and at 3.1 uA per um the replica's Vsg moves about 100 mV per e-fold
+  of current: the static headroom (a DC deck of the bias cell beside the
+  fixture's device at 25 uA, every corner) spread 71 mV with a flat margin
+  and 100-107 mV with the margin's current through it. Fix: MRF at a quarter
+  of the density, nearer weak inversion, 58-65 mV across the corners.
+- **A margin from a resistor alone grew with the bias current.** I x R of
+  rsil at the core's current read 0.67 times its tt value at ss_cold and 1.44
+  times at ff_hot, the same direction as the replica's error, so a margin
+  that held ss_cold put ff_hot near 0.31 V. Fix: V_m = VX * RM2 / RM1, a
+  ratio of two rsil resistors times VX, which MQ at 60 um (weak inversion)
+  and MF at 28 um hold at 0.088-0.097 V; V_m is 0.26-0.29 V.
+- **The least headroom sat 10-13 mV under its mean with the LO running**:
+  the 2 f_LO common-mode ripple on the IF pins, which the differential C_L
+  does not filter. Fix: 1 pF from each IF pin to VSS (C_L cut to 4.8 pF to
+  keep the IF pole): 8 mV more at -40 and -14 dBm. It costs 2 deg of phase
+  margin at ff_hot (63.8 to 61.9 deg; the common-mode pole of R_a / 2 and
+  2 pF is near 270 MHz).
+- **ss_cold held two rows against each other.** The gain drop there (at most
+  0.176 dB, the value before this change) wants the common mode up, the
+  headroom at -14 dBm (at least 0.1 V) wants it down: step 1 read 0.228 dB
+  with 0.110 V. Step 2's ripple filter and step 3's centring leave 0.172 dB
+  with 0.105 V. The window is narrow everywhere: ss_hot keeps 1.2 mV at
+  -14 dBm and ff_hot 1.7 mV under the 0.2 V bound, and 1 um of RM2 moves
+  every corner about 0.7 mV.
+- **The replica branch leaked 0.58 uA at ff_hot in power-down.** MF, 28 um,
+  with VDD across it through RM2, took the power-down current from 0.854 to
+  1.638 uA (`pdcurrent`, ff_hot). Fix: MSF in MF's drain, off in power-down;
+  24 um so that its drop leaves MF saturated at ss_cold (4 um moved VX 16 mV
+  there): 0.865 uA.
+
+What the higher common mode bought and cost, final design against the
+signed-off one (step 0: the clean-clone CI of 97c5c53 and the measurements
+quoted in the review of R5-1):
+
+| Figure | Before | After | Run |
+|---|---|---|---|
+| IF common mode, LO running (V) | 0.147-0.171 | 0.151 (ss_cold) to 0.388 (ff_hot) | gain and compression |
+| gain at 2.454 GHz, tt / ss_cold (dB) | 9.65 / 8.26 | 9.89 / 8.28 | compression (-40 dBm run) |
+| gain at ff_cold, 2.48 GHz (dB) | 7.84 | 8.12 | gain |
+| gain drop at -14 dBm, tt / ff_hot (dB) | 0.29 / 0.41 | 0.094 / 0.070 | compression |
+| active power, tt (mW) | 2.38 | 2.75 | power |
+| power-down current, ff_hot, LO stopped / running (uA) | 0.854 / 1.60 | 0.865 / 1.63 | pdcurrent |
+| S11 at tt (dB) | -24.31 | -23.52 | s11 |
