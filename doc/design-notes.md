@@ -372,8 +372,13 @@ What the built circuit does otherwise than the architecture, and why:
 
 - lacmix_ifload returns each R_a to VSS and senses the common mode through
   5 kohm from each IF pin to CMS (R2-2); the 1.25 kohm foot from CMS to VSS
-  is gone (R4-1), so CMS = V_CM, and VREF (0.150-0.161 V) is the IF common
-  mode, not the plan's 0.35 V.
+  is gone (R4-1), so CMS = V_CM, and VREF is the IF common mode.
+- VREF's replica of the IF amplifier's input device runs at a quarter of
+  that device's current density, not at it (R5-1a, section 11), and the
+  margin V_m is a resistor ratio times a threshold difference. Each IF pin
+  has 1 pF to VSS, so C_L is 4.8 pF (section 11).
+- lacmix_bias holds a timed wake-up assist on the VG net (section 12),
+  which the plan does not have.
 - The quad's replica has its gate on the switch gate nodes (DC-fed from VG
   through the gate resistors), so it sees the LO as the switches do; IVG is
   5 uA, not 40 uA, and the replica a quarter as wide, which raised the
@@ -575,6 +580,37 @@ edges (their cost).
   by name), so the transconductor's crossing bench is gmcell_op, with s11,
   fold_tank and gain on the whole macro.
 
+**The crossings again, on the replica reference** (`make crossings
+SIGNOFF_JOBS=5` on the working tree of f4ee74d, the same netlists; the
+table is what `lacmix.crossings` printed). The figures that moved, and the
+misses:
+
+| Figure (row limit) | ss_1v1_cold | ff_0v9_hot | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | sf_0v9_cold | sf_1v1_hot | fs_0v9_cold | fs_1v1_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain_db (>= 6; budget >= 7.5) | 9.147 | 10.27 | **7.413** | 9.764 | 9.612 | 11.89 | 8.526 | 11.33 | 8.194 | 11.24 |
+| if_amp_headroom_v (0.1-0.2) | 0.167 | 0.156 | 0.131 | 0.134 | 0.178 | 0.178 | **0.091** | 0.135 | 0.178 | **0.231** |
+| IF common mode, LO running (V) | 0.297 | 0.236 | 0.137 | 0.160 | 0.382 | 0.413 | 0.256 | 0.438 | 0.106 | 0.271 |
+| ota_pair_vsd_v (>= 0.15) | 0.372 | 0.281 | 0.211 | 0.219 | 0.446 | 0.461 | 0.271 | 0.433 | 0.232 | 0.384 |
+| pm_deg (>= 55; budget >= 60) | 79.95 | 72.76 | 88.05 | 83.10 | 68.57 | 60.42 | 88.09 | 68.06 | 84.40 | 67.41 |
+| s11_max_db (<= -8; budget <= -10) | -16.64 | -17.29 | -18.38 | -19.55 | -17.62 | -17.11 | -23.34 | -22.57 | -24.79 | -23.37 |
+
+Every block row held (gm_current, quad_switch_current, ota_gm,
+ota_pd_pullup, bias_startup, bias_wake, bias_ramp, fold_tank), and every
+gain run settled (|cm_drift_mv| at most 0.011).
+
+- **The replica reference does not track the mixed corners.** V_m carries VX,
+  the PMOS diode's Vsg less the NMOS follower's Vgs, times RM2 / RM1 (about
+  2.8), so a skew between the NMOS and PMOS thresholds moves the margin
+  nearly three times: slow NMOS with fast PMOS at 0.9 V cold leaves the
+  fixture's tail 0.091 V (row 0.1 V), the reverse at 1.1 V hot 0.231 V (row
+  0.2 V). The paired corners, where both move together, hold. Not mended:
+  both stand in signoff/pending. A margin built from one device type would
+  not see the skew.
+- **The gain at slow MOS with bcs passives** reads 7.413 dB against the
+  plan's 7.5 dB (7.458 dB before); it stays in signoff/pending.
+- **The loop's margin is least at fast MOS with wcs passives, 85 C**:
+  60.42 deg against the plan's 60, the 1 pF common-mode capacitors' cost.
+
 ## 11. The IF common mode from a replica of the IF amplifier (review R5-1)
 
 VREF, and with it the IF common mode, now follows what the IF amplifier
@@ -641,3 +677,45 @@ quoted in the review of R5-1):
 | active power, tt (mW) | 2.38 | 2.75 | power |
 | power-down current, ff_hot, LO stopped / running (uA) | 0.854 / 1.60 | 0.865 / 1.63 | pdcurrent |
 | S11 at tt (dB) | -24.31 | -23.52 | s11 |
+
+The transistors' two-tone, two tones at -30 dBm each, 2.454 and 2.455 GHz,
+10 ps step cap (`signoff sim signoff/lacmix.toml twotone --corner C -j 1`,
+every corner, extracted core; the settling of the signed-off wake-up times),
+against the values quoted in the review of R5-1 for the circuit before:
+
+| Corner | IIP3 before (dBm) | IIP3 after (dBm) | IF common mode after (V) |
+|---|---|---|---|
+| tt | -1.5 | +2.48 | 0.259 |
+| ss_cold | -0.4 | -0.28 | 0.151 |
+| ss_hot | -2.1 | -1.60 | 0.179 |
+| ff_hot | -2.6 | +5.03 | 0.388 |
+| ff_cold | not quoted | +7.62 | 0.360 |
+
+The plan's +2 dBm at tt holds by 0.48 dB. The 0.9 V corners gain little,
+since the fixture's tail leaves them the common mode they had.
+
+## 12. Wake-up
+
+- **The common-mode loop slewed VG for 0.24 us of the 0.46 us wake-up at
+  ss_cold.** In power-down VG is held at VDD; on release the OTA's sink
+  (about 28 uA at ss_cold) and IVG pull it across CC1 + CC2 (12 pF) toward
+  its operating point, about 0.34 V below VDD with the LO running, and the IF
+  common mode stays at 0 V until the switches conduct (0.3 us after the
+  release, `signoff sim signoff/lacmix.toml wakeup --corner ss_cold`,
+  extracted core of b844f4b). Fix: a wake-up assist in lacmix_bias, a sink of
+  2.5 I0 on the VG net for a fixed time after the core starts (a 0.18 pF
+  timer capacitor charged at I0 / 16); the charge it takes, and so the step
+  in VG, does not depend on the bias current. Wake-up after the fix:
+  0.160 us at tt, 0.280 us at ss_cold, 0.221 us at ss_hot, 0.139 us at
+  ff_hot and 0.144 us at ff_cold (`wakeup`, every corner, extracted core),
+  against 0.236, 0.464, 0.395, 0.143 and 0.135 us before. ff_hot overshoots
+  15 mV for about 20 ns, inside its wake-up time.
+- **A first assist, switched by a detector on VG, cycled.** A PMOS with its
+  gate on VG enabled the sink while VG stood near VDD. With the LO running,
+  VG sits only 0.33-0.35 V under VDD (the LO's peaks turn the switches on),
+  where the detector was half on: the IF common mode cycled by 10 mV with a
+  period near 1 us and the live run drifted 2.3 mV (`wakeup`, tt). The timer
+  has no path from VG, so no loop.
+- **A 0.12 pF timer left 0.33 us at ss_cold.** The step then ended well
+  above the operating point, and the loop at its 3.3 MHz crossing did the
+  rest. 0.18 pF gave 0.274 us at ss_cold and 0.133 us at ff_hot.
