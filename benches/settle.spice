@@ -4,7 +4,11 @@
 * Included by every LO-running deck (gain, compression, offset, power,
 * wake-up's live run, two-tone) and by model/fit.py's whole-mixer runs.
 * Each value is the corner's extracted wake-up time (wakeup bench,
-* t_wake_us) plus 10 %, rounded up to 10 ns. The control block leaves the
+* t_wake_us) plus 10 %, rounded up to 10 ns, or longer where a run started
+* from the operating point settles slower: there the LO must lift VG from
+* its static value with the OTA's source alone (no assist), and at ss_cold
+* and ss_hot the windows drifted up to 0.73 and 1.33 mV after the wake-up
+* time, so those two settle 0.40 and 0.36 us. The control block leaves the
 * vector tsettle (s): the value of the corner whose MOS and passive
 * libraries, supply and temperature the run has, else the largest value
 * (crossings, other supplies). Wake-up figures: `signoff sim
@@ -16,8 +20,8 @@
 *
 *                       settling   wake-up    corner
 .csparam settle_tt      = 0.18u  $ 0.160 us   tt       1.0 V   27 C
-.csparam settle_ss_cold = 0.31u  $ 0.280 us   ss_cold  0.9 V  -20 C
-.csparam settle_ss_hot  = 0.25u  $ 0.221 us   ss_hot   0.9 V   85 C
+.csparam settle_ss_cold = 0.40u  $ 0.280 us   ss_cold  0.9 V  -20 C
+.csparam settle_ss_hot  = 0.36u  $ 0.221 us   ss_hot   0.9 V   85 C
 .csparam settle_ff_hot  = 0.16u  $ 0.139 us   ff_hot   1.1 V   85 C
 .csparam settle_ff_cold = 0.16u  $ 0.144 us   ff_cold  1.1 V  -20 C
 .csparam settle_large   = 0.50u  $ -14 dBm: drift 1.0 mV at 0.16 us (ff_hot)

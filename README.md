@@ -31,6 +31,14 @@ lumped inductors (Q = 10 at 2.45 GHz, outside the drawn core), a 0 V probe
 in the bias cell's supply and the route loads between the drawn cells. PD high
 powers the macro down; the LO may keep running then.
 
+The IF common mode follows what the IF amplifier can take. The OTA holds it
+at VREF, which lacmix_bias makes as VDD less the source-gate voltage of a
+PMOS replica of the IF amplifier's input device, less a margin set by a
+resistor ratio. It sits at 0.15 V at 0.9 V, slow and cold, and rises to
+0.39 V at 1.1 V, fast and hot, where the quad's larger DC buys linearity. On
+release from power-down a timed assist in lacmix_bias pulls the switches'
+gate bias VG most of the way from VDD, so the macro wakes in 0.14-0.28 us.
+
 ## The drawn core
 
 The transconductor, the quad with its coupling and LO capacitors, and the OTA

@@ -719,3 +719,16 @@ since the fixture's tail leaves them the common mode they had.
 - **A 0.12 pF timer left 0.33 us at ss_cold.** The step then ended well
   above the operating point, and the loop at its 3.3 MHz crossing did the
   rest. 0.18 pF gave 0.274 us at ss_cold and 0.133 us at ff_hot.
+- **With the assist, the wake-up time no longer bounds every run's
+  settling.** The first clean-clone CI with the settling cut to the new
+  wake-up times plus 10 % (`bash .ci/run`, clean clone of 5073ae6) printed
+  no t_wake_us at ss_hot: its live reference run, started from the operating
+  point, drifted 1.33 mV across its window, and the gain at ss_hot drifted
+  0.89 mV and the offset seeds up to 0.73 mV at ss_cold. From the operating
+  point VG must rise from its static value to its LO-running value on the
+  OTA's source alone, which the assist does not help. Fix: settle_ss_cold
+  0.40 us and settle_ss_hot 0.36 us: the live run at ss_hot drifts 0.065 mV
+  (t_wake_us 0.221 us unchanged), the gain at ss_hot, 2.400 GHz, 0.046 mV,
+  and the offset over seeds 1-21 at most 0.11 mV (`signoff sim`, extracted
+  core).
+
