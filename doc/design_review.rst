@@ -87,7 +87,7 @@ Each item of the design review (DR: the review of the plan; R2: its second revie
      - major
      - a budget in core-minutes: the whole CI at most 200, one transient at most 2
      - time and core-minutes printed by .ci/run (``bash .ci/run``, clean clone of 11e6a36, extracted core with the model bench)
-     - open: pending (205.2 core-minutes, ``bash .ci/run``, clean clone of 97c5c53)
+     - closed for the project's 180 core-minutes: 166.2 core-minutes, 1456 s on 8 cores (``bash .ci/run``, clean clone of d0b3eb5); the cuts are in the design notes, sections 4 and 12
    * - R2-1
      - wake_up at every corner: the row passes when the bias never starts
      - major
@@ -183,22 +183,22 @@ Each item of the design review (DR: the review of the plan; R2: its second revie
      - major
      - the replica MRF at a quarter of the fixture's density (65 mV across the corners), a margin V_m = VX * RM2 / RM1 from a resistor ratio, flat over the corners, 1 pF from each IF pin to VSS against the 2 f_LO ripple; V_m sized from the least headroom with the LO running at -40 and -14 dBm
      - project rows if_amp_headroom, if_amp_headroom_large and if_amp_headroom_max at every corner; the transistors' two-tone at every corner (design notes, section 11)
-     - closed: headroom 0.118-0.198 V at -40 dBm, 0.101 V worst at -14 dBm (ss_hot) (``signoff sim`` gain and compression, every corner, extracted core)
+     - closed at the sign-off corners: headroom 0.117-0.198 V at -40 dBm, 0.101 V worst at -14 dBm (ss_hot) (``bash .ci/run``, clean clone of d0b3eb5, extracted core); two mixed-corner crossings miss, open: pending
    * - R5-1b
      - the compression row's own input: at -14 dBm the IF common mode rises 8-10 mV, so a corner held at 0.1 V at -40 dBm has less at -14 dBm
      - major
      - the compression bench prints the tail's headroom, the least over both its runs
      - project row if_amp_headroom_large (compression bench, every corner)
-     - closed: 0.101 V worst (ss_hot) (``signoff sim`` compression, extracted core)
+     - closed: 0.101 V worst (ss_hot) (``bash .ci/run``, clean clone of d0b3eb5, extracted core)
    * - R5-1c
      - ff_cold: with the higher common mode the switches' DC and gm rise and the loop's crossing moves toward 13 MHz, outside the plan's 3-10 MHz
      - major
      - the plan's window is 3-15 MHz with at least 60 deg at every corner and crossing
      - project rows cm_ugf and cm_pm_budget (cmloop bench, every corner); ``make crossings``
-     - closed: 3.28-11.67 MHz, 61.9-88.7 deg (``signoff sim`` cmloop, every corner, extracted core)
+     - closed: 3.28-11.68 MHz, 61.9-88.7 deg (``bash .ci/run``, clean clone of d0b3eb5, extracted core); 60.4 deg worst over the crossings (``make crossings``, section 10 of the design notes)
    * - R5-1d
      - ss_hot at -14 dBm: the RF current into a source node peaks at 1.7-1.9 times its DC, so DR3's ratio budget cannot hold at any VREF the fixture allows
      - major
      - the ratio budget dropped; the gain drop at -14 dBm at most 0.25 dB at tt, ff_cold and ff_hot, no worse than 0.176 dB at ss_cold and 0.360 dB at ss_hot, and the transistors' two-tone IIP3 at least +2 dBm at tt
      - project rows linearity_budget, linearity_ss_cold and linearity_ss_hot (compression bench); two-tone at every corner (design notes, section 11)
-     - closed: gain drop 0.094 dB at tt, 0.172 dB at ss_cold, 0.289 dB at ss_hot (``signoff sim`` compression, extracted core)
+     - closed: gain drop 0.094 dB at tt, 0.067 and 0.046 dB at ff_hot and ff_cold, 0.172 dB at ss_cold, 0.289 dB at ss_hot (``bash .ci/run``, clean clone of d0b3eb5, extracted core); two-tone IIP3 +2.48 dBm at tt (``signoff sim`` twotone, extracted core)

@@ -78,59 +78,64 @@ model/lacmix.va from block runs at each corner and runs the transistors' own
 conversion gain beside the model's: model_agreement is |G_model - G_transistors|
 at 2.454 GHz; iip3 and noise_figure are the model's (the noise figure an
 estimate from .noise on the blocks with the LO static, one switch pair on).
-In that run the stretch noise figure is met, 13.95 dB at worst (ss_hot), and
-the stretch IIP3 is missed. It stands in `signoff/pending`, which gates
-nothing. The full table with margins and the plots are in
-[the datasheet](doc/datasheet.md).
+In that run both stretch rows are met: the noise figure estimate is 13.97 dB
+at worst (ss_hot, against 14 dB) and the IIP3 0.67 dBm at worst (ss_hot).
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit 97c5c53 (its
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit d0b3eb5 (its
 `make test` runs the known-answer tests, each drawn cell's configuration, each
-SIGNOFF PASS, then `signoff run signoff/lacmix.toml`), 2026-12-23, verdict
-SIGNOFF PASS; 1778 s on 8 cores, 205.2 core-minutes (over the 180 of the
-budget: signoff/pending); netlist: extracted core (drawn cells), schematic
-bias and IF load. The stretch IIP3 misses 0 dBm at tt, ff_hot and ff_cold
-since the IF common mode was lowered (signoff/pending).
+SIGNOFF PASS, then `signoff run signoff/lacmix.toml`), 2026-12-24, verdict
+SIGNOFF PASS, 28 of 28 rows; 1456 s on 8 cores, 166.2 core-minutes; netlist:
+extracted core (drawn cells), schematic bias and IF load.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| conversion_gain | >= 6 dB | 9.501 | 8.022 | 10.17 | 10.18 | 7.838 |
-| compression | <= 1 dB | 0.2888 | 0.1763 | 0.3601 | 0.4133 | 0.2126 |
-| rf_match | <= -8 dB | -24.31 | -14.81 | -13.99 | -15.8 | -14.31 |
-| if_offset | sigma <= 8 mV over 40 seeds |  | 0.3416 |  |  |  |
-| wake_up | <= 1.5 us | 0.2364 | 0.4636 | 0.3954 | 0.1434 | 0.1352 |
-| cm_phase_margin | >= 55 deg | 79.84 | 90.36 | 85.02 | 73.26 | 74.63 |
-| active_power | <= 4.4 mW | 2.381 |  |  |  |  |
-| powerdown_current | <= 2 uA |  |  |  | 0.8538 |  |
-| model_agreement | <= 0.5 dB | 0.03858 | 0.0332 | 0.01942 | 0.08201 | 0.06006 |
-| iip3 | >= 0 dBm (stretch) | -0.2488 | 1.403 | 0.3723 | -1.888 | -0.4612 |
-| noise_figure | <= 14 dB (stretch) | 12.25 | 13.1 | 13.95 | 11.7 | 10.89 |
-| bias_startup (project's own) | >= 10 uA | 212.4 | 151.2 | 161.9 | 291.2 | 292 |
-| bias_wake (project's own) | <= 0.3 us | 0.0475 | 0.1345 | 0.142 | 0.1045 | 0.0595 |
-| bias_ramp (project's own) | >= 10 uA | 213.8 | 152.5 | 162.9 | 292.5 | 293.7 |
-| pd_lo_current (project's own) | <= 20 uA |  |  |  | 1.6 |  |
-| pd_lo_vmax (project's own) | <= 1.32 V |  |  |  | 1.246 |  |
-| fold_tank (project's own) | >= 2.35 and <= 2.55 GHz | 2.45 | 2.44 | 2.435 | 2.465 | 2.47 |
-| gain_budget (project's own) | >= 7.5 dB | 9.501 | 8.022 | 10.17 | 10.18 | 7.838 |
-| compression_budget (project's own) | <= 0.5 dB | 0.2888 | 0.1763 | 0.3601 | 0.4133 | 0.2126 |
-| s11_budget (project's own) | <= -10 dB | -24.31 | -14.81 | -13.99 | -15.8 | -14.31 |
-| if_amp_headroom (project's own) | >= 0.1 V | 0.2336 | 0.1143 | 0.121 | 0.3719 | 0.3599 |
-| ota_pair_vsd (project's own) | >= 0.15 V | 0.2486 | 0.2256 | 0.2318 | 0.2438 | 0.2539 |
-| if_offset_mean (project's own) | mean >= -1 and <= 1 mV over 40 seeds |  | 0.02922 |  |  |  |
+| conversion_gain | >= 6 dB | 9.739 | 8.042 | 10.23 | 10.55 | 8.119 |
+| compression | <= 1 dB | 0.09386 | 0.172 | 0.2893 | 0.06729 | 0.04596 |
+| rf_match | <= -8 dB | -23.52 | -14.82 | -14.03 | -15.08 | -13.81 |
+| if_offset | sigma <= 8 mV over 40 seeds |  | 0.3587 |  |  |  |
+| wake_up | <= 1.5 us | 0.1604 | 0.2795 | 0.2208 | 0.1386 | 0.1441 |
+| cm_phase_margin | >= 55 deg | 74.77 | 88.67 | 82.67 | 61.88 | 69.16 |
+| active_power | <= 4.4 mW | 2.749 |  |  |  |  |
+| powerdown_current | <= 2 uA |  |  |  | 0.8655 |  |
+| model_agreement | <= 0.5 dB | 6.655e-05 | 0.03432 | 0.02468 | 0.02624 | 0.007819 |
+| iip3 | >= 0 dBm (stretch) | 2.114 | 1.48 | 0.6679 | 4.013 | 6.202 |
+| noise_figure | <= 14 dB (stretch) | 12.87 | 13.09 | 13.97 | 12.92 | 12.37 |
+| bias_startup (project's own) | >= 10 uA | 257 | 195.3 | 194.8 | 334.4 | 350.7 |
+| bias_wake (project's own) | <= 0.3 us | 0.0845 | 0.1295 | 0.1165 | 0.103 | 0.0655 |
+| bias_ramp (project's own) | >= 10 uA | 258.6 | 196.8 | 195.9 | 335.9 | 352.5 |
+| pd_lo_current (project's own) | <= 20 uA |  |  |  | 1.626 |  |
+| pd_lo_vmax (project's own) | <= 1.32 V |  |  |  | 1.245 |  |
+| fold_tank (project's own) | >= 2.35 and <= 2.55 GHz | 2.45 | 2.44 | 2.435 | 2.46 | 2.43 |
+| gain_budget (project's own) | >= 7.5 dB | 9.739 | 8.042 | 10.23 | 10.55 | 8.119 |
+| compression_budget (project's own) | <= 0.5 dB | 0.09386 | 0.172 | 0.2893 | 0.06729 | 0.04596 |
+| s11_budget (project's own) | <= -10 dB | -23.52 | -14.82 | -14.03 | -15.08 | -13.81 |
+| if_amp_headroom (project's own) | >= 0.1 V | 0.1615 | 0.1197 | 0.1173 | 0.1983 | 0.1957 |
+| if_amp_headroom_large (project's own) | >= 0.1 V | 0.1494 | 0.1045 | 0.1012 | 0.1909 | 0.1909 |
+| if_amp_headroom_max (project's own) | <= 0.2 V | 0.1615 | 0.1197 | 0.1184 | 0.1983 | 0.1957 |
+| linearity_budget (project's own) | <= 0.25 dB | 0.09386 |  |  | 0.06729 | 0.04596 |
+| linearity_ss_cold (project's own) | <= 0.176 dB |  | 0.172 |  |  |  |
+| linearity_ss_hot (project's own) | <= 0.36 dB |  |  | 0.2893 |  |  |
+| cm_ugf (project's own) | >= 3 and <= 15 MHz | 6.686 | 3.314 | 3.282 | 10.76 | 11.68 |
+| cm_pm_budget (project's own) | >= 60 deg | 74.77 | 88.67 | 82.67 | 61.88 | 69.16 |
+| ota_pair_vsd (project's own) | >= 0.15 V | 0.3264 | 0.2285 | 0.2423 | 0.4298 | 0.4195 |
+| if_offset_mean (project's own) | mean >= -1 and <= 1 mV over 40 seeds |  | 0.02692 |  |  |  |
 
-Model against transistors beyond the rows, at tt, on the circuit before the IF common mode was lowered (not re-run since; `make datasheet` in the
-same clean clone after its CI run, extracted core): gain over 2.40-2.48 GHz
-within 0.05 dB of the transistors' points; IIP3 4.91 dBm on the model against
-6.49 dBm on the transistors (two-tone at a 10 ps step cap, the products 78.6 dB
-over the one-tone numerical floor); P1dB -4.0 dBm against -1.69 dBm
-(pin-referred gain). The model errs low in large signal, by 1.6 and 2.3 dB;
-that stands in `signoff/pending`. [The datasheet](doc/datasheet.md) and its
-plots were written by that `make datasheet`.
+Model against transistors beyond the rows, at tt: the model bench reads an
+IIP3 of 2.11 dBm and the transistors' two-tone 2.48 dBm (two tones at
+-30 dBm, 10 ps step cap; `signoff sim signoff/lacmix.toml twotone --corner
+tt`, extracted core, d0b3eb5's circuit with the earlier settling table). The
+transistors' two-tone at the other corners is in the design notes, section 11.
+The model's P1dB has not been run on this circuit; on the circuit before the
+IF common mode was lowered it erred low by 2.3 dB, which stands in
+`signoff/pending`. [The datasheet](doc/datasheet.md) and its plots predate
+this circuit (`make datasheet` in a clean clone of a8322d8).
 
-Side figures of the same run: IF common mode with the LO running 0.147-0.171 V,
-VG 0.557-0.882 V (static 0.346-0.692 V), the common-mode loop crossing at
-3.17-9.93 MHz; supply current with PD asserted and the LO running 1.60 uA at
-ff_hot; the largest voltage across two terminals of any sg13_lv device in
-power-down with the LO running 1.246 V. Five planted faults are caught: the
+Side figures of the same run: IF common mode with the LO running 0.151 V
+(ss_cold) to 0.388 V (ff_hot), VG 0.555-0.752 V (static 0.345-0.593 V), the
+common-mode loop crossing at 3.28-11.68 MHz; supply current with PD asserted
+and the LO running 1.63 uA at ff_hot; the largest voltage across two
+terminals of any sg13_lv device in power-down with the LO running 1.245 V.
+Five planted faults are caught: the
 missing start-up by bias_wake and the LFB value typed 36 nH by fold_tank (this
 configuration), the reversed common-mode feedback by ota_gm and the missing VG
 pull-up by ota_pd_pullup (signoff/lacmix_ota.toml), and one switch's gate

@@ -221,6 +221,17 @@ name the run that made them (command, corner, netlist).
   ss_cold, unmoved at 1e-5 dB; compression at tt 0.288834 to 0.290043 dB;
   the model bench at tt and pdcurrent at ff_hot unmoved), but the block,
   bias and model runs at the other corners are not yet run with it.
+- **The sign-off inside 180 core-minutes.** With the offset and wake-up
+  decks at trtol = 100, the wake-up assist (section 12) and the settling it
+  allows (0.18, 0.40, 0.36, 0.16 and 0.16 us at tt, ss_cold, ss_hot, ff_hot
+  and ff_cold, against 0.27, 0.51, 0.44, 0.16 and 0.15 us), `bash .ci/run`
+  on a clean clone of d0b3eb5 took 1456 s on 8 cores and 166.2 core-minutes,
+  against 205.2 on 97c5c53. The first such run, with ss_cold and ss_hot
+  settling only their wake-up times plus 10 %, took 155.6 core-minutes and
+  failed (section 12). Against the figures allowed to move, on the same
+  netlist: the offset over seeds 1-3 at ss_cold moved at most 0.036 mV and
+  t_wake_us at most 3.3 ns (trtol); the settling does not move a settled
+  figure, and each run's drift is printed.
 
 ## 5. Whole mixer
 
