@@ -230,8 +230,11 @@ name the run that made them (command, corner, netlist).
   settling only their wake-up times plus 10 %, took 155.6 core-minutes and
   failed (section 12). Against the figures allowed to move, on the same
   netlist: the offset over seeds 1-3 at ss_cold moved at most 0.036 mV and
-  t_wake_us at most 3.3 ns (trtol); the settling does not move a settled
-  figure, and each run's drift is printed.
+  t_wake_us at most 3.3 ns (trtol). The settling, on the netlist of d0b3eb5
+  at ss_cold, 2.454 GHz: the gain read 8.28128 dB after 0.51 us, 8.28170 dB
+  after 0.31 us and 8.28131 dB after 0.40 us (`signoff sim` compression and
+  gain, and the CI run); t_wake_us at ss_hot read 0.220789 us with the live
+  run settled 0.44 and 0.36 us. Each run's drift is printed.
 
 ## 5. Whole mixer
 
