@@ -5,8 +5,9 @@
 * wake-up's live run, two-tone) and by model/fit.py's whole-mixer runs.
 * Each value is the corner's extracted wake-up time (wakeup bench,
 * t_wake_us) plus 10 %, rounded up to 10 ns, or longer where a run started
-* from the operating point settles slower: there the LO must lift VG from
-* its static value with the OTA's source alone (no assist), and at ss_cold
+* from the operating point settles slower: there VG must rise from its
+* static value to its LO-running one (0.41 to 0.61 V at ss_hot), which the
+* wake-up assist does not speed, and at ss_cold
 * and ss_hot the windows drifted up to 0.73 and 1.33 mV after the wake-up
 * time, so those two settle 0.40 and 0.36 us. The control block leaves the
 * vector tsettle (s): the value of the corner whose MOS and passive

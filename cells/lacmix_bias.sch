@@ -60,7 +60,7 @@ C {lab_pin.sym} 680 400 0 0 {name=l22 lab=VNB}
 C {lab_pin.sym} 720 430 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 720 400 0 1 {name=l24 lab=VSS}
 
-T {MNVG: 2 um / 1 um: I0 / 4 = 5 uA sunk from the VG net; the replica at the switches' current density with the IF common mode at 0.15 V, so the OTA's correction, and the imbalance of its pair, stay small (10 uA left the pair 0.03 V apart at ff_hot)} 1460 340 0 0 0.2 0.2 {}
+T {MNVG: 2 um / 1 um: I0 / 4 = 5 uA sunk from the VG net; the replica at the switches' current density with the IF common mode at 0.15 V (the 0.9 V corners; at 1.1 V the OTA sinks the rest), so the OTA's correction, and the imbalance of its pair, stay small (10 uA left the pair 0.03 V apart at ff_hot)} 1460 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNVG l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l25 lab=NVG}
 C {lab_pin.sym} 1380 400 0 0 {name=l26 lab=VNB}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 2080 400 0 0 {name=l30 lab=VNB}
 C {lab_pin.sym} 2120 430 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 2120 400 0 1 {name=l32 lab=VSS}
 
-T {MNREF: 1 um / 1 um, a quarter of MN1's 4 um finger: I0 / 8 = 2.5 uA sunk from VREF through the replica MRF; weak inversion, so it stays saturated at Vds = VREF = 0.14 V (ss_cold)} 2860 340 0 0 0.2 0.2 {}
+T {MNREF: 1 um / 1 um, a quarter of MN1's 4 um finger: I0 / 8 = 2.5 uA sunk from VREF through the replica MRF; weak inversion, so it stays saturated at Vds = VREF = 0.15 V (ss_cold)} 2860 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MNREF l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l81 lab=VREF}
 C {lab_pin.sym} 2780 400 0 0 {name=l82 lab=VNB}
@@ -86,7 +86,7 @@ C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=RS w=1e-6 l=570e-6 model=rsil body=VSS sp
 C {lab_pin.sym} 0 770 0 0 {name=l33 lab=NS}
 C {lab_pin.sym} 0 830 0 0 {name=l34 lab=VSS}
 
-T {MQ: 80 um / 2 um, 4 fingers, PMOS diode, source and body on VQ, gate and drain on VSS: VQ = |Vgs_p| at 10 uA, weak inversion (0.25 uA per square), so VX = VQ - Vgs(MF) stays at 0.087-0.093 V over the corners (21 um read 0.15-0.19 V, rising 40 mV from ss to ff); L = 2 um for area against threshold mismatch} 760 740 0 0 0.2 0.2 {}
+T {MQ: 60 um / 2 um, 4 fingers, PMOS diode, source and body on VQ, gate and drain on VSS: VQ = |Vgs_p| at 10 uA, weak inversion (0.33 uA per square), so VX = VQ - Vgs(MF) stays at 0.088-0.097 V over the corners, rising 9 mV from -20 to 85 C, which tilts V_m toward the hot corners where the replica reads low (21 um read 0.15-0.19 V, rising 40 mV from ss to ff); L = 2 um for area against threshold mismatch} 760 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MQ l=2u w=60u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 830 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 680 800 0 0 {name=l86 lab=VSS}
@@ -245,7 +245,7 @@ C {lab_pin.sym} -20 2600 0 0 {name=l213 lab=VPB}
 C {lab_pin.sym} 20 2570 0 1 {name=l214 lab=VDD}
 C {lab_pin.sym} 20 2600 0 1 {name=l215 lab=VDD}
 
-T {CT: 9 um x 9 um = 0.12 pF timer capacitor: NT reaches the inverter's threshold about 50 ns after the core starts} 760 2540 0 0 0.2 0.2 {}
+T {CT: 11 um x 11 um = 0.18 pF timer capacitor: NT reaches the inverter's threshold about 70 ns after the core starts, so MNB takes VG about 0.25 V down (0.12 pF left 0.33 us of wake-up at ss_cold; 0.18 pF overshoots 15 mV at ff_hot)} 760 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 2600 0 0 {name=CT model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2570 0 0 {name=l216 lab=NT}
 C {lab_pin.sym} 700 2630 0 0 {name=l217 lab=VSS}

@@ -739,8 +739,9 @@ since the fixture's tail leaves them the common mode they had.
   no t_wake_us at ss_hot: its live reference run, started from the operating
   point, drifted 1.33 mV across its window, and the gain at ss_hot drifted
   0.89 mV and the offset seeds up to 0.73 mV at ss_cold. From the operating
-  point VG must rise from its static value to its LO-running value on the
-  OTA's source alone, which the assist does not help. Fix: settle_ss_cold
+  point VG must rise from its static value to its LO-running value (0.41
+  to 0.61 V at ss_hot, cmloop and gain benches), which the assist, a sink,
+  does not speed. Fix: settle_ss_cold
   0.40 us and settle_ss_hot 0.36 us: the live run at ss_hot drifts 0.065 mV
   (t_wake_us 0.221 us unchanged), the gain at ss_hot, 2.400 GHz, 0.046 mV,
   and the offset over seeds 1-21 at most 0.11 mV (`signoff sim`, extracted
