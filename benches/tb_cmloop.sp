@@ -8,6 +8,8 @@
 * (review DR9).
 .include spice/lacmix.spice
 .include benches/fixtures.spice
+* the core with the loop cut (make extracted)
+.include build/extracted/lacmix_core_open.spice
 .param av=1
 .param ai=0
 VDD vdd 0 {vdd}
@@ -21,8 +23,8 @@ XLO lop lon 0 lacmix_losrc alo=0
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 op
-let iprobe = v.xdut.vprobe#branch
-wrdata op.txt iprobe v(vgi) v(ifp) v(ifn) v(xdut.xota.tail) v(xdut.xota.d1) v(xdut.xota.d2)
+let iprobe = v.xdut.xtop.vprobe#branch
+wrdata op.txt iprobe v(vgi) v(ifp) v(ifn) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_d1) v(xdut.xcore.xota_d2)
 ac dec 20 1k 3g
 wrdata ac_v.txt v(vgo) v(vgi)
 alterparam av=0

@@ -22,18 +22,18 @@ XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 let tstop_small = tsettle + 500n
 let tstop_large = tsettle_large + 500n
-save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch v(vfix) v(xif.tail)
+save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xtop.vprobe#branch v(vfix) v(xif.tail)
 tran 10p $&tstop_small $&tsettle 10p
 linearize
-let iprobe = v.xdut.xcore.vprobe#branch
+let iprobe = v.xdut.xtop.vprobe#branch
 let ifamp_headroom = v(vfix)-v(xif.tail)
 wrdata tran_small.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe ifamp_headroom
 alterparam prf=-14
 reset
-save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xcore.vprobe#branch v(vfix) v(xif.tail)
+save v(rfp) v(rfn) v(ifp) v(ifn) v.xdut.xtop.vprobe#branch v(vfix) v(xif.tail)
 tran 10p $&tstop_large $&tsettle_large 10p
 linearize
-let iprobe = v.xdut.xcore.vprobe#branch
+let iprobe = v.xdut.xtop.vprobe#branch
 let ifamp_headroom = v(vfix)-v(xif.tail)
 wrdata tran_large.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe ifamp_headroom
 echo "frf_hz = $&frf"

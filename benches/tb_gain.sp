@@ -27,7 +27,7 @@ XRF rfp rfn 0 lacmix_rfsrc arf={sqrt(800*pow(10,(prf-30)/10))/2} frf={frf}
 XLO lop lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
-save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.vg) vdd#branch v.xdut.xcore.vprobe#branch l.xdut.xcore.xlfap.l1#branch v(vfix) v(xif.tail)
+save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xcore.vg) vdd#branch v.xdut.xtop.vprobe#branch l.xdut.xtop.xlfap.l1#branch v(vfix) v(xif.tail)
 let tset = tsettle
 if prfv > -20
   let tset = tsettle_large
@@ -35,10 +35,10 @@ end
 let tstop = tset + twindow
 tran 10p $&tstop $&tset 10p
 linearize
-let vg = v(xdut.vg)
-let iprobe = v.xdut.xcore.vprobe#branch
+let vg = v(xdut.xcore.vg)
+let iprobe = v.xdut.xtop.vprobe#branch
 let isup = vdd#branch
-let igm = l.xdut.xcore.xlfap.l1#branch
+let igm = l.xdut.xtop.xlfap.l1#branch
 let ifamp_headroom = v(vfix)-v(xif.tail)
 wrdata tran.txt v(rfp) v(rfn) v(ifp) v(ifn) vg iprobe isup igm ifamp_headroom
 echo "frf_hz = $&frf"

@@ -22,11 +22,11 @@ XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 option trtol=100
-save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
+save v(ifp) v(ifn) v.xdut.xtop.vprobe#branch
 let tstop = tsettle + 200n
 tran 20p $&tstop $&tsettle 20p
 linearize
-let iprobe = v.xdut.xcore.vprobe#branch
+let iprobe = v.xdut.xtop.vprobe#branch
 wrdata tran.txt v(ifp) v(ifn) iprobe
 echo "flo_hz = $&flo"
 echo "tsettle_s = $&tsettle"

@@ -15,7 +15,7 @@ XLO lop lon 0 lacmix_losrc alo=0
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 op
-let iprobe = v.xdut.xcore.vprobe#branch
+let iprobe = v.xdut.xtop.vprobe#branch
 wrdata op.txt iprobe
 ac lin 33 2.40e9 2.48e9
 let irfp = v.xrf.vp#branch

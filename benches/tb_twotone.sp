@@ -37,12 +37,12 @@ XRF rfp rfn 0 lacmix_rf2src arf={sqrt(800*pow(10,(prf-30)/10))/2} f1={frf1} f2={
 XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
-save v(rfp) v(rfn) v(ifp) v(ifn) vdd#branch v.xdut.xcore.vprobe#branch
+save v(rfp) v(rfn) v(ifp) v(ifn) vdd#branch v.xdut.xtop.vprobe#branch
 * 10 ps output grid (linearize), the step capped at tmax.
 let tstop = tsettle + 1u
 tran 10p $&tstop $&tsettle $&tmaxv
 linearize
-let iprobe = v.xdut.xcore.vprobe#branch
+let iprobe = v.xdut.xtop.vprobe#branch
 let isup = vdd#branch
 wrdata tran.txt v(rfp) v(rfn) v(ifp) v(ifn) iprobe isup
 echo "flo_hz = $&flo"

@@ -30,19 +30,19 @@ XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
 XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 option trtol=100
-save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
+save v(ifp) v(ifn) v.xdut.xtop.vprobe#branch
 let tlive = tsettle + 100n
 tran 20p $&tlive $&tsettle 20p
 linearize
-let iprobe = v.xdut.xcore.vprobe#branch
+let iprobe = v.xdut.xtop.vprobe#branch
 wrdata live.txt v(ifp) v(ifn) iprobe
 alterparam pdhigh=$&vddv
 reset
 option trtol=100
-save v(ifp) v(ifn) v.xdut.xcore.vprobe#branch
+save v(ifp) v(ifn) v.xdut.xtop.vprobe#branch
 tran 20p 4.1u 0 20p
 linearize
-let iprobe = v.xdut.xcore.vprobe#branch
+let iprobe = v.xdut.xtop.vprobe#branch
 wrdata wake.txt v(ifp) v(ifn) iprobe
 echo "flo_hz = $&flo"
 echo "tsettle_s = $&tsettle"

@@ -231,8 +231,8 @@ C {sg13g2_pr/rsil.sym} 2800 800 0 0 {name=RM1 w=0.5e-6 l=135e-6 model=rsil body=
 C {lab_pin.sym} 2800 770 0 0 {name=l208 lab=VX}
 C {lab_pin.sym} 2800 830 0 0 {name=l209 lab=VSS}
 
-T {RM2: 0.5 um x 371 um rsil, 5.2 kohm: the margin V_m = VX * RM2 / RM1 (plus MRF's 2.5 uA), about 0.27 V; it sets the IF amplifier's tail headroom, least over the window with the LO running, at 0.118 V (ss_hot) to 0.198 V (ff_hot) at -40 dBm and 0.101 V at -14 dBm (ss_hot): 1 um moves it 0.7 mV} 3560 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 3500 800 0 0 {name=RM2 w=0.5e-6 l=371e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {RM2: 0.5 um x 366.5 um rsil, 5.1 kohm: the margin V_m = VX * RM2 / RM1 (plus MRF's 2.5 uA), about 0.27 V; it sets the IF amplifier's tail headroom inside its 0.1-0.2 V window: 1 um moves it 0.7 mV. Drawn as eleven bars against RM1's four, whose extra contact heads raise V_m 3.6 mV at tt, so it is 4.5 um under the single bar that sat the headroom at 0.101 V (ss_hot, -14 dBm) and 0.198 V (ff_hot)} 3560 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 3500 800 0 0 {name=RM2 w=0.5e-6 l=366.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 770 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} 3500 830 0 0 {name=l211 lab=S}
 

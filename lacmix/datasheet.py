@@ -817,8 +817,9 @@ def build(ctx, partial):
         "",
         "## Runs",
         "",
-        "Tags: *extracted* = the drawn core (lacmix_gm, lacmix_quad, lacmix_ota) simulated from the extraction of its "
-        "layout (capacitance only), the bias and IF load from their schematics; *schematic* = a run on schematics only; "
+        "Tags: *extracted* = the assembled core (lacmix_core, its five cells drawn and joined) simulated from the "
+        "extraction of its layout (capacitance only), or a cell's block bench on the cell's own extraction; "
+        "*schematic* = a run with a drawn cell on its schematic; "
         "*model* = the Verilog-A model. Each tag is read from the run's cells.spice.",
         "",
     ]

@@ -370,8 +370,8 @@ def bench_cmloop(folder):
     say("ibias_ua", ibias)
     say("vg_static_v", float(measure.column(op, "v(vgi)")[0]))
     say("if_cm_static_v", 0.5 * float(measure.column(op, "v(ifp)")[0] + measure.column(op, "v(ifn)")[0]))
-    tail = float(measure.column(op, "v(xdut.xota.tail)")[0])
-    vsd = [tail - float(measure.column(op, f"v(xdut.xota.{d})")[0]) for d in ("d1", "d2")]
+    tail = float(measure.column(op, "v(xdut.xcore.xota_tail)")[0])
+    vsd = [tail - float(measure.column(op, f"v(xdut.xcore.xota_{d})")[0]) for d in ("d1", "d2")]
     say("ota_pair_vsd_v", min(vsd))
     voltage, current = measure.read_wrdata(folder / "ac_v.txt"), measure.read_wrdata(folder / "ac_i.txt")
     frequency = measure.column(voltage, "frequency")

@@ -24,6 +24,29 @@
 # Every dummy has gate, drain and source on one net, so LVS drops it (one with
 # only drain and source joined is kept): the pair's on TAIL, MP5/MP6's on PM,
 # MPT/MPB's on TAIL and IOTA, the NMOS ones on VSS.
+#
+# Outline 130.4 um x 85.8 um (x 0 to 130.4, y -0.1 to 85.7): the capacitors'
+# plates set the sides and the top, the tap ring's implant the bottom. Every
+# pin is a 1 um patch on the outline, reached by a straight wire or an L:
+#   CMS   the A bus on metal2 left to x 38, then metal3 down
+#   VREF  metal3 from the B bus's right end along y 16.35
+#   VG    the VG bus on metal2 right to x 97, then metal3 down
+#   IOTA  metal3 from its bus's right end along y 7.65
+#   PDB   the PDB bus on metal2 right to x 101, then metal2 down under IOTA
+#         and VREF, via2 into the patch
+#   VDD   the capacitors' bottom plates (metal5) on the top edge; the metal1
+#         rail joins them through the two via stacks
+#   VSS   the ring's bottom side, its metal1 carried down to the outline
+#
+# Pins (cell coordinates, um):
+#   pin    edge    x                  y                layer
+#   CMS    bottom   37.50 ..  38.50   -0.10 ..  0.90   metal3
+#   VREF   right   129.40 .. 130.40   15.85 .. 16.85   metal3
+#   VG     bottom   96.50 ..  97.50   -0.10 ..  0.90   metal3
+#   IOTA   right   129.40 .. 130.40    7.15 ..  8.15   metal3
+#   PDB    bottom  100.50 .. 101.50   -0.10 ..  0.90   metal3
+#   VDD    top      64.70 ..  65.70   84.70 .. 85.70   metal5
+#   VSS    bottom   46.60 ..  47.60   -0.10 ..  0.45   metal1
 
 # A device cell placed with its own origin at (x, y) um.
 proc ota_dev {child x y name} {
@@ -50,6 +73,13 @@ proc ota_drop {x yb yt} {
 # A horizontal bus of width 0.3 um centred at y.
 proc ota_bus {layer x1 x2 y} {
     wire $layer $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+}
+
+# A 1 um square pin patch on LAYER centred at (x, y), labelled as port ORDER.
+proc ota_pin {name layer x y order} {
+    set box [list [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]]
+    wire $layer {*}$box
+    pin $name $layer {*}$box $order
 }
 
 proc draw_lacmix_ota {} {
@@ -246,15 +276,46 @@ proc draw_lacmix_ota {} {
         wire metal5 [expr {$xv-0.5}] 17.8 [expr {$xv+0.5}] 21.8
     }
 
+    # --- routes to the outline ---
+    # The outline is set by the capacitors' plates (x 0 to W, top yt) and the
+    # tap ring's implant (bottom yb).
+    set W 130.4; set yb -0.1; set yt 85.7
+    set xcms 38.0; set xvg 97.0; set xpdb 101.0
+    # input taps: CMS on the A bus (M1's gates), VREF on the B bus (M2's gates)
+    set ycms $gA; set yvref $gB
+
+    # CMS: its bus on metal2 left past the PMOS row, down on metal3
+    ota_bus metal2 [expr {$xcms-0.15}] [expr {$X0-6.5}] $ycms
+    ota_via via2 $xcms $ycms
+    wire metal3 [expr {$xcms-0.15}] $yb [expr {$xcms+0.15}] [expr {$ycms+0.15}]
+
+    # VREF: metal3 from its bus's right end
+    ota_via via2 [expr {$X0+6.3}] $yvref
+    ota_bus metal3 [expr {$X0+6.15}] $W $yvref
+
+    # VG: its bus on metal2 right past the ring, down on metal3
+    ota_bus metal2 [expr {$X0+15.14}] [expr {$xvg+0.15}] $nvg
+    ota_via via2 $xvg $nvg
+    wire metal3 [expr {$xvg-0.15}] $yb [expr {$xvg+0.15}] [expr {$nvg+0.15}]
+
+    # IOTA: metal3 from its bus's right end
+    ota_via via2 [expr {$X0+18.75}] $t2
+    ota_bus metal3 [expr {$X0+18.6}] $W $t2
+
+    # PDB: its bus on metal2 right, then down under IOTA and VREF
+    ota_bus metal2 [expr {$x1+0.15}] [expr {$xpdb+0.15}] $gP
+    wire metal2 [expr {$xpdb-0.15}] [expr {$yb+0.35}] [expr {$xpdb+0.15}] [expr {$gP+0.15}]
+    ota_via via2 $xpdb [expr {$yb+0.5}]
+
+    # VSS: the ring's metal1 down to the outline
+    wire metal1 [expr {$X0-18.65}] $yb [expr {$X0+18.65}] 0.45
+
     # --- ports, in the schematic's order ---
-    # The input pins are the only tie of CMS and VREF to the gate buses:
-    # CMS on the A bus (M1's gates), VREF on the B bus (M2's gates).
-    set yA [expr {$gA-0.15}]; set yB [expr {$gB-0.15}]
-    pin CMS metal2 [expr {$X0-6.5}] $yA [expr {$X0-5.5}] [expr {$yA+0.3}] 1
-    pin VREF metal2 [expr {$X0-6.5}] $yB [expr {$X0-5.5}] [expr {$yB+0.3}] 2
-    pin VG metal3 [expr {$xg-0.15}] 10.0 [expr {$xg+0.15}] 11.0 3
-    pin IOTA metal2 [expr {$X0+18.0}] [expr {$t2-0.15}] [expr {$X0+19.0}] [expr {$t2+0.15}] 4
-    pin PDB metal2 [expr {$x1-0.85}] [expr {$gP-0.15}] [expr {$x1+0.15}] [expr {$gP+0.15}] 5
-    pin VDD metal1 [expr {$X0-20.6}] 17.6 [expr {$X0-19.6}] 18.6 6
-    pin VSS metal1 [expr {$X0-18.6}] 0.0 [expr {$X0-17.6}] 0.5 7
+    ota_pin CMS  metal3 $xcms             [expr {$yb+0.5}] 1
+    ota_pin VREF metal3 [expr {$W-0.5}]   $yvref           2
+    ota_pin VG   metal3 $xvg              [expr {$yb+0.5}] 3
+    ota_pin IOTA metal3 [expr {$W-0.5}]   $t2              4
+    ota_pin PDB  metal3 $xpdb             [expr {$yb+0.5}] 5
+    ota_pin VDD  metal5 $X0               [expr {$yt-0.5}] 6
+    pin VSS metal1 [expr {$X0-18.6}] $yb [expr {$X0-17.6}] 0.45 7
 }

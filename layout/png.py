@@ -1,7 +1,7 @@
 """Pictures of the drawn cells for the README: build/layout/CELL.gds to doc/layout_CELL.png.
 
 Run with the Python that has the klayout module ($PYTHON_EXE):
-    $PYTHON_EXE layout/png.py lacmix_gm lacmix_quad lacmix_ota
+    $PYTHON_EXE layout/png.py lacmix_core lacmix_gm lacmix_quad lacmix_ifload lacmix_ota lacmix_bias
 Each PNG carries a text chunk that names this generator and the GDS it drew.
 """
 
@@ -46,5 +46,5 @@ def draw(cell):
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or ["lacmix_gm", "lacmix_quad", "lacmix_ota"]:
+    for name in sys.argv[1:] or ["lacmix_core", "lacmix_gm", "lacmix_quad", "lacmix_ifload", "lacmix_ota", "lacmix_bias"]:
         draw(name)

@@ -149,15 +149,15 @@ RIG_PD = RIG.replace("VPD pd 0 0", "VPD pd 0 {vdd}")
 FIXTURE = "XIF ifp ifn vfix 0 lacmix_ifamp"
 # the fold nodes held at VDD (DC and AC): the drain current is the transconductor's short-circuit current
 HOLD_FOLD = """
-VSCP xdut.xcore.dp vdd 0
-VSCN xdut.xcore.dn vdd 0
+VSCP xdut.dp vdd 0
+VSCN xdut.dn vdd 0
 """
 # LO static with one switch pair fully on: the gates of GP's switches (SBP->IFP, SBN->IFN) an LO swing
 # under VG and GN's over it; the LO pins are quiet
 ONE_PAIR_ON = f"""
 XLO lop lon 0 lacmix_losrc alo=0
-VGP xdut.xcore.xquad.gp xdut.vg dc {-ALO}
-VGN xdut.xcore.xquad.gn xdut.vg dc {ALO}
+VGP xdut.xcore.xquad_gp xdut.xcore.vg dc {-ALO}
+VGN xdut.xcore.xquad_gn xdut.xcore.vg dc {ALO}
 """
 
 
@@ -166,13 +166,13 @@ def front(bench):
 XRF rfp rfn 0 lacmix_rfsrc arf=0 acm=0.5
 XLO lop lon 0 lacmix_losrc alo=0
 * the hold of the fold nodes, released (1 Tohm) for the first run and made (1 mohm) for the second
-VSCP xdut.xcore.dp hdp 0
-VSCN xdut.xcore.dn hdn 0
+VSCP xdut.dp hdp 0
+VSCN xdut.dn hdn 0
 RSCP hdp vdd 1e12
 RSCN hdn vdd 1e12
 .control
 op
-let iprobe = v.xdut.xcore.vprobe#branch
+let iprobe = v.xdut.xtop.vprobe#branch
 wrdata front_op.txt iprobe
 ac lin {BAND[2]} {BAND[0]} {BAND[1]}
 let irfp = v.xrf.vp#branch
@@ -182,7 +182,7 @@ alter rscn = 1e-3
 ac lin {BAND[2]} {BAND[0]} {BAND[1]}
 let iscp = vscp#branch
 let iscn = vscn#branch
-wrdata front_held.txt iscp iscn v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.sp) v(xdut.xcore.sn)
+wrdata front_held.txt iscp iscn v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn)
 .endc""")
     op = bench.data("front_op.txt")
     ibias = abs(float(measure.column(op, "iprobe")[0])) * 1e6
@@ -201,8 +201,8 @@ wrdata front_held.txt iscp iscn v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.s
         raise FitError("front: the two sweeps ran at different frequencies")
     # the drain sinks current from the held node: the source's branch current flows from the node to VDD
     i_sc = -(measure.complex_column(held, "iscp") - measure.complex_column(held, "iscn"))
-    v_gs = (measure.complex_column(held, "v(xdut.xcore.gp)") - measure.complex_column(held, "v(xdut.xcore.sp)")
-            - measure.complex_column(held, "v(xdut.xcore.gn)") + measure.complex_column(held, "v(xdut.xcore.sn)"))
+    v_gs = (measure.complex_column(held, "v(xdut.gp)") - measure.complex_column(held, "v(xdut.sp)")
+            - measure.complex_column(held, "v(xdut.gn)") + measure.complex_column(held, "v(xdut.sn)"))
     rin, lin, cin = modelfit.series_rlc(f, z_in)
     at = int(np.argmin(abs(f - FRF)))
     h = modelfit.gate_transfer(f, lin, rin, cin)
@@ -255,12 +255,12 @@ RLP elop lop 50
 RLN elon lon 50
 .control
 ac lin 3 2.44e9 2.46e9
-wrdata lo_ac.txt v(lop) v(lon) v(elop) v(xdut.xcore.xquad.gp) v(xdut.xcore.xquad.gn)
+wrdata lo_ac.txt v(lop) v(lon) v(elop) v(xdut.xcore.xquad_gp) v(xdut.xcore.xquad_gn)
 .endc""")
     ac = bench.data("lo_ac.txt")
     v = measure.complex_column(ac, "v(lop)")
     y = (measure.complex_column(ac, "v(elop)") - v) / 50 / v
-    gates = measure.complex_column(ac, "v(xdut.xcore.xquad.gp)") - measure.complex_column(ac, "v(xdut.xcore.xquad.gn)")
+    gates = measure.complex_column(ac, "v(xdut.xcore.xquad_gp)") - measure.complex_column(ac, "v(xdut.xcore.xquad_gn)")
     pins = v - measure.complex_column(ac, "v(lon)")
     y, coupling = y[1], float(abs(gates[1] / pins[1]))  # at 2.45 GHz
     if not y.real > 0 or y.imag < 0:
@@ -276,10 +276,10 @@ def split(bench):
 XRF rfp rfn 0 lacmix_rfsrc arf=0
 XLO lop lon 0 lacmix_losrc alo=0
 VX xd 0 dc 0
-EGP xdut.xcore.xquad.gp xdut.vg xd 0 -0.5
-EGN xdut.xcore.xquad.gn xdut.vg xd 0 0.5
-IDCP 0 xdut.xcore.sbp dc {idc}
-IDCN 0 xdut.xcore.sbn dc {-idc}
+EGP xdut.xcore.xquad_gp xdut.xcore.vg xd 0 -0.5
+EGN xdut.xcore.xquad_gn xdut.xcore.vg xd 0 0.5
+IDCP 0 xdut.sbp dc {idc}
+IDCN 0 xdut.sbn dc {-idc}
 .control
 dc vx -0.6 0.6 0.01
 wrdata split_dc.txt v(ifp) v(ifn)
@@ -303,22 +303,22 @@ def back(bench, fit):
 .include {ROOT}/benches/settle.spice
 XRF rfp rfn 0 lacmix_rfsrc arf=0
 XLO lop lon 0 lacmix_losrc alo={ALO} flo={FLO}
-IDP 0 xdut.xcore.dp dc 0 sin(0 {iinj} {f1})
-IDN 0 xdut.xcore.dn dc 0 sin(0 {-iinj} {f1})
-IEP 0 xdut.xcore.dp dc 0 sin(0 {iinj} {f2})
-IEN 0 xdut.xcore.dn dc 0 sin(0 {-iinj} {f2})
+IDP 0 xdut.dp dc 0 sin(0 {iinj} {f1})
+IDN 0 xdut.dn dc 0 sin(0 {-iinj} {f1})
+IEP 0 xdut.dp dc 0 sin(0 {iinj} {f2})
+IEN 0 xdut.dn dc 0 sin(0 {-iinj} {f2})
 ITP 0 ifp dc 0 sin(0 {itest} {ftest[0]})
 ITN 0 ifn dc 0 sin(0 {-itest} {ftest[0]})
 IUP 0 ifp dc 0 sin(0 {itest} {ftest[1]})
 IUN 0 ifn dc 0 sin(0 {-itest} {ftest[1]})
 .control
-save v(xdut.xcore.dp) v(xdut.xcore.dn) v(ifp) v(ifn) vdd#branch v.xdut.xcore.vprobe#branch
+save v(xdut.dp) v(xdut.dn) v(ifp) v(ifn) vdd#branch v.xdut.xtop.vprobe#branch
 let tstop = tsettle + 500n
 tran 10p $&tstop $&tsettle 10p
 linearize
-let iprobe = v.xdut.xcore.vprobe#branch
+let iprobe = v.xdut.xtop.vprobe#branch
 let isup = vdd#branch
-wrdata back.txt v(xdut.xcore.dp) v(xdut.xcore.dn) v(ifp) v(ifn) isup iprobe
+wrdata back.txt v(xdut.dp) v(xdut.dn) v(ifp) v(ifn) isup iprobe
 echo "tsettle_s = $&tsettle"
 .endc""")
     d = bench.data("back.txt")
@@ -340,7 +340,7 @@ echo "tsettle_s = $&tsettle"
     # make a differential voltage of twice one side's impedance times the current
     z_if = [measure.tone(t, vd, f, t0, t1) / (2 * -1j * itest) for f in ftest]
     rd, cd = modelfit.if_load(ftest, z_if)
-    vdp = measure.column(d, "v(xdut.xcore.dp)") - measure.column(d, "v(xdut.xcore.dn)")
+    vdp = measure.column(d, "v(xdut.dp)") - measure.column(d, "v(xdut.dn)")
     z_fold = measure.tone(t, vdp, f1, t0, t1) / (2 * -1j * iinj)
     lf = bench.lfa * bench.lfb / (bench.lfa + bench.lfb)
     cf, gsw = modelfit.fold_node([f1], [z_fold], lf)

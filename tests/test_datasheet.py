@@ -64,8 +64,11 @@ def test_p1db_not_made_up_where_the_sweep_does_not_reach_it():
 
 
 def test_tags_come_from_cells_spice():
+    # a run of the assembled core: one extracted subcircuit
+    assert datasheet.run_netlist(CASES / "datasheet_core") == ("extracted", "drawn core extracted")
+    # a run from before the bias and the IF load were drawn: today a schematic run
     assert datasheet.run_netlist(SIGNOFF / "spec/gain/tt_frf_2454000000.0") == (
-        "extracted", "drawn core extracted, bias and IF load schematic")
+        "schematic", "lacmix_bias, lacmix_ifload on the schematic")
     tag, words = datasheet.run_netlist(SIGNOFF / "spec/compression/tt")  # the quad on its schematic
     assert tag == "schematic" and "lacmix_quad" in words
     tag, words = datasheet.run_netlist(SIGNOFF / "spec/bias_startup/tt")  # the bias cell alone
@@ -96,7 +99,7 @@ def test_table_margins_and_tags(sheet):
     # conversion_gain: the worst of the three f_RF points at each corner, against the row's minimum.
     value, _, margin, tag, status = rows[("conversion_gain", "ss_cold")]
     assert number(value) == 5.5 and number(margin) == pytest.approx(5.5 - LIMITS["conversion_gain"]["min"], abs=0.01)
-    assert tag == "extracted" and status == "unmet"
+    assert tag == "schematic" and status == "unmet"
     assert number(rows[("conversion_gain", "tt")][2]) == pytest.approx(7.9 - LIMITS["conversion_gain"]["min"], abs=0.01)
     assert number(rows[("rf_match", "tt")][2]) == pytest.approx(LIMITS["rf_match"]["max"] + 7.5, abs=0.01)
     assert rows[("compression", "tt")][3] == "schematic"

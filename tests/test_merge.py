@@ -78,3 +78,41 @@ def test_shorted_dummies_are_kept_as_drawn():
     merged, fingers, devices = merge.merge(text)
     assert (fingers, devices) == (2, 2)
     assert merged == text
+
+
+def test_small_couplings_move_to_vss_unless_they_join_two_ports():
+    text = """.subckt cell A B VSS
+X0 A n1 VSS rsil l=10u w=0.5u
+C0 A B 0.2f
+C1 A n1 0.3f
+C2 n1 n2 0.5f
+C3 n1 n2 0.25f
+C4 A n2 2f
+C5 n2 VSS 1f
+.ends cell
+"""
+    out, moved, left = merge.ground_small_couplings(text, floor=1e-15)
+    lines = out.splitlines()
+    assert (moved, left) == (3, 0)
+    # kept: two ports, 1 fF and over, already to VSS
+    assert "C0 A B 0.2f" in lines and "C4 A n2 2f" in lines and "C5 n2 VSS 1f" in lines
+    # moved: each end keeps its share
+    assert "Cground0 A VSS 3e-16" in lines
+    assert "Cground1 n1 VSS 1.05e-15" in lines
+    assert "Cground2 n2 VSS 7.5e-16" in lines
+    assert lines.index("Cground2 n2 VSS 7.5e-16") < lines.index(".ends cell")
+
+
+def test_inert_devices_are_left_out_and_the_rest_kept():
+    text = """.subckt cell A VDD VSS
+X0 VDD VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
+X1 A A A VDD sg13_lv_pmos w=1u l=0.13u
+X2 VSS VSS VSS rsil l=10u w=0.5u
+X3 A A VSS rsil l=10u w=0.5u
+C0 A VSS 6f
+.ends cell
+"""
+    out, moved, left = merge.ground_small_couplings(text)
+    assert (moved, left) == (0, 2)
+    assert "X0 " not in out and "X2 " not in out
+    assert "X1 A A A VDD sg13_lv_pmos w=1u l=0.13u" in out and "X3 A A VSS rsil l=10u w=0.5u" in out

@@ -13,15 +13,15 @@ XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
 XRF rfp rfn 0 lacmix_rfsrc arf=0
 XLO lop lon 0 lacmix_losrc alo=0
 XIF ifp ifn vfix 0 lacmix_ifamp
-IDP 0 xdut.xcore.dp dc 0 ac 0.5
-IDN 0 xdut.xcore.dn dc 0 ac 0.5 180
+IDP 0 xdut.dp dc 0 ac 0.5
+IDN 0 xdut.dn dc 0 ac 0.5 180
 .control
 op
-let ibias = abs(v.xdut.xcore.vprobe#branch)*1e6
+let ibias = abs(v.xdut.xtop.vprobe#branch)*1e6
 echo "ibias_ua = $&ibias"
 set ibias_op = $&ibias
 ac lin 241 2.0e9 3.2e9
-let mz = mag(v(xdut.xcore.dp)-v(xdut.xcore.dn))
+let mz = mag(v(xdut.dp)-v(xdut.dn))
 let kpk = vecmax(mz)
 meas ac fpk max_at mz from=2.0e9 to=3.2e9
 meas ac zband min mz from=2.40e9 to=2.48e9

@@ -41,24 +41,52 @@ gate bias VG most of the way from VDD, so the macro wakes in 0.14-0.28 us.
 
 ## The drawn core
 
-The transconductor, the quad with its coupling and LO capacitors, and the OTA
-are drawn by one Magic Tcl script, `layout/lacmix_core.tcl`, with the kit's
-device generators: each cell's placement and straight wires are in
-`layout/CELL.tcl`. The bias and the IF load stay on their schematics. Each
-drawn cell has its own configuration (`signoff/CELL.toml`: DRC with the kit's
-KLayout deck, LVS, extraction of capacitance, and a row on the cell alone);
-the macro's sign-off simulates every drawn cell from its extraction, with the
-fingers that stand in parallel joined into one device (`lacmix.merge`).
+Every cell is drawn by one Magic Tcl script, `layout/lacmix_core.tcl`, with
+the kit's device generators: each cell's placement and straight wires are in
+`layout/CELL.tcl`, and the script's own part places the five in one top
+cell, lacmix_core, and joins them with straight wires (no router). Each cell
+and the core have their own configuration (`signoff/CELL.toml`: DRC with the
+kit's KLayout deck, LVS, extraction of capacitance, and a row on the cell
+alone); the core's also judges its LEF abstract, `lef/lacmix_core.lef`
+(written by the same Magic run, `make lef`), and compares the committed copy
+with the one just built. The macro's sign-off simulates the assembled core
+from its extraction, with the fingers that stand in parallel joined into one
+device, couplings under 1 fF that join no two ports moved to VSS and inert
+dummies left out
+(`lacmix.merge`); a cell's block bench simulates the cell's own extraction.
 
 | Cell | Size | What the drawing holds |
 |---|---|---|
+| lacmix_core | 357 x 277 um | the five cells; transconductor over the quad, drains onto Cc; RF pins on the top edge, LO on the bottom, IF on the left, PD and VDDB on the right; substrate ring on VSS |
 | lacmix_gm | 157 x 57 um | M1/M2 interdigitated in one row, the replica's four fingers in two pairs about its centre, end dummies; CB/CX cap pairs and the gate-feed rsil mirrored |
 | lacmix_quad | 104 x 108 um | the 16 switch units and 2 dummies in one row, X A B D C C D B A \| A B D C C D B A X, the replicas and the power-down short at the centre; Cc and Clo pairs mirrored; VDD-shielded signal tracks; substrate ring on VSS |
-| lacmix_ota | 130 x 85 um | the input pair common-centroid (A B B A A B B A with dummies), the 6:1 NMOS mirrors interdigitated about the pair's centre line, MP5/MP6 interdigitated; the two 6 pF compensation capacitors |
+| lacmix_ifload | 86 x 76 um | R_a and the sense pair as interdigitated rsil arrays (A B B A, end dummies); C_L as two anti-parallel halves and the CCP/CCN pair, mirrored about the centre line |
+| lacmix_ota | 130 x 86 um | the input pair common-centroid (A B B A A B B A with dummies), the 6:1 NMOS mirrors interdigitated about the pair's centre line, MP5/MP6 interdigitated; the two 6 pF compensation capacitors; pins on the outline |
+| lacmix_bias | 127 x 51 um | the PMOS mirror in one 86-finger row with every device's centroid on its centre; the NMOS mirror with MN1 between MN2's halves; RM1/RM2 interleaved in one array of equal bars; RS as five straight bars |
 
+The core's pins, in the order of spice/lacmix_core.spice; the gate,
+degeneration and fold inductors and the bias probe join them at the top level
+(spice/lacmix.spice).
+
+| Pin | Edge | Layer | Joins |
+|---|---|---|---|
+| VDD | bottom | Metal5 | supply, 0.9-1.1 V |
+| VDDB | right | Metal3 | bias cell's supply, to VDD through the bias probe |
+| VSS | bottom (ring) | Metal1 | ground |
+| PD | right | Metal3 | power-down, high asserted |
+| GP, GN | top | Metal5 | gate inductors Lg from RFP, RFN |
+| SP, SN | top | Metal3 | degeneration inductors Ls to VSS |
+| DP, DN | top | TopMetal1 | fold inductors LFA to VDD |
+| SBP, SBN | top | Metal5 | fold inductors LFB to VDD |
+| LOP, LON | bottom | TopMetal1 | LO |
+| IFP, IFN | left | Metal3 | IF amplifier's input |
+
+![lacmix_core](doc/layout_lacmix_core.png)
 ![lacmix_gm](doc/layout_lacmix_gm.png)
 ![lacmix_quad](doc/layout_lacmix_quad.png)
+![lacmix_ifload](doc/layout_lacmix_ifload.png)
 ![lacmix_ota](doc/layout_lacmix_ota.png)
+![lacmix_bias](doc/layout_lacmix_bias.png)
 
 The pictures are written by `$PYTHON_EXE layout/png.py` from the GDS that
 `make gds` draws (GDS is never committed).

@@ -747,3 +747,104 @@ since the fixture's tail leaves them the common mode they had.
   and the offset over seeds 1-21 at most 0.11 mV (`signoff sim`, extracted
   core).
 
+
+## 13. The assembled core
+
+The five cells are drawn, and `layout/lacmix_core.tcl` places them in one
+top cell, lacmix_core, and joins them with straight wires (no router). The
+macro's rows are simulated from signoff's extraction of that cell (fingers
+joined, `make extracted`); each cell keeps its own configuration and row.
+
+The floorplan puts the transconductor above the quad, its drains 5 um over
+the coupling capacitors Cc, so DP and DN reach Cc's top plates on TopMetal1
+in 7 um. The LO enters from the bottom edge straight up to the LO
+capacitors, on the side away from DP, DN and the RF pins. The IF load and
+the OTA (mirrored top to bottom, its pins up) sit to the quad's left, with
+the IF pins on the left edge; the bias cell sits to the quad's right, with
+PD and VDDB on the right edge. The RF nets (GP, SP, DP, SBP and their N
+mirrors) leave on their own layers and rise to the top edge outside the
+transconductor, the lowest horizontal on the outermost vertical, so no two
+routes of one side cross on one layer. The quad's tracks carry VG, PDB and
+VDD across it: the OTA joins them at their left ends, the bias cell and the
+VDD strap at their right ends.
+
+The capacitances below are from the core's extraction
+(`python3 -m lacmix.coupling build/extracted/lacmix_core.spice lef/lacmix_core.lef`,
+layout of the commit that adds this section, before lacmix.merge). C_dd is
+C(P, Ap) - C(P, An) - C(N, Ap) + C(N, An) and C_cd the same sum with the
+aggressor's two signs equal: what a differential and a common-mode aggressor
+put on the victim pair differentially.
+
+| Victim | Aggressor | C(P,Ap) fF | C(P,An) fF | C(N,Ap) fF | C(N,An) fF | C_dd fF | C_cd fF |
+|---|---|---|---|---|---|---|---|
+| DP/DN | LOP/LON | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| DP/DN | IFP/IFN | 0.0116 | 0.0713 | 0.0125 | 0.0589 | -0.0133 | 0.0115 |
+| SBP/SBN | LOP/LON | 0.0073 | 0.0073 | 0.0073 | 0.0073 | 0.0000 | 0.0000 |
+| SBP/SBN | IFP/IFN | 39.55 | 38.91 | 38.62 | 38.65 | 0.66 | 1.19 |
+
+The core measures 357.0 um x 276.5 um, 0.0987 mm2 (LEF and signoff's
+lacmix_core.area_um2). The review's estimate of about 0.8 fF of LO coupling
+on each fold node assumed routes over the LO capacitors; with the drains
+facing Cc no route crosses one, and the extraction holds no capacitor
+between DP or DN and either LO net. SBP and SBN meet the IF nets inside the
+quad, where their tracks share one stack with the IF tracks (VDD shields
+between the pairs); that is the quad's own drawing, unchanged.
+
+The routes' share of each net (the core's extraction less the cells' own,
+capacitors only) against the estimates they replace in spice/lacmix.spice:
+DP 14.5 fF (15), SBP 11.1 (5), SP 12.9 (4), GP 4.5 (4), LOP 9.2 (4),
+IFP 5.1 (7.5), VG 13.1 (11), IGM 17.9 (15), PDX 18.8 (15), PDB 13.3 (15),
+IOTA 8.0 (7.5), VREF 8.7 (7.5), CMS 3.7 (7.5). The fold tank peaks at
+2.445 GHz at tt on the assembled core (`signoff sim signoff/lacmix.toml
+fold_tank --corner tt`).
+
+- **The flat extraction made every time step three times slower.** The
+  core's extraction holds 987 capacitors, 738 of them couplings under 1 fF
+  between inner nets of the IF load's and the bias cell's resistor arrays
+  and device strips. They filled the sparse matrix's factors: 40 ns of the
+  gain deck at tt took 25.2 s against 6.9 s on the three cells'
+  extractions before, of which factoring 15.5 s against 0.3 s (ngspice
+  `rusage`, the same 5101 time points); the gain at tt ran 6 minutes.
+  First fix: lacmix.merge moves each coupling under 1 fF that does not join
+  two ports of its subcircuit to VSS at both ends, so every node keeps its
+  total capacitance and the couplings between the core's ports (DP, LOP,
+  IFP and the rest) all stay. 40 ns then took 8.5 s; the gain at tt,
+  2.454 GHz, read 9.7984 dB against 9.7961 dB on the unreduced extraction,
+  the IF amplifier's headroom 0.16444 V on both (`signoff sim ... gain
+  --corner tt`, assembled core). The whole sign-off on that netlist summed
+  196 core-minutes (`signoff run signoff/lacmix.toml -j 8`, user time),
+  over the 180 of the budget: the drawn resistors, 64 rsil bars where the
+  schematics had 13, each with its own internal nodes, add about 320
+  equations (794 against 417) and their model's evaluation. Second fix, in
+  the same step: the floor raised to 5 fF (the ports' couplings still all
+  kept), and every device with all its terminals on one net left out (20
+  MOS dummies tied whole to a rail and 6 resistor dummies on VSS: no
+  voltage across them, so no current, charge or noise). 40 ns then take
+  6.5-6.8 s against 6.3-7.0 s on the old netlist (three runs each, same
+  deck). RESULT_5FF
+- **The drawn resistors' heads moved VREF 3.6 mV.** The kit's rsil model
+  adds a contact head at each bar end, so a resistor drawn as several bars in
+  series reads more than one bar of the same length. RM2 (eleven bars) gained
+  more than RM1 (four), V_m rose, and VREF fell 3.6 mV at tt on the bias
+  cell's extraction; on the assembled core the IF amplifier's headroom at
+  ff_hot read 0.2018 V, over its 0.2 V ceiling (`gain`, ff_hot, all three
+  f_RF), and the gain drop at ss_cold 0.1762 dB, over its 0.176 dB
+  (`compression`, ss_cold). Fix: RM2 4.5 um shorter (366.5 um, the trim
+  bar 29.0 um), in the schematic and the drawing: ff_hot 0.1991 V, ss_hot
+  at -14 dBm 0.1015 V, ss_cold gain drop 0.1703 dB at 3.5 um (`signoff
+  sim`, assembled core). The IF load's resistors were drawn shorter a bar
+  for the same heads (the schematic splits them into the drawn bars, 6 x
+  27.25 um for R_a, 10 x 34.45 um for the sense pair, each chain equal in
+  value to the one bar it replaced at tt).
+- **The loop-gain bench needs the VG wire cut, and the core holds it.** The
+  OTA's output and the switches' gate bias are one net inside the drawn
+  core. lacmix.breakloop writes lacmix_core_open from the core's extraction
+  with the quad's gate feeds and replicas and the bias cell's two sinks on
+  a port VGI and the rest of VG (the OTA, every extracted capacitor) on VGO;
+  it refuses any other device on VG or a count that differs. Joined again
+  the copy is the extraction itself (known-answer test). Only the cmloop
+  bench uses it: cm_phase_margin 75.0 deg, 6.58 MHz at tt (`cmloop`, tt).
+- **The OTA's pins were labels inside the cell.** They were brought to its
+  outline (CMS, VG, PDB on one edge, VREF and IOTA on the next, VDD on the
+  capacitors' metal5) with no change to its rows: ota_gm 709.8 / 755.0 /
+  649.3 uS before and after (`signoff run signoff/lacmix_ota.toml`).
