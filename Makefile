@@ -78,9 +78,14 @@ build/layout/$(CORE).gds build/layout/$(CORE).lef &: $(LAYOUT_TCL)
 	cd build/layout && LACMIX_CELL=$(CORE) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lacmix_core.tcl > $(CORE).magic.log 2>&1
 	@test -s build/layout/$(CORE).gds -a -s build/layout/$(CORE).lef || { echo "magic wrote no GDS or LEF for $(CORE) (build/layout/$(CORE).magic.log)" >&2; exit 1; }
 
-.PHONY: lef
+.PHONY: lef coupling
 lef: build/layout/$(CORE).lef
 	cp build/layout/$(CORE).lef lef/$(CORE).lef
+
+# The core's couplings from DP, DN, SBP and SBN to the LO and IF nets, and its
+# area, from its extraction as signoff wrote it (design notes, the assembled core).
+coupling: build/extracted/$(CORE).merged.spice
+	$(PYTHON) -m lacmix.coupling build/extracted/$(CORE).spice build/layout/$(CORE).lef
 
 # signoff's extraction of each drawn cell and of the core (capacitance only), with its MOS
 # fingers joined into one device each, its couplings under 1 fF that join no two ports moved

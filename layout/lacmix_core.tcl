@@ -85,7 +85,7 @@ set cellpins [dict create \
         VREF {metal3 129.4 15.85 130.4 16.85} IOTA {metal3 129.4 7.15 130.4 8.15} \
         VDD  {metal5 64.7 84.7 65.7 85.7}] \
     lacmix_ifload [dict create \
-        IFP  {metal3 84.4 30.4 86.4 31.6}     IFN  {metal3 84.4 32.1 86.4 33.3} \
+        IFP  {metal3 89.3 30.4 91.3 31.6}     IFN  {metal3 89.3 32.1 91.3 33.3} \
         IFPL {metal3 0.0 30.4 2.0 31.6}       IFNL {metal3 0.0 32.1 2.0 33.3} \
         CMS  {metal3 51.05 0.0 53.05 1.5}     VSS  {metal1 42.2 0.1 44.2 0.6}] \
     lacmix_bias [dict create \

@@ -2,11 +2,11 @@
 # lacmix_ifload.tcl   IF load layout
 # ----------------------------------------------------------------------------
 #
-# Pins (um; origin at the ring's outer lower-left corner, outline 86.4 x 76.0):
+# Pins (um; origin at the ring's outer lower-left corner, outline 91.3 x 76.0):
 #
 #   name   edge     x              y              layer
-#   IFP    right    84.40 - 86.40  30.40 - 31.60  metal3
-#   IFN    right    84.40 - 86.40  32.10 - 33.30  metal3
+#   IFP    right    89.30 - 91.30  30.40 - 31.60  metal3
+#   IFN    right    89.30 - 91.30  32.10 - 33.30  metal3
 #   CMS    bottom   51.05 - 53.05   0.00 -  1.50  metal3
 #   VSS    bottom   42.20 - 44.20   0.10 -  0.60  metal1 (ring)
 #
@@ -14,22 +14,29 @@
 # at the same heights. Their pitch is the quad's: placed 20.0 um above the
 # quad's origin, they meet its IFP and IFN tracks (quad y 50.4 and 52.1).
 #
-# Floorplan; devices mirror-symmetric about x = XC = 43.2 um (left IFP,
-# right IFN), the arrays' end wiring not:
+# Floorplan; capacitors mirror-symmetric about x = XC = 43.2 um (left IFP,
+# right IFN), resistor bars horizontal across the width:
 #
 #   upper   CLA (top plate IFP) | CLB (top plate IFN), each half of C_L
 #   gap     IFP and IFN tracks on metal3; plate stacks land on them
 #   lower   CCP | CS | CCN, bottom plates joined on VSS
-#   under   the sense pair, 22 bars of 0.5 um under C_L:
-#             X A B B A A B B A A B B A A B B A A B B A X  (A = RSP, B = RSN)
-#           the R_a pair, 14 bars of 2 um under the lower row:
-#             X A B B A A B B A A B B A X                  (A = RAP, B = RAN)
-#           both centred on XC, bars joined in series at their ends
+#   under   the sense pair, 10 bars of 0.5 um x 88.12 um under C_L, bottom
+#           to top X A B B A A B B A X  (A = RSP, B = RSN)
+#           the R_a pair, 6 bars of 2 um x 84.35 um under the lower row,
+#           bottom to top X A B B A X   (A = RAP, B = RAN)
 #   ring    substrate tap on VSS all round
 #
-# In each array a chain alternates ends: an A link that skips the two B bars
-# between runs on metal2 over the B pair's metal1 link, and the other way
-# round at the far end. Dummies X have both ends on VSS, so LVS drops them.
+# Both chains of a pair run the same way along the same x span, so only the
+# order of the rows tells them apart. An A link that skips the two B bars
+# between runs on metal2 over the B pair's metal1 link. The IF ends of both
+# pairs sit at the left on two columns that cross the tracks: IFP (R_a on
+# metal2, sense on metal1) and IFN (metal2 from R_a's bar to the sense bar).
+# Dummies X have both ends on VSS, so LVS drops them.
+#
+# The cell is 4.9 um wider than the 86.4 um the C_L halves need, for the
+# 88.12 um sense bars (EXTBlock 0.31 um off the ring's pSD); the extra width
+# is all on the right. Keep metal3 off x 88.2 to 91.3 below the tracks: the core runs VG there, 12 um to the
+# right of the cell's origin at x 100.5-101.5.
 
 # A cell-local helper: place CHILD with its origin (the generator draws about
 # its own origin) at (x, y) um.
@@ -44,83 +51,47 @@ proc ifload_stack {layers x1 y1 x2 y2} {
     foreach layer $layers { wire $layer $x1 $y1 $x2 $y2 }
 }
 
-# An array of N bars of CHILD at PITCH about x = XC, centred at height YC,
-# half length HL, with metal1 pads of half width PW over both ends. Returns
-# the bars' x positions.
-proc ifload_bars {child n pitch xc yc hl pw} {
-    set xs {}
-    for {set k 0} {$k < $n} {incr k} {
-        set x [expr {$xc + ($k - ($n - 1) / 2.0) * $pitch}]
-        lappend xs $x
-        ifload_at $child $x $yc
-        foreach end {top bottom} {
-            lassign [ifload_pad $yc $hl $end] y1 y2
-            wire metal1 [expr {$x - $pw}] $y1 [expr {$x + $pw}] $y2
-        }
-    }
-    return $xs
-}
-
-# The pad band at one end of a bar: from just inside the contact row to
-# 0.6 um past the bar's end.
-proc ifload_pad {yc hl end} {
-    if {$end eq "top"} {
-        return [list [expr {$yc + $hl + 0.07}] [expr {$yc + $hl + 0.6}]]
-    }
-    return [list [expr {$yc - $hl - 0.6}] [expr {$yc - $hl - 0.07}]]
-}
-
-# Series links at one END of an array: pairs of bar indices. Adjacent bars
-# share a metal1 pad; bars further apart are joined on metal2 with a via1 on
-# each pad.
-proc ifload_links {xs yc hl pw mw end pairs} {
-    lassign [ifload_pad $yc $hl $end] y1 y2
-    set ym [expr {($y1 + $y2) / 2.0}]
-    foreach {i j} $pairs {
-        set xi [lindex $xs $i] ; set xj [lindex $xs $j]
-        if {$j - $i == 1} {
-            wire metal1 [expr {$xi - $pw}] $y1 [expr {$xj + $pw}] $y2
-        } else {
-            wire metal2 [expr {$xi - $mw}] $y1 [expr {$xj + $mw}] $y2
-            foreach x [list $xi $xj] { ifload_via1 $x $ym }
-        }
-    }
-}
-
 proc ifload_via1 {x y} {
     wire via1 [expr {$x - 0.14}] [expr {$y - 0.13}] [expr {$x + 0.14}] [expr {$y + 0.13}]
 }
 
-# A dummy bar's two ends joined on metal2 over its length.
-proc ifload_dummy {x yc hl mw} {
-    lassign [ifload_pad $yc $hl bottom] yb1 yb2
-    lassign [ifload_pad $yc $hl top] yt1 yt2
-    wire metal2 [expr {$x - $mw}] $yb1 [expr {$x + $mw}] $yt2
-    ifload_via1 $x [expr {($yb1 + $yb2) / 2.0}]
-    ifload_via1 $x [expr {($yt1 + $yt2) / 2.0}]
+# A horizontal bar of CHILD, body from X1 to X2 at height Y, with metal1 pads
+# of half height PW over both heads, from 0.07 um past the body to EL and ER.
+proc ifload_bar {child x1 x2 y pw el er} {
+    ifload_at $child [expr {($x1 + $x2) / 2.0}] $y 90
+    wire metal1 [expr {$x1 - $el}] [expr {$y - $pw}] [expr {$x1 - 0.07}] [expr {$y + $pw}]
+    wire metal1 [expr {$x2 + 0.07}] [expr {$y - $pw}] [expr {$x2 + $er}] [expr {$y + $pw}]
 }
 
-# A bar end's metal2 riser from its pad to a track (Y1..Y2), via2 on it.
-proc ifload_riser {x yc hl end y1 y2 mw} {
-    lassign [ifload_pad $yc $hl $end] p1 p2
-    set pm [expr {($p1 + $p2) / 2.0}]
-    ifload_via1 $x $pm
-    wire metal2 [expr {$x - $mw}] [expr {min($p1, $y1)}] [expr {$x + $mw}] [expr {max($p2, $y2)}]
-    wire via2 [expr {$x - $mw + 0.05}] [expr {$y1 + 0.2}] [expr {$x + $mw - 0.05}] [expr {$y2 - 0.2}]
+# Series links at one end (pad centre XP, half length HX) of an array of rows
+# YS: pairs of row indices. Adjacent rows share a metal1 pad; rows further
+# apart are joined on metal2 with a via1 on each pad.
+proc ifload_links {ys xp hx pw mw pairs} {
+    foreach {i j} $pairs {
+        set yi [lindex $ys $i] ; set yj [lindex $ys $j]
+        if {$j - $i == 1} {
+            wire metal1 [expr {$xp - $hx}] [expr {$yi - $pw}] [expr {$xp + $hx}] [expr {$yj + $pw}]
+        } else {
+            wire metal2 [expr {$xp - $mw}] [expr {$yi - 0.2}] [expr {$xp + $mw}] [expr {$yj + 0.2}]
+            foreach y [list $yi $yj] { ifload_via1 $xp $y }
+        }
+    }
 }
 
 proc draw_lacmix_ifload {} {
-    set W 86.4 ; set H 76.0            ;# cell outline (ring's outer edge)
-    set XC 43.2                        ;# centre line
+    set W 91.3 ; set H 76.0            ;# cell outline (ring's outer edge)
+    set XC 43.2                        ;# capacitors' centre line
     set YG 29.5                        ;# top of the lower row's MIMs
 
     # --- devices from the kit's generators ---
-    # R_a bar: 2 um x 27.25 um; six in series read 593.6 ohm at tt, as one
-    # 170 um bar, the five added heads taken off the length
-    mkdev rsil lacmix_ifload_ra w 2.0 l 27.25 bar 0 guard 0 vias 0
-    # sense bar: 0.5 um x 34.45 um; ten in series read 4.82 kohm at tt, as
+    # R_a bar: 2 um x 84.35 um; two in series read 593.6 ohm at tt, as one
+    # 170 um bar, the added head taken off the length
+    mkdev rsil lacmix_ifload_ra w 2.0 l 84.35 bar 0 guard 0 vias 0
+    # sense bar: 0.5 um x 88.12 um; four in series read 4.82 kohm at tt, as
     # one 356.5 um bar
-    mkdev rsil lacmix_ifload_rs w 0.5 l 34.45 bar 0 guard 0 vias 0
+    mkdev rsil lacmix_ifload_rs w 0.5 l 88.12 bar 0 guard 0 vias 0
+    # the lowest sense dummy starts 1.6 um later, clear of the IF columns
+    mkdev rsil lacmix_ifload_rd w 0.5 l 86.52 bar 0 guard 0 vias 0
     # lmax and wmax lift the generator's 30 um cut
     mkdev cap_cmim lacmix_ifload_cl w 39.87 l 39.87 wmax 45 lmax 45
     mkdev cap_cmim lacmix_ifload_cc w 26 l 26
@@ -137,44 +108,82 @@ proc draw_lacmix_ifload {} {
         wire metal3 0 $a $W $b
     }
 
-    # --- R_a pair: 14 bars at 2.6 um, terminals at the top ---
-    set yra 15.6 ; set hra 13.625
-    set xa [ifload_bars lacmix_ifload_ra 14 2.6 $XC $yra $hra 1.0]
-    ifload_links $xa $yra $hra 1.0 0.5 top    {4 5  8 9  3 6  7 10}
-    ifload_links $xa $yra $hra 1.0 0.5 bottom {1 4  5 8  9 12  2 3  6 7  10 11}
-    # RAP from bar 1 to IFP, RAN from bar 2 to IFN
-    ifload_riser [lindex $xa 1] $yra $hra top {*}$trk(IFP) 0.3
-    ifload_riser [lindex $xa 2] $yra $hra top {*}$trk(IFN) 0.3
-    # bars 11 and 12 (VSS ends) and dummy 13 on one pad, out to the right side of the ring
-    lassign [ifload_pad $yra $hra top] y1 y2
-    wire metal1 [expr {[lindex $xa 11] - 1.0}] $y1 [expr {$W - 0.1}] $y2
-    ifload_dummy [lindex $xa 0] $yra $hra 0.25
-    foreach k {0 13} {
-        set x [lindex $xa $k]
-        wire metal1 [expr {$x - 0.5}] 0.1 [expr {$x + 0.5}] [expr {$yra - $hra}]
-    }
+    # --- IF columns at the left: {x1 x2} ---
+    set cp {1.0 1.5}
+    set cn {1.8 2.4}
+    lassign $cp p1 p2 ; lassign $cn n1 n2
+    set xpm [expr {($p1 + $p2) / 2.0}] ; set xnm [expr {($n1 + $n2) / 2.0}]
 
-    # --- sense pair: 22 bars at 1.0 um, terminals at the bottom ---
-    set yrs [expr {$YG + 24.585}] ; set hrs 17.225
-    set xs [ifload_bars lacmix_ifload_rs 22 1.0 $XC $yrs $hrs 0.3]
-    ifload_links $xs $yrs $hrs 0.3 0.25 top    {2 3  6 7  10 11  14 15  18 19  1 4  5 8  9 12  13 16  17 20}
-    ifload_links $xs $yrs $hrs 0.3 0.25 bottom {4 5  8 9  12 13  16 17  3 6  7 10  11 14  15 18  19 20}
-    # RSP from bar 1 to IFP, RSN from bar 2 to IFN; bars 19 and 20 are CMS
-    ifload_riser [lindex $xs 1] $yrs $hrs bottom {*}$trk(IFP) 0.25
-    ifload_riser [lindex $xs 2] $yrs $hrs bottom {*}$trk(IFN) 0.25
-    foreach k {0 21} {
-        set x [lindex $xs $k]
-        ifload_dummy $x $yrs $hrs 0.25
-        wire metal1 [expr {$x - 0.3}] [expr {$yrs + $hrs}] [expr {$x + 0.3}] [expr {$H - 0.1}]
+    # --- R_a pair: 6 rows at 2.6 um, bodies x 3.0 to 87.35 ---
+    set ax1 3.0 ; set ax2 87.35
+    set ya {}
+    for {set k 0} {$k < 6} {incr k} { lappend ya [expr {15.0 + 2.6 * $k}] }
+    foreach y $ya { ifload_bar lacmix_ifload_ra $ax1 $ax2 $y 1.0 0.6 0.6 }
+    # RAP: row 4 (IFP) to row 1 (VSS); RAN: row 3 (IFN) to row 2 (VSS)
+    set xar [expr {$ax2 + 0.335}]
+    ifload_links $ya $xar 0.265 1.0 0.25 {1 4  2 3}
+    # rows 0 to 2 at the left, row 5 at both ends, row 0 at the right, to the ring
+    wire metal1 0.1 [expr {[lindex $ya 0] - 1.0}] [expr {$ax1 - 0.07}] [expr {[lindex $ya 2] + 1.0}]
+    foreach {k x1 x2} [list 5 0.1 [expr {$ax1 - 0.07}] 5 [expr {$ax2 + 0.07}] [expr {$W - 0.1}] \
+            0 [expr {$ax2 + 0.07}] [expr {$W - 0.1}]] {
+        set y [lindex $ya $k]
+        wire metal1 $x1 [expr {$y - 1.0}] $x2 [expr {$y + 1.0}]
     }
+    # RAP up to IFP on the IFP column, RAN up to IFN on the IFN column
+    set ra4 [lindex $ya 4] ; set ra3 [lindex $ya 3]
+    lassign $trk(IFP) a b
+    wire metal1 $p1 [expr {$ra4 - 1.0}] [expr {$ax1 - 0.07}] [expr {$ra4 + 1.0}]
+    ifload_via1 $xpm $ra4
+    wire metal2 $p1 [expr {$ra4 - 0.2}] $p2 $b
+    wire via2 [expr {$p1 + 0.05}] [expr {$a + 0.2}] [expr {$p2 - 0.05}] [expr {$b - 0.2}]
+    wire metal1 $n1 [expr {$ra3 - 1.0}] [expr {$ax1 - 0.07}] [expr {$ra3 + 1.0}]
+    ifload_via1 $xnm $ra3
 
-    # --- CMS: down from bars 19 and 20 on metal4 to the bottom edge ---
+    # --- sense pair: 10 rows at 1.0 um, bodies x 1.59 to 89.71 ---
+    set sx1 1.59 ; set sx2 89.71 ; set dx1 3.19
+    set ys {}
+    for {set k 0} {$k < 10} {incr k} { lappend ys [expr {35.5 + $k}] }
+    ifload_bar lacmix_ifload_rd $dx1 $sx2 [lindex $ys 0] 0.3 0.6 0.45
+    for {set k 1} {$k < 10} {incr k} {
+        ifload_bar lacmix_ifload_rs $sx1 $sx2 [lindex $ys $k] 0.3 0.6 0.45
+    }
+    # RSP: rows 1 4 5 8; RSN: rows 2 3 6 7; both end on CMS at the left
+    set xsl [expr {$sx1 - 0.335}] ; set xsr [expr {$sx2 + 0.26}]
+    ifload_links $ys $xsr 0.19 0.3 0.2 {1 4  5 8  2 3  6 7}
+    ifload_links $ys $xsl 0.265 0.3 0.2 {4 5  3 6  7 8}
+    # dummies: row 9 to the ring at both ends, row 0 along itself on metal2
+    # to its right end and from there to the ring
+    set y [lindex $ys 9]
+    wire metal1 0.1 [expr {$y - 0.3}] [expr {$sx1 - 0.07}] [expr {$y + 0.3}]
+    wire metal1 [expr {$sx2 + 0.07}] [expr {$y - 0.3}] [expr {$W - 0.1}] [expr {$y + 0.3}]
+    set y [lindex $ys 0]
+    set xdl [expr {$dx1 - 0.335}]
+    ifload_via1 $xdl $y
+    ifload_via1 $xsr $y
+    wire metal2 [expr {$xdl - 0.2}] [expr {$y - 0.13}] [expr {$xsr + 0.2}] [expr {$y + 0.13}]
+    wire metal1 [expr {$sx2 + 0.07}] [expr {$y - 0.3}] [expr {$W - 0.1}] [expr {$y + 0.3}]
+    # RSP down to IFP on metal1, RSN down to IFN on metal2
+    set y1 [lindex $ys 1] ; set y2 [lindex $ys 2]
+    lassign $trk(IFP) a b
+    wire metal1 $p1 $a $p2 [expr {$y1 + 0.3}]
+    wire metal1 $p1 [expr {$y1 - 0.3}] [expr {$sx1 - 0.07}] [expr {$y1 + 0.3}]
+    wire via1 [expr {$p1 + 0.05}] [expr {$a + 0.2}] [expr {$p2 - 0.05}] [expr {$b - 0.2}]
+    ifload_via1 $xsl $y2
+    wire metal2 [expr {$xsl - 0.2}] [expr {$y2 - 0.13}] $n2 [expr {$y2 + 0.13}]
+    lassign $trk(IFN) a b
+    wire metal2 $n1 [expr {$ra3 - 0.2}] $n2 [expr {$y2 + 0.13}]
+    wire via2 [expr {$n1 + 0.05}] [expr {$a + 0.2}] [expr {$n2 - 0.05}] [expr {$b - 0.2}]
+
+    # --- CMS: from rows 7 and 8 over the array, down on metal3 and metal4 ---
     set xm [expr {$XC + 8.85}]
-    lassign [ifload_pad $yrs $hrs bottom] p1 p2
-    ifload_via1 $xm [expr {($p1 + $p2) / 2.0}]
-    wire metal2 [expr {$xm - 0.5}] [expr {$YG + 4.1}] [expr {$xm + 0.5}] $p2
-    wire metal3 [expr {$xm - 0.5}] [expr {$YG + 4.1}] [expr {$xm + 0.5}] [expr {$YG + 5.0}]
-    ifload_stack {via2 via3} [expr {$xm - 0.4}] [expr {$YG + 4.2}] [expr {$xm + 0.4}] [expr {$YG + 4.9}]
+    set ycm [expr {[lindex $ys 9] + 1.2}]
+    set y8 [lindex $ys 8]
+    ifload_via1 $xsl $y8
+    wire metal2 [expr {$xsl - 0.14}] [expr {$y8 - 0.2}] [expr {$xsl + 0.14}] [expr {$ycm + 0.5}]
+    wire metal2 [expr {$xsl - 0.14}] $ycm [expr {$xm + 0.5}] [expr {$ycm + 0.5}]
+    wire metal3 [expr {$xm - 0.5}] [expr {$YG + 4.1}] [expr {$xm + 0.5}] [expr {$ycm + 0.5}]
+    wire via2 [expr {$xm - 0.4}] [expr {$ycm + 0.05}] [expr {$xm + 0.4}] [expr {$ycm + 0.45}]
+    wire via3 [expr {$xm - 0.4}] [expr {$YG + 4.2}] [expr {$xm + 0.4}] [expr {$YG + 4.9}]
     wire metal4 [expr {$xm - 0.5}] 0.3 [expr {$xm + 0.5}] [expr {$YG + 5.0}]
     wire metal3 [expr {$xm - 1.0}] 0 [expr {$xm + 1.0}] 1.5
     wire via3 [expr {$xm - 0.4}] 0.4 [expr {$xm + 0.4}] 1.2
@@ -187,15 +196,16 @@ proc draw_lacmix_ifload {} {
     ifload_at lacmix_ifload_cs $XC [expr {$YG - 9.0}]
     ifload_at lacmix_ifload_cc [expr {$XC + 24.2}] [expr {$YG - 13.0}] h
     # lower row's bottom plates joined, and down to the ring at both sides
+    # under the R_a rows; the right stack keeps clear of the core's VG
     wire metal5 [expr {$XC - 10.8}] [expr {$YG - 18.6}] [expr {$XC - 9.4}] [expr {$YG + 0.6}]
     wire metal5 [expr {$XC + 9.4}] [expr {$YG - 18.6}] [expr {$XC + 10.8}] [expr {$YG + 0.6}]
-    foreach {x1 x2} [list 0.3 [expr {$XC - 37.6}] [expr {$XC + 37.6}] [expr {$W - 0.3}]] {
-        wire metal5 $x1 14.5 $x2 16.5
-        set xv [expr {$x1 < $XC ? 0.3 : $W - 1.5}]
-        wire metal1 [expr {$xv - 0.2}] 14.5 [expr {$xv + 1.4}] 16.5
-        foreach layer {metal2 metal3 metal4} { wire $layer $xv 14.6 [expr {$xv + 1.2}] 16.4 }
-        ifload_stack {via1 via2 via3 via4} [expr {$xv + 0.1}] 14.8 [expr {$xv + 1.1}] 16.2
+    foreach {x1 x2 xv} [list 0.3 [expr {$XC - 37.6}] 0.3 [expr {$XC + 37.6}] 87.6 86.2] {
+        wire metal5 $x1 11.0 $x2 13.0
+        wire metal1 [expr {$xv - 0.2}] 11.0 [expr {$xv + 1.4}] 13.0
+        foreach layer {metal2 metal3 metal4} { wire $layer $xv 11.1 [expr {$xv + 1.2}] 12.9 }
+        ifload_stack {via1 via2 via3 via4} [expr {$xv + 0.1}] 11.3 [expr {$xv + 1.1}] 12.7
     }
+    wire metal1 86.0 11.0 [expr {$W - 0.1}] 13.0
 
     # --- plate stacks onto the tracks, mirrored ---
     # top plates of CLA and CCP bridged on TopMetal1, down to IFP at the left;

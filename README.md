@@ -60,7 +60,7 @@ dummies left out
 | lacmix_core | 357 x 277 um | the five cells; transconductor over the quad, drains onto Cc; RF pins on the top edge, LO on the bottom, IF on the left, PD and VDDB on the right; substrate ring on VSS |
 | lacmix_gm | 157 x 57 um | M1/M2 interdigitated in one row, the replica's four fingers in two pairs about its centre, end dummies; CB/CX cap pairs and the gate-feed rsil mirrored |
 | lacmix_quad | 104 x 108 um | the 16 switch units and 2 dummies in one row, X A B D C C D B A \| A B D C C D B A X, the replicas and the power-down short at the centre; Cc and Clo pairs mirrored; VDD-shielded signal tracks; substrate ring on VSS |
-| lacmix_ifload | 86 x 76 um | R_a and the sense pair as interdigitated rsil arrays (A B B A, end dummies); C_L as two anti-parallel halves and the CCP/CCN pair, mirrored about the centre line |
+| lacmix_ifload | 91 x 76 um | R_a and the sense pair as interleaved rsil bars across the width (2 and 4 a side, A B B A, end dummies); C_L as two anti-parallel halves and the CCP/CCN pair, mirrored about the centre line |
 | lacmix_ota | 130 x 86 um | the input pair common-centroid (A B B A A B B A with dummies), the 6:1 NMOS mirrors interdigitated about the pair's centre line, MP5/MP6 interdigitated; the two 6 pF compensation capacitors; pins on the outline |
 | lacmix_bias | 127 x 51 um | the PMOS mirror in one 86-finger row with every device's centroid on its centre; the NMOS mirror with MN1 between MN2's halves; RM1/RM2 interleaved in one array of equal bars; RS as five straight bars |
 

@@ -769,7 +769,7 @@ VDD across it: the OTA joins them at their left ends, the bias cell and the
 VDD strap at their right ends.
 
 The capacitances below are from the core's extraction
-(`python3 -m lacmix.coupling build/extracted/lacmix_core.spice lef/lacmix_core.lef`,
+(`make coupling`, which runs `python3 -m lacmix.coupling` on build/extracted/lacmix_core.spice,
 layout of the commit that adds this section, before lacmix.merge). C_dd is
 C(P, Ap) - C(P, An) - C(N, Ap) + C(N, An) and C_cd the same sum with the
 aggressor's two signs equal: what a differential and a common-mode aggressor
@@ -815,13 +815,20 @@ fold_tank --corner tt`).
   196 core-minutes (`signoff run signoff/lacmix.toml -j 8`, user time),
   over the 180 of the budget: the drawn resistors, 64 rsil bars where the
   schematics had 13, each with its own internal nodes, add about 320
-  equations (794 against 417) and their model's evaluation. Second fix, in
-  the same step: the floor raised to 5 fF (the ports' couplings still all
-  kept), and every device with all its terminals on one net left out (20
-  MOS dummies tied whole to a rail and 6 resistor dummies on VSS: no
-  voltage across them, so no current, charge or noise). 40 ns then take
-  6.5-6.8 s against 6.3-7.0 s on the old netlist (three runs each, same
-  deck). RESULT_5FF
+  equations (794 against 417) and their model's evaluation; with the
+  resistors swapped for plain ones (a timing trial only) 40 ns took 5.1 s.
+- **A 5 fF floor moved the wake-up 9 %.** Raising the floor to 5 fF cut the
+  sign-off to 170.9 core-minutes, but it also moved couplings between named
+  nets of the bias cell (the wake-up timer NT to VPB 3.9 fF, VREF to VPB
+  4.9 fF): bias_wake at ss_cold read 0.176 us unreduced, 0.1755 us at 1 fF
+  and 0.192 us at 5 fF, and the macro's wake_up 0.285 against 0.303 us
+  (`signoff sim signoff/lacmix.toml bias_wake`, every corner; the two whole
+  sign-off runs). The floor stays at 1 fF. What is left out instead is
+  exact: every device with all its terminals on one net (20 MOS dummies tied
+  whole to a rail and 6 resistor dummies on VSS; no voltage across them, so
+  no current, charge or noise), and the IF load was drawn again with fewer,
+  longer resistor bars. RESULT_BARS
+
 - **The drawn resistors' heads moved VREF 3.6 mV.** The kit's rsil model
   adds a contact head at each bar end, so a resistor drawn as several bars in
   series reads more than one bar of the same length. RM2 (eleven bars) gained
@@ -848,3 +855,22 @@ fold_tank --corner tt`).
   outline (CMS, VG, PDB on one edge, VREF and IOTA on the next, VDD on the
   capacitors' metal5) with no change to its rows: ota_gm 709.8 / 755.0 /
   649.3 uS before and after (`signoff run signoff/lacmix_ota.toml`).
+- **The IF load's resistors redrawn as long bars.** Each rsil instance
+  brings its own nodes and a model evaluation to every time step, and the
+  IF load's 36 bars were a quarter of the sign-off's simulation time. The
+  bars now lie across the cell: R_a as two 2 um x 84.35 um bars a side, the
+  sense pair as four 0.5 um x 88.12 um bars a side, each pair interleaved
+  A B B A with both chains running the same way, a dummy at each end of
+  both arrays (16 bars, 64 to 44 rsil on the core). Each chain still reads
+  the single bar at tt: R_a 593.6 ohm and the sense resistor 4817 ohm on
+  the cell's extraction. Three sense bars would need 118 um each, and the
+  four need 88.12 um with EXTBlock 0.31 um off the ring's pSD, so the cell
+  grew from 86.4 um to 91.3 um wide, all on the right; the IF tracks' pin
+  patches moved to the new edge, and the other pins and the height stayed.
+  ifload_pole 27.53 / 25.81 / 29.92 MHz at tt / ss_cold / ff_hot against
+  27.53 / 25.91 / 29.78 before (fewer heads, whose share of the chain
+  changes over the corners); core_supply_current 2.701 / 1.757 / 3.870 mA
+  against 2.701 / 1.759 / 3.865. The core's LEF was written again: its IF
+  pins end where the IF load's first via2 now sits on the track, 1 um into
+  the cell (`signoff run signoff/lacmix_ifload.toml`, `signoff run
+  signoff/lacmix_core.toml`).
