@@ -183,7 +183,7 @@ Each item of the design review (DR: the review of the plan; R2: its second revie
      - major
      - the core assembled with the transconductor over the quad, its drains facing Cc (DP and DN 7 um on TopMetal1), the LO from the far edge; the route estimates removed from spice/lacmix.spice and every row simulated on the core's extraction
      - lacmix.coupling on the core's extraction (capacitance from DP, DN, SBP and SBN to the LO and IF nets; design notes, section 13); project row if_offset_mean on the assembled core
-     - closed: no capacitor between DP or DN and either LO net; PENDING_OFFSET
+     - closed: no capacitor between DP or DN and either LO net (``make coupling``, layout of c98e015); offset mean -0.0032 mV, sigma 0.280 mV over 40 seeds at ss_cold (``bash .ci/run``, clean clone of c98e015, assembled core extracted)
    * - R5-1a
      - every corner: VREF from a PMOS replica of the IF amplifier's input at that device's own density moved the tail headroom 100 mV across the corners (the bias current runs 0.71x its tt value at ss_cold and 1.37x at ff, the fixture's tail a fixed 50 uA), more than the 0.1-0.2 V window holds
      - major

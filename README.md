@@ -26,9 +26,10 @@ constant-gm bias with start-up and power-down complete it.
 ```
 
 Leaf cells are xschem schematics in `cells/`; the top level is
-`spice/lacmix.spice` (ports VDD VSS PD RFP RFN LOP LON IFP IFN), with the
-lumped inductors (Q = 10 at 2.45 GHz, outside the drawn core), a 0 V probe
-in the bias cell's supply and the route loads between the drawn cells. PD high
+`spice/lacmix.spice` (ports VDD VSS PD RFP RFN LOP LON IFP IFN): the drawn
+core lacmix_core (`spice/lacmix_core.spice`, the five cells joined), with the
+lumped inductors (Q = 10 at 2.45 GHz, outside the drawn core) and a 0 V probe
+in the bias cell's supply around it. PD high
 powers the macro down; the LO may keep running then.
 
 The IF common mode follows what the IF amplifier can take. The OTA holds it
@@ -93,60 +94,61 @@ The pictures are written by `$PYTHON_EXE layout/png.py` from the GDS that
 
 ## Results
 
-Every figure below is from one run on the extracted core: lacmix_gm,
-lacmix_quad and lacmix_ota simulated from signoff's extraction of their drawn
-layouts (capacitance only, fingers in parallel joined by `lacmix.merge`), the
-bias and the IF load on their schematics, with the route loads of
-`spice/lacmix.spice`. (signoff's values.csv tags each value `schematic`,
-since two cells are not drawn.) The table is written by
-`python3 -m lacmix.results build/signoff/lacmix/spec/values.csv RUN` from that
-run's values; gain is the worst over f_RF = 2.400, 2.454 and 2.480 GHz at each
-corner. The model rows come from the model bench (model/fit.py), which fits
-model/lacmix.va from block runs at each corner and runs the transistors' own
-conversion gain beside the model's: model_agreement is |G_model - G_transistors|
-at 2.454 GHz; iip3 and noise_figure are the model's (the noise figure an
-estimate from .noise on the blocks with the LO static, one switch pair on).
-In that run both stretch rows are met: the noise figure estimate is 13.97 dB
-at worst (ss_hot, against 14 dB) and the IIP3 0.67 dBm at worst (ss_hot).
+Every figure below is from one run on the assembled core: the macro's rows
+simulate lacmix_core from signoff's extraction of its layout (capacitance
+only, through `lacmix.merge`), with the inductors and the bias probe of
+`spice/lacmix.spice` around it; the block rows bias_startup, bias_wake and
+bias_ramp simulate the bias cell alone from its own extraction. The table is
+written by `python3 -m lacmix.results build/signoff/lacmix/spec/values.csv RUN`
+from that run's values; gain is the worst over f_RF = 2.400, 2.454 and
+2.480 GHz at each corner. The model rows come from the model bench
+(model/fit.py), which fits model/lacmix.va from block runs at each corner
+(each cell on its own extraction) and runs the transistors' own conversion
+gain on the assembled core beside the model's: model_agreement is
+|G_model - G_transistors| at 2.454 GHz; iip3 and noise_figure are the
+model's (the noise figure an estimate from .noise on the blocks with the LO
+static, one switch pair on). In that run both stretch rows are met: the noise
+figure estimate is 13.93 dB at worst (ss_hot, against 14 dB) and the IIP3
+0.67 dBm at worst (ss_hot).
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit d0b3eb5 (its
-`make test` runs the known-answer tests, each drawn cell's configuration, each
-SIGNOFF PASS, then `signoff run signoff/lacmix.toml`), 2026-12-24, verdict
-SIGNOFF PASS, 28 of 28 rows; 1456 s on 8 cores, 166.2 core-minutes; netlist:
-extracted core (drawn cells), schematic bias and IF load.
+Run: `bash .ci/run` with an empty HOME on a clean clone of commit c98e015 (its
+`make test` runs the known-answer tests, each drawn cell's and the core's
+configuration, each SIGNOFF PASS, then `signoff run signoff/lacmix.toml`),
+2026-12-24, verdict SIGNOFF PASS, 28 of 28 rows; 1633 s on 8 cores,
+178.4 core-minutes; netlist: assembled core extracted.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| conversion_gain | >= 6 dB | 9.739 | 8.042 | 10.23 | 10.55 | 8.119 |
-| compression | <= 1 dB | 0.09386 | 0.172 | 0.2893 | 0.06729 | 0.04596 |
-| rf_match | <= -8 dB | -23.52 | -14.82 | -14.03 | -15.08 | -13.81 |
-| if_offset | sigma <= 8 mV over 40 seeds |  | 0.3587 |  |  |  |
-| wake_up | <= 1.5 us | 0.1604 | 0.2795 | 0.2208 | 0.1386 | 0.1441 |
-| cm_phase_margin | >= 55 deg | 74.77 | 88.67 | 82.67 | 61.88 | 69.16 |
-| active_power | <= 4.4 mW | 2.749 |  |  |  |  |
-| powerdown_current | <= 2 uA |  |  |  | 0.8655 |  |
-| model_agreement | <= 0.5 dB | 6.655e-05 | 0.03432 | 0.02468 | 0.02624 | 0.007819 |
-| iip3 | >= 0 dBm (stretch) | 2.114 | 1.48 | 0.6679 | 4.013 | 6.202 |
-| noise_figure | <= 14 dB (stretch) | 12.87 | 13.09 | 13.97 | 12.92 | 12.37 |
-| bias_startup (project's own) | >= 10 uA | 257 | 195.3 | 194.8 | 334.4 | 350.7 |
-| bias_wake (project's own) | <= 0.3 us | 0.0845 | 0.1295 | 0.1165 | 0.103 | 0.0655 |
-| bias_ramp (project's own) | >= 10 uA | 258.6 | 196.8 | 195.9 | 335.9 | 352.5 |
-| pd_lo_current (project's own) | <= 20 uA |  |  |  | 1.626 |  |
+| conversion_gain | >= 6 dB | 9.65 | 7.918 | 10.1 | 10.5 | 8.067 |
+| compression | <= 1 dB | 0.09399 | 0.1702 | 0.2837 | 0.06802 | 0.04666 |
+| rf_match | <= -8 dB | -22.78 | -14.59 | -13.84 | -15.21 | -13.92 |
+| if_offset | sigma <= 8 mV over 40 seeds |  | 0.2796 |  |  |  |
+| wake_up | <= 1.5 us | 0.1616 | 0.2843 | 0.2224 | 0.1361 | 0.1402 |
+| cm_phase_margin | >= 55 deg | 75.09 | 88.96 | 82.88 | 62.28 | 69.63 |
+| active_power | <= 4.4 mW | 2.729 |  |  |  |  |
+| powerdown_current | <= 2 uA |  |  |  | 0.8648 |  |
+| model_agreement | <= 0.5 dB | 0.001628 | 0.03086 | 0.02169 | 0.02724 | 0.00866 |
+| iip3 | >= 0 dBm (stretch) | 2.145 | 1.407 | 0.6659 | 3.969 | 6.122 |
+| noise_figure | <= 14 dB (stretch) | 12.87 | 13.08 | 13.93 | 12.93 | 12.38 |
+| bias_startup (project's own) | >= 10 uA | 253.6 | 192.9 | 192.6 | 329.3 | 345.1 |
+| bias_wake (project's own) | <= 0.3 us | 0.12 | 0.1755 | 0.1175 | 0.0815 | 0.09 |
+| bias_ramp (project's own) | >= 10 uA | 255.1 | 194.4 | 193.7 | 330.8 | 346.9 |
+| pd_lo_current (project's own) | <= 20 uA |  |  |  | 1.622 |  |
 | pd_lo_vmax (project's own) | <= 1.32 V |  |  |  | 1.245 |  |
-| fold_tank (project's own) | >= 2.35 and <= 2.55 GHz | 2.45 | 2.44 | 2.435 | 2.46 | 2.43 |
-| gain_budget (project's own) | >= 7.5 dB | 9.739 | 8.042 | 10.23 | 10.55 | 8.119 |
-| compression_budget (project's own) | <= 0.5 dB | 0.09386 | 0.172 | 0.2893 | 0.06729 | 0.04596 |
-| s11_budget (project's own) | <= -10 dB | -23.52 | -14.82 | -14.03 | -15.08 | -13.81 |
-| if_amp_headroom (project's own) | >= 0.1 V | 0.1615 | 0.1197 | 0.1173 | 0.1983 | 0.1957 |
-| if_amp_headroom_large (project's own) | >= 0.1 V | 0.1494 | 0.1045 | 0.1012 | 0.1909 | 0.1909 |
-| if_amp_headroom_max (project's own) | <= 0.2 V | 0.1615 | 0.1197 | 0.1184 | 0.1983 | 0.1957 |
-| linearity_budget (project's own) | <= 0.25 dB | 0.09386 |  |  | 0.06729 | 0.04596 |
-| linearity_ss_cold (project's own) | <= 0.176 dB |  | 0.172 |  |  |  |
-| linearity_ss_hot (project's own) | <= 0.36 dB |  |  | 0.2893 |  |  |
-| cm_ugf (project's own) | >= 3 and <= 15 MHz | 6.686 | 3.314 | 3.282 | 10.76 | 11.68 |
-| cm_pm_budget (project's own) | >= 60 deg | 74.77 | 88.67 | 82.67 | 61.88 | 69.16 |
-| ota_pair_vsd (project's own) | >= 0.15 V | 0.3264 | 0.2285 | 0.2423 | 0.4298 | 0.4195 |
-| if_offset_mean (project's own) | mean >= -1 and <= 1 mV over 40 seeds |  | 0.02692 |  |  |  |
+| fold_tank (project's own) | >= 2.35 and <= 2.55 GHz | 2.445 | 2.43 | 2.425 | 2.45 | 2.425 |
+| gain_budget (project's own) | >= 7.5 dB | 9.65 | 7.918 | 10.1 | 10.5 | 8.067 |
+| compression_budget (project's own) | <= 0.5 dB | 0.09399 | 0.1702 | 0.2837 | 0.06802 | 0.04666 |
+| s11_budget (project's own) | <= -10 dB | -22.78 | -14.59 | -13.84 | -15.21 | -13.92 |
+| if_amp_headroom (project's own) | >= 0.1 V | 0.1619 | 0.1197 | 0.1174 | 0.1993 | 0.1965 |
+| if_amp_headroom_large (project's own) | >= 0.1 V | 0.1498 | 0.1046 | 0.1013 | 0.1918 | 0.1916 |
+| if_amp_headroom_max (project's own) | <= 0.2 V | 0.1619 | 0.1198 | 0.1185 | 0.1993 | 0.1965 |
+| linearity_budget (project's own) | <= 0.25 dB | 0.09399 |  |  | 0.06802 | 0.04666 |
+| linearity_ss_cold (project's own) | <= 0.176 dB |  | 0.1702 |  |  |  |
+| linearity_ss_hot (project's own) | <= 0.36 dB |  |  | 0.2837 |  |  |
+| cm_ugf (project's own) | >= 3 and <= 15 MHz | 6.603 | 3.273 | 3.249 | 10.62 | 11.49 |
+| cm_pm_budget (project's own) | >= 60 deg | 75.09 | 88.96 | 82.88 | 62.28 | 69.63 |
+| ota_pair_vsd (project's own) | >= 0.15 V | 0.3262 | 0.2285 | 0.2423 | 0.4292 | 0.419 |
+| if_offset_mean (project's own) | mean >= -1 and <= 1 mV over 40 seeds |  | -0.003218 |  |  |  |
 
 Model against transistors beyond the rows, at tt: the model bench reads an
 IIP3 of 2.11 dBm and the transistors' two-tone 2.48 dBm (two tones at
@@ -159,26 +161,30 @@ IF common mode was lowered it erred low by 2.3 dB, which stands in
 this circuit (`make datasheet` in a clean clone of a8322d8).
 
 Side figures of the same run: IF common mode with the LO running 0.151 V
-(ss_cold) to 0.388 V (ff_hot), VG 0.555-0.752 V (static 0.345-0.593 V), the
-common-mode loop crossing at 3.28-11.68 MHz; supply current with PD asserted
-and the LO running 1.63 uA at ff_hot; the largest voltage across two
+(ss_cold) to 0.387 V (ff_hot), VG 0.555-0.752 V (static 0.344-0.593 V), the
+common-mode loop crossing at 3.25-11.49 MHz; supply current with PD asserted
+and the LO running 1.62 uA at ff_hot; the largest voltage across two
 terminals of any sg13_lv device in power-down with the LO running 1.245 V.
-Five planted faults are caught: the
-missing start-up by bias_wake and the LFB value typed 36 nH by fold_tank (this
-configuration), the reversed common-mode feedback by ota_gm and the missing VG
-pull-up by ota_pd_pullup (signoff/lacmix_ota.toml), and one switch's gate
-drawn on the wrong LO line by lvs (signoff/lacmix_quad.toml).
+Five planted faults are caught: the missing start-up by bias_wake (planted in
+the bias cell's schematic and drawing alike) and the LFB value typed 36 nH by
+fold_tank (this configuration), the reversed common-mode feedback by ota_gm
+and the missing VG pull-up by ota_pd_pullup (signoff/lacmix_ota.toml), and
+one switch's gate drawn on the wrong LO line by lvs (signoff/lacmix_quad.toml).
 
-The drawn cells' own configurations in the same run (tt, ss_cold, ff_hot; each
-SIGNOFF PASS with drc, lvs and pex clean):
+The cells' and the core's own configurations in the same run (tt, ss_cold,
+ff_hot; each SIGNOFF PASS with drc, lvs and pex clean, the core's lef and
+rebuilt too):
 
 | Cell | Area | Wiring | Row | Worst value | Limit |
 |---|---|---|---|---|---|
+| lacmix_core | 98711 um2 | 2108 fF | core_supply_current | 3.87 mA (ff_hot) | 1.3 to 4.0 mA |
 | lacmix_gm | 8882 um2 | 247 fF | gm_current | 0.730 mA (ss_cold) | 0.5 to 1.3 mA |
 | lacmix_gm | | | gm_current_spread | 5.5 % sigma/mean, 20 seeds (ss_cold) | <= 6 % |
 | lacmix_quad | 11232 um2 | 502 fF | quad_switch_current | 304.8 uA (ss_cold) | 270 to 370 uA |
-| lacmix_ota | 11058 um2 | 170 fF | ota_gm | 574 uS (ff_hot) | 500 to 1000 uS |
+| lacmix_ifload | 6939 um2 | 349 fF | ifload_pole | 25.81 MHz (ss_cold) | 18 to 45 MHz |
+| lacmix_ota | 11188 um2 | 189 fF | ota_gm | 649 uS (ff_hot) | 500 to 1000 uS |
 | lacmix_ota | | | ota_pd_pullup | 182 uA (ss_cold) | >= 50 uA |
+| lacmix_bias | 6502 um2 | 621 fF | bias_igm | 109.8 uA (ss_cold) | 100 to 250 uA |
 
 ## Use
 
@@ -188,10 +194,12 @@ requirements.txt` done), from a clean clone:
     make typ         # whole mixer on transistors, RF 2.454 GHz, LO 2.450 GHz, typical
     make corners     # every row's bench at every corner of its row
     make mc          # the offset's 40 fixed-seed mismatch samples at 0.9 V, slow, -20 C
-    make layout      # Magic draws the core; each drawn cell's DRC, LVS, extraction and row
+    make layout      # Magic draws the cells and the core; each one's DRC, LVS, extraction and row, the core's LEF
+    make lef         # copies the core's LEF just written to lef/lacmix_core.lef
+    make coupling    # the core's couplings from DP, DN, SBP, SBN to the LO and IF nets, and its area
     make model       # fits the Verilog-A model from block runs at every corner, against the transistors
     make datasheet   # doc/datasheet.md and its plots, each tagged model, schematic or extracted
-    make test        # known-answer tests, each drawn cell's configuration, then the sign-off run
+    make test        # known-answer tests, each cell's and the core's configuration, then the sign-off run
     make crossings   # the blocks' short benches and one gain run at the ten crossings of the corners (outside CI)
 
 `make model` compiles model/lacmix.va with OpenVAF (for the generic x86-64
@@ -236,11 +244,11 @@ figure and reason, and each part of the specification not built yet.
 | Folder | What |
 |---|---|
 | `cells/` | the five leaf cells (xschem) |
-| `spice/` | the top level (inductor values, route loads) and the lumped inductor |
-| `layout/` | the Magic script of the drawn core, one file a cell, and the pictures' generator |
+| `spice/` | the top level (inductor values, the bias probe), the core's subcircuit and the lumped inductor |
+| `layout/` | the Magic script of the core and its assembly, one file a cell, and the pictures' generator; `lef/` the core's LEF (generated) |
 | `benches/` | one ngspice deck per row, the fixtures; `benches/blocks/` the block benches |
 | `model/` | the Verilog-A model (`lacmix.va`) and the model bench (`fit.py`) |
-| `lacmix/` | measurements (`measure.py`), the benches' post scripts (`post.py`), the two-tone and P1dB (`twotone.py`), the model fit's arithmetic (`modelfit.py`), the datasheet's generator (`datasheet.py`), the README's table (`results.py`) and the extraction's finger joining (`merge.py`) |
+| `lacmix/` | measurements (`measure.py`), the benches' post scripts (`post.py`), the two-tone and P1dB (`twotone.py`), the model fit's arithmetic (`modelfit.py`), the datasheet's generator (`datasheet.py`), the README's table (`results.py`), the extraction's finger joining (`merge.py`), the loop bench's cut (`breakloop.py`) and the core's couplings (`coupling.py`) |
 | `tests/` | known-answer tests; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | the configuration, each drawn cell's configuration and the corners they include (`include/`), the specification's limits (locked copy) and the pending list |
 | `crossings/` | the crossings' configuration (`make crossings`, outside CI) |

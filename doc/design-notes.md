@@ -770,7 +770,7 @@ VDD strap at their right ends.
 
 The capacitances below are from the core's extraction
 (`make coupling`, which runs `python3 -m lacmix.coupling` on build/extracted/lacmix_core.spice,
-layout of the commit that adds this section, before lacmix.merge). C_dd is
+layout of c98e015, before lacmix.merge). C_dd is
 C(P, Ap) - C(P, An) - C(N, Ap) + C(N, An) and C_cd the same sum with the
 aggressor's two signs equal: what a differential and a common-mode aggressor
 put on the victim pair differentially.
@@ -793,7 +793,7 @@ between the pairs); that is the quad's own drawing, unchanged.
 The routes' share of each net (the core's extraction less the cells' own,
 capacitors only) against the estimates they replace in spice/lacmix.spice:
 DP 14.5 fF (15), SBP 11.1 (5), SP 12.9 (4), GP 4.5 (4), LOP 9.2 (4),
-IFP 5.1 (7.5), VG 13.1 (11), IGM 17.9 (15), PDX 18.8 (15), PDB 13.3 (15),
+IFP 4.4 (7.5), VG 13.6 (11), IGM 17.9 (15), PDX 18.8 (15), PDB 13.5 (15),
 IOTA 8.0 (7.5), VREF 8.7 (7.5), CMS 3.7 (7.5). The fold tank peaks at
 2.445 GHz at tt on the assembled core (`signoff sim signoff/lacmix.toml
 fold_tank --corner tt`).
@@ -827,7 +827,8 @@ fold_tank --corner tt`).
   exact: every device with all its terminals on one net (20 MOS dummies tied
   whole to a rail and 6 resistor dummies on VSS; no voltage across them, so
   no current, charge or noise), and the IF load was drawn again with fewer,
-  longer resistor bars. RESULT_BARS
+  longer resistor bars (below). The sign-off of c98e015 with both sums
+  178.4 core-minutes for all of `make test` (`bash .ci/run`, clean clone).
 
 - **The drawn resistors' heads moved VREF 3.6 mV.** The kit's rsil model
   adds a contact head at each bar end, so a resistor drawn as several bars in
@@ -837,12 +838,13 @@ fold_tank --corner tt`).
   ff_hot read 0.2018 V, over its 0.2 V ceiling (`gain`, ff_hot, all three
   f_RF), and the gain drop at ss_cold 0.1762 dB, over its 0.176 dB
   (`compression`, ss_cold). Fix: RM2 4.5 um shorter (366.5 um, the trim
-  bar 29.0 um), in the schematic and the drawing: ff_hot 0.1991 V, ss_hot
-  at -14 dBm 0.1015 V, ss_cold gain drop 0.1703 dB at 3.5 um (`signoff
-  sim`, assembled core). The IF load's resistors were drawn shorter a bar
-  for the same heads (the schematic splits them into the drawn bars, 6 x
-  27.25 um for R_a, 10 x 34.45 um for the sense pair, each chain equal in
-  value to the one bar it replaced at tt).
+  bar 29.0 um), in the schematic and the drawing: headroom 0.1991 V at
+  ff_hot, 0.1015 V at ss_hot at -14 dBm (`signoff sim`, assembled core;
+  at 3.5 um the gain drop at ss_cold read 0.1703 dB). The IF load's
+  resistors were drawn shorter a bar for the same heads: the schematic
+  splits each into the drawn bars, each chain equal in value to the one
+  bar it replaced at tt (first 6 x 27.25 um for R_a and 10 x 34.45 um for
+  the sense pair, then the longer bars below).
 - **The loop-gain bench needs the VG wire cut, and the core holds it.** The
   OTA's output and the switches' gate bias are one net inside the drawn
   core. lacmix.breakloop writes lacmix_core_open from the core's extraction
@@ -874,3 +876,18 @@ fold_tank --corner tt`).
   pins end where the IF load's first via2 now sits on the track, 1 um into
   the cell (`signoff run signoff/lacmix_ifload.toml`, `signoff run
   signoff/lacmix_core.toml`).
+
+The sign-off of the assembled core (`bash .ci/run` with an empty HOME on a
+clean clone of c98e015): every configuration SIGNOFF PASS, `signoff run
+signoff/lacmix.toml` 28 of 28 rows and both planted faults caught, 1633 s on
+8 cores and 178.4 core-minutes. Against the run of d0b3eb5 on the three
+cells' extractions and the route estimates, the figures moved little: the
+worst gain 7.918 dB (ss_cold; 8.042 before), S11 -13.84 dB worst (-13.81),
+compression 0.2837 dB at ss_hot (0.2893), wake-up 0.136-0.284 us
+(0.139-0.280), phase margin 62.3-89.0 deg (61.9-88.7), the IF amplifier's
+headroom 0.1174 V at -40 dBm and 0.1013 V at -14 dBm worst (ss_hot), 0.1993 V
+at most (ff_hot), active power 2.729 mW. The offset over the 40 seeds at
+ss_cold has a sigma of 0.280 mV and a mean of -0.0032 mV: no systematic
+offset from the assembly (the previous run read 0.359 and 0.027 mV on
+another netlist, with the bias and IF load on their schematics and the
+dummies in, so its seeds drew other samples).
