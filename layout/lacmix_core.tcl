@@ -58,6 +58,18 @@ proc pin {name layer x1 y1 x2 y2 order} {
     select clear
 }
 
+# A substrate-tap ring on VSS, 0.5 um wide, 0.1 um inside a W x H outline
+# whose lower left is the origin.
+proc tap_ring {W H} {
+    foreach {x1 y1 x2 y2} [list 0.1 0.1 [expr {$W - 0.1}] 0.6 \
+            0.1 [expr {$H - 0.6}] [expr {$W - 0.1}] [expr {$H - 0.1}] \
+            0.1 0.1 0.6 [expr {$H - 0.1}] \
+            [expr {$W - 0.6}] 0.1 [expr {$W - 0.1}] [expr {$H - 0.1}]] {
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        sg13g2::subconn_draw
+    }
+}
+
 # ============================================================================
 # Core assembly
 # ============================================================================
@@ -176,13 +188,7 @@ proc draw_lacmix_core {} {
     load lacmix_core -silent
 
     # --- substrate ring on VSS at the outline ---
-    foreach {x1 y1 x2 y2} [list 0.1 0.1 [expr {$W - 0.1}] 0.6 \
-            0.1 [expr {$H - 0.6}] [expr {$W - 0.1}] [expr {$H - 0.1}] \
-            0.1 0.1 0.6 [expr {$H - 0.1}] \
-            [expr {$W - 0.6}] 0.1 [expr {$W - 0.1}] [expr {$H - 0.1}]] {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        sg13g2::subconn_draw
-    }
+    tap_ring $W $H
 
     # --- RF: drains onto Cc, then out to the top edge, P side left ---
     # Each net leaves on its own layer; the lowest horizontal takes the

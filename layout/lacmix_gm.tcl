@@ -39,21 +39,6 @@ proc gm_put {parent child x y {orient 0}} {
     getcell $child child 0 0 $orient
 }
 
-# A via stack from metal FROM to metal TO (2..6) over one box, with its metal pads.
-proc gm_stack {from to x1 y1 x2 y2} {
-    set vias {2 via2 3 via3 4 via4 5 via5}
-    for {set m $from} {$m <= $to} {incr m} { wire metal$m $x1 $y1 $x2 $y2 }
-    for {set m $from} {$m < $to} {incr m} {
-        set v [dict get $vias $m]
-        if {$m == 5} {
-            # TopVia1 needs a wider metal surround than the lower vias
-            wire $v [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
-        } else {
-            wire $v [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-        }
-    }
-}
-
 # A ptap strip (substrate contact with its metal1) in a box.
 proc gm_tap {x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -204,14 +189,14 @@ proc draw_lacmix_gm {} {
             return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]}} $sg]
         set P [expr {$sg < 0}] ;# 1 on the P half
         # G1P/G1N: rail end, stack up to TopMetal1, which joins CB's and CX's top plates
-        lassign [{*}$X 28.0 30.0] a b; gm_stack 2 6 $a 1.9 $b 5.1
+        lassign [{*}$X 28.0 30.0] a b; stack 2 6 $a 1.9 $b 5.1
         lassign [{*}$X 28.0 33.0] a b; wire metal6 $a 1.9 $b 5.1
         lassign [{*}$X 28.0 30.0] a b; wire metal6 $a 1.9 $b 11.8
         # SP/SN: rail end, stack up to Metal5, straight up into CX's bottom plate,
         # and down on Metal3 to the pin on the bottom edge
         set srail [dict get $rail SP] ;# SN takes SP's place on the right
         lassign [{*}$X 25.2 27.0] a b
-        gm_stack 2 5 $a [lindex $srail 0] $b [lindex $srail 1]
+        stack 2 5 $a [lindex $srail 0] $b [lindex $srail 1]
         wire metal5 $a [lindex $srail 0] $b 10.8
         wire metal3 $a -10.5 $b [lindex $srail 1]
         # DP/DN: rail end, down on Metal3 to the pin on the bottom edge
@@ -243,7 +228,7 @@ proc draw_lacmix_gm {} {
         # gate end (outer): M2 out of the guard ring, stack to TopMetal1,
         # TopMetal1 down to CB's top plate
         lassign [{*}$X 74.0 76.6] a b; wire metal2 $a [expr {$y - 0.3}] $b [expr {$y + 0.3}]
-        lassign [{*}$X 76.6 78.6] a b; gm_stack 2 6 $a [expr {$y - 1.0}] $b [expr {$y + 1.0}]
+        lassign [{*}$X 76.6 78.6] a b; stack 2 6 $a [expr {$y - 1.0}] $b [expr {$y + 1.0}]
         wire metal6 $a 26.0 $b [expr {$y + 1.0}]
         lassign [{*}$X 67.0 78.6] a b; wire metal6 $a 26.0 $b 27.9
         # IGM end (inner, at the other side): M2 out of the ring, Metal3 up to the IGM line

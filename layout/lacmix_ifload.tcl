@@ -231,13 +231,7 @@ proc draw_lacmix_ifload {} {
     wire via4 [expr {$xm - 0.4}] [expr {$YG + 1.3}] [expr {$xm + 0.4}] [expr {$YG + 2.5}]
 
     # --- substrate ring on VSS ---
-    foreach {x1 y1 x2 y2} [list 0.1 0.1 [expr {$W - 0.1}] 0.6 \
-            0.1 [expr {$H - 0.6}] [expr {$W - 0.1}] [expr {$H - 0.1}] \
-            0.1 0.1 0.6 [expr {$H - 0.1}] \
-            [expr {$W - 0.6}] 0.1 [expr {$W - 0.1}] [expr {$H - 0.1}]] {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        sg13g2::subconn_draw
-    }
+    tap_ring $W $H
 
     # --- ports, in the schematic's order ---
     set i 1

@@ -176,13 +176,7 @@ proc draw_lacmix_quad {} {
 
     # --- substrate ring on VSS ---
     # (contacts 0.5 um wide; the tap diffusion reaches the cell outline)
-    foreach {x1 y1 x2 y2} [list 0.1 0.1 [expr {$W - 0.1}] 0.6 \
-            0.1 [expr {$H - 0.6}] [expr {$W - 0.1}] [expr {$H - 0.1}] \
-            0.1 0.1 0.6 [expr {$H - 0.1}] \
-            [expr {$W - 0.6}] 0.1 [expr {$W - 0.1}] [expr {$H - 0.1}]] {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        sg13g2::subconn_draw
-    }
+    tap_ring $W $H
 
     # --- ports, in the schematic's order (metal painted in this cell) ---
     set i 1
