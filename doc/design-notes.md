@@ -755,9 +755,10 @@ top cell, lacmix_core, and joins them with straight wires (no router). The
 macro's rows are simulated from signoff's extraction of that cell (fingers
 joined, `make extracted`); each cell keeps its own configuration and row.
 
-The floorplan puts the transconductor above the quad, its drains 5 um over
-the coupling capacitors Cc, so DP and DN reach Cc's top plates on TopMetal1
-in 7 um. The LO enters from the bottom edge straight up to the LO
+The floorplan puts the transconductor above the quad, its drain pins 9 um
+over the quad's top edge and straight above the coupling capacitors Cc, so
+DP and DN reach Cc's top plates in about 12 um (metal3 down to a via stack,
+TopMetal1 onto the plate). The LO enters from the bottom edge straight up to the LO
 capacitors, on the side away from DP, DN and the RF pins. The IF load and
 the OTA (mirrored top to bottom, its pins up) sit to the quad's left, with
 the IF pins on the left edge; the bias cell sits to the quad's right, with
