@@ -181,7 +181,7 @@ Each item of the design review (DR: the review of the plan; R2: its second revie
    * - R4-6
      - the floorplan behind the route estimates: lacmix_gm's DP/DN pins on the side away from the quad and the quad's on Cc's top plates, so DP and DN ran at least 140 um, across the Gm's IGM line and over the LO capacitors (about 0.8 fF of LO a side, a systematic IF offset that the sigma cannot see)
      - major
-     - the core assembled with the transconductor over the quad, its drains facing Cc (DP and DN about 12 um, metal3 then TopMetal1), the LO from the far edge; the route estimates removed from spice/lacmix.spice and every row simulated on the core's extraction
+     - the core assembled with the transconductor over the quad, its drains facing Cc (DP and DN about 12 um, metal3 then TopMetal1), the LO from the far edge; the route estimates removed from spice/lacmix.spice and every macro row simulated on the core's extraction (the bias block rows on the bias cell's own)
      - lacmix.coupling on the core's extraction (capacitance from DP, DN, SBP and SBN to the LO and IF nets; design notes, section 13); project row if_offset_mean on the assembled core
      - closed: no capacitor between DP or DN and either LO net (``make coupling``, layout of c98e015); offset mean -0.0032 mV, sigma 0.280 mV over 40 seeds at ss_cold (``bash .ci/run``, clean clone of c98e015, assembled core extracted)
    * - R5-1a
