@@ -352,7 +352,6 @@ proc draw_lacmix_core {} {
     wire metal3 $bx1 $yvb $W [expr {$yvb + 1.0}]
 
     # --- ports, in spice/lacmix_core.spice's order ---
-    lassign [pinbox lacmix_ota VDD] l ox1 oy1 ox2 oy2
     core_pin VDD  metal5 [expr {$xvdd - 4.0}] 0 $xvdd 3.0 1 inout power
     core_pin VDDB metal3 [expr {$W - 2.0}] $yvb $W [expr {$yvb + 1.0}] 2 inout power
     core_pin VSS  metal1 [expr {$Gx - 1.0}] 0.1 [expr {$Gx + 1.0}] 0.6 3 inout ground

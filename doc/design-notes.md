@@ -854,6 +854,10 @@ fold_tank --corner tt`).
   it refuses any other device on VG or a count that differs. Joined again
   the copy is the extraction itself (known-answer test). Only the cmloop
   bench uses it: cm_phase_margin 75.0 deg, 6.58 MHz at tt (`cmloop`, tt).
+- **The first assembly failed DRC on metal5 spacing (M5.f).** The VDD rail
+  under the OTA ran 0.5 um from the OTA's wide capacitor plates, where wide
+  metal5 needs 0.6 um. Fix: the rail 0.5 um lower, 1 um from the plates
+  (`signoff run signoff/lacmix_core.toml`, drc clean).
 - **The OTA's pins were labels inside the cell.** They were brought to its
   outline (CMS, VG, PDB on one edge, VREF and IOTA on the next, VDD on the
   capacitors' metal5) with no change to its rows: ota_gm 709.8 / 755.0 /
