@@ -1,6 +1,11 @@
 # lacmix: the interface. On a fresh machine: `make typ`, then `make test`.
 SHELL := /bin/bash
-PYTHON ?= python3
+# Python from a virtual environment in build/, made from requirements.txt by the
+# system's own Python; its bin folder leads the PATH of every recipe.
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV   := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lacmix_gm lacmix_quad lacmix_ifload lacmix_ota lacmix_bias
@@ -20,8 +25,15 @@ ROWS := gain compression s11 wakeup cmloop power pdcurrent fold_tank bias_startu
 # The Verilog-A model, compiled for the generic x86-64 target (never the host's own CPU).
 OSDI := build/model/lacmix.osdi
 
-.PHONY: all netlist gds extracted typ corners mc test pytest signoff layout model datasheet clean
+.PHONY: all venv netlist gds extracted typ corners mc test pytest signoff layout model datasheet clean
 all: typ
+
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS) build/netlist/$(CORE).spice
 
@@ -40,22 +52,22 @@ build/netlist/%.spice: cells/%.sch
 
 # The whole mixer on transistors at tt, RF 2.454 GHz, LO 2.450 GHz.
 # Two calls: the .ac benches take no f_RF.
-typ: netlist extracted $(OSDI)
+typ: venv netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) gain compression power --corner tt --at frf=2.454e9
 	$(SIGNOFF) sim $(CONFIG) s11 cmloop --corner tt
 
 # Every row's bench at every corner of its row (the offset's mismatch is `make mc`).
-corners: netlist extracted $(OSDI)
+corners: venv netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) $(ROWS) --samples 0
 
 # The offset row: 40 fixed-seed mismatch samples at ss_cold.
-mc: netlist extracted $(OSDI)
+mc: venv netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) offset
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist extracted $(OSDI)
+signoff: venv netlist extracted $(OSDI)
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest layout signoff
@@ -93,16 +105,16 @@ coupling: build/extracted/$(CORE).merged.spice
 # simulation cost and the assembled core).
 extracted: $(EXTRACTED)
 
-build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice lacmix/merge.py
+build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice lacmix/merge.py | venv
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) -m lacmix.merge build/extracted/$*.spice $@
 
 # The core's extraction with the common-mode loop's wire cut, for the loop-gain bench.
-build/extracted/$(CORE)_open.spice: build/extracted/$(CORE).merged.spice lacmix/breakloop.py
+build/extracted/$(CORE)_open.spice: build/extracted/$(CORE).merged.spice lacmix/breakloop.py | venv
 	$(PYTHON) -m lacmix.breakloop $< $@
 
 # The drawn cells, then each one's own configuration: DRC, LVS, extraction and its block row.
-layout: netlist gds
+layout: venv netlist gds
 	@for c in $(DRAWN) $(CORE); do $(SIGNOFF) run signoff/$$c.toml || exit 1; done
 
 $(OSDI): model/lacmix.va
@@ -111,46 +123,68 @@ $(OSDI): model/lacmix.va
 
 # The model bench at every corner: block runs, the fit, the transistors' gain and the model's
 # (model/fit.py). Each corner's parameters land in its run folder (fit.json, lacmix_CORNER.model).
-model: netlist extracted $(OSDI)
+model: venv netlist extracted $(OSDI)
 	$(SIGNOFF) sim $(CONFIG) model
 
-# The datasheet: doc/datasheet.md and doc/ds_*.png, written by lacmix.datasheet from the values
-# the runs wrote. It reads the sign-off run (build/signoff/lacmix, made by `make signoff` or
-# `make test`; run here when it is missing) and these recorded runs at tt, each in its own folder
-# of build/datasheet/: the transistors' power sweep for P1dB (review DR3), more f_RF points over
-# the band, the two-tone and its one-tone numerical floor at the step cap TWOTONE_STEP (at 10 ps the
-# products stand 78.6 dB over that floor; 5 and 2 ps moved IIP3 by 0.11 dB at most), and the
-# model bench at tt with its power and band sweeps (--at sweep=1).
-DS := build/datasheet
-TWOTONE_STEP ?= 10p
-DS_RUNS := $(DS)/psweep.done $(DS)/band.done $(DS)/twotone_$(TWOTONE_STEP).done $(DS)/floor_$(TWOTONE_STEP).done $(DS)/model.done
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# lacmix.datasheet writes doc/datasheet.md and doc/ds_*.png from the sign-off run
+# (build/signoff/lacmix, run here when missing) and the characterisation runs below,
+# each in its own folder of build/datasheet. The two-tone step cap stays at 10 ps:
+# the products stand about 79 dB over the one-tone floor there.
+DS           := build/datasheet
+DS_CONFIG    := datasheet/lacmix_datasheet.toml
+ALL_CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_cold
+SUPPLY_TEMP  := tt_0v9,tt_1v1,tt_cold,tt_hot
+PSWEEP_DBM   := -30,-10,-6,-3,0,3
+TWOTONE_DBM  := -35,-30,-25
+# Lowest IIP3 in the sign-off's iip3 row
+IIP3_WORST   := ss_hot
+TWOTONE_STEP := 10p
+ds_sim = $(SIGNOFF) sim $(1) $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS))
+DS_RUNS := $(DS)/psweep.done $(DS)/band.done $(DS)/supply_temp.done \
+	$(DS)/twotone_tt.done $(DS)/twotone_$(IIP3_WORST).done $(DS)/iip2.done $(DS)/model.done
 
-datasheet: $(DS_RUNS) | build/signoff/lacmix/report.json
-	$(PYTHON) -m lacmix.datasheet --signoff build/signoff/lacmix --datasheet $(DS) --out doc
+datasheet: $(DS_RUNS) | build/signoff/lacmix/report.json build/signoff/$(CORE)/report.json
+	$(PYTHON) -m lacmix.datasheet --signoff build/signoff/lacmix --core build/signoff/$(CORE) --datasheet $(DS) --out doc
 
-build/signoff/lacmix/report.json: | netlist extracted $(OSDI)
+build/signoff/lacmix/report.json: | venv netlist extracted $(OSDI)
 	$(SIGNOFF) run $(CONFIG)
 
+build/signoff/$(CORE)/report.json: | venv netlist gds
+	$(SIGNOFF) run signoff/$(CORE).toml
+
+# P1dB at every corner
 $(DS)/psweep.done: | netlist extracted $(OSDI)
-	$(SIGNOFF) sim $(CONFIG) gain --corner tt --at frf=2.454e9 --at prf=-40,-30,-20,-14,-10,-8,-6,-4,-2,0 --out $(DS)/psweep
-	$(PYTHON) -m lacmix.twotone --p1db $(DS)/psweep
+	$(call ds_sim,$(CONFIG) gain) --corner $(ALL_CORNERS) --at frf=2.454e9 --at prf=$(PSWEEP_DBM) --out $(DS)/psweep
+	$(PYTHON) -m lacmix.twotone --p1db $(DS)/psweep | tee $(DS)/psweep/p1db.txt
 	@touch $@
 
 $(DS)/band.done: | netlist extracted $(OSDI)
-	$(SIGNOFF) sim $(CONFIG) gain --corner tt --at frf=2.42e9,2.44e9,2.46e9 --out $(DS)/band
+	$(call ds_sim,$(CONFIG) gain) --corner tt --at frf=2.42e9,2.44e9,2.46e9 --out $(DS)/band
 	@touch $@
 
+# Gain against supply and temperature, typical process
+$(DS)/supply_temp.done: | netlist extracted $(OSDI)
+	$(call ds_sim,$(DS_CONFIG) gain) --corner $(SUPPLY_TEMP) --at frf=2.454e9 --out $(DS)/supply_temp
+	@touch $@
+
+# IIP3 at three tone levels, then the one-tone floor at the middle level
 $(DS)/twotone_%.done: | netlist extracted $(OSDI)
-	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at tmax=$* --out $(DS)/twotone_$*
+	$(call ds_sim,$(CONFIG) twotone) --corner $* --at tmax=$(TWOTONE_STEP) --at prf=$(TWOTONE_DBM) --out $(DS)/twotone_$*
+	$(call ds_sim,$(CONFIG) twotone) --corner $* --at tmax=$(TWOTONE_STEP) --at prf=-30 --at tone2=0 --out $(DS)/floor_$*
+	$(PYTHON) -m lacmix.twotone $(DS)/twotone_$*/spec/twotone/$*_prf_-30.0_tmax_$(TWOTONE_STEP) \
+		$(DS)/floor_$*/spec/twotone/$*_prf_-30.0_tmax_$(TWOTONE_STEP)_tone2_0.0 | tee $(DS)/floor_$*/margin.txt
 	@touch $@
 
-$(DS)/floor_%.done: $(DS)/twotone_%.done | netlist extracted $(OSDI)
-	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at tmax=$* --at tone2=0 --out $(DS)/floor_$*
-	$(PYTHON) -m lacmix.twotone $(DS)/twotone_$*/spec/twotone/tt_tmax_$* $(DS)/floor_$*/spec/twotone/tt_tmax_$*_tone2_0.0
+# IIP2 from the 1 MHz beat, over the mismatch seeds of the datasheet's iip2 row
+$(DS)/iip2.done: | netlist extracted $(OSDI)
+	$(call ds_sim,$(DS_CONFIG) twotone) --corner tt --at tmax=$(TWOTONE_STEP) --out $(DS)/iip2
 	@touch $@
 
 $(DS)/model.done: | netlist extracted $(OSDI)
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --at sweep=1 --out $(DS)/model
+	$(call ds_sim,$(CONFIG) model) --corner tt --at sweep=1 --out $(DS)/model
 	@touch $@
 
 # The corners' crossings (crossings/lacmix_crossings.toml), run once outside CI: the blocks' short

@@ -1,23 +1,17 @@
-"""The datasheet: tables and plots from the runs that `make datasheet` reads. It runs no simulation.
+# ----------------------------------------------------------------------------
+# datasheet.py   the datasheet from recorded sign-off and datasheet runs
+# ----------------------------------------------------------------------------
+"""Writes doc/datasheet.md and doc/ds_*.png from runs already made; it runs no simulation.
 
-    python3 -m lacmix.datasheet [--signoff DIR] [--datasheet DIR] [--out DIR] [--partial]
+    python3 -m lacmix.datasheet [--signoff DIR] [--core DIR] [--datasheet DIR] [--out DIR] [--partial]
 
-Defaults: build/signoff/lacmix (a `signoff run signoff/lacmix.toml`), build/datasheet
-(the datasheet runs, each a `signoff sim ... --out` folder) and doc. It writes
-OUT/datasheet.md and OUT/ds_*.png. Every figure is read from a file that a run
-wrote; none is computed where the run gave none. Each value and plot is tagged
-from the cells.spice of the run that made it: "extracted" where every drawn cell
-in the run is signoff's extraction of its layout, "schematic" where a drawn cell
-of the run is its schematic or the run holds no drawn cell (the bias cell's own
-benches), "model" for the Verilog-A model.
-
-A missing or unreadable input makes it exit 1, naming the file, and write
-nothing. With --partial it writes what it can, says INCOMPLETE in the first line
-and in place of each missing part, and still exits 1.
+A missing or unreadable input makes it exit 1 naming the file, and nothing is written.
+With --partial it writes what it can, marked INCOMPLETE, and still exits 1.
 """
 
 import argparse
 import csv
+import io
 import json
 import math
 import os
@@ -34,16 +28,27 @@ from .measure import MeasureError
 ROOT = Path(__file__).parent.parent
 LIMITS = ROOT / "signoff" / "lacmix.limits.toml"
 PROJECT = ROOT / "signoff" / "lacmix.toml"
-LAYOUT_PICTURES = ("layout_lacmix_gm.png", "layout_lacmix_quad.png", "layout_lacmix_ota.png")
+DATASHEET_CONFIG = ROOT / "datasheet" / "lacmix_datasheet.toml"
+LEF = ROOT / "lef" / "lacmix_core.lef"
+CORE_PICTURE = ROOT / "doc" / "layout_lacmix_core.png"
+
 DPI = 100
 PNG_LIMIT = 150_000
+FRF_TYP = 2.454e9
+MODEL_WAKE = "wake_us"
+WAKE_AGREEMENT = 0.20
+
+SIGNOFF_RUN = "`signoff run signoff/lacmix.toml`"
+CORE_RUN = "`signoff run signoff/lacmix_core.toml`"
 
 
 class Missing(Exception):
-    """An input the datasheet needs is absent or cannot be read; the message names the file."""
+    """An input the datasheet needs is absent or unreadable; the message names the file."""
 
 
-# Reading what the runs wrote.
+# ----------------------------------------------------------------------------
+# Reading runs
+# ----------------------------------------------------------------------------
 
 def need_file(path):
     path = Path(path)
@@ -52,7 +57,8 @@ def need_file(path):
     return path
 
 
-read_log = post.post_log
+def read_log(path):
+    return post.post_log(need_file(path))
 
 
 def log_value(values, name, path):
@@ -61,17 +67,13 @@ def log_value(values, name, path):
     return values[name]
 
 
-deck_params, spice_number = post.deck_params, post.spice_number
-
-
 def drawn_cells():
-    """The drawn cells: the [[cell]] entries of the project's configuration that have an extraction."""
     cells = tomllib.loads(PROJECT.read_text()).get("cell", [])
     return {cell["name"] for cell in cells if cell.get("extracted")}
 
 
 def run_netlist(folder):
-    """(tag, words) of one run from its cells.spice: which cells it held and which were extracted."""
+    """(tag, words) of one run, read from its cells.spice."""
     path = need_file(Path(folder) / "cells.spice")
     text = path.read_text(errors="replace")
     present = {name.lower() for name in re.findall(r"(?mi)^\s*\.subckt\s+(\S+)", text)}
@@ -79,7 +81,8 @@ def run_netlist(folder):
     if not present:
         raise Missing(f"{path}: no .subckt, so no cell to tag")
     if extracted - present:
-        raise Missing(f"{path}: the header names {', '.join(sorted(extracted - present))} as extracted but holds no such subcircuit")
+        raise Missing(f"{path}: the header names {', '.join(sorted(extracted - present))} as extracted "
+                      "but holds no such subcircuit")
     drawn = drawn_cells() & present
     others = sorted(present - drawn)
     if drawn and drawn <= extracted:
@@ -96,12 +99,13 @@ def one_tag(folders):
     if not tags:
         raise Missing("no run folder to tag")
     if len(tags) > 1:
-        raise Missing(f"the runs {', '.join(str(f) for f in folders)} hold different netlists ({'; '.join(sorted(t[1] for t in tags))})")
+        raise Missing(f"the runs {', '.join(str(f) for f in folders)} hold different netlists "
+                      f"({'; '.join(sorted(t[1] for t in tags))})")
     return tags.pop()
 
 
 def read_csv(path, columns):
-    """{column: array} of a CSV with a header row holding at least these columns; '#' lines are comments."""
+    """{column: array} of a CSV with a header row; '#' lines are comments."""
     path = need_file(path)
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
@@ -139,25 +143,6 @@ def fit_figure(fit, name, path):
     return float(value)
 
 
-def only_folder(pattern_parent, pattern, what):
-    found = sorted(p for p in Path(pattern_parent).glob(pattern) if p.is_dir())
-    if not found:
-        raise Missing(f"{Path(pattern_parent) / pattern}: no such folder ({what})")
-    if len(found) > 1:
-        raise Missing(f"{Path(pattern_parent) / pattern}: {len(found)} folders ({what}), expected one: {', '.join(p.name for p in found)}")
-    return found[0]
-
-
-# The specification's table.
-
-def spec_rows():
-    """The specification's rows, then the project's own, each with its source."""
-    spec = tomllib.loads(LIMITS.read_text())
-    own = tomllib.loads(PROJECT.read_text()).get("spec", [])
-    corners = [corner["name"] for corner in spec["corner"]]
-    return corners, [dict(row, source="specification") for row in spec["spec"]] + [dict(row, source="project") for row in own]
-
-
 def read_values(path):
     """{(row, corner): [(conditions, value, unit, where)]} from a signoff values.csv."""
     path = need_file(path)
@@ -178,168 +163,147 @@ def read_values(path):
     return found
 
 
-def margin(row, value):
-    """Signed margin in the row's unit, positive where the row is met."""
-    sides = []
-    if "min" in row:
-        sides.append(value - row["min"])
-    if "max" in row:
-        sides.append(row["max"] - value)
-    return min(sides)
+def spec_rows():
+    """The corners, and the specification's rows then the project's, each with its source."""
+    spec = tomllib.loads(LIMITS.read_text())
+    own = tomllib.loads(PROJECT.read_text()).get("spec", [])
+    return spec["corner"], ([dict(row, source="specification") for row in spec["spec"]] +
+                            [dict(row, source="project") for row in own])
 
 
-def limit_text(row):
-    parts = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
-    text = " and ".join(p for p in parts if p) + f" {row.get('unit', '')}"
-    if row.get("samples"):
-        text = f"{row.get('statistic', 'each')} {text.strip()}, {row['samples']} seeds"
-    return text.strip()
+def datasheet_corners():
+    return {corner["name"]: corner for corner in tomllib.loads(DATASHEET_CONFIG.read_text()).get("corner", [])}
 
 
-def run_folder(signoff, bench, corner, conditions):
-    """The run folder of one value, spec/BENCH/CORNER[_NAME_V], in a list (as the samples of a mismatch row)."""
-    base = Path(signoff) / "spec" / bench
-    name = corner + "".join("_" + c.replace("=", "_") for c in conditions)
-    return [base / name]
+def folders_under(base, pattern, what):
+    found = sorted(p for p in Path(base).glob(pattern) if p.is_dir())
+    if not found:
+        raise Missing(f"{Path(base) / pattern}: no run folder ({what})")
+    return found
 
+
+def only_folder(base, pattern, what):
+    found = folders_under(base, pattern, what)
+    if len(found) > 1:
+        raise Missing(f"{Path(base) / pattern}: {len(found)} folders ({what}), expected one")
+    return found[0]
+
+
+def corner_of(folder):
+    """The corner that names a run folder (CORNER, CORNER_frf_..., CORNER_prf_..., CORNER_sample_N...)."""
+    name = Path(folder).name
+    cuts = [name.find(key) for key in ("_frf_", "_prf_", "_sample_", "_tmax_", "_sweep_") if key in name]
+    return name[:min(cuts)] if cuts else name
+
+
+# ----------------------------------------------------------------------------
+# The LEF abstract
+# ----------------------------------------------------------------------------
+
+def read_lef(path=LEF):
+    """(width, height, {pin: (direction, use, layer, side, rect)}) of the core's LEF."""
+    text = need_file(path).read_text()
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)
+    if not size:
+        raise Missing(f"{path}: no SIZE")
+    width, height = float(size.group(1)), float(size.group(2))
+    pins = {}
+    for name, body in re.findall(r"(?ms)^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text):
+        direction = re.search(r"DIRECTION\s+(\w+)", body)
+        use = re.search(r"USE\s+(\w+)", body)
+        layer = re.search(r"LAYER\s+(\w+)", body)
+        rect = re.search(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", body)
+        if not (direction and layer and rect):
+            raise Missing(f"{path}: pin {name} has no DIRECTION, LAYER or RECT")
+        box = tuple(float(v) for v in rect.groups())
+        pins[name] = (direction.group(1), use.group(1) if use else "SIGNAL", layer.group(1), side(box, width, height), box)
+    if not pins:
+        raise Missing(f"{path}: no PIN")
+    return width, height, pins
+
+
+def side(box, width, height):
+    """The edge a pin's shape touches, or 'ring' where it runs along the bottom inside the edge."""
+    x0, y0, x1, y1 = box
+    edges = [("bottom", y0 <= 0.0), ("top", y1 >= height), ("left", x0 <= 0.0), ("right", x1 >= width)]
+    touched = [name for name, hit in edges if hit]
+    if touched:
+        return touched[0]
+    return "inside"
+
+
+PIN_USE = {
+    "VDD":  ("supply, 0.9-1.1 V",                    "supply; fold inductors LFA and LFB return here"),
+    "VDDB": ("supply, 0.9-1.1 V",                    "VDD (the bias cell's own supply pin)"),
+    "VSS":  ("ground",                               "ground; degeneration inductors LS return here"),
+    "PD":   ("CMOS, VDD-referred",                   "power-down, asserted high"),
+    "GP":   ("RF, DC gate bias set on the core",     "gate inductor LG from RFP"),
+    "GN":   ("RF, DC gate bias set on the core",     "gate inductor LG from RFN"),
+    "SP":   ("RF, DC at VSS through LS",             "degeneration inductor LS to VSS"),
+    "SN":   ("RF, DC at VSS through LS",             "degeneration inductor LS to VSS"),
+    "DP":   ("RF, DC at VDD through LFA",            "fold inductor LFA to VDD"),
+    "DN":   ("RF, DC at VDD through LFA",            "fold inductor LFA to VDD"),
+    "SBP":  ("RF, DC under VDD by LFB's loss",       "fold inductor LFB to VDD"),
+    "SBN":  ("RF, DC under VDD by LFB's loss",       "fold inductor LFB to VDD"),
+    "LOP":  ("LO, 0 dBm from 100 ohm differential",  "LO source, ac-coupled on the core"),
+    "LON":  ("LO, 0 dBm from 100 ohm differential",  "LO source, ac-coupled on the core"),
+    "IFP":  ("IF, common mode 0.15-0.39 V",          "IF amplifier input"),
+    "IFN":  ("IF, common mode 0.15-0.39 V",          "IF amplifier input"),
+}
+
+
+# ----------------------------------------------------------------------------
+# Context
+# ----------------------------------------------------------------------------
 
 class Context:
-    def __init__(self, signoff, datasheet, out, partial=False):
-        self.signoff, self.datasheet, self.out, self.partial = Path(signoff), Path(datasheet), Path(out), partial
+    def __init__(self, signoff, core, datasheet, out, partial=False):
+        self.signoff, self.core = Path(signoff), Path(core)
+        self.datasheet, self.out, self.partial = Path(datasheet), Path(out), partial
         self.missing = []
-        self.corners, self.rows = spec_rows()
-        self.figures = []  # (path, PNG bytes)
-        self.netlists = {}  # (tag, words): benches of the sign-off run read for the table
+        self.corner_list, self.rows = spec_rows()
+        self.corners = [c["name"] for c in self.corner_list]
+        self.figures = []
+        self._values = {}
 
-    def values(self):
-        if not hasattr(self, "_values"):
-            self._values = read_values(self.signoff / "spec" / "values.csv")
-        return self._values
-
-    def model_part(self, loader):
-        """The model's side of a figure; with --partial a missing one is listed and left out of the figure."""
-        try:
-            return loader(self)
-        except (Missing, MeasureError) as error:
-            if not self.partial:
-                raise
-            self.missing.append(str(error))
-            return None
+    def values(self, which="signoff"):
+        if which not in self._values:
+            base = self.signoff if which == "signoff" else self.core
+            self._values[which] = read_values(base / "spec" / "values.csv")
+        return self._values[which]
 
     def fit(self, corner):
         path = self.signoff / "spec" / "model" / corner / "fit.json"
         return read_fit(path), path
 
-
-def table(ctx, missing):
-    """The rows of the specification and of the project at every corner: value, limit, margin, tag.
-    A value whose input is missing is listed in `missing` and its line says so."""
-    values = ctx.values()
-    lines = ["| Row | Corner | Value | Limit | Margin | Tag | Status |", "|---|---|---|---|---|---|---|"]
-    for row in ctx.rows:
-        bench, figure = row["figure"].split(".", 1)
-        unit = row.get("unit", "")
-        label = row["name"] + (" (stretch)" if row.get("stretch") else "") + (" (project)" if row["source"] == "project" else "")
-        for corner in ctx.corners:
-            if row.get("corners") and corner not in row["corners"]:
-                continue
-            try:
-                lines.append(table_line(ctx, row, corner, label))
-            except (Missing, MeasureError) as error:
-                missing.append(str(error))
-                lines.append(f"| {label} | {corner} | input missing | {limit_text(row)} |  |  | not read |")
-    return "\n".join(lines)
+    def part(self, function, *args):
+        """A part's result, or None with the reason listed where its input is missing."""
+        try:
+            return function(*args)
+        except (Missing, MeasureError, OSError) as error:
+            self.missing.append(str(error))
+            return None
 
 
-def table_line(ctx, row, corner, label):
-    """One line of the table: a row at a corner."""
-    values = ctx.values()
-    bench, figure = row["figure"].split(".", 1)
-    unit = row.get("unit", "")
-    if bench == "model":
-        fit, path = ctx.fit(corner)
-        value = fit_figure(fit, figure, path)
-        where, tag = "", "model"
-        recorded = values.get((row["name"], corner))
-        if recorded and not math.isclose(recorded[0][1], value, rel_tol=1e-5, abs_tol=1e-9):
-            raise Missing(f"{path}: {figure} = {value:g}, but the sign-off's values.csv has {recorded[0][1]:g} at {corner}")
-    else:
-        found = values.get((row["name"], corner))
-        if not found:
-            return f"| {label} | {corner} | not measured | {limit_text(row)} |  |  | not measured |"
-        if any(item[2] != unit for item in found):
-            raise Missing(f"{ctx.signoff / 'spec' / 'values.csv'}: {row['name']} at {corner} is not in the row's unit {unit}")
-        if row.get("samples"):
-            conditions, value = (), found[0][1]
-            statistic = found[0][3].split(",", 1)[1].strip() if "," in found[0][3] else row.get("statistic", "")
-            folders = sorted((ctx.signoff / "spec" / bench).glob(f"{corner}_sample_*"))
-            if not folders:
-                raise Missing(f"{ctx.signoff / 'spec' / bench / (corner + '_sample_*')}: no sample folders")
-        else:
-            conditions, value = min(((c, v) for c, v, _, _ in found), key=lambda item: margin(row, item[1]))
-            folders = run_folder(ctx.signoff, bench, corner, conditions)
-        tag, words = one_tag(folders)
-        ctx.netlists.setdefault((tag, words), set()).add(bench)
-        where = " ".join(f"f_RF {float(c.split('=')[1]) / 1e9:g} GHz" if c.startswith("frf=") else c for c in conditions)
-    m = margin(row, value)
-    shown = f"{value:.4g} {unit}" + (" (estimate)" if figure == "nf_dsb_db" else "")
-    status = ("met" if m >= 0 else "unmet") + (" (stretch)" if row.get("stretch") else "")
-    corner_text = corner + (f", {where}" if where else "")
-    if row.get("samples"):
-        corner_text += f", {statistic}"
-    return f"| {label} | {corner_text} | {shown} | {limit_text(row)} | {m:+.3g} {unit} | {tag} | {status} |"
-
-
-# Figures.
-
-def plt():
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    return pyplot
-
-
-def save(ctx, fig, name, caption, run):
-    """Write OUT/ds_NAME.png with its generator and run in the PNG's text fields; refuse one over the size limit."""
-    import io
-
-    path = ctx.out / f"ds_{name}.png"
-    buffer = io.BytesIO()
-    fig.savefig(buffer, format="png", dpi=DPI,
-                metadata={"Software": "python3 -m lacmix.datasheet (generated)", "Description": f"{caption}. Runs: {run}"})
-    plt().close(fig)
-    if buffer.tell() > PNG_LIMIT:
-        raise Missing(f"{path}: {buffer.tell()} bytes, over the {PNG_LIMIT} of a datasheet figure")
-    ctx.figures.append((path, buffer.getvalue()))
-    return f"![{name}]({path.name})\n\n*Figure: {caption}. Made by python3 -m lacmix.datasheet.*"
-
+# ----------------------------------------------------------------------------
+# Measurements from the datasheet runs
+# ----------------------------------------------------------------------------
 
 def gain_runs(folder):
-    """[(frf Hz, prf dBm, post.log values with the deck's arf_v, notes, folder)] of every gain run under
-    FOLDER/spec/gain/."""
+    """[point] of every gain run under FOLDER/spec/gain/, each lacmix.post's gain_run with its corner."""
     base = Path(folder) / "spec" / "gain"
-    runs = sorted(p for p in base.glob("*") if p.is_dir())
-    if not runs:
-        raise Missing(f"{base}: no run folders")
+    runs = folders_under(base, "*", "gain runs")
     out = []
     for run in runs:
         point = post.gain_run(run)
-        values = point["figures"]
-        for name in ("gain_avail_db", "cm_drift_mv"):
-            log_value(values, name, run / "post.log")
-        if "arf_v" in values:
-            raise Missing(f"{run / 'post.log'}: an arf_v beside the deck's own")
-        values["arf_v"] = point["arf"]  # each side's source amplitude, which gain_avail_db is referred to
-        out.append((point["frf"], point["prf"], values, point["notes"], run))
+        log_value(point["figures"], "gain_avail_db", run / "post.log")
+        point["corner"] = corner_of(run)
+        out.append(point)
     return out
 
 
 def p1db_dbm(powers, gains):
-    """(P1dB in dBm, words) from a power sweep, by lacmix.twotone's p1db_dbm (the gain 1 dB under
-    its value at the sweep's lowest power). A gain of None is an unsettled run: the sweep is read
-    only up to it. P1dB is None where the sweep does not reach it."""
+    """(P1dB in dBm or None, words): lacmix.twotone's p1db_dbm over the settled runs (gain not None)."""
     order = np.argsort(powers)
     p = [float(powers[i]) for i in order]
     g = [gains[i] for i in order]
@@ -353,231 +317,427 @@ def p1db_dbm(powers, gains):
     except MeasureError:
         if settled < len(g):
             return None, f"not reached up to {p[settled - 1]:g} dBm (the run at {p[settled]:g} dBm is unsettled)"
-        return None, f"not reached up to {p[-1]:g} dBm (the sweep's end)"
+        return None, f"not reached up to {p[-1]:g} dBm"
     k = next(i for i in range(1, settled) if p[i] >= value)
-    return value, f"between the points at {p[k - 1]:g} and {p[k]:g} dBm"
+    return value, f"between {p[k - 1]:g} and {p[k]:g} dBm"
 
 
-def source_emf_v(prf_dbm):
-    """Differential peak EMF of the 100 ohm RF source for an available power in dBm."""
-    return np.sqrt(800.0 * 10 ** ((np.asarray(prf_dbm, float) - 30.0) / 10.0))
+def psweep(ctx):
+    """{corner: (points by power, P1dB, words)} of the power sweep."""
+    groups = {}
+    for point in gain_runs(ctx.datasheet / "psweep"):
+        groups.setdefault(point["corner"], []).append(point)
+    out = {}
+    for corner in ctx.corners:
+        if corner not in groups:
+            raise Missing(f"{ctx.datasheet / 'psweep'}: no run at {corner}")
+        points = sorted(groups[corner], key=lambda p: p["prf"])
+        p1, how = p1db_dbm([p["prf"] for p in points], [p["figures"].get("gain_db") for p in points])
+        out[corner] = (points, p1, how)
+    return out
+
+
+def supply_current_ma(point):
+    """Mean supply current of one gain run over its window (the deck's isup column)."""
+    folder = point["folder"]
+    values = post.log_values(folder)
+    data = measure.read_wrdata(need_file(folder / "tran.txt"))
+    t = measure.column(data, "time", folder / "tran.txt")
+    isup = measure.column(data, "isup", folder / "tran.txt")
+    stop, window = log_value(values, "tstop_s", folder / "run.log"), log_value(values, "window_s", folder / "run.log")
+    return abs(measure.mean_over(t, isup, stop - window, stop)) * 1e3
+
+
+def two_tone_levels(folder, corner):
+    """[(prf, fundamental, product, iip3, iip2 or None, run folder)] of a two-tone run at three levels."""
+    out = []
+    for run in folders_under(Path(folder) / "spec" / "twotone", f"{corner}_prf_*", f"two-tone runs at {corner}"):
+        values, _ = read_log(run / "post.log")
+        log = run / "post.log"
+        fund = [log_value(values, n, log) for n in ("fund_lo_v", "fund_hi_v")]
+        im3 = [log_value(values, n, log) for n in ("im3_lo_v", "im3_hi_v")]
+        side = measure.intercept_side(im3)
+        out.append((log_value(values, "prf_dbm", log), fund[side], im3[side], log_value(values, "iip3_dbm", log),
+                    values.get("iip2_dbm"), run))
+    if len(out) < 3:
+        raise Missing(f"{folder}: {len(out)} two-tone levels at {corner}, three are needed for the slope")
+    return sorted(out)
+
+
+def im3_slope(levels):
+    """Slope of the product against the tone power (dB per dB), a least-squares line."""
+    prf = np.array([level[0] for level in levels])
+    product = np.array([measure.db(level[2]) for level in levels])
+    return float(np.polyfit(prf, product, 1)[0])
+
+
+def floor_margin(ctx, corner):
+    path = need_file(ctx.datasheet / f"floor_{corner}" / "margin.txt")
+    values = post.echoed(path)
+    return log_value(values, "im3_above_floor_db", path)
+
+
+def iip2_seeds(ctx):
+    """[(seed, iip2 dBm)] of the mismatch seeds at tt."""
+    runs = folders_under(ctx.datasheet / "iip2" / "spec" / "twotone", "tt*sample*", "IIP2 seeds")
+    out = []
+    for run in runs:
+        values, _ = read_log(run / "post.log")
+        seed = re.search(r"sample_(\d+)", run.name)
+        out.append((int(seed.group(1)), log_value(values, "iip2_dbm", run / "post.log")))
+    return sorted(out), runs
 
 
 def model_folder(ctx):
     return only_folder(ctx.datasheet / "model" / "spec" / "model", "tt*", "the model run at tt")
 
 
-def model_band(ctx):
-    folder = model_folder(ctx)
-    return folder, read_fit(folder / "fit.json"), read_csv(folder / "model_band.csv", ("frf_hz", "gain_db"))
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def fmt(value, digits=3):
+    if value is None:
+        return ""
+    return f"{value:.{digits}g}"
 
 
-def model_sweep(ctx):
-    folder = model_folder(ctx)
-    sweep = read_csv(folder / "model_psweep.csv", ("prf_dbm", "gain_db", "gain_avail_db", "vif_v"))
-    return folder, sweep, p1db_dbm(sweep["prf_dbm"], list(sweep["gain_db"]))
+def limit_text(row):
+    parts = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
+    return " and ".join(p for p in parts if p)
 
 
-def model_twotone(ctx):
-    folder = model_folder(ctx)
-    path = folder / "fit.json"
-    fit = read_fit(path)
-    two = fit.get("twotone")
-    if not isinstance(two, dict):
-        raise Missing(f"{path}: no twotone")
-    for key in ("prf_dbm", "fund_v", "im3_v"):
-        if key not in two or (key != "prf_dbm" and len(two[key]) != 2):
-            raise Missing(f"{path}: twotone has no {key}" + (" pair" if key != "prf_dbm" else ""))
-    return folder, two, fit_figure(fit, "iip3_dbm", path)
+def row_values(ctx, row):
+    """(min, typ, max, conditions) of a signoff row over its corners; typ is tt at 2.454 GHz."""
+    bench, figure = row["figure"].split(".", 1)
+    found = []
+    if bench == "model":
+        for corner in ctx.corners:
+            fit, path = ctx.fit(corner)
+            found.append((corner, (), fit_figure(fit, figure, path)))
+        tag = "model"
+    else:
+        values = ctx.values()
+        folders = []
+        for corner in ctx.corners:
+            for conditions, value, unit, where in values.get((row["name"], corner), []):
+                if unit != row.get("unit", unit):
+                    raise Missing(f"{ctx.signoff / 'spec' / 'values.csv'}: {row['name']} at {corner} in {unit}")
+                found.append((corner, conditions, value))
+                if row.get("samples"):
+                    folders += folders_under(ctx.signoff / "spec" / bench, f"{corner}_sample_*", f"{row['name']} seeds")
+                else:
+                    name = corner + "".join("_" + c.replace("=", "_") for c in conditions)
+                    folders.append(ctx.signoff / "spec" / bench / name)
+        if not found:
+            raise Missing(f"{ctx.signoff / 'spec' / 'values.csv'}: no value of {row['name']}")
+        tag = one_tag(folders)[0]
+    numbers = [v for _, _, v in found]
+    at_tt = [(c, v) for corner, c, v in found if corner == "tt"]
+    typ = None
+    if at_tt:
+        typical = [v for c, v in at_tt if not c or f"frf={FRF_TYP}" in c]
+        typ = typical[0] if typical else at_tt[0][1]
+    corners = sorted({corner for corner, _, _ in found}, key=ctx.corners.index)
+    if len(corners) == 1 and corners[0] != "tt":
+        single = numbers[0]
+        return (single, None, None) if "min" in row else (None, None, single), corners, tag
+    return (min(numbers), typ, max(numbers)), corners, tag
+
+
+SPEC_TITLES = {
+    "conversion_gain":   ("Conversion voltage gain", "f_RF 2.40, 2.454, 2.48 GHz, RF -40 dBm"),
+    "compression":       ("Gain drop at -14 dBm", "f_RF 2.454 GHz, against -40 dBm"),
+    "rf_match":          ("RF port S11", "2.40-2.48 GHz, LO static in balance"),
+    "if_offset":         ("IF offset, sigma", "40 mismatch seeds, LO running"),
+    "wake_up":           ("Wake-up time", "from PD release, LO running"),
+    "cm_phase_margin":   ("Common-mode loop phase margin", "LO static in balance"),
+    "active_power":      ("Active supply power", "LO running, RF -40 dBm"),
+    "powerdown_current": ("Power-down supply current", "PD asserted, LO stopped"),
+    "model_agreement":   ("Model gain error", "model against transistors, 2.454 GHz"),
+    "iip3":              ("IIP3, model", "two tones at -30 dBm, 1 MHz apart"),
+    "noise_figure":      ("Noise figure, DSB (estimate)", "model, .noise"),
+}
+
+
+def characteristics(ctx):
+    """The electrical characteristics table, and the notes under it."""
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |",
+             "|---|---|---|---|---|---|---|---|"]
+
+    def add(parameter, conditions, low, typ, high, unit, limit, source):
+        lines.append(f"| {parameter} | {conditions} | {fmt(low)} | {fmt(typ)} | {fmt(high)} | {unit} | {limit} | {source} |")
+
+    for row in ctx.rows:
+        if row["source"] != "specification":
+            continue
+        title, conditions = SPEC_TITLES.get(row["name"], (row["name"], ""))
+        try:
+            (low, typ, high), corners, tag = row_values(ctx, row)
+        except (Missing, MeasureError) as error:
+            ctx.missing.append(str(error))
+            add(title, conditions, None, None, None, row.get("unit", ""), limit_text(row), "not read")
+            continue
+        where = conditions + ("; " if conditions else "") + (", ".join(corners) if len(corners) < len(ctx.corners) else "every corner")
+        stretch = " (stretch)" if row.get("stretch") else ""
+        add(title + stretch, where, low, typ, high, row.get("unit", ""), limit_text(row), f"{tag}, sign-off run")
+
+    sweep = ctx.part(psweep, ctx)
+    if sweep:
+        p1 = {corner: value for corner, (_, value, _) in sweep.items()}
+        reached = [v for v in p1.values() if v is not None]
+        tag = one_tag([p["folder"] for points, _, _ in sweep.values() for p in points])[0]
+        beyond = "; ".join(f"{c} {how}" for c, (_, value, how) in sweep.items() if value is None)
+        add("Input P1dB", "f_RF 2.454 GHz, every corner" + (f"; {beyond}" if beyond else ""), min(reached) if reached else None, p1.get("tt"),
+            max(reached) if reached else None, "dBm", "", f"{tag}, datasheet run psweep")
+        currents = ctx.part(lambda: {c: supply_current_ma(points[0]) for c, (points, _, _) in sweep.items()})
+    if sweep and currents:
+        add("Supply current", f"LO running, RF {sweep['tt'][0][0]['prf']:g} dBm, every corner", min(currents.values()),
+            currents.get("tt"), max(currents.values()), "mA", "", f"{tag}, datasheet run psweep")
+
+    for corner in ("tt", ctx.worst_iip3):
+        levels = ctx.part(two_tone_levels, ctx.datasheet / f"twotone_{corner}", corner)
+        if levels:
+            tag = one_tag([level[5] for level in levels])[0]
+            iip3 = [level[3] for level in levels]
+            middle = min(levels, key=lambda level: abs(level[0] + 30))[3]
+            powers = "/".join(f"{level[0]:g}" for level in levels)
+            typ, low, high = (middle, min(iip3), max(iip3)) if corner == "tt" else (None, min(iip3), max(iip3))
+            add(f"IIP3, transistors, {corner}", f"tones {powers} dBm, 2.454/2.455 GHz", low, typ, high, "dBm", "",
+                f"{tag}, datasheet run twotone_{corner}")
+
+    seeds = ctx.part(iip2_seeds, ctx)
+    if seeds:
+        values = [v for _, v in seeds[0]]
+        tag = one_tag(seeds[1])[0]
+        add("IIP2, 1 MHz beat", f"tt, {len(values)} mismatch seeds, tones -30 dBm", min(values), float(np.median(values)),
+            max(values), "dBm", "", f"{tag}, datasheet run iip2")
+
+    for title, row_name in (("Power-down current, LO running", "pd_lo_current"), ("Bias start-up current", "bias_startup")):
+        row = next(r for r in ctx.rows if r["name"] == row_name)
+        result = ctx.part(row_values, ctx, row)
+        if result:
+            (low, typ, high), corners, tag = result
+            add(title, ", ".join(corners), low, typ, high, row["unit"], limit_text(row), f"{tag}, sign-off run")
+
+    core = ctx.part(core_current, ctx)
+    if core:
+        add("Core supply current, LO static", "every corner", *core, "mA", "", "extracted, core sign-off run")
+    width, height, _ = read_lef()
+    add("Core area", "drawn core lacmix_core", None, width * height / 1e6, None, "mm2", "",
+        f"LEF abstract, {width:g} x {height:g} um")
+    return "\n".join(lines)
+
+
+def core_current(ctx):
+    values = ctx.values("core")
+    found = {corner: values[("core_supply_current", corner)][0][1]
+             for corner in ctx.corners if ("core_supply_current", corner) in values}
+    if not found:
+        raise Missing(f"{ctx.core / 'spec' / 'values.csv'}: no core_supply_current")
+    return min(found.values()), found.get("tt"), max(found.values())
+
+
+def project_table(ctx):
+    lines = ["| Row | About | Min | Typ | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|---|"]
+    for row in ctx.rows:
+        if row["source"] != "project":
+            continue
+        try:
+            (low, typ, high), corners, tag = row_values(ctx, row)
+        except (Missing, MeasureError) as error:
+            ctx.missing.append(str(error))
+            lines.append(f"| {row['name']} | {row.get('about', '')} |  |  |  | {row.get('unit', '')} | {limit_text(row)} | not read |")
+            continue
+        lines.append(f"| {row['name']} | {row.get('about', '')} | {fmt(low)} | {fmt(typ)} | {fmt(high)} | {row.get('unit', '')} "
+                     f"| {limit_text(row)} | {tag}, sign-off run |")
+    return "\n".join(lines)
+
+
+def two_tone_table(ctx):
+    lines = ["| Corner | Tone power (dBm) | Fundamental (V) | Third-order product (V) | IIP3 (dBm) | Product slope | "
+             "Products over floor (dB) |", "|---|---|---|---|---|---|---|"]
+    for corner in ("tt", ctx.worst_iip3):
+        levels = two_tone_levels(ctx.datasheet / f"twotone_{corner}", corner)
+        slope = im3_slope(levels)
+        floor = floor_margin(ctx, corner)
+        for level in levels:
+            shown_floor = f"{floor:.1f}" if abs(level[0] + 30) < 0.01 else ""
+            lines.append(f"| {corner} | {level[0]:g} | {level[1]:.4g} | {level[2]:.4g} | {level[3]:.2f} | {slope:.2f} | "
+                         f"{shown_floor} |")
+    return "\n".join(lines)
+
+
+def supply_temperature_table(ctx):
+    points = gain_runs(ctx.datasheet / "supply_temp")
+    corners = datasheet_corners()
+    tt = [v for c, v, _, _ in ctx.values().get(("conversion_gain", "tt"), []) if f"frf={FRF_TYP}" in c]
+    rows = [("tt", 1.0, 27, tt[0] if tt else None, "sign-off run")]
+    for point in points:
+        corner = corners.get(point["corner"])
+        if corner is None:
+            raise Missing(f"{point['folder']}: corner {point['corner']} is not in the datasheet's configuration")
+        rows.append((point["corner"], corner["vdd"], corner["temp"], log_value(point["figures"], "gain_db",
+                                                                             point["folder"] / "post.log"),
+                     "datasheet run supply_temp"))
+    tag = one_tag([p["folder"] for p in points])
+    lines = ["| Condition | VDD (V) | Temperature (C) | Gain (dB) | Run |", "|---|---|---|---|---|"]
+    for name, vdd, temp, gain, run in sorted(rows, key=lambda r: (r[1], r[2])):
+        lines.append(f"| {name} | {vdd:g} | {temp:g} | {fmt(gain, 4)} | {run} |")
+    return "\n".join(lines), tag
+
+
+def model_table(ctx):
+    """The model beside the transistors at every corner: gain error and wake-up."""
+    lines = ["| Corner | Gain error (dB) | Wake-up, transistors (us) | Wake-up, model (us) | Model / transistors | "
+             "Within 20 % |", "|---|---|---|---|---|---|"]
+    for corner in ctx.corners:
+        fit, path = ctx.fit(corner)
+        error = fit_figure(fit, "gain_error_db", path)
+        wake = ctx.values().get(("wake_up", corner))
+        if not wake:
+            raise Missing(f"{ctx.signoff / 'spec' / 'values.csv'}: no wake_up at {corner}")
+        transistors = wake[0][1]
+        model = fit_figure(fit, MODEL_WAKE, path)
+        ratio = model / transistors
+        lines.append(f"| {corner} | {error:.3f} | {transistors:.3f} | {model:.3f} | {ratio:.2f} | "
+                     f"{'yes' if abs(ratio - 1) <= WAKE_AGREEMENT else 'no'} |")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def plt():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    return pyplot
+
+
+def save(ctx, fig, name, caption, run):
+    """OUT/ds_NAME.png held for writing, with the run in its text fields; one over the size limit fails."""
+    path = ctx.out / f"ds_{name}.png"
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png", dpi=DPI,
+                metadata={"Software": "python3 -m lacmix.datasheet (generated)", "Description": f"{caption}. Runs: {run}"})
+    plt().close(fig)
+    if buffer.tell() > PNG_LIMIT:
+        raise Missing(f"{path}: {buffer.tell()} bytes, over the {PNG_LIMIT} of a datasheet figure")
+    ctx.figures.append((path, buffer.getvalue()))
+    return f"![{name}]({path.name})\n\n*{caption}.*"
 
 
 def figure_band(ctx):
-    values = ctx.values()
-    pyplot = plt()
-    fig, ax = pyplot.subplots(figsize=(6.4, 3.8))
     row = next(r for r in ctx.rows if r["name"] == "conversion_gain")
-    folders, drawn_corners, series = [], [], {}
     band = gain_runs(ctx.datasheet / "band")
-    for frf, _, vals, _, run in band:
-        log_value(vals, "gain_db", run / "post.log")
-    extra = [(b[0], b[2]["gain_db"]) for b in band]
-    for corner in ctx.corners:
-        found = values.get(("conversion_gain", corner))
-        if not found:
-            continue
+    pyplot = plt()
+    fig, ax = pyplot.subplots(figsize=(6.0, 3.4))
+    folders = []
+    for index, corner in enumerate(ctx.corners):
+        found = ctx.values().get(("conversion_gain", corner), [])
         points = sorted((float(dict(c.split("=") for c in cond)["frf"]), v) for cond, v, _, _ in found)
-        for cond, _, _, _ in found:
-            folders += run_folder(ctx.signoff, "gain", corner, cond)
-        series[corner] = points
-    for corner, points in series.items():
-        line = sorted(points + extra) if corner == "tt" else points
-        ax.plot([f / 1e9 for f, _ in line], [v for _, v in line], "-", color=f"C{ctx.corners.index(corner)}", lw=1)
-        ax.plot([f / 1e9 for f, _ in points], [v for _, v in points], "o", ms=4, color=f"C{ctx.corners.index(corner)}",
-                label=f"{corner}, sign-off")
-        drawn_corners.append(corner)
-    if not drawn_corners:
-        raise Missing(f"{ctx.signoff / 'spec' / 'values.csv'}: no conversion_gain values")
-    tag_signoff = one_tag(folders)
-    tag_band = one_tag([run for *_, run in band])
-    ax.plot([b[0] / 1e9 for b in band], [b[2]["gain_db"] for b in band], "s", color="k", mfc="none", label="tt, datasheet band runs")
-    model = ctx.model_part(model_band)
+        if corner == "tt":
+            points = sorted(points + [(p["frf"], log_value(p["figures"], "gain_db", p["folder"] / "post.log")) for p in band])
+        folders += [ctx.signoff / "spec" / "gain" / (corner + "".join("_" + c.replace("=", "_") for c in cond))
+                    for cond, *_ in found]
+        if points:
+            ax.plot([f / 1e9 for f, _ in points], [v for _, v in points], "o-", ms=3, lw=1, color=f"C{index}", label=corner)
+    model = ctx.part(lambda: read_csv(model_folder(ctx) / "model_band.csv", ("frf_hz", "gain_db")))
     if model:
-        ax.plot(model[2]["frf_hz"] / 1e9, model[2]["gain_db"], "--", color="k", label="tt, Verilog-A model")
+        ax.plot(model["frf_hz"] / 1e9, model["gain_db"], "--", color="k", lw=1, label="tt, model")
     ax.axhline(row["min"], color="r", lw=0.8)
-    ax.text(2.401, row["min"] + 0.1, f"conversion_gain >= {row['min']:g} dB", color="r", fontsize=8)
     ax.set_xlabel("f_RF (GHz), f_LO = f_RF - 4 MHz")
-    ax.set_ylabel("conversion gain, pins (dB)")
+    ax.set_ylabel("conversion gain (dB)")
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, ncol=2)
+    ax.legend(fontsize=7, ncol=3)
     fig.tight_layout()
-    caption = (f"Conversion gain against f_RF, RF -40 dBm. Points: the sign-off run (`signoff run signoff/lacmix.toml`), "
-               f"corners {', '.join(drawn_corners)}, {tag_signoff[0]} ({tag_signoff[1]}); squares: datasheet runs "
-               f"{ctx.datasheet / 'band'} (bench gain, tt), {tag_band[0]} ({tag_band[1]}); " +
-               (f"dashed: the model run {model[0]} (model, parameters fitted on: {model[1]['netlist']})" if model else
-                "the model: not available"))
-    return save(ctx, fig, "band", caption, f"sign-off {ctx.signoff}; {ctx.datasheet / 'band'}; {model[0] if model else 'no model'}")
+    tag = one_tag(folders + [p["folder"] for p in band])
+    caption = (f"Figure 1. Conversion gain against f_RF, RF -40 dBm, {tag[0]}: sign-off run at every corner, with the "
+               f"datasheet run band at tt (2.42, 2.44, 2.46 GHz); dashed, the model at tt (model). The red line is the "
+               f"{row['min']:g} dB limit")
+    return save(ctx, fig, "band", caption, f"{ctx.signoff}; {ctx.datasheet / 'band'}")
 
 
 def figure_compression(ctx):
-    runs = gain_runs(ctx.datasheet / "psweep")
-    if len({round(r[0]) for r in runs}) != 1:
-        raise Missing(f"{ctx.datasheet / 'psweep'}: the runs are at more than one f_RF")
-    runs.sort(key=lambda r: r[1])
-    prf = np.array([r[1] for r in runs])
-    gain = [r[2].get("gain_db") for r in runs]
-    avail = np.array([r[2]["gain_avail_db"] for r in runs])
-    settled = np.array([g is not None for g in gain])
-    tag = one_tag([r[4] for r in runs])
-    p1, how = p1db_dbm(prf, gain)
-    model = ctx.model_part(model_sweep)
-    mp1 = None
-    if model:
-        sweep, (mp1, mhow) = model[1], model[2]
+    sweep = psweep(ctx)
     pyplot = plt()
-    fig, (ax1, ax2) = pyplot.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
-    ax1.plot(prf[settled], [g for g in gain if g is not None], "o-", label="transistors, gain_db")
-    if (~settled).any():
-        ax1.plot(prf[~settled], np.full((~settled).sum(), 0.04), "x", color="C3", transform=ax1.get_xaxis_transform(),
-                 label="transistors, run unsettled (no gain_db)")
-    if model:
-        ax1.plot(sweep["prf_dbm"], sweep["gain_db"], "--", color="k", label="model, gain_db")
-    for value, color, who in ((p1, "C0", "transistors"), (mp1, "k", "model")):
-        if value is not None:
-            ax1.axvline(value, color=color, lw=0.8, ls=":", label=f"P1dB, {who}: {value:.1f} dBm")
-    ax1.set_ylabel("gain, pins (dB)")
-    ax1.grid(alpha=0.3)
-    ax1.legend(fontsize=7, loc="lower left")
-    # lacmix.post refers gain_avail_db to arf_v, each side's source amplitude (half the differential EMF).
-    vif = 10 ** (avail / 20) * np.array([r[2]["arf_v"] for r in runs])
-    ax2.semilogy(prf[settled], vif[settled], "o-", label="transistors")
-    if (~settled).any():
-        ax2.semilogy(prf[~settled], vif[~settled], "o", mfc="none", color="C3", label="transistors, run unsettled")
-    if model:
-        ax2.semilogy(sweep["prf_dbm"], sweep["vif_v"], "--", color="k", label="model")
-    ax2.set_xlabel(f"available RF power (dBm), f_RF {runs[0][0] / 1e9:g} GHz")
-    ax2.set_ylabel("IF amplitude, differential peak (V)")
-    ax2.grid(alpha=0.3, which="both")
-    ax2.legend(fontsize=7)
-    fig.tight_layout()
-    unsettled = ", ".join(f"{r[1]:g} dBm (drift {r[2]['cm_drift_mv']:.3g} mV)" for r, s in zip(runs, settled) if not s)
-    p1_text = f"{p1:.2f} dBm ({how})" if p1 is not None else how
-    mp1_text = (f"{mp1:.2f} dBm ({mhow})" if mp1 is not None else mhow) if model else ""
-    caption = (f"Gain and IF output against available RF power at tt, f_RF {runs[0][0] / 1e9:g} GHz. Transistors: datasheet runs "
-               f"{ctx.datasheet / 'psweep'} (bench gain), {tag[0]} ({tag[1]}); IF amplitude = 10^(gain_avail_db/20) x arf_v, the "
-               f"source amplitude of each side (half the differential EMF) to which the bench refers gain_avail_db; "
-               f"P1dB {p1_text}" + (f"; unsettled runs, no gain_db: {unsettled}" if unsettled else "") +
-               (f". Model: {model[0]} (model), P1dB {mp1_text}" if model else ". The model: not available"))
-    return save(ctx, fig, "compression", caption, f"{ctx.datasheet / 'psweep'}; {model[0] if model else 'no model'}"), p1, how
-
-
-def twotone_runs(datasheet):
-    """(chosen two-tone folder, its TMAX text, the floor folder, words on the folders not used)."""
-    candidates = []
-    for folder in sorted(Path(datasheet).glob("twotone_*")):
-        step = spice_number(folder.name[len("twotone_"):])
-        if folder.is_dir() and step is not None:
-            candidates.append((step, folder))
-    if not candidates:
-        raise Missing(f"{Path(datasheet) / 'twotone_*'}: no two-tone run folder")
-    candidates.sort()
-    skipped = []
-    for step, folder in candidates:
-        runs = sorted(p for p in (folder / "spec" / "twotone").glob("tt*") if p.is_dir())
-        log = runs[0] / "post.log" if len(runs) == 1 else None
-        if log is None or not log.is_file() or "iip3_dbm" not in read_log(log)[0]:
-            skipped.append(f"{folder.name} (no iip3_dbm in a spec/twotone/tt*/post.log)")
-            continue
-        tmax = folder.name[len("twotone_"):]
-        floor = only_folder(Path(datasheet) / f"floor_{tmax}" / "spec" / "twotone", "tt*", f"the floor run of twotone_{tmax}")
-        return runs[0], tmax, floor, skipped
-    raise Missing(f"{Path(datasheet)}: no two-tone run gave iip3_dbm: {'; '.join(skipped)}")
-
-
-def tone_lines(ax, prf, fund, im3, iip3, style, who):
-    """Slope 1 through the fundamental and slope 3 through the product at prf; their crossing is IIP3."""
-    f_db, i_db = 20 * math.log10(fund), 20 * math.log10(im3)
-    crossing = prf + (f_db - i_db) / 2
-    if abs(crossing - iip3) > 0.2:
-        raise MeasureError(f"{who}: the lines through the tones cross at {crossing:.2f} dBm, not the run's iip3_dbm {iip3:.2f}")
-    x = np.linspace(prf - 15, crossing + 5, 50)
-    ax.plot(x, f_db + (x - prf), style, color="C0", lw=1)
-    ax.plot(x, i_db + 3 * (x - prf), style, color="C3", lw=1)
-    ax.plot([prf], [f_db], "o", color="C0", mfc="none" if style != "-" else "C0")
-    ax.plot([prf], [i_db], "o", color="C3", mfc="none" if style != "-" else "C3")
-    ax.axvline(iip3, color="grey", lw=0.8, ls=style, label=f"IIP3, {who}: {iip3:.1f} dBm")
-    return f_db + (iip3 - prf)
-
-
-def larger_product(fund, im3):
-    """(fundamental, product) on the side of the larger third-order product (3 MHz beside 4, 6 beside 5)."""
-    side = measure.intercept_side(im3)
-    return fund[side], im3[side]
-
-
-def figure_twotone(ctx):
-    run, tmax, floor_run, skipped = twotone_runs(ctx.datasheet)
-    values, _ = read_log(run / "post.log")
-    log = run / "post.log"
-    prf = log_value(values, "prf_dbm", log)
-    fund = [log_value(values, n, log) for n in ("fund_lo_v", "fund_hi_v")]
-    im3 = [log_value(values, n, log) for n in ("im3_lo_v", "im3_hi_v")]
-    iip3 = log_value(values, "iip3_dbm", log)
-    floor_values, _ = read_log(floor_run / "post.log")
-    floor = [log_value(floor_values, n, floor_run / "post.log") for n in ("floor_lo_v", "floor_hi_v")]
-    above = min(20 * math.log10(im3[0] / floor[0]), 20 * math.log10(im3[1] / floor[1]))
-    tag = one_tag([run, floor_run])
-    model = ctx.model_part(model_twotone)
-    pyplot = plt()
-    fig, ax = pyplot.subplots(figsize=(6.4, 4.0))
-    tone_lines(ax, prf, *larger_product(fund, im3), iip3, "-", "transistors")
-    if model:
-        two, miip3 = model[1], model[2]
-        tone_lines(ax, float(two["prf_dbm"]), *larger_product(two["fund_v"], two["im3_v"]), miip3, "--", "model")
-    floor_db = 20 * math.log10(max(floor))
-    bottom = min([20 * math.log10(max(im3))] + ([20 * math.log10(max(model[1]["im3_v"]))] if model else [])) - 40
-    if floor_db >= bottom:
-        ax.axhline(floor_db, color="grey", lw=0.8, ls=":")
-        ax.text(0.01, floor_db + 1, "transistors' numerical floor (one tone)", color="grey", fontsize=7,
-                transform=ax.get_yaxis_transform())
-    else:
-        ax.set_ylim(bottom=bottom)
-        ax.text(0.99, 0.02, f"transistors' numerical floor (one tone): {floor_db:.0f} dBV, below the axes", color="grey",
-                fontsize=7, ha="right", transform=ax.transAxes)
-    ax.plot([], [], "-", color="C0", label="fundamental (4 or 5 MHz), slope 1")
-    ax.plot([], [], "-", color="C3", label="third-order product (3 or 6 MHz), slope 3")
-    ax.plot([], [], " ", label="solid: transistors; dashed: model")
-    ax.set_xlabel("available power of each RF tone (dBm), tones 2.454 and 2.455 GHz")
-    ax.set_ylabel("IF tone, differential peak (dBV)")
+    fig, ax = pyplot.subplots(figsize=(6.0, 3.4))
+    for index, corner in enumerate(ctx.corners):
+        points, p1, _ = sweep[corner]
+        settled = [p for p in points if "gain_db" in p["figures"]]
+        ax.plot([p["prf"] for p in settled], [p["figures"]["gain_db"] for p in settled], "o-", ms=3, lw=1, color=f"C{index}",
+                label=f"{corner}, P1dB {p1:.1f} dBm" if p1 is not None else f"{corner}, P1dB not reached")
+    ax.set_xlabel("available RF power (dBm), f_RF 2.454 GHz")
+    ax.set_ylabel("conversion gain (dB)")
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, loc="upper left")
+    ax.legend(fontsize=7)
     fig.tight_layout()
-    trust = "" if above >= 30 else f" (under 30 dB: the transistors' products are not clear of the simulator's numerical floor)"
-    caption = (f"Two-tone at tt, LO 2.450 GHz. Transistors: {run.parent.parent.parent.name} (step cap {tmax}, the smallest of the "
-               f"two-tone runs that gave a figure" + (f"; not used: {'; '.join(skipped)}" if skipped else "") +
-               f"), {tag[0]} ({tag[1]}), IIP3 {iip3:.2f} dBm from the larger product; the products stand {above:.1f} dB over "
-               f"the one-tone floor run {floor_run.parent.parent.parent.name}{trust}. " +
-               (f"Model: {model[0]} (model), IIP3 {model[2]:.2f} dBm" if model else "The model: not available"))
-    return save(ctx, fig, "twotone", caption, f"{run}; {floor_run}; {model[0] if model else 'no model'}")
+    tag = one_tag([p["folder"] for points, _, _ in sweep.values() for p in points])
+    caption = f"Figure 2. Gain against input power at every corner, {tag[0]}, datasheet run psweep"
+    return save(ctx, fig, "compression", caption, str(ctx.datasheet / "psweep"))
+
+
+def figure_linearity(ctx):
+    """Compression curve and two-tone lines of the transistors and of the model at tt, on one plot."""
+    points, p1, _ = psweep(ctx)["tt"]
+    levels = two_tone_levels(ctx.datasheet / "twotone_tt", "tt")
+    folder = model_folder(ctx)
+    model = read_csv(folder / "model_psweep.csv", ("prf_dbm", "gain_db", "vif_v"))
+    model_tones = read_csv(folder / "model_twotone.csv", ("prf_dbm", "fund_lo_v", "fund_hi_v", "im3_lo_v", "im3_hi_v"))
+    model_p1, _ = p1db_dbm(model["prf_dbm"], list(model["gain_db"]))
+    pyplot = plt()
+    fig, ax = pyplot.subplots(figsize=(6.0, 4.2))
+    prf = np.array([p["prf"] for p in points])
+    vif = np.array([10 ** (p["figures"]["gain_avail_db"] / 20) * p["arf"] for p in points])
+    ax.plot(prf, dbv(vif), "o-", color="C0", ms=3, lw=1, label="transistors, one tone")
+    ax.plot(model["prf_dbm"], dbv(model["vif_v"]), "--", color="C0", lw=1, label="model, one tone")
+    transistors_iip3 = tone_lines(ax, [(l[0], l[1], l[2]) for l in levels], "-", "transistors")
+    sides = [measure.intercept_side([a, b]) for a, b in zip(model_tones["im3_lo_v"], model_tones["im3_hi_v"])]
+    model_levels = [(p, (fl, fh)[s], (il, ih)[s]) for p, fl, fh, il, ih, s in
+                    zip(model_tones["prf_dbm"], model_tones["fund_lo_v"], model_tones["fund_hi_v"],
+                        model_tones["im3_lo_v"], model_tones["im3_hi_v"], sides)]
+    model_iip3 = tone_lines(ax, model_levels, "--", "model")
+    ax.set_xlabel("available power of each RF tone (dBm)")
+    ax.set_ylabel("IF tone, differential peak (dBV)")
+    ax.set_ylim(bottom=min(dbv([l[2] for l in levels])) - 20)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, loc="lower right")
+    fig.tight_layout()
+    tag = one_tag([p["folder"] for p in points] + [l[5] for l in levels])
+    caption = (f"Figure 3. Linearity at tt, transistors ({tag[0]}, datasheet runs psweep and twotone_tt) and model "
+               f"(model, datasheet run model): one-tone output and the two-tone fundamental (slope 1) and third-order "
+               f"product (slope 3) lines. Transistors: P1dB {fmt(p1)} dBm, IIP3 {transistors_iip3:.2f} dBm; model: P1dB "
+               f"{fmt(model_p1)} dBm, IIP3 {model_iip3:.2f} dBm")
+    return save(ctx, fig, "linearity", caption, f"{ctx.datasheet / 'psweep'}; {ctx.datasheet / 'twotone_tt'}; {folder}"), \
+        (p1, transistors_iip3, model_p1, model_iip3)
+
+
+def dbv(values):
+    values = np.asarray(values, float)
+    if not np.all(values > 0):
+        raise MeasureError("an amplitude is not positive: no dB")
+    return 20 * np.log10(values)
+
+
+def tone_lines(ax, levels, style, who):
+    """Points at each level and lines of slope 1 and 3 through the level nearest -30 dBm; returns their crossing."""
+    prf = np.array([level[0] for level in levels])
+    fund = dbv([level[1] for level in levels])
+    product = dbv([level[2] for level in levels])
+    k = int(np.argmin(np.abs(prf + 30)))
+    crossing = prf[k] + (fund[k] - product[k]) / 2
+    x = np.linspace(prf.min() - 10, crossing + 5, 40)
+    ax.plot(x, fund[k] + (x - prf[k]), style, color="C2", lw=0.8)
+    ax.plot(x, product[k] + 3 * (x - prf[k]), style, color="C3", lw=0.8)
+    marker = "s" if style == "-" else "^"
+    ax.plot(prf, fund, marker, color="C2", ms=4, mfc="none", label=f"{who}, two-tone fundamental")
+    ax.plot(prf, product, marker, color="C3", ms=4, mfc="none", label=f"{who}, third-order product")
+    ax.axvline(crossing, color="grey", lw=0.8, ls=style)
+    return float(crossing)
 
 
 def figure_offset(ctx):
@@ -587,31 +747,25 @@ def figure_offset(ctx):
     folders = sorted(base.glob(f"{corner}_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
     if not folders:
         raise Missing(f"{base / (corner + '_sample_*')}: no sample folders")
-    got, lost = [], []
-    for folder in folders:
-        values, _ = read_log(folder / "post.log")
-        (got.append(values["vos_mv"]) if "vos_mv" in values else lost.append(folder.name))
-    if len(got) < 2:
-        raise MeasureError(f"{base}: {len(got)} samples gave vos_mv, too few for a sigma")
-    vos = np.array(got)
+    got = [read_log(folder / "post.log")[0].get("vos_mv") for folder in folders]
+    vos = np.array([v for v in got if v is not None])
+    if len(vos) < 2:
+        raise MeasureError(f"{base}: {len(vos)} samples gave vos_mv, too few for a sigma")
     sigma = float(np.std(vos, ddof=1))
     recorded = ctx.values().get(("if_offset", corner))
     if not recorded or not math.isclose(recorded[0][1], sigma, rel_tol=1e-4):
         raise Missing(f"{ctx.signoff / 'spec' / 'values.csv'}: if_offset at {corner} is "
-                      f"{recorded[0][1] if recorded else 'absent'}, not the sigma {sigma:.6g} of the samples' vos_mv")
+                      f"{recorded[0][1] if recorded else 'absent'}, not the sigma {sigma:.6g} of the samples")
     tag = one_tag(folders)
     pyplot = plt()
-    fig, ax = pyplot.subplots(figsize=(6.4, 3.4))
+    fig, ax = pyplot.subplots(figsize=(6.0, 3.0))
     ax.hist(vos, bins=max(5, 2 * int(math.sqrt(len(vos)))), color="C0", alpha=0.8)
-    ax.set_xlabel("IF differential offset vos_mv (mV), LO running")
+    ax.set_xlabel("IF differential offset (mV), LO running")
     ax.set_ylabel("seeds")
     ax.grid(alpha=0.3)
-    ax.text(0.98, 0.95, f"{len(vos)} of {len(folders)} seeds gave a value\nmean {vos.mean():.3g} mV\nsigma {sigma:.3g} mV "
-            f"(limit {row['max']:g} mV)", ha="right", va="top", transform=ax.transAxes, fontsize=8)
     fig.tight_layout()
-    caption = (f"IF offset of the mismatch seeds at {corner}, sign-off run (`signoff run signoff/lacmix.toml`, bench offset), "
-               f"{tag[0]} ({tag[1]}): {len(vos)} of {len(folders)} seeds gave a value" +
-               (f" (none from {', '.join(lost)})" if lost else "") + f"; sigma {sigma:.3g} mV (sample sigma, as the sign-off's)")
+    caption = (f"Figure 4. IF offset over the mismatch seeds at {corner}, {tag[0]}, sign-off run: {len(vos)} of "
+               f"{len(folders)} seeds gave a value, sigma {sigma:.3g} mV against {row['max']:g} mV")
     return save(ctx, fig, "offset", caption, str(base))
 
 
@@ -627,54 +781,42 @@ def figure_wakeup(ctx):
     release = log_value(run, "t_release_s", folder / "run.log")
     flo = log_value(run, "flo_hz", folder / "run.log")
     final_cm = log_value(figures, "if_cm_final_v", folder / "post.log")
-    final_ib = log_value(figures, "ibias_final_ua", folder / "post.log")
-    if not math.isclose(log_value(figures, "t_wake_us", folder / "post.log"), t_wake, rel_tol=1e-5):
-        raise Missing(f"{folder / 'post.log'}: t_wake_us is not the {t_wake:g} us of the sign-off's values.csv at {corner}")
     path = folder / "wake.txt"
     data = measure.read_wrdata(need_file(path))
     t = measure.column(data, "time", path)
     cm = 0.5 * (measure.column(data, "v(ifp)", path) + measure.column(data, "v(ifn)", path))
-    ib = np.abs(measure.column(data, "iprobe", path)) * 1e6
     tc, cms = measure.moving_mean(t, cm, 2.0 / flo)
-    tb, ibs = measure.moving_mean(t, ib, 2.0 / flo)
     tag = one_tag([folder])
     pyplot = plt()
-    fig, (ax1, ax2) = pyplot.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    fig, ax = pyplot.subplots(figsize=(6.0, 3.2))
     keep = slice(None, None, max(1, len(tc) // 4000))
-    ax1.plot(tc[keep] * 1e6, cms[keep], lw=1)
-    ax1.axhspan(final_cm - 0.010, final_cm + 0.010, color="C2", alpha=0.2, label="final +- 10 mV")
-    ax1.set_ylabel("IF common mode (V)")
-    ax2.plot(tb[keep] * 1e6, ibs[keep], lw=1, color="C1")
-    ax2.axhspan(final_ib * 0.98, final_ib * 1.02, color="C2", alpha=0.2, label="final +- 2 %")
-    ax2.set_ylabel("bias current (uA)")
-    ax2.set_xlabel("time (us); PD released at %.2g us" % (release * 1e6))
-    for ax in (ax1, ax2):
-        ax.axvline(release * 1e6, color="k", lw=0.6, ls=":")
-        ax.axvline((release + t_wake * 1e-6) * 1e6, color="C3", lw=0.8)
-        ax.grid(alpha=0.3)
-        ax.legend(fontsize=7, loc="lower right")
-    for ax in (ax1, ax2):
-        ax.axvline((release * 1e6 + row["max"]), color="r", lw=0.8, ls="--")
-        ax.set_xlim(0, release * 1e6 + 1.3 * row["max"])
-    ax1.text(release * 1e6 + row["max"], 0.3, f" limit {row['max']:g} us", color="r", fontsize=8, transform=ax1.get_xaxis_transform())
-    ax1.text((release + t_wake * 1e-6) * 1e6, 0.5, f" t_wake {t_wake:.3g} us", color="C3", fontsize=8, transform=ax1.get_xaxis_transform())
+    ax.plot((tc[keep] - release) * 1e6, cms[keep], lw=1, label=f"transistors, {corner}")
+    model = ctx.part(lambda: read_csv(model_folder(ctx) / "model_wake.csv", ("time_s", "if_cm_v")))
+    if model:
+        ax.plot(model["time_s"] * 1e6, model["if_cm_v"], "--", color="k", lw=1, label="model, tt")
+    ax.axhspan(final_cm - 0.010, final_cm + 0.010, color="C2", alpha=0.2)
+    ax.axvline(t_wake, color="C3", lw=0.8)
+    ax.set_xlim(-0.1, 1.3 * row["max"])
+    ax.set_xlabel("time from PD release (us)")
+    ax.set_ylabel("IF common mode (V)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, loc="lower right")
     fig.tight_layout()
-    caption = (f"Wake-up at {corner}, the slowest corner ({t_wake:.3g} us after the release, limit {row['max']:g} us): IF common "
-               f"mode and bias current, each averaged over 2 LO periods, with the row's bands about the final values (the run "
-               f"goes on to {t[-1] * 1e6:.2g} us); sign-off run "
-               f"(`signoff run signoff/lacmix.toml`, bench wakeup), {tag[0]} ({tag[1]})")
+    caption = (f"Figure 5. Wake-up at {corner}, the slowest corner, {tag[0]}, sign-off run: IF common mode averaged over "
+               f"two LO periods, settled within 10 mV at {t_wake:.3g} us (limit {row['max']:g} us)" +
+               ("; dashed, the model at tt (model, datasheet run model)" if model else ""))
     return save(ctx, fig, "wakeup", caption, str(folder))
 
 
 def loop_gain(folder):
-    """(frequency, loop gain) of a cmloop run: the two injections' return ratios (as tb_cmloop.sp
-    defines them) combined by measure.middlebrook."""
+    """(frequency, loop gain) of a cmloop run, both injections combined by measure.middlebrook."""
     voltage = measure.read_wrdata(need_file(folder / "ac_v.txt"))
     current = measure.read_wrdata(need_file(folder / "ac_i.txt"))
     frequency = measure.column(voltage, "frequency", folder / "ac_v.txt")
     if not np.allclose(frequency, measure.column(current, "frequency", folder / "ac_i.txt")):
         raise MeasureError(f"{folder}: the two injections were run at different frequencies")
-    tv = -measure.complex_column(voltage, "v(vgo)", folder / "ac_v.txt") / measure.complex_column(voltage, "v(vgi)", folder / "ac_v.txt")
+    tv = (-measure.complex_column(voltage, "v(vgo)", folder / "ac_v.txt") /
+          measure.complex_column(voltage, "v(vgi)", folder / "ac_v.txt"))
     into_vgi = -measure.complex_column(current, "ivinj", folder / "ac_i.txt")
     return frequency, measure.middlebrook(tv, (1.0 - into_vgi) / into_vgi)
 
@@ -684,24 +826,20 @@ def figure_cmloop(ctx):
     if not corners:
         raise Missing(f"{ctx.signoff / 'spec' / 'values.csv'}: no cm_phase_margin values")
     pyplot = plt()
-    fig, (ax1, ax2) = pyplot.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    folders, margins = [], []
+    fig, (ax1, ax2) = pyplot.subplots(2, 1, figsize=(6.0, 4.4), sharex=True)
+    folders = []
     for corner in corners:
         folder = ctx.signoff / "spec" / "cmloop" / corner
         frequency, loop = loop_gain(folder)
         pm, ugf, _ = measure.phase_margin(frequency, loop)
-        post, _ = read_log(folder / "post.log")
-        logged = log_value(post, "pm_deg", folder / "post.log")
+        logged = log_value(read_log(folder / "post.log")[0], "pm_deg", folder / "post.log")
         if abs(pm - logged) > 0.01:
             raise MeasureError(f"{folder}: the loop gain read here gives {pm:.4f} deg, the run's post.log {logged:.4f}")
         phase = np.degrees(np.unwrap(np.angle(loop)))
         phase -= 360.0 * round(phase[0] / 360.0)
-        ax1.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=corner, lw=1)
+        ax1.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=f"{corner}, {pm:.1f} deg", lw=1)
         ax2.semilogx(frequency, phase, lw=1)
-        ax2.plot([ugf], [pm - 180], "o", ms=3, color=ax1.lines[-1].get_color())
         folders.append(folder)
-        margins.append(f"{corner} {pm:.1f} deg at {ugf / 1e6:.2f} MHz")
-    tag = one_tag(folders)
     ax1.axhline(0, color="k", lw=0.6)
     ax1.set_ylabel("loop gain (dB)")
     ax1.legend(fontsize=7)
@@ -711,18 +849,56 @@ def figure_cmloop(ctx):
     for ax in (ax1, ax2):
         ax.grid(alpha=0.3, which="both")
     fig.tight_layout()
-    caption = (f"Common-mode loop gain (double injection, LO static in balance), sign-off run (`signoff run signoff/lacmix.toml`, "
-               f"bench cmloop), {tag[0]} ({tag[1]}); phase margin at the 0 dB crossing (dots): {'; '.join(margins)}")
+    tag = one_tag(folders)
+    caption = (f"Figure 6. Common-mode loop gain, LO static in balance, {tag[0]}, sign-off run, with the phase margin "
+               f"of each corner")
     return save(ctx, fig, "cmloop", caption, str(ctx.signoff / "spec" / "cmloop"))
 
 
-def layout_part(ctx):
-    lines = []
-    for name in LAYOUT_PICTURES:
-        path = need_file(ROOT / "doc" / name)
-        lines.append(f"![{name[len('layout_'):-4]}]({os.path.relpath(path, ctx.out)})")
-    return ("The drawn core (transconductor, coupling capacitors, switching quad and OTA; the layout pictures committed "
-            "with the cells):\n\n" + "\n\n".join(lines))
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+
+DIAGRAM = """```
+ VDD ─────┬──────────────┬─────────────────────────────────────┐
+          LFA             LFB                                   │
+ RFP ─LG─┐│   Cc (cmim)   │                                     │
+ RFN ─LG─┤│  ┌──||──┐     │      LOP/LON                        │
+     [lacmix_gm]─DP/DN─┘  └─SBP/SBN─[lacmix_quad]── IFP/IFN ──┬── IF amplifier
+      │ LS                              ▲ VG                  │
+     VSS                                │               [lacmix_ifload]
+                                   [lacmix_ota] ◄── IF common mode, VREF
+              [lacmix_bias] ── bias currents, VREF, power-down ◄── PD
+```"""
+
+
+def pins_section(ctx):
+    width, height, pins = read_lef()
+    lines = ["| Pin | Direction | Connects to | Level | LEF place |", "|---|---|---|---|---|"]
+    for name, (direction, use, layer, edge, box) in pins.items():
+        level, to = PIN_USE.get(name, ("", ""))
+        if not to:
+            raise Missing(f"{LEF}: pin {name} has no entry in the pin table")
+        x, y = 0.5 * (box[0] + box[2]), 0.5 * (box[1] + box[3])
+        lines.append(f"| {name} | {direction.lower()} | {to} | {level} | {layer}, {edge} edge, centre ({x:.1f}, {y:.1f}) um |")
+    return "\n".join(lines), width, height
+
+
+def conditions_section(ctx):
+    lines = ["| Parameter | Min | Typ | Max | Unit | Note |", "|---|---|---|---|---|---|",
+             "| Supply VDD | 0.9 | 1.0 | 1.1 | V | VDD and VDDB joined |",
+             "| Temperature | -20 | 27 | 85 | C | junction |",
+             "| RF frequency | 2.40 | 2.454 | 2.48 | GHz | |",
+             "| LO frequency | | f_RF - 4 MHz | | | low-side LO |",
+             "| LO power | | 0 | | dBm | available from a 100 ohm differential source |",
+             "| IF | | 4 | | MHz | |",
+             "| IF load | | | | | the IF amplifier's input pair (the benches' transistor fixture) |",
+             "| Gate, degeneration and fold inductors | | | | | off the core, Q = 10 at 2.45 GHz |"]
+    corners = ["| Corner | Process | VDD (V) | Temperature (C) | Passives |", "|---|---|---|---|---|"]
+    for corner in ctx.corner_list:
+        corners.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
+                       f"{corner.get('res', 'typ')} |")
+    return "\n".join(lines), "\n".join(corners)
 
 
 def header(ctx):
@@ -733,127 +909,119 @@ def header(ctx):
     return report
 
 
-def model_netlists(ctx):
-    """The netlists that the sign-off's model bench fitted the model on, with their corners."""
-    found = {}
+def worst_iip3_corner(ctx):
+    """The corner of the lowest IIP3 in the sign-off's iip3 row."""
+    found = []
     for corner in ctx.corners:
-        fit, _ = ctx.fit(corner)
-        found.setdefault(fit["netlist"], []).append(corner)
-    return "; ".join(f"{netlist} ({', '.join(corners)})" for netlist, corners in found.items())
-
-
-def describe_runs(ctx, missing):
-    """One line per datasheet run folder: what it holds, read from its decks; a part that cannot be
-    read is listed in `missing` and its line says so."""
-
-    def gain_sweep(name):
-        runs = gain_runs(ctx.datasheet / name)
-        tag = one_tag([r[4] for r in runs])
-        powers = sorted({r[1] for r in runs})
-        freqs = sorted({r[0] for r in runs})
-        return (f"- `{ctx.datasheet / name}`: `signoff sim` of bench gain at tt, f_RF {', '.join(f'{f / 1e9:g}' for f in freqs)} GHz, "
-                f"RF {', '.join(f'{p:g}' for p in powers)} dBm (from each run's deck); {tag[0]} ({tag[1]}).")
-
-    def twotone():
-        run, tmax, floor, _ = twotone_runs(ctx.datasheet)
-        tag = one_tag([run, floor])
-        return f"- `{run}` and `{floor}`: `signoff sim` of bench twotone at tt, step cap {tmax}, two tones and one tone; {tag[0]} ({tag[1]})."
-
-    def model():
-        folder = model_folder(ctx)
-        fit = read_fit(folder / "fit.json")
-        return f"- `{folder}`: `signoff sim` of bench model at tt with sweep=1; model (Verilog-A), fitted on: {fit['netlist']}."
-
-    lines = []
-    for what, function, args in (("psweep", gain_sweep, ("psweep",)), ("band", gain_sweep, ("band",)),
-                                 ("two-tone", twotone, ()), ("model", model, ())):
-        try:
-            lines.append(function(*args))
-        except (Missing, MeasureError) as error:
-            missing.append(str(error))
-            lines.append(f"- {what}: not available ({error}).")
-    return lines
+        fit, path = ctx.fit(corner)
+        found.append((fit_figure(fit, "iip3_dbm", path), corner))
+    return min(found)[1]
 
 
 def build(ctx, partial):
     """The markdown, and the list of what was missing."""
-    missing = ctx.missing
-
-    def part(function, *args):
-        try:
-            return function(*args)
-        except (Missing, MeasureError, OSError) as error:
-            missing.append(str(error))
-            return None
-
-    report = part(header, ctx)
-    fitted = part(model_netlists, ctx)
-    runs = part(describe_runs, ctx, missing)
-    rows = part(table, ctx, missing)
-    compression = part(figure_compression, ctx)
-    figures = [part(figure_band, ctx), compression[0] if compression else None, part(figure_twotone, ctx),
-               part(figure_offset, ctx), part(figure_wakeup, ctx), part(figure_cmloop, ctx), part(layout_part, ctx)]
-    missing = list(dict.fromkeys(missing))
+    absent = "*Not available: an input of this part is missing (listed at the top).*"
+    report = ctx.part(header, ctx)
+    ctx.worst_iip3 = ctx.part(worst_iip3_corner, ctx) or "ss_hot"
+    pins = ctx.part(pins_section, ctx)
+    conditions, corners = conditions_section(ctx)
+    table = characteristics(ctx)
+    project = project_table(ctx)
+    tones = ctx.part(two_tone_table, ctx)
+    supply = ctx.part(supply_temperature_table, ctx)
+    model = ctx.part(model_table, ctx)
+    linearity = ctx.part(figure_linearity, ctx)
+    figures = [ctx.part(figure_band, ctx), ctx.part(figure_compression, ctx), linearity[0] if linearity else None,
+               ctx.part(figure_offset, ctx), ctx.part(figure_wakeup, ctx), ctx.part(figure_cmloop, ctx)]
+    model_fit = ctx.part(lambda: read_fit(model_folder(ctx) / "fit.json"))
+    missing = list(dict.fromkeys(ctx.missing))
     ctx.missing = missing
     if missing and not partial:
         return None, missing
-    absent = "*Not available: an input of this part is missing or unreadable (listed at the top).*"
-    command = f"python3 -m lacmix.datasheet --signoff {ctx.signoff} --datasheet {ctx.datasheet} --out {ctx.out}"
-    first = (f"*Generated by `{command}` from the sign-off run {ctx.signoff} and the datasheet runs under {ctx.datasheet}; "
-             f"regenerate it, do not edit it.*")
+
+    command = (f"python3 -m lacmix.datasheet --signoff {ctx.signoff} --core {ctx.core} --datasheet {ctx.datasheet} "
+               f"--out {ctx.out}")
+    first = f"*Generated by `{command}` (`make datasheet`) from recorded runs; regenerate it, do not edit it.*"
     if missing:
-        first = "*INCOMPLETE (inputs missing, listed below).* " + first
-    text = [first, "", "# lacmix datasheet", ""]
+        first = "*INCOMPLETE, inputs missing.* " + first
+    text = [first, "", "# lacmix 2.4 GHz downconversion mixer", ""]
     if missing:
-        text += ["Missing or unreadable inputs:", ""] + [f"- {m}" for m in missing] + [""]
+        text += ["Missing inputs:", ""] + [f"- {m}" for m in missing] + [""]
+
+    verdict = (f"The sign-off run ({SIGNOFF_RUN}, signoff {report['version']}) ended {report['verdict']}."
+               if report else "The sign-off run's report was not read.")
     text += [
-        "lacmix is a hard-macro downconversion mixer for the low-IF receiver of a 2.4 GHz radio (Bluetooth Low Energy and "
-        "802.15.4) on IHP SG13G2: 2.40-2.48 GHz to a 4 MHz IF, from a 0.9-1.1 V supply over -20 to 85 C, with a "
-        "power-down pin. It is an ac-coupled, double-balanced folded-switching mixer: an NMOS common-source transconductor "
-        "with inductive source degeneration feeds cap_cmim coupling capacitors into a PMOS switching quad whose DC comes "
-        "from VDD through fold inductors; an RC IF load with a PMOS-input OTA holding its common mode, and a constant-gm "
-        "bias with start-up and power-down, complete it. The gate, degeneration and fold inductors are outside the drawn "
-        "core. The LO is 0 dBm from a 100 ohm differential source; the IF drives the input pair of an IF amplifier.",
-        "",
-        "## Runs",
-        "",
-        "Tags: *extracted* = the assembled core (lacmix_core, its five cells drawn and joined) simulated from the "
-        "extraction of its layout (capacitance only), or a cell's block bench on the cell's own extraction; "
-        "*schematic* = a run with a drawn cell on its schematic; "
-        "*model* = the Verilog-A model. Each tag is read from the run's cells.spice.",
-        "",
+        "## 1. Description", "",
+        "lacmix is a hard-macro downconversion mixer for the low-IF receiver of a 2.4 GHz radio (Bluetooth Low Energy "
+        "and 802.15.4) on IHP SG13G2. It takes 2.40-2.48 GHz to a 4 MHz IF from a 0.9-1.1 V supply over -20 to 85 C, "
+        "and has a power-down pin with a guaranteed wake-up time.", "",
+        "It is an ac-coupled, double-balanced folded-switching mixer. An NMOS common-source transconductor with "
+        "inductive source degeneration feeds its RF current through cap_cmim coupling capacitors into a PMOS switching "
+        "quad. Fold inductors to VDD carry the DC, so no two devices are stacked between the rails. An RC IF load, whose "
+        "common mode a PMOS-input OTA holds, and a constant-gm bias with start-up and power-down complete it. The gate, "
+        "degeneration and fold inductors are placed off the drawn core.", "",
+        DIAGRAM, "",
+        verdict + " Every figure below names its run. A run tagged *extracted* simulates the drawn core from the "
+        "extraction of its layout (capacitance only), *schematic* a cell on its schematic, and *model* the Verilog-A "
+        "model. The datasheet runs are those of `make datasheet` under " + f"{ctx.datasheet}.", "",
+        "## 2. Pins", "",
     ]
-    if report:
-        text.append(f"- `{ctx.signoff}`: `signoff run signoff/lacmix.toml` (signoff {report['version']}), verdict "
-                    f"{report['verdict']}; the table and figures 1, 4, 5 and 6; the model rows from its model bench's "
-                    f"fit.json at each corner" + (f", the model fitted on: {fitted}" if fitted else "") + ". Netlists of its "
-                    f"runs read for the table: " + "; ".join(f"{tag} ({words}) for {', '.join(sorted(benches))}"
-                                                        for (tag, words), benches in sorted(ctx.netlists.items())) + ".")
-    text += (runs or [absent]) + ["", "## Specification and project rows", "",
-                                  "Each row at each corner: the worst value over the row's conditions (f_RF), its limit, "
-                                  "the margin in the row's unit (positive where met) and the netlist tag. Stretch rows "
-                                  "gate nothing; the noise figure is an estimate from .noise on the blocks.", "",
-                                  rows or absent, ""]
-    if compression:
-        p1, how = compression[1], compression[2]
-        text += ["Input 1 dB compression point at tt, transistors (where gain_db, at the pins, is 1 dB under its value at the "
-                 "sweep's lowest power; settled runs only): " +
-                 (f"{p1:.2f} dBm available ({how})." if p1 is not None else f"{how}."), ""]
-    names = ["Gain over the band", "Gain and IF output against input power", "Two-tone intercept", "IF offset over the seeds",
-             "Wake-up", "Common-mode loop", "Drawn core"]
-    for number, (name, body) in enumerate(zip(names, figures), 1):
-        text += [f"## {number}. {name}", "", body or absent, ""]
+    if pins:
+        table_text, width, height = pins
+        text += [f"The drawn core lacmix_core ({width:g} x {height:g} um) has the pins below. The place is read from "
+                 "its LEF abstract. The macro lacmix adds the inductors and ties VDDB to VDD.", "", table_text, ""]
+    else:
+        text += [absent, ""]
+    text += ["## 3. Operating conditions", "",
+             "The macro is specified over the conditions below.", "", conditions, "",
+             "The sign-off runs every row at these corners.", "", corners, "",
+             "## 4. Electrical characteristics", "",
+             "Each figure is given as minimum and maximum over the sign-off's corners, with tt (1.0 V, 27 C) as "
+             "typical. A row run at one corner only shows its figure on the side of its limit. Stretch rows gate "
+             "nothing, and the noise figure is an estimate from .noise on the model.", "",
+             "### 4.1 Main characteristics", "",
+             "The main characteristics of the macro are listed below.", "", table, "",
+             "### 4.2 Two-tone intercept", "",
+             "The two-tone runs below give the intercept at three tone levels. The product's slope against the tone "
+             "power is 3 for a clean third-order product. The floor column is the margin of the products over the "
+             "one-tone run at -30 dBm.", "", tones or absent, "",
+             "### 4.3 Gain against supply and temperature", "",
+             "The gain at 2.454 GHz and -40 dBm at typical process is given below."
+             + (f" Runs tagged {supply[1][0]}." if supply else ""), "", supply[0] if supply else absent, "",
+             "### 4.4 Model against transistors", "",
+             "The model's gain error and wake-up are compared with the transistors at every corner below. The "
+             "transistors' wake-up is the sign-off's wake_up row, and the model's comes from its own run in the "
+             "sign-off's model bench.", "", model or absent, ""]
+    if linearity:
+        p1, iip3, model_p1, model_iip3 = linearity[1]
+        text += [f"At tt the transistors give P1dB {fmt(p1)} dBm and IIP3 {iip3:.2f} dBm, and the model P1dB "
+                 f"{fmt(model_p1)} dBm and IIP3 {model_iip3:.2f} dBm (Figure 3).", ""]
+    text += ["### 4.5 Project rows", "",
+             "The project's own rows of the sign-off are listed below.", "", project, "",
+             "## 5. Typical curves", ""]
+    for body in figures:
+        text += [body or absent, ""]
+    text += ["## 6. Layout and integration", "",
+             f"The drawn core is shown below ({os.path.relpath(CORE_PICTURE, ctx.out)}).", "",
+             f"![lacmix_core]({os.path.relpath(CORE_PICTURE, ctx.out)})", "",
+             "The LEF abstract is lef/lacmix_core.lef. The inductors LG, LS, LFA and LFB (1.7, 4.8, 28 and 26 nH, "
+             "Q = 10) must be placed beside the core, and the RF input must be matched to a 100 ohm differential source.", "",
+             "The Verilog-A model (model/lacmix.va, ports VDD VSS PD RFP RFN LOP LON IFP IFN) is compiled by "
+             "`make model` (OpenVAF, build/model/lacmix.osdi). Its parameters for each corner are in the model bench's "
+             "run folder as lacmix_CORNER.model, and are loaded in ngspice with `pre_osdi` and `.include`." +
+             (f" The model of this datasheet was fitted on: {model_fit['netlist']}." if model_fit else ""), ""]
     return "\n".join(text).rstrip() + "\n", missing
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lacmix.datasheet", description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(prog="python3 -m lacmix.datasheet", description="the lacmix datasheet")
     parser.add_argument("--signoff", default="build/signoff/lacmix")
+    parser.add_argument("--core", default="build/signoff/lacmix_core")
     parser.add_argument("--datasheet", default="build/datasheet")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--partial", action="store_true", help="write what can be read, marked INCOMPLETE; still exit 1")
     args = parser.parse_args(argv)
-    ctx = Context(args.signoff, args.datasheet, args.out, args.partial)
+    ctx = Context(args.signoff, args.core, args.datasheet, args.out, args.partial)
     text, missing = build(ctx, args.partial)
     for message in missing:
         print(f"error: {message}", file=sys.stderr)

@@ -72,12 +72,22 @@ def frequencies(values):
     im_lo, im_hi = 2 * fif1 - fif2, 2 * fif2 - fif1
     if im_lo <= 0:
         raise MeasureError(f"the lower third-order product lies at {im_lo:g} Hz: the tones are too far apart for this IF")
-    return {"rf1": f1, "rf2": f2, "lo": flo, "if1": fif1, "if2": fif2, "im_lo": im_lo, "im_hi": im_hi}
+    beat = fif2 - fif1
+    if beat in (im_lo, fif1):
+        raise MeasureError(f"the second-order beat at {beat:g} Hz falls on another tone's bin")
+    return {"rf1": f1, "rf2": f2, "lo": flo, "if1": fif1, "if2": fif2, "im_lo": im_lo, "im_hi": im_hi, "im2": beat}
 
 
 def iip3_dbm(prf, fund_lo, fund_hi, im3_lo, im3_hi):
     """The intercept from the larger product and its neighbouring fundamental, referred to prf (lacmix.measure)."""
     return measure.iip3_dbm(prf, [fund_lo, fund_hi], [im3_lo, im3_hi])
+
+
+def iip2_dbm(prf, fund_lo, fund_hi, im2):
+    """The second-order intercept, prf + (fund - IM2) in dB, with the two tones' mean as the fundamental."""
+    if not (fund_lo > 0 and fund_hi > 0 and im2 > 0):
+        raise MeasureError("a two-tone run needs positive tone amplitudes")
+    return prf + measure.db(0.5 * (fund_lo + fund_hi) / im2)
 
 
 class Run:
@@ -92,7 +102,7 @@ class Run:
         self.f = frequencies(self.values)
         self.tran = post.Tran(self.folder, "tran.txt", self.values)
         measure.whole_periods(self.tran.window, [self.f["rf1"], self.f["rf2"], self.f["lo"], self.f["if1"],
-                                                 self.f["if2"], self.f["im_lo"], self.f["im_hi"]])
+                                                 self.f["if2"], self.f["im_lo"], self.f["im_hi"], self.f["im2"]])
         t = self.tran
         self.vif = t.v("v(ifp)") - t.v("v(ifn)")
         self.vin = t.v("v(rfp)") - t.v("v(rfn)")
@@ -128,8 +138,11 @@ def bench_twotone(folder):
     say("vin_hi_v", vin_hi)
     say("im3_lo_v", lo)
     say("im3_hi_v", hi)
+    im2 = run.if_amplitude("im2")
+    say("im2_v", im2)
     if good:
         say("iip3_dbm", iip3_dbm(run.prf, fund_lo, fund_hi, lo, hi))
+        say("iip2_dbm", iip2_dbm(run.prf, fund_lo, fund_hi, im2))
 
 
 def im3_above_floor_db(two_tone_folder, floor_folder):
@@ -191,18 +204,50 @@ def sweep_point(folder):
     return point
 
 
-def sweep(directory):
+def corner_of(folder):
+    """The corner that names a sweep's run folder (CORNER_frf_..., CORNER_prf_...)."""
+    name = Path(folder).name
+    cuts = [name.find(key) for key in ("_frf_", "_prf_") if key in name]
+    if not cuts:
+        raise MeasureError(f"{folder}: no _frf_ or _prf_ in the run folder's name, so no corner")
+    return name[:min(cuts)]
+
+
+def sweeps(directory):
+    """{corner: the points of its sweep, by power}, from DIR/spec/gain/*/."""
     folders = sorted(p for p in (Path(directory) / "spec" / "gain").glob("*") if p.is_dir())
-    if len(folders) < 2:
-        raise MeasureError(f"{directory}/spec/gain holds {len(folders)} run folders, not a sweep")
-    points = sorted((sweep_point(f) for f in folders), key=lambda p: p["prf"])
-    if len({p["frf"] for p in points}) != 1:
-        raise MeasureError("the sweep's runs are at different RF frequencies")
-    return points
+    groups = {}
+    for folder in folders:
+        groups.setdefault(corner_of(folder), []).append(folder)
+    if not groups:
+        raise MeasureError(f"{directory}/spec/gain holds no run folders")
+    result = {}
+    for corner, members in groups.items():
+        if len(members) < 2:
+            raise MeasureError(f"{directory}/spec/gain holds {len(members)} run folder at {corner}, not a sweep")
+        points = sorted((sweep_point(f) for f in members), key=lambda p: p["prf"])
+        if len({p["frf"] for p in points}) != 1:
+            raise MeasureError(f"the sweep's runs at {corner} are at different RF frequencies")
+        result[corner] = points
+    return result
+
+
+def sweep(directory):
+    """The points of a one-corner sweep."""
+    groups = sweeps(directory)
+    if len(groups) != 1:
+        raise MeasureError(f"{directory} holds sweeps at {len(groups)} corners, not one")
+    return next(iter(groups.values()))
 
 
 def report_p1db(directory):
-    points = sweep(directory)
+    groups = sweeps(directory)
+    for corner, points in groups.items():
+        report_corner(corner, points, suffix="" if len(groups) == 1 else f"_{corner}")
+
+
+def report_corner(corner, points, suffix):
+    print(f"# {corner}")
     print(f"{'prf_dbm':>8} {'gain_db':>9} {'gain_avail_db':>14} {'cm_drift_mv':>12}  folder")
     for p in points:
         fig = p["figures"]
@@ -212,13 +257,13 @@ def report_p1db(directory):
         for text in p["notes"]:
             print(f"#   {p['prf']:g} dBm: {text}")
     powers = [p["prf"] for p in points]
-    say("frf_hz", points[0]["frf"])
+    say(f"frf_hz{suffix}", points[0]["frf"])
     # The compression row's gain is the pin-referred gain_db; the available gain's point is printed beside it.
     if all("gain_db" in p["figures"] for p in points):
-        say("p1db_dbm", p1db_dbm(powers, [p["figures"]["gain_db"] for p in points]))
+        say(f"p1db_dbm{suffix}", p1db_dbm(powers, [p["figures"]["gain_db"] for p in points]))
     else:
-        note("gain_db is missing at some powers (unsettled runs): no p1db_dbm")
-    say("p1db_avail_dbm", p1db_dbm(powers, [p["figures"]["gain_avail_db"] for p in points]))
+        note(f"gain_db is missing at some powers at {corner} (unsettled runs): no p1db_dbm")
+    say(f"p1db_avail_dbm{suffix}", p1db_dbm(powers, [p["figures"]["gain_avail_db"] for p in points]))
 
 
 USAGE = ("usage: python3 -m lacmix.twotone [RUN_FOLDER]\n"

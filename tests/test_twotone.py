@@ -21,7 +21,7 @@ def emf(prf):
     return math.sqrt(800 * 10 ** ((prf - 30) / 10)) / 2
 
 
-def build(folder, prf=-30.0, iip3=2.0, a1=3.0, tone2=1, floor=(0.0, 0.0), tmax=10e-12, drift_mv=0.0):
+def build(folder, prf=-30.0, iip3=2.0, a1=3.0, tone2=1, floor=(0.0, 0.0), tmax=10e-12, drift_mv=0.0, iip2=None):
     """A run folder as tb_twotone.sp leaves it, from a cubic of known intercept.
 
     The IF differential voltage is a1 x + a3 x^3 of x, the two IF tones (4 and 5 MHz) of one tone's
@@ -34,6 +34,8 @@ def build(folder, prf=-30.0, iip3=2.0, a1=3.0, tone2=1, floor=(0.0, 0.0), tmax=1
     a3 = -4.0 / 3.0 * a1 / a_ip3 ** 2
     x = a * np.cos(2 * np.pi * (F1 - FLO) * t) + tone2 * a * np.cos(2 * np.pi * (F2 - FLO) * t)
     vif = a1 * x + a3 * x ** 3
+    if iip2 is not None:
+        vif += a1 / (a * 10 ** ((iip2 - prf) / 20)) * x ** 2
     vif += floor[0] * np.cos(2 * np.pi * 3e6 * t + 0.3) + floor[1] * np.cos(2 * np.pi * 6e6 * t + 1.1)
     vif += 2e-3 * np.cos(2 * np.pi * 2 * FLO * t)  # the switching ripple that the IF pole passes
     rf = 0.25 * a * (np.cos(2 * np.pi * F1 * t) + tone2 * np.cos(2 * np.pi * F2 * t))
@@ -74,6 +76,13 @@ def test_a_cubic_of_known_intercept(tmp_path):
     assert values["prf_dbm"] == -30.0
     assert abs(values["cm_drift_mv"]) < 1e-6 and values["ibias_ua"] == pytest.approx(213.0)
     assert "floor_lo_v" not in values
+
+
+def test_a_square_law_of_known_second_order_intercept(tmp_path):
+    build(tmp_path, prf=-30.0, iip3=30.0, iip2=25.0)
+    done, values = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["iip2_dbm"] == pytest.approx(25.0, abs=0.01)
 
 
 def test_the_larger_product_sets_the_intercept():
@@ -171,8 +180,8 @@ def test_p1db_above_the_sweep_is_an_error():
         twotone.p1db_dbm([-40, -30, -20], [10.0, 9.9, 9.5])
 
 
-def write_point(directory, prf, gain_avail, gain=None, frf=2.454e9, arf=None):
-    folder = directory / "spec" / "gain" / f"tt_frf_{frf}_prf_{prf}"
+def write_point(directory, prf, gain_avail, gain=None, frf=2.454e9, arf=None, corner="tt"):
+    folder = directory / "spec" / "gain" / f"{corner}_frf_{frf}_prf_{prf}"
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(f"* run at tt\n.param frf={frf}\n.param frf=2.454e9\n.param prf=-40\n"
                                    f"tran 10p 1.0u 0.5u 10p\n.param frf={frf}\n.param prf={prf}\n.end\n")
@@ -192,6 +201,18 @@ def test_the_p1db_command_reads_a_sweep(tmp_path):
     assert values["p1db_avail_dbm"] == pytest.approx(expect, abs=1e-6)
     assert "p1db_dbm" not in values and "note:" in done.stdout
     assert done.stdout.count("drifts 2 mV") == 3
+
+
+def test_the_p1db_command_reads_each_corner(tmp_path):
+    powers, gains, expect = read_case("twotone_p1db.txt")
+    for p, g in zip(powers, gains):
+        write_point(tmp_path, p, g, gain=g, corner="ss_cold")
+        write_point(tmp_path, p, g + 1.0, gain=g + 1.0, corner="tt")
+    done, values = run("--p1db", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["p1db_dbm_ss_cold"] == pytest.approx(expect, abs=1e-6)
+    assert values["p1db_dbm_tt"] == pytest.approx(expect, abs=1e-6)
+    assert "p1db_dbm" not in values
 
 
 def test_the_p1db_command_checks_the_source_that_ran(tmp_path):

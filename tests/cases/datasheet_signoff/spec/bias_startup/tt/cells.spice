@@ -1,6 +1,5 @@
 * The cells of bench bias_startup
-* lacmix_bias
+* lacmix_bias, extracted by the project
 .subckt lacmix_bias A B
 R1 A B 1
 .ends lacmix_bias
-

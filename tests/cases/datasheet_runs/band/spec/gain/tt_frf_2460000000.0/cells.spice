@@ -1,29 +1,5 @@
 * The cells of bench gain
-* lacmix_gm, extracted by the project
-* lacmix_gm
-.subckt lacmix_gm A B
+* lacmix_core, extracted by the project
+.subckt lacmix_core A B
 R1 A B 1
-.ends lacmix_gm
-
-* lacmix_quad, extracted by the project
-* lacmix_quad
-.subckt lacmix_quad A B
-R1 A B 1
-.ends lacmix_quad
-
-* lacmix_ota, extracted by the project
-* lacmix_ota
-.subckt lacmix_ota A B
-R1 A B 1
-.ends lacmix_ota
-
-* lacmix_ifload
-.subckt lacmix_ifload A B
-R1 A B 1
-.ends lacmix_ifload
-
-* lacmix_bias
-.subckt lacmix_bias A B
-R1 A B 1
-.ends lacmix_bias
-
+.ends lacmix_core
