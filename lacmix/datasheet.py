@@ -930,9 +930,12 @@ def build(ctx, partial):
     tones = ctx.part(two_tone_table, ctx)
     supply = ctx.part(supply_temperature_table, ctx)
     model = ctx.part(model_table, ctx)
-    linearity = ctx.part(figure_linearity, ctx)
-    figures = [ctx.part(figure_band, ctx), ctx.part(figure_compression, ctx), linearity[0] if linearity else None,
-               ctx.part(figure_offset, ctx), ctx.part(figure_wakeup, ctx), ctx.part(figure_cmloop, ctx)]
+    # Nothing is written once an input is missing, so the figures are drawn only where they can be used.
+    linearity, figures = None, [None] * 6
+    if partial or not ctx.missing:
+        linearity = ctx.part(figure_linearity, ctx)
+        figures = [ctx.part(figure_band, ctx), ctx.part(figure_compression, ctx), linearity[0] if linearity else None,
+                   ctx.part(figure_offset, ctx), ctx.part(figure_wakeup, ctx), ctx.part(figure_cmloop, ctx)]
     model_fit = ctx.part(lambda: read_fit(model_folder(ctx) / "fit.json"))
     missing = list(dict.fromkeys(ctx.missing))
     ctx.missing = missing

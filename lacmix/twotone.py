@@ -1,49 +1,16 @@
-"""Third-order intercept (two tones) and 1 dB compression point (power sweep) of the transistor mixer.
+# ----------------------------------------------------------------------------
+# twotone.py   two-tone intercepts and compression point
+# ----------------------------------------------------------------------------
+"""IIP3, IIP2 and P1dB of the transistor mixer from its run folders.
 
-Three command forms, each printing 'name = number' lines and exiting non-zero
-with a message where the data are missing or malformed:
+    python3 -m lacmix.twotone [RUN_FOLDER]               post of benches/tb_twotone.sp
+    python3 -m lacmix.twotone TWO_TONE_FOLDER FLOOR_FOLDER   products over the numerical floor
+    python3 -m lacmix.twotone --p1db DIR                 P1dB of a gain power sweep, per corner
 
-    python3 -m lacmix.twotone [RUN_FOLDER]
-        The post of benches/tb_twotone.sp: reads the run folder ($SIGNOFF_DIR,
-        or the folder named) and prints cm_drift_mv, ibias_ua and if_cm_v (as
-        lacmix.post's settled()), prf_dbm, the IF differential amplitudes of
-        the two tones (fund_lo_v at f_RF1 - f_LO, fund_hi_v at f_RF2 - f_LO)
-        and of the third-order products (im3_lo_v at 2 f_IF1 - f_IF2, im3_hi_v
-        at 2 f_IF2 - f_IF1), the RF differential pin amplitude of each tone
-        (vin_lo_v, vin_hi_v), and iip3_dbm. With the second tone off
-        (tone2 = 0, the numerical-floor run) it prints floor_lo_v and
-        floor_hi_v, the same two product bins with one tone, in place of the
-        products and the intercept.
-
-    python3 -m lacmix.twotone TWO_TONE_FOLDER FLOOR_FOLDER
-        im3_above_floor_db: the smaller of the two products over its own bin
-        in the floor run (same tones, LO, power and step cap); exits 1 when it
-        is under 30 dB, since the products are then not told from the
-        simulator's numerical floor.
-
-    python3 -m lacmix.twotone --p1db DIR
-        p1db_dbm from the gain benches' run folders DIR/spec/gain/*/ of a power
-        sweep (`signoff sim ... gain --at prf=...`), with the table of each
-        point's gain_db (or the note printed in its place) and gain_avail_db.
-        Each point's power is the last `.param prf=` of its run.sp (the one
-        signoff appends for --at), checked against the EMF the deck echoed.
-        p1db_dbm is the available input power at which the pin-referred
-        gain_db (the compression row's gain) falls 1 dB under its value at the
-        lowest power, by linear interpolation of the gain in dB against the
-        power in dBm between the two points that straddle that line
-        (p1db_dbm()); it needs gain_db at every point. p1db_avail_dbm is the
-        same from gain_avail_db, referred to the source.
-
-IIP3 is extrapolated from one product and its neighbouring fundamental:
-iip3_dbm = prf + (20 log10(fund / im3)) / 2, taken with the larger of the two
-products (the 3 MHz product against the 4 MHz tone, or the 6 MHz product
-against the 5 MHz tone); with fundamentals of near equal size that is the
-lower of the two intercepts. It is referred to prf, the available power of
-one tone from the 100 ohm source. As each transient bench, the run prints
-no intercept where the IF common mode drifts more than 1 mV across its window
-or the bias core is off. With two tones the IF common mode also carries
-their 1 MHz beat (second order), and each half of the 1 us window is half its
-period, so cm_drift_mv there holds part of that beat as well as any drift.
+IIP3 is taken from the larger third-order product and the fundamental beside it,
+referred to the available power of one tone. IIP2 is taken from the 1 MHz beat
+against the mean of the two fundamentals. With two tones the IF common mode also
+carries the beat, so cm_drift_mv there holds part of it as well as any drift.
 """
 
 import math
@@ -57,9 +24,9 @@ from . import measure, post
 from .measure import MeasureError
 from .post import need, note, say
 
-# The products must stand this far above the one-tone run's bins to be read as the circuit's.
+# products over the one-tone bins
 FLOOR_MARGIN_DB = 30.0
-# The compression point: the gain this far under its value at the lowest power of the sweep.
+# gain drop of the compression point
 COMPRESSION_DB = 1.0
 
 
@@ -167,7 +134,9 @@ def im3_above_floor_db(two_tone_folder, floor_folder):
     return min(margins), sides
 
 
-# The power sweep.
+# ----------------------------------------------------------------------------
+# Power sweep
+# ----------------------------------------------------------------------------
 
 def p1db_dbm(powers, gains, drop=COMPRESSION_DB):
     """The input power at which the gain first falls `drop` dB under its value at the lowest power.

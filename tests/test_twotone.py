@@ -1,4 +1,6 @@
-"""lacmix.twotone on run folders built from known tones, and its P1dB arithmetic on known sweeps."""
+# ----------------------------------------------------------------------------
+# test_twotone.py   intercepts and P1dB on known tones
+# ----------------------------------------------------------------------------
 
 import math
 import subprocess
