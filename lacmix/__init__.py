@@ -1,1 +1,3 @@
-"""lacmix: measurements and scripts of the lacmix mixer macro."""
+# ----------------------------------------------------------------------------
+# __init__.py   lacmix measurement and script package
+# ----------------------------------------------------------------------------

@@ -1,39 +1,30 @@
 # ----------------------------------------------------------------------------
-# breakloop.py   the core's VG wire brought out for the loop bench
+# breakloop.py   VG loop cut in the core's extraction
 # ----------------------------------------------------------------------------
-"""Write lacmix_core_open from the drawn core's extraction.
-
-The common-mode loop closes inside the core (the OTA drives VG, which biases
-the switches' gates), so the loop-gain bench needs the wire cut. This copies
-the extraction and moves the switch side of VG onto a new port VGI: the
-quad's two gate-feed resistors, its two replicas and the bias cell's two
-sinks into VG (the net is found whatever its case). Every other device and every extracted capacitor on VG stays
-on VGO. Joined again outside (VGO = VGI), the copy is the extraction itself.
-
-The devices are told apart by kind and length, and their counts are fixed:
-a device on VG of any other kind, or a count that differs, is refused with
-exit 1 (a re-drawn cell must be looked at here).
-
-    python3 -m lacmix.breakloop build/extracted/lacmix_core.merged.spice build/extracted/lacmix_core_open.spice
-"""
+"""usage: python3 -m lacmix.breakloop build/extracted/lacmix_core.merged.spice build/extracted/lacmix_core_open.spice"""
 
 import sys
 from pathlib import Path
 
 from lacmix.merge import logical_lines, number
 
-NET = "VG"
+NET  = "VG"
 CELL = "lacmix_core"
+
+# The CM loop closes inside the core, so the loop-gain bench needs VG cut.
+# Joining VGO to VGI outside gives back the extraction itself. The counts are
+# fixed, so a redrawn cell that changes the devices on VG is refused until
+# this table has been checked against it.
 
 # kind, length (um) -> (side, count)
 SIDES = {
-    ("rsil", None): ("VGI", 2),          # quad gate feeds
+    ("rsil", None):         ("VGI", 2),  # quad gate feeds
     ("sg13_lv_pmos", 0.25): ("VGI", 2),  # quad replicas
     ("sg13_lv_nmos", 0.13): ("VGI", 2),  # bias sinks MSVG, MBS
-    ("sg13_lv_nmos", 1.0): ("VGO", 1),   # OTA output mirror
-    ("sg13_lv_pmos", 0.5): ("VGO", 1),   # OTA output mirror
+    ("sg13_lv_nmos", 1.0):  ("VGO", 1),  # OTA output mirror
+    ("sg13_lv_pmos", 0.5):  ("VGO", 1),  # OTA output mirror
     ("sg13_lv_pmos", 0.13): ("VGO", 1),  # OTA power-down pull-up
-    ("cap_cmim", None): ("VGO", 2),      # OTA compensation
+    ("cap_cmim", None):     ("VGO", 2),  # OTA compensation
 }
 
 
@@ -52,7 +43,7 @@ def device_key(fields):
 
 
 def break_loop(text):
-    """Return (netlist text, moved terminal count)."""
+    """Netlist text and the number of terminals moved to VGI. The net is found in any case."""
     out, found, moved, inside = [], {}, 0, False
     for line in logical_lines(text):
         fields = line.split()
@@ -72,15 +63,19 @@ def break_loop(text):
             side = SIDES[key][0]
             found[key] = found.get(key, 0) + 1
         else:
+            # extracted capacitors stay on VGO
             side = "VGO"
         if side == "VGI":
             moved += 1
         out.append(" ".join(side if f.upper() == NET else f for f in fields))
+
+    # counts check
     if not inside:
         raise BreakError(f"no .subckt {CELL}")
     for key, (side, count) in SIDES.items():
         if found.get(key, 0) != count:
             raise BreakError(f"{found.get(key, 0)} of {key[0]} (l = {key[1]} um) on {NET}, expected {count}")
+
     text = "\n".join(out) + "\n"
     return text.replace(f".ends {CELL}", f".ends {CELL}_open"), moved
 

@@ -1,20 +1,7 @@
 # ----------------------------------------------------------------------------
-# coupling.py   RF node coupling read from the core's extraction
+# coupling.py   RF node coupling from the core's extraction
 # ----------------------------------------------------------------------------
-"""Capacitance between the core's RF nodes and its LO and IF nets.
-
-Reads the capacitors of a flat extraction (Magic's C lines between two nets)
-and prints, for the victim pairs DP/DN and SBP/SBN against the aggressor
-pairs LOP/LON and IFP/IFN, each of the four capacitances and two sums:
-
-    C_dd = C(P, Ap) - C(P, An) - C(N, Ap) + C(N, An)   differential in, differential out
-    C_cd = C(P, Ap) + C(P, An) - C(N, Ap) - C(N, An)   common mode in, differential out
-
-A mirror-symmetric layout has C_cd = 0 and C_dd = 2 (C(P, Ap) - C(P, An)).
-The core's area is read from the LEF's SIZE line when a LEF is given.
-
-    python3 -m lacmix.coupling build/extracted/lacmix_core.spice [lef/lacmix_core.lef]
-"""
+"""usage: python3 -m lacmix.coupling build/extracted/lacmix_core.spice [lef/lacmix_core.lef]"""
 
 import re
 import sys
@@ -22,7 +9,7 @@ from pathlib import Path
 
 from lacmix.merge import logical_lines, number
 
-VICTIMS = (("DP", "DN"), ("SBP", "SBN"))
+VICTIMS    = (("DP", "DN"), ("SBP", "SBN"))
 AGGRESSORS = (("LOP", "LON"), ("IFP", "IFN"))
 
 
@@ -52,6 +39,8 @@ def between(table, a, b):
 def pair_figures(table, victim, aggressor):
     (p, n), (ap, an) = victim, aggressor
     c = {(v, a): between(table, v, a) for v in (p, n) for a in (ap, an)}
+    # differential victim against a differential, then a common-mode aggressor
+    # (C_cd is zero for a mirror-symmetric layout)
     dd = c[p, ap] - c[p, an] - c[n, ap] + c[n, an]
     cd = c[p, ap] + c[p, an] - c[n, ap] - c[n, an]
     return c, dd, cd
@@ -67,6 +56,8 @@ def lef_area(text):
 def report(text, lef=None):
     table = capacitances(text)
     nets = {n for key in table for n in key}
+
+    # victim and aggressor pairs
     lines = []
     for victim in VICTIMS:
         for aggressor in AGGRESSORS:
@@ -77,6 +68,8 @@ def report(text, lef=None):
             cells = "  ".join(f"C({v},{a}) = {c[v, a] * 1e15:.4f} fF" for v, a in c)
             lines.append(f"{victim[0]}/{victim[1]} from {aggressor[0]}/{aggressor[1]}: {cells}")
             lines.append(f"  C_dd = {dd * 1e15:.4f} fF  C_cd = {cd * 1e15:.4f} fF")
+
+    # core area from the LEF's SIZE line
     if lef is not None:
         width, height = lef_area(lef)
         lines.append(f"core {width:.2f} um x {height:.2f} um = {width * height / 1e6:.4f} mm2")

@@ -1,17 +1,10 @@
-# ---------------------------------------------------------------------------
-# crossings.py: the crossings' figures as one table
-# ---------------------------------------------------------------------------
-"""The figures of `make crossings`, by crossing, beside the limits of the rows that read them.
+# ----------------------------------------------------------------------------
+# crossings.py   crossing figures beside their row limits
+# ----------------------------------------------------------------------------
+"""Figures of `make crossings` as one table.
 
     python3 -m lacmix.crossings build/crossings    Markdown table; exit 1 if a figure or run is missing or failed
     python3 -m lacmix.crossings --corners          the crossings' names with commas, for signoff sim --corner
-
-The folder holds one signoff sim run folder per bench group (GROUP/spec/BENCH/CORNER*/) and,
-beside each, GROUP.rc with that call's exit status. A figure is read from the deck's echoes in
-run.log and from post.log, where the bench has a post script. A run whose log holds an ngspice
-error, a post script that left no post.log, or a figure of the list below that no run printed
-is a problem: it is listed under the table and the exit status is 1. signoff sim exits 1 on a
-missed row as well, so a status of 1 alone is no problem; any other status is.
 """
 
 import re
@@ -22,13 +15,13 @@ from pathlib import Path
 from .measure import MeasureError
 from .post import echoed, post_log
 
-ROOT = Path(__file__).parent.parent
-SIGNOFF = ROOT / "signoff"
-CONFIG = ROOT / "crossings" / "lacmix_crossings.toml"
-# Every configuration whose rows read a figure shown here.
+ROOT      = Path(__file__).parent.parent
+SIGNOFF   = ROOT / "signoff"
+CONFIG    = ROOT / "crossings" / "lacmix_crossings.toml"
+# configurations with rows on these figures
 ROW_FILES = ["lacmix.limits.toml", "lacmix.toml", "lacmix_gm.toml", "lacmix_quad.toml", "lacmix_ota.toml"]
 
-# The figures shown: bench, figure, unit.
+# bench, figure, unit
 FIGURES = [
     ("gmcell_op",    "i_d_ma",            "mA"),
     ("quadcell_op",  "i_switch_ua",       "uA"),
@@ -58,7 +51,7 @@ FIGURES = [
     ("gain",         "if_amp_headroom_v", "V"),
 ]
 
-# ngspice's own words for a run that did not finish.
+# ngspice messages of an unfinished run
 FAILED = re.compile(r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted")
 
 
@@ -139,6 +132,7 @@ def runs(root, corners, figures=FIGURES):
 
 def statuses(root):
     """Problems with the signoff sim calls' exit statuses (GROUP.rc beside each group's folder)."""
+    # signoff sim exits 1 on a missed row too, so only other statuses are problems.
     problems = []
     for rc in sorted(root.glob("*.rc")):
         status = rc.read_text().strip()

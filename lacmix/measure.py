@@ -1,8 +1,6 @@
-"""Measurements on simulator output: DFT amplitudes, S11, settling and phase margin.
-
-Each function takes plain arrays and either returns a figure or raises
-MeasureError; none returns a stand-in value for a measurement it could not make.
-"""
+# ----------------------------------------------------------------------------
+# measure.py   figures from simulator output
+# ----------------------------------------------------------------------------
 
 import math
 from pathlib import Path
@@ -11,19 +9,23 @@ import numpy as np
 
 
 class MeasureError(Exception):
-    """The data cannot give the figure: missing, malformed, too short or undecided."""
+    """Raised where the data cannot give the figure, in place of a stand-in value."""
 
 
-# Reading ngspice's wrdata files (written with wr_singlescale and wr_vecnames).
+# ============================================================================
+# ngspice wrdata files
+# ============================================================================
 
 def read_wrdata(path):
-    """{column name: array} from a wrdata file. Complex AC vectors come as NAME.re and NAME.im.
+    """{column name: array} of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Lines that start with '#' are comments (ngspice writes none; test cases say where they came from).
+    A complex vector comes as NAME.re and NAME.im.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file; the simulation wrote no data")
+
+    # ngspice writes no # lines, but the test cases note their source in them
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip() and not line.startswith("#")]
     if len(lines) < 2:
         raise MeasureError(f"{path}: no data rows")
@@ -62,7 +64,9 @@ def complex_column(columns, name, path="the data"):
     return column(columns, name + ".re", path) + 1j * column(columns, name + ".im", path)
 
 
-# Windows and tones.
+# ============================================================================
+# Windows and tones
+# ============================================================================
 
 def whole_periods(length, frequencies, tolerance=1e-6):
     """Raise unless a window of this length holds a whole number of periods of each frequency."""
@@ -119,7 +123,9 @@ def db(ratio):
     return 20.0 * math.log10(ratio)
 
 
-# Third-order intercept.
+# ============================================================================
+# Third-order intercept
+# ============================================================================
 
 def intercept_side(products):
     """Which of the two third-order products (2 f1 - f2 beside f1, 2 f2 - f1 beside f2) is the larger."""
@@ -129,15 +135,16 @@ def intercept_side(products):
 
 
 def iip3_dbm(prf_dbm, fundamentals, products):
-    """IIP3 referred to one tone's available power: prf + (fund - IM3) / 2 in dB, with the larger
-    third-order product and the fundamental beside it (the lower of the two intercepts)."""
+    """IIP3 in dBm from the larger third-order product and its fundamental (the lower intercept)."""
     k = intercept_side(products)
     if not (fundamentals[k] > 0 and products[k] > 0):
         raise MeasureError("a two-tone run needs positive tone amplitudes")
     return prf_dbm + db(fundamentals[k] / products[k]) / 2.0
 
 
-# RF match.
+# ============================================================================
+# RF match
+# ============================================================================
 
 def s11_db(frequency, z, z0=100.0):
     """|S11| in dB of the impedance z against z0, through scikit-rf."""
@@ -153,12 +160,14 @@ def s11_db(frequency, z, z0=100.0):
     return network.s_db[:, 0, 0]
 
 
-# Settling.
+# ============================================================================
+# Settling
+# ============================================================================
 
 def settling_time(t, y, final, band, start):
-    """The last time at or after start at which |y - final| exceeds band, less start (0 if it never does).
+    """Seconds from start to the last exit from final +- band, or 0 if there is none.
 
-    The last sample must lie inside the band: a signal still outside at the end has not settled.
+    A signal still outside the band at its last sample has not settled and raises.
     """
     t, y = np.asarray(t, float), np.asarray(y, float)
     keep = t >= start
@@ -171,7 +180,7 @@ def settling_time(t, y, final, band, start):
     if not outside.any():
         return 0.0
     last = np.nonzero(outside)[0][-1]
-    # Linear interpolation to the crossing back into the band.
+    # interpolate the crossing into the band
     y0, y1 = y[last] - final, y[last + 1] - final
     edge = band if y0 > 0 else -band
     fraction = (y0 - edge) / (y0 - y1) if y0 != y1 else 0.0
@@ -190,7 +199,9 @@ def moving_mean(t, y, length):
     return t[count - 1:], smooth
 
 
-# Loop gain.
+# ============================================================================
+# Loop gain
+# ============================================================================
 
 def middlebrook(tv, ti):
     """The loop gain from the voltage- and current-injection return ratios of a double injection."""
@@ -199,10 +210,9 @@ def middlebrook(tv, ti):
 
 
 def phase_margin(frequency, loop):
-    """(phase margin in degrees, unity-gain frequency in Hz, DC loop gain in dB) of a loop gain trace.
+    """(margin in deg, unity-gain frequency in Hz, DC gain in dB) of a return ratio.
 
-    The loop gain is the return ratio, positive at low frequency for negative feedback.
-    pm = 180 + phase at the first crossing of 0 dB from above.
+    The return ratio is positive at low frequency for negative feedback.
     """
     frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
     if len(frequency) < 3 or frequency.shape != loop.shape or np.any(np.diff(frequency) <= 0):
@@ -214,6 +224,7 @@ def phase_margin(frequency, loop):
     magnitude = 20 * np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
     phase -= 360.0 * round(phase[0] / 360.0)
+    # first 0 dB crossing from above
     below = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
     if magnitude[0] < 0 or not len(below):
         raise MeasureError("the loop gain never crosses 0 dB from above")
@@ -224,8 +235,9 @@ def phase_margin(frequency, loop):
     return 180.0 + float(at), float(10 ** log_f), float(magnitude[0])
 
 
-# ngspice binary raw files and the devices of a netlist: the largest voltage
-# across any two terminals of a device (review R3-2).
+# ============================================================================
+# Raw files and terminal voltages
+# ============================================================================
 
 def read_raw(path):
     """{vector name: array} from an ngspice binary raw file of real vectors (`write FILE`)."""
@@ -283,13 +295,9 @@ def _spice_lines(text):
 
 
 def devices(text, models, others=()):
-    """The instances of the named subcircuit models (such as the kit's sg13_lv_nmos) anywhere in a
-    netlist, flattened from its top level as ngspice names them: a list of (path, [terminal nodes]).
+    """[(path, [terminal nodes])] of every instance of MODELS, flattened as ngspice names them.
 
-    Subcircuit-internal nodes are named PATH.node (ngspice's own naming, lower case); ground
-    (0) and .global nodes keep their names. A model that is neither a listed device nor a
-    subcircuit of the text nor one of `others` (kit devices not asked for) raises, so that
-    nothing is left out unseen.
+    Any model that is neither listed, a subcircuit of the text nor in OTHERS raises MeasureError.
     """
     models, others = {m.lower() for m in models}, {m.lower() for m in others}
     subckts, top, current, globals_ = {}, [], None, {"0"}
@@ -313,6 +321,7 @@ def devices(text, models, others=()):
             tokens = [w for w in words[1:] if "=" not in w]
             name, nodes, model = words[0].lower(), [t.lower() for t in tokens[:-1]], tokens[-1].lower()
             path = f"{prefix}{name}"
+            # inner nodes as PATH.node; ground and globals keep their names
             flat = [mapping.get(n, n if (n in globals_ or not prefix) else f"{prefix}{n}") for n in nodes]
             if model in models:
                 found.append((path, flat))
@@ -329,8 +338,7 @@ def devices(text, models, others=()):
 
 
 def largest_terminal_voltage(vectors, found):
-    """(volts, device path, terminal pair) of the largest |v(a) - v(b)| over time, across any two
-    terminals of any device in `found` (from devices()), from the node voltages `vectors` (read_raw)."""
+    """(volts, device path, terminal pair) of the largest |v(a) - v(b)| between terminals of FOUND."""
     best = (-1.0, "", "")
     for path, nodes in found:
         waves = []

@@ -1,42 +1,16 @@
-"""Fold the fingers of an extracted cell back into one device each, for simulation.
-
-Magic's extraction writes a MOS finger by finger: a drawn switch unit of four
-fingers becomes four devices, and the whole mixer about 2.5 times the
-schematic's device count, which costs the transient benches as much again
-(lacmix design notes, simulation cost). This keeps the extraction's every
-net, and joins MOS lines that stand in parallel (the same gate,
-body and two diffusion nets, in either order) into one line with the summed
-width, ng = the number of fingers and the summed junction areas and
-perimeters: what LVS does when it compares, and what the kit's model does
-with ng. Fingers in parallel see the same voltages, so only the mismatch of a
-Monte Carlo run is drawn once for the joined device, as it is for the
-schematic's multi-finger device.
-
-The kit's ng device is ng equal fingers, so a group is joined only when its
-fingers agree in all but orientation (drain and source exchanged): the same
-model, width per finger, length and every other parameter but the junction
-areas and perimeters, which are summed. A group whose fingers differ is
-refused, naming two of its fingers and the parameter, with exit 1. A shorted
-dummy (gate, drain and source on one net) carries no channel current and is
-no finger of a device: it is written as extracted, never joined.
-
-Then each coupling capacitor under 1 fF that does not join two ports of its
-subcircuit is moved to VSS at both ends (ground_small_couplings): every node
-keeps its total capacitance, and the ports' couplings all stay. A device with
-every terminal on one net (a dummy tied whole to a rail) is left out.
-
-    python3 -m lacmix.merge build/extracted/CELL.spice build/extracted/CELL.merged.spice
-"""
+# ----------------------------------------------------------------------------
+# merge.py   extracted netlist clean-up for simulation
+# ----------------------------------------------------------------------------
 
 import re
 import sys
 from pathlib import Path
 
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+MOS      = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED   = ("w", "ad", "as", "pd", "ps")
 # summed, and free to differ between fingers (end fingers have less junction)
 JUNCTION = ("ad", "as", "pd", "ps")
-UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+UNIT     = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class MergeError(Exception):
@@ -59,6 +33,10 @@ def logical_lines(text):
             lines.append(raw.rstrip())
     return lines
 
+
+# ============================================================================
+# Finger joining
+# ============================================================================
 
 def same_value(a, b):
     """Two parameter values agree: equal as numbers where both are numbers, else as text."""
@@ -89,8 +67,16 @@ def check_agree(group, name, model, params, key):
                              f"fingers are joined only when they agree in all but orientation")
 
 
+# Magic writes each MOS finger as its own device, about 2.5 times the
+# schematic's device count, and the transient benches pay as much again.
+# Parallel fingers (same gate, body and diffusion pair, either orientation)
+# are joined into one ng device, as LVS and the kit's model see them. The
+# kit's ng device is ng equal fingers, so a group whose fingers differ in
+# anything but orientation and junction terms is refused. A joined device
+# draws one Monte Carlo mismatch sample, as the schematic's device does.
+
 def merge(text):
-    """The netlist with parallel MOS fingers joined; returns (text, fingers read, devices written)."""
+    """Returns (text, fingers read, devices written) with parallel MOS fingers joined."""
     out, groups, order, fingers, dummies = [], {}, [], 0, 0
     for line in logical_lines(text):
         words = line.split()
@@ -105,6 +91,8 @@ def merge(text):
             if params.get("ng", "1") not in ("1", "1.0") or params.get("m", "1") not in ("1", "1.0"):
                 raise MergeError(f"{name}: already has ng or m; only single fingers are joined")
             fingers += 1
+
+            # A shorted dummy carries no channel current, so it is no finger.
             if d == g == s:
                 out.append(line)
                 dummies += 1
@@ -124,6 +112,8 @@ def merge(text):
             group["ng"] += 1
         else:
             out.append(line)
+
+    # joined devices in place of their first finger
     lines = []
     for item in out:
         if isinstance(item, tuple):
@@ -140,15 +130,21 @@ def merge(text):
     return "\n".join(lines) + "\n", fingers, len(order) + dummies
 
 
-# Couplings under this are moved to VSS unless they join two ports.
+# ============================================================================
+# Small couplings
+# ============================================================================
+
+# Hundreds of small couplings between inner nets (resistor bar joints, device
+# strips) filled the sparse matrix's factors and made each time step three
+# times slower. Those under the floor that join no two ports go to VSS at both
+# ends, so each node keeps its total capacitance. Couplings between ports (the
+# RF, LO and IF nets) all stay.
 COUPLING_FLOOR = 1e-15
-RESISTORS = ("rsil",)
+RESISTORS      = ("rsil",)
 
 
 def inert(words):
-    """A device whose every terminal is on one net: a MOS dummy tied whole to
-    one rail, a resistor dummy with both ends and its body on VSS. No
-    voltage, so no current, charge or noise: leaving it out is exact."""
+    """True for a device with every terminal on one net (no voltage, so leaving it out is exact)."""
     if len(words) >= 6 and words[0][0] in "xX" and words[5].lower() in MOS:
         return len(set(words[1:5])) == 1
     if len(words) >= 5 and words[0][0] in "xX" and words[4].lower() in RESISTORS:
@@ -157,16 +153,7 @@ def inert(words):
 
 
 def ground_small_couplings(text, floor=COUPLING_FLOOR, ground="VSS"):
-    """Move each coupling capacitor under FLOOR that does not join two ports of
-    its subcircuit to GROUND at both ends, and leave out inert devices;
-    returns (text, capacitors moved, devices left out).
-
-    Every node keeps its total capacitance; only the coupling goes. Hundreds of
-    small couplings between inner nets (resistor bar joints, device strips)
-    filled the sparse matrix's factors and made each time step three times
-    slower (design notes, the assembled core). Couplings between ports, the
-    mixer's RF, LO and IF nets, all stay.
-    """
+    """Returns (text, couplings moved, devices left out) with small couplings moved to GROUND."""
     out, moved, left, ports, grounded = [], 0, 0, set(), {}
     for line in logical_lines(text):
         words = line.split()

@@ -1,11 +1,6 @@
-"""The arithmetic of the model's fit: each function turns a block run's data into
-parameters of model/lacmix.va, or a model run's data into a figure.
-
-The model's signal path and its parameters are described at the top of
-model/lacmix.va; model/fit.py runs the blocks and calls these. Every function
-raises FitError where the data cannot give the parameter (a negative resistance,
-a conversion the switching function cannot reach), never a stand-in value.
-"""
+# ----------------------------------------------------------------------------
+# modelfit.py   Verilog-A model parameters from block runs
+# ----------------------------------------------------------------------------
 
 import math
 
@@ -15,11 +10,12 @@ from scipy import optimize, signal
 from . import measure
 
 BOLTZMANN = 1.380649e-23
-T0 = 290.0  # the noise figure's reference temperature, K
+T0        = 290.0  # noise figure reference temperature, K
 
 
 class FitError(Exception):
-    """A block run's data cannot give the model's parameter."""
+    """Raised where a block run cannot give the parameter (a negative resistance, a
+    conversion the switching function cannot reach), in place of a stand-in value."""
 
 
 def series_rlc(frequency, z):
@@ -27,7 +23,8 @@ def series_rlc(frequency, z):
     w = 2 * np.pi * np.asarray(frequency, float)
     z = np.asarray(z, complex)
     r = float(np.mean(z.real))
-    # X = w L - (1/C) / w is linear in L and 1/C; scaled to the band's centre so that both columns weigh alike
+    # X = w L - (1/C) / w is linear in L and 1/C. Both columns are scaled to the
+    # band's centre so that they weigh alike.
     w0 = float(np.mean(w))
     basis = np.column_stack([w / w0, -w0 / w])
     (a, b), *_ = np.linalg.lstsq(basis, z.imag, rcond=None)
@@ -105,7 +102,7 @@ def lo_pin_waveform(flo, swing, rs, rlo, clo, edge=50e-12, points=2000, periods=
     emf = np.where(phase < edge, -swing + 2 * swing * phase / edge,
           np.where(phase < half, swing,
           np.where(phase < half + edge, swing - 2 * swing * (phase - half) / edge, -swing)))
-    # v' = (emf - v)/(rs clo) - v/(rlo clo): a first-order low pass, discretized exactly
+    # first-order low pass v' = (emf - v)/(rs clo) - v/(rlo clo), discretized exactly
     tau = rs * rlo * clo / (rs + rlo)
     gain = rlo / (rs + rlo)
     if tau <= 0:
@@ -114,7 +111,7 @@ def lo_pin_waveform(flo, swing, rs, rlo, clo, edge=50e-12, points=2000, periods=
         a = math.exp(-dt / tau)
         v = signal.lfilter([gain * (1 - a)], [1, -a], emf, zi=[-gain * swing * a])[0]
     side = v[-points:]
-    return np.arange(points) * dt, 2 * side  # the other side is its mirror: differential = 2 x one side
+    return np.arange(points) * dt, 2 * side  # other side mirrored, so differential = 2 x one side
 
 
 def split_width(x, v):

@@ -1,13 +1,6 @@
-"""Figures of the lacmix benches, from the data each deck writes in its run folder.
-
-Run as `python3 -m lacmix.post BENCH` (a bench's post script): it reads the
-run folder $SIGNOFF_DIR (or the folder given after the bench's name), prints
-'name = number' lines, and exits non-zero with a message where the data are
-missing or malformed. A row's figure is left out, with the reason printed as a
-'note:' line, where the run shows that it does not measure the row: the IF
-common mode drifts more than 1 mV across the window (review DR8), or the bias
-core is off (review DR9).
-"""
+# ----------------------------------------------------------------------------
+# post.py   bench figures from each run folder's data
+# ----------------------------------------------------------------------------
 
 import math
 import os
@@ -20,15 +13,16 @@ import numpy as np
 from . import measure
 from .measure import MeasureError
 
-# Any live bias core draws tens of uA through the probe (IGM alone is 40 uA);
-# its zero-current state draws leakage only, below 1 uA. Half the least live
-# value seen over the corners would do; 10 uA lies far from both.
-IBIAS_ON_UA = 10.0
-CM_DRIFT_MAX_MV = 1.0
-# Wake-up guard: the final state must be the corner's live active state.
+# A live bias core draws tens of uA through the probe (IGM alone is 40 uA),
+# and its zero-current state draws leakage only, below 1 uA. The 10 uA
+# threshold lies far from both.
+IBIAS_ON_UA      = 10.0
+CM_DRIFT_MAX_MV  = 1.0
+
+# wake-up end state against the live run
 WAKE_IBIAS_MATCH = 0.02
-WAKE_CM_MATCH_V = 0.010
-WAKE_FINAL_S = 0.5e-6
+WAKE_CM_MATCH_V  = 0.010
+WAKE_FINAL_S     = 0.5e-6
 
 
 def say(name, value):
@@ -181,7 +175,12 @@ class Tran:
 
 
 def settled(tran, label=""):
-    """Print the drift and bias current of a run, and say whether its figures stand."""
+    """Print the drift and bias current of a run, and say whether its figures stand.
+
+    A run whose IF common mode drifts over 1 mV across the window, or whose bias
+    core is off, does not measure the row. Its figure is left out and the reason
+    is printed as a 'note:' line.
+    """
     drift, ibias = tran.drift_mv(), tran.ibias_ua()
     say(f"cm_drift{label}_mv", drift)
     say(f"ibias{label}_ua", ibias)
@@ -205,7 +204,7 @@ def bench_gain(folder):
     say("vg_v", tran.mean(tran.v("vg")))
     say("i_gm_ma", tran.mean(tran.v("igm")) * 1e3)
     say("gain_avail_db", measure.db(vif / arf))
-    # The fixture's tail source needs about 0.1 V across it: the least over the window.
+    # least over the window, as the fixture's tail source needs about 0.1 V
     say("if_amp_headroom_v", tran.least("ifamp_headroom"))
     if good:
         say("gain_db", gain)
@@ -254,8 +253,8 @@ def bench_power(folder):
         say("p_active_mw", vdd * current * 1e3)
 
 
-# The kit's devices of the review's voltage check (R3-2), and the other kit devices of the macro.
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# devices of the terminal voltage check, then the other kit devices
+MOS_MODELS    = ("sg13_lv_nmos", "sg13_lv_pmos")
 OTHER_DEVICES = ("cap_cmim", "rsil")
 
 
@@ -355,7 +354,7 @@ def bench_s11(folder):
     i = measure.complex_column(data, "irfp", path)
     if len(frequency) < 17 or frequency.min() > 2.40e9 * 1.0001 or frequency.max() < 2.48e9 * 0.9999:
         raise MeasureError("the sweep must hold at least 17 points from 2.40 to 2.48 GHz")
-    # irfp is the branch current of RFP's source, which flows into its positive node: out of the pin RFP.
+    # irfp flows into the source's positive node, which is out of the pin RFP.
     s11 = measure.s11_db(frequency, v / -i, z0=100.0)
     say("s11_typ_db", float(np.interp(2.44e9, frequency, s11)))
     if ibias < IBIAS_ON_UA:
@@ -377,10 +376,11 @@ def bench_cmloop(folder):
     frequency = measure.column(voltage, "frequency")
     if not np.allclose(frequency, measure.column(current, "frequency")):
         raise MeasureError("the two injections were run at different frequencies")
-    # Voltage injection: the source lifts VGI over VGO; the return ratio is -v(VGO)/v(VGI).
+    # voltage injection, return ratio -v(VGO)/v(VGI)
     tv = -measure.complex_column(voltage, "v(vgo)") / measure.complex_column(voltage, "v(vgi)")
-    # Current injection into VGO: i(vinj) flows from VGI through the source to VGO, so the
-    # current into the loop's input side (VGI) is -i(vinj); the rest of the injected 1 A flows into the OTA's output.
+    # Current injection into VGO. i(vinj) flows from VGI through the source to
+    # VGO, so the current into VGI is -i(vinj) and the rest of the injected 1 A
+    # flows into the OTA's output.
     into_vgi = -measure.complex_column(current, "ivinj")
     into_ota = 1.0 - into_vgi
     ti = into_ota / into_vgi

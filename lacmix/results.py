@@ -1,11 +1,9 @@
-"""The README's table of results, from the values a signoff run leaves (spec/values.csv).
+# ----------------------------------------------------------------------------
+# results.py   results table from a signoff run's values
+# ----------------------------------------------------------------------------
+"""Markdown table of each row's limit and worst value at each corner.
 
     python3 -m lacmix.results build/signoff/lacmix/spec/values.csv "signoff run signoff/lacmix.toml, 2026-12-22"
-
-prints a Markdown table: each row of the specification with its limit and its
-worst value at each corner (worst over the row's conditions, such as f_RF),
-tagged with the netlist the run simulated. A row or corner with no value says
-so; nothing is filled in.
 """
 
 import csv
@@ -14,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 SIGNOFF = Path(__file__).parent.parent / "signoff"
-LIMITS = SIGNOFF / "lacmix.limits.toml"
+LIMITS  = SIGNOFF / "lacmix.limits.toml"
 PROJECT = SIGNOFF / "lacmix.toml"
 
 
@@ -27,6 +25,7 @@ def limit_text(row):
 
 
 def worst(row, values):
+    """Worst value over the row's conditions (such as f_RF) at one corner."""
     if "min" in row and "max" not in row:
         return min(values)
     if "max" in row and "min" not in row:
@@ -37,7 +36,7 @@ def worst(row, values):
 def table(values_csv, run):
     spec = tomllib.loads(LIMITS.read_text())
     corners = [corner["name"] for corner in spec["corner"]]
-    # The specification's rows, then the project's own (review DR9), marked so.
+    # specification's rows, then the project's own
     own = [dict(row, name=row["name"] + " (project's own)", key=row["name"]) for row in tomllib.loads(PROJECT.read_text()).get("spec", [])]
     found, netlists = {}, set()
     with open(values_csv, newline="") as handle:
@@ -45,6 +44,8 @@ def table(values_csv, run):
             corner = line["where"].replace(",", " ").split()[0]
             found.setdefault((line["row"], corner), []).append(float(line["value"]))
             netlists.add(line["netlist"])
+
+    # A row or corner with no value says so, and nothing is filled in.
     lines = [f"Run: {run}; netlist: {', '.join(sorted(netlists)) or 'none'}.", "",
              "| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for row in spec["spec"] + own:

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
-# test_breakloop.py   loop cut and coupling sums on a made-up netlist
+# test_breakloop.py   loop cut and coupling sums, known answers
 # ----------------------------------------------------------------------------
-"""Known-answer tests of lacmix.breakloop and lacmix.coupling."""
 
 from pathlib import Path
 

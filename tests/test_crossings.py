@@ -1,7 +1,6 @@
-# ---------------------------------------------------------------------------
-# test_crossings.py: the crossings' table on a known run folder
-# ---------------------------------------------------------------------------
-"""lacmix.crossings on tests/cases/crossings, whose answers its README gives."""
+# ----------------------------------------------------------------------------
+# test_crossings.py   crossings table on a known run folder
+# ----------------------------------------------------------------------------
 
 from pathlib import Path
 

@@ -1,4 +1,6 @@
-"""Known-answer tests of lacmix.measure: signals whose figures are known in closed form."""
+# ----------------------------------------------------------------------------
+# test_measure.py   measurements on closed-form signals
+# ----------------------------------------------------------------------------
 
 import math
 from pathlib import Path
@@ -34,7 +36,7 @@ def test_uneven_samples_are_refused():
 
 def test_drift_of_a_ramp():
     t = np.arange(0, 500e-9, 50e-12)
-    y = 0.35 + 2e-3 * t / 500e-9  # 2 mV over the window: the half means differ by 1 mV
+    y = 0.35 + 2e-3 * t / 500e-9  # 2 mV over the window, so the half means differ by 1 mV
     assert measure.drift(t, y, 0, 500e-9) == pytest.approx(1e-3, rel=1e-3)
 
 
@@ -137,7 +139,8 @@ def test_largest_terminal_voltage_of_known_waves():
                "v(xa.mid)": np.zeros_like(t), "v(xa.xl.n1)": np.full_like(t, -0.1)}
     found = measure.devices((CASES / "netlist_two_levels.spice").read_text(), ["sg13_lv_nmos", "sg13_lv_pmos"], ["cap_cmim"])
     volts, device, pair = measure.largest_terminal_voltage(vectors, found)
-    # out peaks at 1.3 V against ground (xm1's body, xa.xl.xm3's source and body) and against n1 at -0.1 V: 1.4 V
+    # out peaks at 1.3 V against ground (xm1's body, xa.xl.xm3's source and body),
+    # and at 1.4 V against n1 at -0.1 V
     assert volts == pytest.approx(1.4, abs=1e-3)
     assert (device, pair) == ("xa.xl.xm3", "out-xa.xl.n1")
 

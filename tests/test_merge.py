@@ -1,5 +1,6 @@
-"""Known-answer tests of lacmix.merge: fingers joined into one device, nothing else changed;
-fingers that differ in anything but orientation refused."""
+# ----------------------------------------------------------------------------
+# test_merge.py   finger joining and coupling grounding, known answers
+# ----------------------------------------------------------------------------
 
 import subprocess
 import sys
@@ -37,7 +38,7 @@ def run_merge(tmp_path, case):
 
 
 def test_fingers_of_another_width_are_refused(tmp_path):
-    # X2 is 3 um a finger beside X0's and X1's 2 um: one ng device cannot hold it.
+    # X2 is 3 um a finger beside 2 um for X0 and X1, which one ng device cannot hold.
     code, target = run_merge(tmp_path, "extracted_fingers_width.spice")
     assert code.returncode == 1
     assert "X0 and X2 stand in parallel (gate g, body VSS, between d and s) but differ in w: 2u against 3u" in code.stderr
@@ -65,14 +66,14 @@ def test_fingers_that_differ_in_any_other_parameter_are_refused(second, field):
 
 
 def test_equal_values_written_otherwise_still_join():
-    # 2u and 2e-6 are one width; only junction terms differ, and those are summed.
+    # 2u and 2e-6 are one width. Only junction terms differ, and those are summed.
     text, fingers, devices = merge.merge("X0 d g s b sg13_lv_nmos w=2u l=0.13u ad=1p\n"
                                          "X1 s g d b sg13_lv_nmos w=2e-6 l=130n ad=3p\n")
     assert (fingers, devices) == (2, 1) and "w=4e-06" in text and "ng=2" in text
 
 
 def test_shorted_dummies_are_kept_as_drawn():
-    # Two dummies on one net, of other lengths: no channel current, so neither joined nor refused.
+    # Two dummies on one net carry no channel current, so they are neither joined nor refused.
     text = ("X0 t t t VDD sg13_lv_pmos w=5u l=0.5u ng=1 m=1 ad=1p as=1p pd=1u ps=1u\n"
             "X1 t t t VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1p as=1p pd=1u ps=1u\n")
     merged, fingers, devices = merge.merge(text)

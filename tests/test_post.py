@@ -1,4 +1,6 @@
-"""lacmix.post on run folders built from known tones (recipes in tests/cases/post_gain.json)."""
+# ----------------------------------------------------------------------------
+# test_post.py   post scripts on run folders of known tones
+# ----------------------------------------------------------------------------
 
 import json
 import subprocess

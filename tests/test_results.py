@@ -1,4 +1,6 @@
-"""lacmix.results on a cut-down values.csv whose table is known (tests/cases/values.csv)."""
+# ----------------------------------------------------------------------------
+# test_results.py   results table of a cut-down values.csv
+# ----------------------------------------------------------------------------
 
 from pathlib import Path
 
