@@ -1,17 +1,30 @@
 # lacmix
 
 lacmix is a hard-macro downconversion mixer for the low-IF receiver of a
-2.4 GHz radio (Bluetooth Low Energy and 802.15.4) on IHP SG13G2. It takes
+2.4 GHz radio (Bluetooth Low Energy and 802.15.4) on IHP SG13G2. It converts
 2.40-2.48 GHz to a 4 MHz IF with at least 6 dB of conversion voltage gain,
-from a 0.9-1.1 V supply over -20 to 85 C. It is an ac-coupled,
-double-balanced folded-switching mixer: an NMOS common-source transconductor
-with inductive source degeneration feeds its RF current through cap_cmim
-coupling capacitors into a PMOS switching quad, whose DC comes from VDD
-through fold inductors, so no two devices stand between the rails. An RC IF
-load, whose common mode a single-stage PMOS-input OTA holds, and a
-constant-gm bias with start-up and power-down complete it.
+from a 0.9-1.1 V supply over -20 to 85 C.
 
-## Block diagram
+The mixer is an ac-coupled, double-balanced folded-switching design. An NMOS
+common-source transconductor with inductive source degeneration feeds its RF
+current through cap_cmim coupling capacitors into a PMOS switching quad. The
+quad takes its DC from VDD through fold inductors, so no two devices stand
+between the rails. An RC IF load, whose common mode is held by a
+single-stage PMOS-input OTA, and a constant-gm bias with start-up and
+power-down complete the macro.
+
+## 1. Getting started
+
+On a fresh clone, two commands build and check the macro:
+
+    make typ     # sets up build/venv from requirements.txt with the system Python, then runs the whole mixer at tt on transistors
+    make test    # the known-answer tests, each drawn cell's sign-off, then the macro's sign-off
+
+`make typ` runs RF at 2.454 GHz and LO at 2.450 GHz. Every sign-off run
+ends with its verdict as its last line, and only a last line `SIGNOFF PASS`
+is signed off. The tools that must be installed are listed in section 8.
+
+## 2. Block diagram
 
 ```
  VDD ─────┬──────────────┬──────────────────────────────────────┐
@@ -25,36 +38,39 @@ constant-gm bias with start-up and power-down complete it.
               [lacmix_bias] ── IGM (sourced), IOTA, IVG (sunk), VREF, PDX, PDB ◄── PD
 ```
 
-Leaf cells are xschem schematics in `cells/`; the top level is
-`spice/lacmix.spice` (ports VDD VSS PD RFP RFN LOP LON IFP IFN): the drawn
-core lacmix_core (`spice/lacmix_core.spice`, the five cells joined), with the
-lumped inductors (Q = 10 at 2.45 GHz, outside the drawn core) and a 0 V probe
-in the bias cell's supply around it. PD high
-powers the macro down; the LO may keep running then.
+The leaf cells are xschem schematics. The top level (ports VDD VSS PD RFP
+RFN LOP LON IFP IFN) holds the drawn core lacmix_core, which joins the five
+cells. Around the core it places the lumped inductors (Q = 10 at 2.45 GHz,
+outside the drawn core) and a 0 V probe in the bias cell's supply. PD high
+powers the macro down, and the LO may keep running then.
 
 The IF common mode follows what the IF amplifier can take. The OTA holds it
 at VREF, which lacmix_bias makes as VDD less the source-gate voltage of a
 PMOS replica of the IF amplifier's input device, less a margin set by a
-resistor ratio. It sits at 0.15 V at 0.9 V, slow and cold, and rises to
-0.39 V at 1.1 V, fast and hot, where the quad's larger DC buys linearity. On
-release from power-down a timed assist in lacmix_bias pulls the switches'
-gate bias VG most of the way from VDD, so the macro wakes in 0.14-0.28 us.
+resistor ratio. The IF common mode sits at 0.15 V at 0.9 V, slow and cold,
+and rises to 0.39 V at 1.1 V, fast and hot, where the quad's larger DC buys
+linearity. On release from power-down, a timed assist in lacmix_bias pulls
+the switches' gate bias VG most of the way from VDD, so the macro wakes in
+0.14-0.28 us.
 
-## The drawn core
+## 3. The drawn core
 
-Every cell is drawn by one Magic Tcl script, `layout/lacmix_core.tcl`, with
-the kit's device generators: each cell's placement and straight wires are in
-`layout/CELL.tcl`, and the script's own part places the five in one top
-cell, lacmix_core, and joins them with straight wires (no router). Each cell
-and the core have their own configuration (`signoff/CELL.toml`: DRC with the
-kit's KLayout deck, LVS, extraction of capacitance, and a row on the cell
-alone); the core's also judges its LEF abstract, `lef/lacmix_core.lef`
-(written by the same Magic run, `make lef`), and compares the committed copy
-with the one just built. The macro's sign-off simulates the assembled core
-from its extraction, with the fingers that stand in parallel joined into one
-device, couplings under 1 fF that join no two ports moved to VSS and inert
-dummies left out
-(`lacmix.merge`); a cell's block bench simulates the cell's own extraction.
+Every cell is drawn by one Magic Tcl script with the kit's device
+generators. Each cell's placement and straight wires are in a script of its
+own, and the core script places the five cells in one top cell, lacmix_core,
+and joins them with straight wires (no router). Each cell and the core have
+their own sign-off configuration, which holds DRC with the kit's KLayout
+deck, LVS, extraction of capacitance and a row on the cell alone. The core's
+configuration also judges its LEF abstract, which the same Magic run writes
+(`make lef`), and compares the committed copy with the one just built.
+
+The macro's sign-off simulates the assembled core from its extraction after
+lacmix.merge has cleaned it up. The fingers that stand in parallel are
+joined into one device, couplings under 1 fF that join no two ports are
+moved to VSS, and inert dummies are left out. A cell's block bench simulates
+the cell's own extraction.
+
+The drawn cells and their sizes are listed below.
 
 | Cell | Size | What the drawing holds |
 |---|---|---|
@@ -65,9 +81,9 @@ dummies left out
 | lacmix_ota | 130 x 86 um | the input pair common-centroid (A B B A A B B A with dummies), the 6:1 NMOS mirrors interdigitated about the pair's centre line, MP5/MP6 interdigitated; the two 6 pF compensation capacitors; pins on the outline |
 | lacmix_bias | 127 x 51 um | the PMOS mirror in one 86-finger row with every device's centroid on its centre; the NMOS mirror with MN1 between MN2's halves; RM1/RM2 interleaved in one array of equal bars; RS as five straight bars |
 
-The core's pins, in the order of spice/lacmix_core.spice; the gate,
-degeneration and fold inductors and the bias probe join them at the top level
-(spice/lacmix.spice).
+The core's pins are listed below in the order of its subcircuit. The gate,
+degeneration and fold inductors and the bias probe join them at the top
+level.
 
 | Pin | Edge | Layer | Joins |
 |---|---|---|---|
@@ -90,32 +106,35 @@ degeneration and fold inductors and the bias probe join them at the top level
 ![lacmix_bias](doc/layout_lacmix_bias.png)
 
 The pictures are written by `$PYTHON_EXE layout/png.py` from the GDS that
-`make gds` draws (GDS is never committed).
+`make gds` draws. GDS is never committed.
 
-## Results
+## 4. Results
 
-Every figure below is from one run on the assembled core: the macro's rows
-simulate lacmix_core from signoff's extraction of its layout (capacitance
-only, through `lacmix.merge`), with the inductors and the bias probe of
-`spice/lacmix.spice` around it; the block rows bias_startup, bias_wake and
-bias_ramp simulate the bias cell alone from its own extraction. The table is
-written by `python3 -m lacmix.results build/signoff/lacmix/spec/values.csv RUN`
-from that run's values; gain is the worst over f_RF = 2.400, 2.454 and
-2.480 GHz at each corner. The model rows come from the model bench
-(model/fit.py), which fits model/lacmix.va from block runs at each corner
-(each cell on its own extraction) and runs the transistors' own conversion
-gain on the assembled core beside the model's: model_agreement is
-|G_model - G_transistors| at 2.454 GHz; iip3 and noise_figure are the
-model's (the noise figure an estimate from .noise on the blocks with the LO
-static, one switch pair on). In that run both stretch rows are met: the noise
-figure estimate is 13.93 dB at worst (ss_hot, against 14 dB) and the IIP3
-0.67 dBm at worst (ss_hot).
+Every figure in this section is from one run on the assembled core. The
+macro's rows simulate lacmix_core from signoff's extraction of its layout
+(capacitance only, through lacmix.merge), with the top level's inductors and
+bias probe around it. The block rows bias_startup, bias_wake and bias_ramp
+simulate the bias cell alone from its own extraction. The table is written
+by `python3 -m lacmix.results build/signoff/lacmix/spec/values.csv RUN` from
+that run's values. The gain is the worst over f_RF = 2.400, 2.454 and
+2.480 GHz at each corner.
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of commit c98e015 (its
-`make test` runs the known-answer tests, each drawn cell's and the core's
-configuration, each SIGNOFF PASS, then `signoff run signoff/lacmix.toml`),
-2026-12-24, verdict SIGNOFF PASS, 28 of 28 rows; 1633 s on 8 cores,
-178.4 core-minutes; netlist: assembled core extracted.
+The model rows come from the model bench, which fits the Verilog-A model
+from block runs at each corner (each cell on its own extraction) and runs
+the transistors' own conversion gain on the assembled core beside the
+model's. model_agreement is |G_model - G_transistors| at 2.454 GHz. iip3 and
+noise_figure are the model's, and the noise figure is an estimate from
+.noise on the blocks with the LO static and one switch pair on. In this run
+both stretch rows are met. The noise figure estimate is 13.93 dB at worst
+(ss_hot, against 14 dB) and the IIP3 is 0.67 dBm at worst (ss_hot).
+
+The run was `bash .ci/run` with an empty HOME on a clean clone of commit
+c98e015, on 2026-12-24. Its `make test` runs the known-answer tests and each
+drawn cell's and the core's configuration, each ending SIGNOFF PASS, then
+`signoff run signoff/lacmix.toml`. The verdict was SIGNOFF PASS with 28 of
+28 rows, in 1633 s on 8 cores and 178.4 core-minutes, on the assembled core
+extracted. The table below gives each row's limit and worst value at each
+corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -150,30 +169,33 @@ configuration, each SIGNOFF PASS, then `signoff run signoff/lacmix.toml`),
 | ota_pair_vsd (project's own) | >= 0.15 V | 0.3262 | 0.2285 | 0.2423 | 0.4292 | 0.419 |
 | if_offset_mean (project's own) | mean >= -1 and <= 1 mV over 40 seeds |  | -0.003218 |  |  |  |
 
-Model against transistors beyond the rows, at tt: the model bench reads an
-IIP3 of 2.11 dBm and the transistors' two-tone 2.48 dBm (two tones at
--30 dBm, 10 ps step cap; `signoff sim signoff/lacmix.toml twotone --corner
-tt`, extracted core, d0b3eb5's circuit with the earlier settling table). The
-transistors' two-tone at the other corners is in the design notes, section 11.
-The model's P1dB has not been run on this circuit; on the circuit before the
-IF common mode was lowered it erred low by 2.3 dB, which stands in
-`signoff/pending`. [The datasheet](doc/datasheet.md) and its plots predate
-this circuit (`make datasheet` in a clean clone of a8322d8).
+The same run gives these side figures. With the LO running, the IF common
+mode lies between 0.151 V (ss_cold) and 0.387 V (ff_hot), and VG between
+0.555 and 0.752 V (0.344-0.593 V static). The common-mode loop crosses at
+3.25-11.49 MHz. The supply current with PD asserted and the LO running is
+1.62 uA at ff_hot. In power-down with the LO running, the largest voltage
+across two terminals of any sg13_lv device is 1.245 V.
 
-Side figures of the same run: IF common mode with the LO running 0.151 V
-(ss_cold) to 0.387 V (ff_hot), VG 0.555-0.752 V (static 0.344-0.593 V), the
-common-mode loop crossing at 3.25-11.49 MHz; supply current with PD asserted
-and the LO running 1.62 uA at ff_hot; the largest voltage across two
-terminals of any sg13_lv device in power-down with the LO running 1.245 V.
-Five planted faults are caught: the missing start-up by bias_wake (planted in
-the bias cell's schematic and drawing alike) and the LFB value typed 36 nH by
-fold_tank (this configuration), the reversed common-mode feedback by ota_gm
-and the missing VG pull-up by ota_pd_pullup (signoff/lacmix_ota.toml), and
-one switch's gate drawn on the wrong LO line by lvs (signoff/lacmix_quad.toml).
+Five planted faults are caught. The missing start-up, planted in the bias
+cell's schematic and drawing alike, is caught by bias_wake, and the LFB
+value typed as 36 nH by fold_tank, both in the macro's configuration. The
+reversed common-mode feedback is caught by ota_gm and the missing VG pull-up
+by ota_pd_pullup, both in the OTA's configuration. One switch's gate drawn
+on the wrong LO line is caught by LVS in the quad's configuration.
 
-The cells' and the core's own configurations in the same run (tt, ss_cold,
-ff_hot; each SIGNOFF PASS with drc, lvs and pex clean, the core's lef and
-rebuilt too):
+Beyond the rows, the model and the transistors were compared at tt. The
+model bench reads an IIP3 of 2.11 dBm and the transistors' two-tone reads
+2.48 dBm, with two tones at -30 dBm and a 10 ps step cap (`signoff sim
+signoff/lacmix.toml twotone --corner tt` on the extracted core of d0b3eb5's
+circuit, with the earlier settling table). The transistors' two-tone at the
+other corners is given in the design notes, section 11. The model's P1dB has
+not been run on this circuit. On the circuit before the IF common mode was
+lowered it erred low by 2.3 dB, and that item stands in the pending list.
+
+The cells' and the core's own configurations ran in the same run at tt,
+ss_cold and ff_hot. Each ended SIGNOFF PASS with DRC, LVS and extraction
+clean, and the core's LEF rebuilt and compared as well. Their rows are
+listed below.
 
 | Cell | Area | Wiring | Row | Worst value | Limit |
 |---|---|---|---|---|---|
@@ -186,60 +208,80 @@ rebuilt too):
 | lacmix_ota | | | ota_pd_pullup | 182 uA (ss_cold) | >= 50 uA |
 | lacmix_bias | 6502 um2 | 621 fF | bias_igm | 109.8 uA (ss_cold) | 100 to 250 uA |
 
-## Use
+## 5. Datasheet
 
-On a fresh machine (the tools below are installed, `pip install -r
-requirements.txt` done), from a clean clone:
+The datasheet is [doc/datasheet.md](doc/datasheet.md), generated by
+`make datasheet`. The
+datasheet and its plots predate the circuit of section 4, since they were
+made by `make datasheet` in a clean clone of a8322d8.
 
-    make typ         # whole mixer on transistors, RF 2.454 GHz, LO 2.450 GHz, typical
+`make datasheet` reads the sign-off run in build/signoff/lacmix and runs
+`signoff run` first where that run is missing. It then makes its own
+recorded runs at tt in build/datasheet. These are the transistors' power
+sweep for P1dB, more f_RF points over the band, the two-tone with its
+one-tone numerical floor, and the model bench with its power and band
+sweeps. Last, `python3 -m lacmix.datasheet` writes the datasheet and its
+plots (doc/ds_*.png), each tagged model, schematic or extracted. On 8 cores it takes about
+30 minutes besides the sign-off run. It must be run without `-j`, because
+each `signoff sim` takes every core.
+
+## 6. Other targets
+
+The other make targets are listed below.
+
     make corners     # every row's bench at every corner of its row
     make mc          # the offset's 40 fixed-seed mismatch samples at 0.9 V, slow, -20 C
     make layout      # Magic draws the cells and the core; each one's DRC, LVS, extraction and row, the core's LEF
     make lef         # copies the core's LEF just written to lef/lacmix_core.lef
     make coupling    # the core's couplings from DP, DN, SBP, SBN to the LO and IF nets, and its area
     make model       # fits the Verilog-A model from block runs at every corner, against the transistors
-    make datasheet   # doc/datasheet.md and its plots, each tagged model, schematic or extracted
-    make test        # known-answer tests, each cell's and the core's configuration, then the sign-off run
+    make datasheet   # the datasheet and its plots, each tagged model, schematic or extracted
     make crossings   # the blocks' short benches and one gain run at the ten crossings of the corners (outside CI)
 
-`make model` compiles model/lacmix.va with OpenVAF (for the generic x86-64
-target) into build/model/lacmix.osdi and runs the model bench at every corner;
-each corner's fitted parameters land in its run folder (fit.json and
-lacmix_CORNER.model, a .model card for the `lacmix` module). `make datasheet`
-reads the sign-off run (build/signoff/lacmix; it runs `signoff run` where
-that is missing) and makes its own recorded runs at tt in build/datasheet/: the
-transistors' power sweep for P1dB, more f_RF points over the band, the
-two-tone with its one-tone numerical floor, and the model bench with its power
-and band sweeps; then `python3 -m lacmix.datasheet` writes
-[doc/datasheet.md](doc/datasheet.md) and doc/ds_*.png. On 8 cores it takes
-about 30 minutes besides the sign-off run; run it without `-j` (each
-`signoff sim` takes every core).
+`make model` compiles the Verilog-A model with OpenVAF, for the generic
+x86-64 target, into build/model/lacmix.osdi and runs the model bench at
+every corner. Each corner's fitted parameters are written to its run folder
+as fit.json and lacmix_CORNER.model, a .model card for the `lacmix` module.
 
-The model, for an SoC simulation in place of the transistors: load
-build/model/lacmix.osdi (`pre_osdi` or `osdi` in ngspice), instance it as
-`N1 VDD VSS PD RFP RFN LOP LON IFP IFN lacmix_tt` with the card of the corner
-wanted. It carries the RF port's impedance over the band, the
-transconductance and its compression, the fold tank, the switching (tanh of
-the LO pin voltage), the switches' compression, the IF load with its pole and
-common mode, a static offset, power-down and the supply current, and the
-mixer's own IF noise as a white source (in a .noise at its operating point).
+lacmix has no logic beyond the power-down inverters inside the bias cell,
+so it has no synthesis or OpenROAD flow.
 
-lacmix has no logic beyond the power-down inverters inside the bias cell, so
-it has no synthesis or OpenROAD flow.
+## 7. Behavioural model
 
-## Tools the project needs
+The model can stand in for the transistors in an SoC simulation. Load
+build/model/lacmix.osdi (`pre_osdi` or `osdi` in ngspice) and instance it
+as `N1 VDD VSS PD RFP RFN LOP LON IFP IFN lacmix_tt`, with the card of the
+corner wanted. It carries the RF port's impedance over the band, the
+transconductance and its compression, the fold tank, and the switching as
+the tanh of the LO pin voltage. It also carries the switches' compression,
+the IF load with its pole and common mode, a static offset, power-down, the
+supply current, and the mixer's own IF noise as a white source (in a .noise
+at its operating point).
 
-ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem (netlists the
-leaf cells at build time), Magic (draws the core), KLayout (signoff's DRC;
-its Python module draws the README's pictures), Python 3 with the packages of
-`requirements.txt`, OpenVAF (compiles the model), and `signoff`, the project's sign-off. `make test` runs
-`signoff run` on each drawn cell's configuration and then
-`signoff run signoff/lacmix.toml`; each run's last line is its verdict, and
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`, which CI prints: each unmet row with its best
-figure and reason, and each part of the specification not built yet.
+## 8. Tools the project needs
 
-## Layout of the repository
+The project needs the tools below.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, with the IHP SG13G2 kit under `$PDK_ROOT` |
+| xschem | netlists the leaf cells at build time |
+| Magic | draws the cells and the core |
+| KLayout | signoff's DRC; its Python module draws the layout pictures |
+| Python 3 | measurements and tests, with the packages of requirements.txt |
+| OpenVAF | compiles the Verilog-A model |
+| `signoff` | the project's sign-off tool |
+
+`make test` runs `signoff run` on each drawn cell's configuration and then
+`signoff run signoff/lacmix.toml`. The last line of each run is its verdict,
+and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in the pending list (signoff/pending), which
+CI prints. The list gives each unmet row with its best figure and reason,
+and each part of the specification not built yet.
+
+## 9. Layout of the repository
+
+The folders hold the following.
 
 | Folder | What |
 |---|---|
@@ -252,4 +294,4 @@ figure and reason, and each part of the specification not built yet.
 | `tests/` | known-answer tests; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | the configuration, each drawn cell's configuration and the corners they include (`include/`), the specification's limits (locked copy) and the pending list |
 | `crossings/` | the crossings' configuration (`make crossings`, outside CI) |
-| `doc/` | the datasheet (generated), design notes (each failure, its cause and fix) and the design review table (`design_review.rst`) |
+| `doc/` | the datasheet (generated), the design notes (each failure, its cause and fix) and the design review table |
