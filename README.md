@@ -231,7 +231,7 @@ The other make targets are listed below.
 
     make corners     # every row's bench at every corner of its row
     make mc          # the offset's 40 fixed-seed mismatch samples at 0.9 V, slow, -20 C
-    make layout      # Magic draws the cells and the core; each one's DRC, LVS, extraction and row, the core's LEF
+    make layout      # Magic draws the cells and the core, then the DRC, LVS, extraction and row of each and the core's LEF
     make lef         # copies the core's LEF just written to lef/lacmix_core.lef
     make coupling    # the core's couplings from DP, DN, SBP, SBN to the LO and IF nets, and its area
     make model       # fits the Verilog-A model from block runs at every corner, against the transistors
