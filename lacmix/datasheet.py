@@ -1010,9 +1010,12 @@ def build(ctx, partial):
              "The LEF abstract is lef/lacmix_core.lef. The inductors LG, LS, LFA and LFB (1.7, 4.8, 28 and 26 nH, "
              "Q = 10) must be placed beside the core, and the RF input must be matched to a 100 ohm differential source.", "",
              "The Verilog-A model (model/lacmix.va, ports VDD VSS PD RFP RFN LOP LON IFP IFN) is compiled by "
-             "`make model` (OpenVAF, build/model/lacmix.osdi). Its parameters for each corner are in the model bench's "
-             "run folder as lacmix_CORNER.model, and are loaded in ngspice with `pre_osdi` and `.include`." +
-             (f" The model of this datasheet was fitted on: {model_fit['netlist']}." if model_fit else ""), ""]
+             "`make model` (OpenVAF, build/model/lacmix.osdi). The model bench writes the parameters of each corner "
+             "to its run folder as lacmix_CORNER.model, a .model card named lacmix_CORNER." +
+             (f" The model of this datasheet was fitted on the {model_fit['netlist']} netlist." if model_fit else "") +
+             " In ngspice the model is loaded and placed as an N device:", "",
+             "```", ".control", "pre_osdi build/model/lacmix.osdi", ".endc", ".include lacmix_tt.model",
+             "NMIX vdd vss pd rfp rfn lop lon ifp ifn lacmix_tt", "```", ""]
     return "\n".join(text).rstrip() + "\n", missing
 
 
