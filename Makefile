@@ -148,14 +148,20 @@ release: venv netlist extracted $(OSDI)
 # The characterisation runs each go to a folder of build/datasheet. The two-tone
 # step cap stays at 10 ps, where the products stand about 79 dB over the one-tone
 # floor. IIP3_WORST is the corner of the lowest IIP3 in the sign-off's iip3 row.
+# Large signals move the IF common mode, and at the slow corners it is still
+# drifting 5 to 37 mV across the window after the gain bench's own settling, so
+# those power sweeps settle SLOW_SETTLE and the two-tones TONE_SETTLE.
 DS            := build/datasheet
 DS_CONFIG     := datasheet/lacmix_datasheet.toml
-ALL_CORNERS   := tt,ss_cold,ss_hot,ff_hot,ff_cold
+FAST_CORNERS  := tt,ff_hot,ff_cold
+SLOW_CORNERS  := ss_cold,ss_hot
 SUPPLY_TEMP   := tt_0v9,tt_1v1,tt_cold,tt_hot
 PSWEEP_DBM    := -30,-10,-6,-3,0,3
 TWOTONE_DBM   := -35,-30,-25
 IIP3_WORST    := ss_hot
 TWOTONE_STEP  := 10p
+SLOW_SETTLE   := 2u
+TONE_SETTLE   := 0.5u
 SIGNOFF_JOBS  ?=
 ds_sim         = $(SIGNOFF) sim $(1) $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS))
 DS_RUNS       := $(DS)/psweep.done $(DS)/band.done $(DS)/supply_temp.done $(DS)/twotone_tt.done \
@@ -172,8 +178,11 @@ build/signoff/$(CORE)/report.json: | venv netlist gds
 
 # P1dB at every corner
 $(DS)/psweep.done: | venv netlist extracted $(OSDI)
-	$(call ds_sim,$(CONFIG) gain) --corner $(ALL_CORNERS) --at frf=2.454e9 --at prf=$(PSWEEP_DBM) --out $(DS)/psweep
+	$(call ds_sim,$(CONFIG) gain) --corner $(FAST_CORNERS) --at frf=2.454e9 --at prf=$(PSWEEP_DBM) --out $(DS)/psweep
+	$(call ds_sim,$(CONFIG) gain) --corner $(SLOW_CORNERS) --at frf=2.454e9 --at prf=$(PSWEEP_DBM) \
+		--at tsettle_min=$(SLOW_SETTLE) --out $(DS)/psweep_slow
 	set -o pipefail; $(PYTHON) -m lacmix.twotone --p1db $(DS)/psweep | tee $(DS)/psweep/p1db.txt
+	set -o pipefail; $(PYTHON) -m lacmix.twotone --p1db $(DS)/psweep_slow | tee $(DS)/psweep_slow/p1db.txt
 	@touch $@
 
 # gain inside the band at tt
@@ -188,10 +197,12 @@ $(DS)/supply_temp.done: | venv netlist extracted $(OSDI)
 
 # IIP3 at three tone levels, then the one-tone floor
 $(DS)/twotone_%.done: | venv netlist extracted $(OSDI)
-	$(call ds_sim,$(CONFIG) twotone) --corner $* --at tmax=$(TWOTONE_STEP) --at prf=$(TWOTONE_DBM) --out $(DS)/twotone_$*
-	$(call ds_sim,$(CONFIG) twotone) --corner $* --at tmax=$(TWOTONE_STEP) --at prf=-30 --at tone2=0 --out $(DS)/floor_$*
-	set -o pipefail; $(PYTHON) -m lacmix.twotone $(DS)/twotone_$*/spec/twotone/$*_prf_-30.0_tmax_$(TWOTONE_STEP) \
-		$(DS)/floor_$*/spec/twotone/$*_prf_-30.0_tmax_$(TWOTONE_STEP)_tone2_0.0 | tee $(DS)/floor_$*/margin.txt
+	$(call ds_sim,$(CONFIG) twotone) --corner $* --at tmax=$(TWOTONE_STEP) --at prf=$(TWOTONE_DBM) \
+		--at tsettle_min=$(TONE_SETTLE) --out $(DS)/twotone_$*
+	$(call ds_sim,$(CONFIG) twotone) --corner $* --at tmax=$(TWOTONE_STEP) --at prf=-30 --at tone2=0 \
+		--at tsettle_min=$(TONE_SETTLE) --out $(DS)/floor_$*
+	set -o pipefail; $(PYTHON) -m lacmix.twotone $(DS)/twotone_$*/spec/twotone/$*_prf_-30.0_tmax_$(TWOTONE_STEP)_tsettle_min_$(TONE_SETTLE) \
+		$(DS)/floor_$*/spec/twotone/$*_prf_-30.0_tmax_$(TWOTONE_STEP)_tone2_0.0_tsettle_min_$(TONE_SETTLE) | tee $(DS)/floor_$*/margin.txt
 	@touch $@
 
 # IIP2 from the 1 MHz beat over the iip2 row's seeds

@@ -12,9 +12,11 @@
 .include benches/settle.spice
 .param frf=2.454e9
 .param prf=-40
+.param tsettle_min=0
 .param twindow={abs(frf*250n - floor(frf*250n + 0.5)) < 1e-3 ? 250n : 500n}
 .csparam twindow={twindow}
 .csparam prfv={prf}
+.csparam tsettle_min={tsettle_min}
 .csparam frf={frf}
 .csparam flo={frf-4e6}
 .csparam arf={sqrt(800*pow(10,(prf-30)/10))/2}
@@ -31,6 +33,10 @@ save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xcore.vg) vdd#branch v.xdut.xtop.vprobe#
 let tset = tsettle
 if prfv > -20
   let tset = tsettle_large
+end
+* a longer settling, where a datasheet run asks for one
+if tsettle_min > tset
+  let tset = tsettle_min
 end
 let tstop = tset + twindow
 tran 10p $&tstop $&tset 10p

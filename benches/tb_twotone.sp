@@ -17,6 +17,7 @@
 .param prf=-30
 .param tone2=1
 .param tmax=10p
+.param tsettle_min=0
 .param flo=2.450e9
 .param frf1=2.454e9
 .param frf2=2.455e9
@@ -26,6 +27,7 @@
 .csparam prfv={prf}
 .csparam tone2v={tone2}
 .csparam tmaxv={tmax}
+.csparam tsettle_min={tsettle_min}
 .csparam arf={sqrt(800*pow(10,(prf-30)/10))/2}
 .csparam vddv={vdd}
 
@@ -39,6 +41,10 @@ XIF ifp ifn vfix 0 lacmix_ifamp
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) vdd#branch v.xdut.xtop.vprobe#branch
 * 10 ps output grid (linearize), the step capped at tmax.
+* a longer settling, where a datasheet run asks for one
+if tsettle_min > tsettle
+  let tsettle = tsettle_min
+end
 let tstop = tsettle + 1u
 tran 10p $&tstop $&tsettle $&tmaxv
 linearize

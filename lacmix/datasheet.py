@@ -25,21 +25,22 @@ import numpy as np
 from . import measure, post, twotone
 from .measure import MeasureError
 
-ROOT = Path(__file__).parent.parent
-LIMITS = ROOT / "signoff" / "lacmix.limits.toml"
-PROJECT = ROOT / "signoff" / "lacmix.toml"
+ROOT             = Path(__file__).parent.parent
+LIMITS           = ROOT / "signoff" / "lacmix.limits.toml"
+PROJECT          = ROOT / "signoff" / "lacmix.toml"
 DATASHEET_CONFIG = ROOT / "datasheet" / "lacmix_datasheet.toml"
-LEF = ROOT / "lef" / "lacmix_core.lef"
-CORE_PICTURE = ROOT / "doc" / "layout_lacmix_core.png"
+LEF              = ROOT / "lef" / "lacmix_core.lef"
+CORE_PICTURE     = ROOT / "doc" / "layout_lacmix_core.png"
 
-DPI = 100
-PNG_LIMIT = 150_000
-FRF_TYP = 2.454e9
-MODEL_WAKE = "wake_us"
-WAKE_AGREEMENT = 0.20
+DPI              = 100
+PNG_LIMIT        = 150_000
+FRF_TYP          = 2.454e9
+MODEL_WAKE       = "wake_us"
+PSWEEPS          = ("psweep", "psweep_slow")
+WAKE_AGREEMENT   = 0.20
 
-SIGNOFF_RUN = "`signoff run signoff/lacmix.toml`"
-CORE_RUN = "`signoff run signoff/lacmix_core.toml`"
+SIGNOFF_RUN      = "`signoff run signoff/lacmix.toml`"
+CORE_RUN         = "`signoff run signoff/lacmix_core.toml`"
 
 
 class Missing(Exception):
@@ -323,14 +324,20 @@ def p1db_dbm(powers, gains):
 
 
 def psweep(ctx):
-    """{corner: (points by power, P1dB, words)} of the power sweep."""
+    """{corner: (points by power, P1dB, words)} of the power sweeps, fast and slow corners."""
     groups = {}
-    for point in gain_runs(ctx.datasheet / "psweep"):
-        groups.setdefault(point["corner"], []).append(point)
+    for sweep in PSWEEPS:
+        found = {}
+        for point in gain_runs(ctx.datasheet / sweep):
+            found.setdefault(point["corner"], []).append(point)
+        for corner, points in found.items():
+            if corner in groups:
+                raise Missing(f"{ctx.datasheet / sweep}: {corner} stands in two power sweeps")
+            groups[corner] = points
     out = {}
     for corner in ctx.corners:
         if corner not in groups:
-            raise Missing(f"{ctx.datasheet / 'psweep'}: no run at {corner}")
+            raise Missing(f"{ctx.datasheet}: no power sweep run at {corner} in {' or '.join(PSWEEPS)}")
         points = sorted(groups[corner], key=lambda p: p["prf"])
         p1, how = p1db_dbm([p["prf"] for p in points], [p["figures"].get("gain_db") for p in points])
         out[corner] = (points, p1, how)
@@ -489,11 +496,11 @@ def characteristics(ctx):
         tag = one_tag([p["folder"] for points, _, _ in sweep.values() for p in points])[0]
         beyond = "; ".join(f"{c} {how}" for c, (_, value, how) in sweep.items() if value is None)
         add("Input P1dB", "f_RF 2.454 GHz, every corner" + (f"; {beyond}" if beyond else ""), min(reached) if reached else None, p1.get("tt"),
-            max(reached) if reached else None, "dBm", "", f"{tag}, datasheet run psweep")
+            max(reached) if reached else None, "dBm", "", f"{tag}, datasheet runs psweep and psweep_slow")
         currents = ctx.part(lambda: {c: supply_current_ma(points[0]) for c, (points, _, _) in sweep.items()})
     if sweep and currents:
         add("Supply current", f"LO running, RF {sweep['tt'][0][0]['prf']:g} dBm, every corner", min(currents.values()),
-            currents.get("tt"), max(currents.values()), "mA", "", f"{tag}, datasheet run psweep")
+            currents.get("tt"), max(currents.values()), "mA", "", f"{tag}, datasheet runs psweep and psweep_slow")
 
     for corner in ("tt", ctx.worst_iip3):
         levels = ctx.part(two_tone_levels, ctx.datasheet / f"twotone_{corner}", corner)
@@ -677,8 +684,8 @@ def figure_compression(ctx):
     ax.legend(fontsize=7)
     fig.tight_layout()
     tag = one_tag([p["folder"] for points, _, _ in sweep.values() for p in points])
-    caption = f"Figure 2. Gain against input power at every corner, {tag[0]}, datasheet run psweep"
-    return save(ctx, fig, "compression", caption, str(ctx.datasheet / "psweep"))
+    caption = f"Figure 2. Gain against input power at every corner, {tag[0]}, datasheet runs psweep and psweep_slow"
+    return save(ctx, fig, "compression", caption, "; ".join(str(ctx.datasheet / sweep) for sweep in PSWEEPS))
 
 
 def figure_linearity(ctx):

@@ -202,9 +202,17 @@ def test_a_missing_input_fails_naming_the_file(tmp_path, capsys, gone):
 
 def test_two_levels_give_no_slope(tmp_path, capsys):
     shutil.copytree(RUNS, tmp_path / "runs")
-    shutil.rmtree(tmp_path / "runs/twotone_tt/spec/twotone/tt_prf_-25.0_tmax_10p")
+    shutil.rmtree(tmp_path / "runs/twotone_tt/spec/twotone/tt_prf_-25.0_tmax_10p_tsettle_min_0.5u")
     code, printed = generate(capsys, SIGNOFF, CORE, tmp_path / "runs", tmp_path / "out")
     assert code == 1 and "three are needed" in printed.err
+
+
+def test_a_corner_in_both_power_sweeps_fails(tmp_path, capsys):
+    shutil.copytree(RUNS, tmp_path / "runs")
+    run = "spec/gain/ss_hot_frf_2454000000.0_prf_-30"
+    shutil.copytree(tmp_path / "runs/psweep_slow" / run, tmp_path / "runs/psweep" / run)
+    code, printed = generate(capsys, SIGNOFF, CORE, tmp_path / "runs", tmp_path / "out")
+    assert code == 1 and "ss_hot stands in two power sweeps" in printed.err
 
 
 def test_an_unparsed_line_fails(tmp_path, capsys):

@@ -186,7 +186,8 @@ def runs_case():
     currents = {"tt": 2.5e-3, "ss_cold": 1.5e-3, "ss_hot": 1.7e-3, "ff_hot": 3.5e-3, "ff_cold": 3.2e-3}
     for corner in CORNERS:
         for prf, gain in (sweep if corner == "tt" else other):
-            folder = RUNS / f"psweep/spec/gain/{corner}_frf_2454000000.0_prf_{prf}"
+            sweep = "psweep_slow" if corner.startswith("ss_") else "psweep"
+            folder = RUNS / f"{sweep}/spec/gain/{corner}_frf_2454000000.0_prf_{prf}"
             gain_run(folder, 2.454e9, prf, gain, isup=currents[corner] if prf == -30 else None)
 
     for frf, gain in ((2.42e9, 8.2), (2.44e9, 8.15), (2.46e9, 8.05)):
@@ -200,7 +201,7 @@ def runs_case():
         for prf in (-35.0, -30.0, -25.0):
             fund = 10 ** ((prf + 10) / 20)
             product = fund * 10 ** (-2 * (iip3 - prf) / 20)
-            folder = RUNS / f"twotone_{corner}/spec/twotone/{corner}_prf_{prf}_tmax_10p"
+            folder = RUNS / f"twotone_{corner}/spec/twotone/{corner}_prf_{prf}_tmax_10p_tsettle_min_0.5u"
             write(folder / "cells.spice", cells("twotone"))
             write(folder / "post.log", f"cm_drift_mv = 0.2\nibias_ua = 213\nif_cm_v = 0.3\nprf_dbm = {prf}\n"
                                        f"fund_lo_v = {fund:.8g}\nfund_hi_v = {fund:.8g}\nim3_lo_v = {product:.8g}\n"
