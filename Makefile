@@ -177,10 +177,14 @@ build/signoff/$(CORE)/report.json: | venv netlist gds
 	$(SIGNOFF) run signoff/$(CORE).toml
 
 # P1dB at every corner
+# Above P1dB the IF amplifier's headroom rows miss, and signoff sim exits 1 for
+# a missed row, so only another status stops here. lacmix.twotone then reads
+# every run and fails on one without its figures.
 $(DS)/psweep.done: | venv netlist extracted $(OSDI)
-	$(call ds_sim,$(CONFIG) gain) --corner $(FAST_CORNERS) --at frf=2.454e9 --at prf=$(PSWEEP_DBM) --out $(DS)/psweep
+	$(call ds_sim,$(CONFIG) gain) --corner $(FAST_CORNERS) --at frf=2.454e9 --at prf=$(PSWEEP_DBM) \
+		--out $(DS)/psweep || test $$? -eq 1
 	$(call ds_sim,$(CONFIG) gain) --corner $(SLOW_CORNERS) --at frf=2.454e9 --at prf=$(PSWEEP_DBM) \
-		--at tsettle_min=$(SLOW_SETTLE) --out $(DS)/psweep_slow
+		--at tsettle_min=$(SLOW_SETTLE) --out $(DS)/psweep_slow || test $$? -eq 1
 	set -o pipefail; $(PYTHON) -m lacmix.twotone --p1db $(DS)/psweep | tee $(DS)/psweep/p1db.txt
 	set -o pipefail; $(PYTHON) -m lacmix.twotone --p1db $(DS)/psweep_slow | tee $(DS)/psweep_slow/p1db.txt
 	@touch $@
