@@ -211,7 +211,7 @@ $(DS)/twotone_%.done: | venv netlist extracted $(OSDI)
 
 # IIP2 from the 1 MHz beat over the iip2 row's seeds
 $(DS)/iip2.done: | venv netlist extracted $(OSDI)
-	$(call ds_sim,$(DS_CONFIG) twotone) --corner tt --at tmax=$(TWOTONE_STEP) --out $(DS)/iip2
+	$(call ds_sim,$(DS_CONFIG) twotone) --corner tt --at tmax=$(TWOTONE_STEP) --at tsettle_min=$(TONE_SETTLE) --out $(DS)/iip2
 	@touch $@
 
 # model sweeps at tt

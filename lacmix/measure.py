@@ -117,6 +117,24 @@ def drift(t, y, t0, t1):
     return mean_over(t, y, middle, t1) - mean_over(t, y, t0, middle)
 
 
+def drift_without(t, y, t0, t1, frequency, harmonics):
+    """drift() of the straight line fitted to y with the harmonics of frequency fitted out beside it.
+
+    On a ramp this equals drift(). A steady tone of those frequencies adds nothing,
+    where drift() would read up to 4/pi of its amplitude.
+    """
+    if not frequency > 0 or harmonics < 1:
+        raise MeasureError(f"no tone to fit out ({harmonics} harmonics of {frequency:g} Hz)")
+    x, v = window(t, y, t0, t1)
+    x = x - 0.5 * (t0 + t1)
+    columns = [np.ones_like(x), x]
+    for k in range(1, harmonics + 1):
+        phase = 2 * np.pi * k * frequency * x
+        columns += [np.cos(phase), np.sin(phase)]
+    slope = np.linalg.lstsq(np.column_stack(columns), v, rcond=None)[0][1]
+    return float(0.5 * slope * (t1 - t0))
+
+
 def db(ratio):
     if not ratio > 0:
         raise MeasureError(f"a ratio of {ratio} has no value in dB")

@@ -18,6 +18,8 @@ from .measure import MeasureError
 # threshold lies far from both.
 IBIAS_ON_UA      = 10.0
 CM_DRIFT_MAX_MV  = 1.0
+# the two-tone beat and its harmonics up to the products' bins
+BEAT_HARMONICS   = 8
 
 # wake-up end state against the live run
 WAKE_IBIAS_MATCH = 0.02
@@ -161,8 +163,10 @@ class Tran:
     def common_mode(self):
         return 0.5 * (self.v("v(ifp)") + self.v("v(ifn)"))
 
-    def drift_mv(self):
-        return 1e3 * measure.drift(self.t, self.common_mode(), self.t0, self.t1)
+    def drift_mv(self, beat_hz=None):
+        if beat_hz is None:
+            return 1e3 * measure.drift(self.t, self.common_mode(), self.t0, self.t1)
+        return 1e3 * measure.drift_without(self.t, self.common_mode(), self.t0, self.t1, beat_hz, BEAT_HARMONICS)
 
     def ibias_ua(self):
         return abs(self.mean(self.v("iprobe"))) * 1e6
@@ -174,14 +178,15 @@ class Tran:
         return measure.db(vif / vrf), vif
 
 
-def settled(tran, label=""):
+def settled(tran, label="", beat_hz=None):
     """Print the drift and bias current of a run, and say whether its figures stand.
 
     A run whose IF common mode drifts over 1 mV across the window, or whose bias
     core is off, does not measure the row. Its figure is left out and the reason
-    is printed as a 'note:' line.
+    is printed as a 'note:' line. With beat_hz the common mode's steady beat and
+    its harmonics are fitted out before the drift is read.
     """
-    drift, ibias = tran.drift_mv(), tran.ibias_ua()
+    drift, ibias = tran.drift_mv(beat_hz), tran.ibias_ua()
     say(f"cm_drift{label}_mv", drift)
     say(f"ibias{label}_ua", ibias)
     say(f"if_cm{label}_v", tran.mean(tran.common_mode()))

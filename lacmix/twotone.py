@@ -10,7 +10,7 @@
 IIP3 is taken from the larger third-order product and the fundamental beside it,
 referred to the available power of one tone. IIP2 is taken from the 1 MHz beat
 against the mean of the two fundamentals. With two tones the IF common mode also
-carries the beat, so cm_drift_mv there holds part of it as well as any drift.
+carries the beat, which is fitted out with its harmonics before the drift is read.
 """
 
 import math
@@ -89,7 +89,7 @@ class Run:
 
 def bench_twotone(folder):
     run = Run(folder)
-    good = post.settled(run.tran)
+    good = post.settled(run.tran, beat_hz=run.f["im2"] if run.two_tones else None)
     say("prf_dbm", run.prf)
     say("tmax_ps", run.tmax * 1e12)
     fund_lo, vin_lo = run.if_amplitude("if1"), run.rf_amplitude("rf1")

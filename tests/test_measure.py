@@ -40,6 +40,20 @@ def test_drift_of_a_ramp():
     assert measure.drift(t, y, 0, 500e-9) == pytest.approx(1e-3, rel=1e-3)
 
 
+def test_drift_without_a_beat_reads_the_ramp_alone():
+    t = np.arange(0, 1e-6, 10e-12)
+    ramp = 2e-3 * t / 1e-6
+    beat = 3e-3 * np.sin(2 * np.pi * 1e6 * t) + 1e-3 * np.cos(2 * np.pi * 3e6 * t)
+    assert measure.drift(t, beat, 0, 1e-6) == pytest.approx(-4 / math.pi * 3e-3, rel=1e-3)
+    assert measure.drift_without(t, beat, 0, 1e-6, 1e6, 8) == pytest.approx(0, abs=1e-9)
+    assert measure.drift_without(t, ramp + beat + 0.3, 0, 1e-6, 1e6, 8) == pytest.approx(1e-3, rel=1e-4)
+
+
+def test_drift_without_needs_a_tone():
+    with pytest.raises(MeasureError):
+        measure.drift_without(np.arange(10.0), np.zeros(10), 0, 9, 0, 8)
+
+
 def test_s11_of_known_impedances():
     f = np.array([2.40e9, 2.44e9, 2.48e9])
     z = np.array([100.0, 50.0, 100 + 50j])
