@@ -190,3 +190,107 @@ def dsb_noise_figure(n_total_rf, n_source_rf, temperature, n_if, gain, z_in, rs=
     divider = abs(z_in / (z_in + rs)) ** 2
     source_if = 2.0 * gain ** 2 * 4 * BOLTZMANN * T0 * rs * divider
     return f_rf + n_if / source_if, f_rf, source_if
+
+
+# ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
+
+def startup_state(t, tstart, bwidth):
+    """The model's bias state b(t) after the release at t = 0: the start-up p = 2 (1 - exp(-t / tstart))
+    and b = tanh((p - 1) / bwidth), scaled to run from 0 at p = 0 to 1 at p = 2."""
+    p = 2.0 * (1.0 - np.exp(-np.asarray(t, float) / tstart))
+    top = math.tanh(1.0 / bwidth)
+    return (np.tanh((p - 1.0) / bwidth) + top) / (2.0 * top)
+
+
+def startup_fit(t_half, t_ninety):
+    """(tstart, bwidth) of the model's bias start-up that reaches half its final current at t_half
+    and 90 % of it at t_ninety, both from the release."""
+    if not 0 < t_half < t_ninety:
+        raise FitError(f"the bias wake-up gives no start-up shape (half at {t_half:.4g} s, 90 % at {t_ninety:.4g} s)")
+    tstart = t_half / math.log(2.0)
+    p = 2.0 - 2.0 * math.exp(-t_ninety / tstart)
+    if not 1.0 < p < 2.0:
+        raise FitError(f"the start-up reaches 90 % beyond the model's reach (p = {p:.4g})")
+    def miss(bwidth):
+        return float(startup_state(t_ninety, tstart, bwidth)) - 0.9
+    return tstart, float(optimize.brentq(miss, 1e-4, 10.0, xtol=1e-12))
+
+
+def rise_time(t, y, level, start):
+    """The first time at or after start at which y reaches level, less start (linear interpolation)."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    keep = t >= start
+    t, y = t[keep], y[keep]
+    above = np.nonzero(y >= level)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise FitError(f"the signal does not rise through {level:.4g} after {start:.4g} s")
+    k = above[0]
+    fraction = (level - y[k - 1]) / (y[k] - y[k - 1])
+    return float(t[k - 1] + fraction * (t[k] - t[k - 1]) - start)
+
+
+def assist_fit(t, i_vg, final, start):
+    """(iassist, tassist) of the wake-up assist from the VG sink current after start: iassist is
+    the mean excess over final where it stands above half its peak, tassist so that the model's
+    timer, which runs ln 2 of tassist at full bias, delivers the excess's whole charge."""
+    t, excess = np.asarray(t, float), np.asarray(i_vg, float) - final
+    keep = t >= start
+    t, excess = t[keep], excess[keep]
+    peak = float(np.max(excess))
+    charge = float(np.sum(0.5 * (excess[1:] + excess[:-1]) * np.diff(t)))
+    if not (peak > 0 and charge > 0):
+        raise FitError(f"the VG sink shows no assist over its final {final:.4g} A (peak excess {peak:.4g} A)")
+    current = float(np.mean(excess[excess >= 0.5 * peak]))
+    return current, charge / (current * math.log(2.0))
+
+
+def lo_average(x, d, table, gate_swing):
+    """The mean over one LO period of a quasi-static table[d index, x index] read at each x, with
+    the switch gates' differential voltage d running through gate_swing; the table holds d >= 0
+    and is even in d."""
+    x, d, table = np.asarray(x, float), np.asarray(d, float), np.asarray(table, float)
+    swing = np.abs(np.asarray(gate_swing, float))
+    if table.shape != (len(d), len(x)):
+        raise FitError(f"the table is {table.shape}, not {len(d)} gate voltages by {len(x)} VG drops")
+    if swing.max() > d[-1] + 1e-9:
+        raise FitError(f"the LO swings the gates {swing.max():.3g} V apart, beyond the table's {d[-1]:.3g} V")
+    # each column interpolated in d at every LO sample, then averaged
+    return np.array([np.mean(np.interp(swing, d, table[:, k])) for k in range(len(x))])
+
+
+def ramp(x, xon, xw):
+    """The model's common-mode ramp: softplus of (x - xon) with a knee of width xw."""
+    return xw * np.logaddexp(0.0, (np.asarray(x, float) - xon) / xw)
+
+
+def loop_fit(x, i_net, cm, reach=0.05):
+    """The model's VG loop from the quasi-static net sink on VG (i_net, positive pulls VG down) and
+    the IF common mode (cm), both against VG's drop x with the LO running:
+    xop where the net sink crosses zero, gloop its slope there (over +-20 mV), islew its value at
+    the least drop, and (xon, xw) of the ramp through cm up to reach over xop."""
+    x, i_net, cm = np.asarray(x, float), np.asarray(i_net, float), np.asarray(cm, float)
+    cross = np.nonzero((i_net[:-1] > 0) & (i_net[1:] <= 0))[0]
+    if len(cross) != 1:
+        raise FitError(f"the net sink on VG crosses zero {len(cross)} times over the sweep, not once")
+    k = cross[0]
+    xop = float(x[k] + i_net[k] / (i_net[k] - i_net[k + 1]) * (x[k + 1] - x[k]))
+    step = 0.02
+    if xop - step < x[0] or xop + step > x[-1]:
+        raise FitError(f"the operating drop {xop:.3g} V lies at the sweep's edge")
+    gloop = float((np.interp(xop - step, x, i_net) - np.interp(xop + step, x, i_net)) / (2 * step))
+    islew = float(i_net[0])
+    if not (gloop > 0 and islew > 0):
+        raise FitError(f"the loop restores no drop (slope {gloop:.4g} S, sink {islew:.4g} A)")
+    cm_op = float(np.interp(xop, x, cm))
+    keep = x <= xop + reach
+    def shape(xs, xon, xw):
+        return cm_op * ramp(xs, xon, xw) / ramp(xop, xon, xw)
+    try:
+        (xon, xw), _ = optimize.curve_fit(shape, x[keep], cm[keep], p0=[0.6 * xop, 0.1 * xop],
+                                          bounds=([x[0] - xop, 1e-3], [xop, xop]))
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"the common mode's ramp did not fit ({error})") from None
+    return dict(xop=xop, gloop=gloop, islew=islew, xon=float(xon), xw=float(xw), cm_op=cm_op,
+                ramp_err_v=float(np.max(abs(shape(x[keep], xon, xw) - cm[keep]))))

@@ -41,10 +41,13 @@ input power and over f_RF (model_psweep.csv, model_band.csv). Exits non-zero whe
 simulation or a fit fails.
 """
 
+import contextlib
+import io
 import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -55,7 +58,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from lacmix import measure, modelfit, post  # noqa: E402
+from lacmix import measure, modelfit, post, twotone  # noqa: E402
 from lacmix.measure import MeasureError  # noqa: E402
 from lacmix.modelfit import FitError  # noqa: E402
 
@@ -66,6 +69,7 @@ ALO = 0.3455  # each side's LO EMF swing (0 dBm available with 40 ps edges)
 OSDI = ROOT / "build" / "model" / "lacmix.osdi"
 BAND = (2.40e9, 2.48e9, 81)  # 1 MHz steps: 2.454 GHz is a point
 TWO_TONE_PRF = -30.0
+TWO_TONE_SWEEP = [-35.0, -30.0, -25.0]
 FLOOR_MARGIN_DB = 30.0
 # The model's step caps. tanh(V(LO)/vlo) switches the RF current within its LO edges, an
 # algebraic current that no charge's truncation error watches: at a 10 ps cap the model's
@@ -101,9 +105,10 @@ class Bench:
         drawn = re.findall(r"(?m)^\*\s*(\w+), extracted by the project", self.cells)
         return f"{', '.join(drawn)} extracted; the others schematic" if drawn else "schematic"
 
-    def run(self, name, body, transistors=True, top=True):
+    def run(self, name, body, transistors=True, top=True, folder=None):
         """Write NAME.sp and run it: the corner's header; the cells where transistors; the top
-        level and the fixtures where top (a deck of benches/ includes them itself)."""
+        level and the fixtures where top (a deck of benches/ includes them itself). With a
+        folder, the deck is folder/run.sp and its log run.log, as a row bench leaves them."""
         lines = [f"* lacmix model bench, {name}, {self.corner}", f".include {self.header}"]
         if transistors:
             lines += [f".include {self.netlist}"]
@@ -112,11 +117,15 @@ class Bench:
         if top:
             lines += [f".include {ROOT}/benches/fixtures.spice"]
         lines += [body.strip(), ".end", ""]
-        deck = self.dir / f"{name}.sp"
+        where = self.dir if folder is None else folder
+        if folder is not None:
+            folder.mkdir(exist_ok=True)
+            shutil.copy(self.dir / ".spiceinit", folder / ".spiceinit")
+        deck = where / (f"{name}.sp" if folder is None else "run.sp")
         deck.write_text("\n".join(lines))
-        log = self.dir / f"{name}.log"
+        log = deck.with_suffix(".log")
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, stdout=out, stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
         bad = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I) or "no such" in line.lower()]
         if done.returncode != 0 or bad:
@@ -369,6 +378,142 @@ wrdata pd_op.txt isup
     return dict(ipd=abs(float(measure.column(bench.data("pd_op.txt"), "isup")[0])))
 
 
+
+# ----------------------------------------------------------------------------
+# Wake-up blocks
+# ----------------------------------------------------------------------------
+
+WAKE_RELEASE = 100e-9
+BIAS_STOP = 1.0e-6
+BIAS_FINAL = 0.3e-6
+
+
+def bias_wake(bench):
+    """The bias cell alone from power-down, with the mixer's loads (benches/blocks/bias_loads.spice),
+    as the bias_wake bench runs it: the core's start-up (tstart, bwidth) from its supply current, and
+    the wake-up assist (iassist, tassist) from the current it sinks from the VG net."""
+    bench.run("bias_wake", f"""
+VDDS vsup 0 dc {{vdd}}
+VPROBE vsup vddb 0
+VPD pd 0 pwl(0 {{vdd}} {WAKE_RELEASE} {{vdd}} {WAKE_RELEASE + 1e-9} 0)
+XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
+.include {ROOT}/benches/blocks/bias_loads.spice
+.control
+save i(vprobe) i(vmvg) i(vmota) v(vref)
+tran 0.5n {BIAS_STOP} 0 1n
+linearize
+let isup = i(vprobe)
+let ivg = i(vmvg)
+let iota = i(vmota)
+wrdata bias_wake.txt isup ivg iota v(vref)
+.endc""", top=False)
+    d = bench.data("bias_wake.txt")
+    t = measure.column(d, "time")
+    def final(name):
+        return measure.mean_over(t, measure.column(d, name), BIAS_STOP - BIAS_FINAL, BIAS_STOP)
+    isup, ivg = measure.column(d, "isup"), measure.column(d, "ivg")
+    i_final = final("isup")
+    if i_final * 1e6 < post.IBIAS_ON_UA:
+        raise FitError(f"bias_wake: the bias current ends at {i_final * 1e6:.3g} uA: the core did not start")
+    # the supply current spikes as PD falls: the start-up is read at 50 and 90 % only
+    t_half = modelfit.rise_time(t, isup, 0.5 * i_final, WAKE_RELEASE)
+    t_ninety = modelfit.rise_time(t, isup, 0.9 * i_final, WAKE_RELEASE)
+    t_bias = measure.settling_time(t, isup, i_final, 0.02 * i_final, WAKE_RELEASE)
+    tstart, bwidth = modelfit.startup_fit(t_half, t_ninety)
+    iassist, tassist = modelfit.assist_fit(t, ivg, final("ivg"), WAKE_RELEASE)
+    return dict(bias_half_us=t_half * 1e6, bias_ninety_us=t_ninety * 1e6, bias_wake_us=t_bias * 1e6, tstart=tstart,
+                bwidth=bwidth, iassist=iassist,
+                tassist=tassist, ivg_ua=final("ivg") * 1e6, iota_ua=final("iota") * 1e6, vref_v=final("v(vref)"))
+
+
+def vg_loop(bench, fit):
+    """The common-mode loop in place, quasi-static: a DC sweep of VG's drop under VDD (forced) and
+    of the switch gates' differential voltage (GP and GN held at VG -+ d/2, as run split), LO
+    quiet, reading the current that holds VG and the IF common mode; then each averaged over the
+    LO's swing at the gates (the lo run's coupling times the model's LO pin waveform). An .ac at
+    1 MHz of the same source, the loop cut at the sense node, reads the capacitance on VG: the
+    OTA's two capacitors and, through the gate resistors, the LO coupling capacitors."""
+    _, v_lo = modelfit.lo_pin_waveform(FLO, ALO, 50.0, fit["rlo"], fit["clo"])
+    swing = fit["lo_coupling"] * v_lo
+    d_top = 0.1 * math.ceil(np.max(abs(swing)) / 0.1 + 0.5)
+    bench.run("vg_loop", f"""{RIG}{FIXTURE}
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+XLO lop lon 0 lacmix_losrc alo=0
+VX vdd xdut.xcore.vg dc 0.35 ac 1
+VD xd 0 dc 0
+EGP xdut.xcore.xquad_gp xdut.xcore.vg xd 0 -0.5
+EGN xdut.xcore.xquad_gn xdut.xcore.vg xd 0 0.5
+* the loop cut at the sense node for the .ac (a DC open)
+CCUT xdut.xcore.cms 0 1
+.control
+dc vx 0.05 0.7 0.025 vd 0 {d_top:.2f} 0.1
+let cm = 0.5 * (v(ifp) + v(ifn))
+let ihold = vx#branch
+wrdata vg_loop_dc.txt cm ihold
+ac lin 1 1meg 1meg
+let ihold = vx#branch
+wrdata vg_loop_ac.txt ihold
+.endc""")
+    dc = bench.data("vg_loop_dc.txt")
+    sweep = measure.column(dc, "v-sweep")
+    count = int(np.argmax(sweep[1:] <= sweep[0])) + 1  # the drop runs inside, the gate voltage outside
+    steps = len(sweep) // count
+    if count < 2 or steps * count != len(sweep):
+        raise FitError(f"vg_loop: {len(sweep)} points are no whole sweep of {count} drops")
+    x = sweep[:count]
+    d = 0.1 * np.arange(steps)
+    # VX's branch current flows from VDD through the source into VG: the net sink on VG
+    table_i = measure.column(dc, "ihold").reshape(steps, count)
+    table_cm = measure.column(dc, "cm").reshape(steps, count)
+    loop = modelfit.loop_fit(x, modelfit.lo_average(x, d, table_i, swing), modelfit.lo_average(x, d, table_cm, swing))
+    ac = bench.data("vg_loop_ac.txt")
+    cvg = float(abs(measure.complex_column(ac, "ihold")[0].imag) / (2 * math.pi * 1e6))
+    return dict(loop, cvg=cvg)
+
+
+def model_wake(bench, params):
+    """The model's wake-up as the wakeup bench measures the transistors': a live run, then PD
+    released at 100 ns, read by lacmix.post's own wake-up measurement. The LO is quiet (its pins
+    on 50 ohm): no state of the model's wake-up sees it, and the LO source's edges would set the
+    step. Returns the post's figures and the released run's data."""
+    folder = bench.dir / "model_wake"
+    bench.run("model_wake", f"""
+.param pdhigh=0
+.csparam vddv={{vdd}}
+VDD vdd 0 {{vdd}}
+VFIX vfix 0 {{vdd}}
+VPD pd 0 pwl(0 {{pdhigh}} {WAKE_RELEASE} {{pdhigh}} {WAKE_RELEASE + 1e-9} 0)
+NDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmixm
+{model_card(params)}
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+RLOP lop 0 50
+RLON lon 0 50
+{FIXTURE}
+.control
+tran 0.5n 200n 0 0.5n
+linearize v(ifp) v(ifn) vdd#branch
+let iprobe = vdd#branch
+wrdata live.txt v(ifp) v(ifn) iprobe
+alterparam pdhigh=$&vddv
+reset
+tran 0.5n {WAKE_RELEASE + 4e-6} 0 0.5n
+linearize v(ifp) v(ifn) vdd#branch
+let iprobe = vdd#branch
+wrdata wake.txt v(ifp) v(ifn) iprobe
+echo "flo_hz = {FLO}"
+echo "tlive_s = 200e-9"
+echo "live_window_s = 100e-9"
+echo "t_release_s = {WAKE_RELEASE}"
+.endc""", transistors=False, folder=folder)
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        post.bench_wakeup(folder)
+    figures = {name.lower(): float(value) for name, value in post.NUMBER_LINE.findall(printed.getvalue())}
+    if "t_wake_us" not in figures:
+        notes = [line for line in printed.getvalue().splitlines() if line.startswith("note:")]
+        raise FitError(f"model_wake: the wake-up measurement gives no figure ({'; '.join(notes)})")
+    return figures, measure.read_wrdata(folder / "wake.txt")
+
 def noise(bench, fit):
     fm, fp = FLO - FIF, FLO + FIF
     bench.run("noise", f"""{RIG}{FIXTURE}{ONE_PAIR_ON}
@@ -411,7 +556,8 @@ def transistor_gain(bench):
 
 
 MODEL_PARAMS = ["rin", "lin", "cin", "gm", "vsat", "lf", "rlf", "cf", "gsw", "vlo", "kc", "isat", "rd", "cd", "vcm", "vos",
-                "rlo", "clo", "idd", "ipd", "sif"]
+                "rlo", "clo", "idd", "ipd", "sif", "tstart", "bwidth", "iassist", "tassist", "cvg", "islew", "gloop", "xop", "xon",
+                "xw"]
 
 
 def model_card(params, name="lacmixm"):
@@ -453,11 +599,11 @@ def model_gain(bench, params, prf=-40.0, frf=FRF, name="model_gain"):
     return measure.db(vif / vrf), measure.db(vif / arf), vif, -measure.mean_over(t, measure.column(d, "isup"), t0, t1)
 
 
-def model_two_tone(bench, params, tmax, second=True):
-    a = modelfit.available_emf(TWO_TONE_PRF) / 2
+def model_two_tone(bench, params, tmax, second=True, prf=TWO_TONE_PRF):
+    a = modelfit.available_emf(prf) / 2
     f1, f2 = FRF, FRF + 1e6
     source = f"XRF rfp rfn 0 lacmix_rf2src arf={a} f1={f1} f2={f2} on2={1 if second else 0}"
-    name = f"model_{'twotone' if second else 'floor'}_{tmax}"
+    name = f"model_{'twotone' if second else 'floor'}_{tmax}" + ("" if prf == TWO_TONE_PRF else f"_{prf:g}dbm")
     d = model_run(bench, name, params, source, "1.1u", "0.1u", tmax, "v(rfp) v(rfn) v(ifp) v(ifn)")
     t = measure.column(d, "time")
     t0, t1 = 0.1e-6, 1.1e-6
@@ -470,6 +616,32 @@ def model_two_tone(bench, params, tmax, second=True):
                 vin_v=[measure.amplitude(t, vpin, x, t0, t1) for x in (f1, f2)], f_if_hz=fif, f_im3_hz=fim)
 
 
+def model_wake_trace(bench, params, prf=-40.0):
+    """The model waking with the LO running and one RF tone in, for the datasheet's plot."""
+    arf = modelfit.available_emf(prf) / 2
+    bench.run("model_wake_trace", f"""
+VDD vdd 0 {{vdd}}
+VFIX vfix 0 {{vdd}}
+VPD pd 0 pwl(0 {{vdd}} {WAKE_RELEASE} {{vdd}} {WAKE_RELEASE + 1e-9} 0)
+NDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmixm
+{model_card(params)}
+XRF rfp rfn 0 lacmix_rfsrc arf={arf} frf={FRF}
+XLO lop lon 0 lacmix_losrc alo={ALO} flo={FLO}
+{FIXTURE}
+.control
+tran 0.1n 0.6u 0 {STEP_CAPS[0]}
+linearize v(ifp) v(ifn)
+wrdata model_wake_trace.txt v(ifp) v(ifn)
+.endc""", transistors=False)
+    return bench.data("model_wake_trace.txt")
+
+
+def cpu_seconds():
+    """User and system time of the finished child processes (the ngspice runs) so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
     bench = Bench()
     fit = {}
@@ -479,6 +651,10 @@ def main():
     fit.update(split(bench))
     fit.update(back(bench, fit))
     fit.update(power_down(bench))
+    spent = cpu_seconds()
+    fit.update(bias_wake(bench))
+    fit.update(vg_loop(bench, fit))
+    cpu = dict(wake_blocks_s=cpu_seconds() - spent)
 
     # the switching function: its width at the LO pins from the switches' DC split and the LO's
     # coupling to the gates; its efficiency kc is the conversion that the quad's block run shows,
@@ -506,6 +682,11 @@ def main():
     params["sif"] = source_if * (f_dsb - 1) / (2 * z_if ** 2)
     fit["sif"] = params["sif"]
 
+    # the model's wake-up, measured as the wakeup bench measures the transistors'
+    spent = cpu_seconds()
+    wake, _ = model_wake(bench, params)
+    cpu["model_wake_s"] = cpu_seconds() - spent
+
     # two tones into the model, and the numerical floor at the same step control
     for tmax in STEP_CAPS:
         tone = model_two_tone(bench, params, tmax)
@@ -523,14 +704,16 @@ def main():
                    front_iip3_dbm=fit["front_iip3_dbm"], nf_rf_db=10 * math.log10(f_rf),
                    model_idd_ma=idd_m * 1e3, transistors_idd_ma=fit["idd"] * 1e3,
                    zin_fit_err_ohm=fit["zin_fit_err_ohm"], gm_fit_err_db=fit["gm_fit_err_db"],
-                   im3_above_floor_db=above)
+                   im3_above_floor_db=above, wake_us=wake["t_wake_us"], wake_cm_us=wake["t_cm_us"],
+                   wake_bias_us=wake["t_bias_us"], bias_block_wake_us=fit["bias_wake_us"], vg_drop_v=fit["xop"],
+                   assist_charge_pc=fit["iassist"] * fit["tassist"] * math.log(2) * 1e12)
     if above >= FLOOR_MARGIN_DB:
         figures["iip3_dbm"] = measure.iip3_dbm(TWO_TONE_PRF, tone["fund_v"], tone["im3_v"])
     figures["nf_dsb_db"] = 10 * math.log10(f_dsb)
 
     record = dict(corner=bench.corner, netlist=bench.netlist_tag(), params=params, figures=figures, twotone=tone,
                   fit={k: (v if not isinstance(v, complex) else [v.real, v.imag]) for k, v in fit.items()},
-                  noise=nz)
+                  noise=nz, wake=wake, cpu=cpu)
     (bench.dir / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
     (bench.dir / f"lacmix_{bench.corner}.model").write_text(
         f"* Generated by model/fit.py (the model bench) at {bench.corner} from its block runs\n" + model_card(params, "lacmix_" + bench.corner) + "\n")
@@ -546,12 +729,29 @@ def main():
             g = model_gain(bench, params, frf=frf, name=f"model_band_{frf / 1e6:.0f}")[0]
             rows.append(f"{frf:.6g},{g:.6g}")
         (bench.dir / "model_band.csv").write_text("\n".join(rows) + "\n")
+        psweep = np.loadtxt(bench.dir / "model_psweep.csv", delimiter=",", skiprows=1, ndmin=2)
+        figures["p1db_dbm"] = twotone.p1db_dbm(psweep[:, 0], psweep[:, 2])
+
+        rows = ["prf_dbm,fund_4mhz_v,fund_5mhz_v,im3_3mhz_v,im3_6mhz_v,step_cap"]
+        for prf in TWO_TONE_SWEEP:
+            run = tone if prf == TWO_TONE_PRF else model_two_tone(bench, params, tone["step_cap"], prf=prf)
+            rows.append(f"{prf:g}," + ",".join(f"{v:.6g}" for v in run["fund_v"] + run["im3_v"]) + f",{tone['step_cap']}")
+        (bench.dir / "model_twotone.csv").write_text("\n".join(rows) + "\n")
+
+        d = model_wake_trace(bench, params)
+        vp, vn = measure.column(d, "v(ifp)"), measure.column(d, "v(ifn)")
+        rows = ["time_s,if_cm_v,if_diff_v"]
+        rows += [f"{t:.6g},{p:.6g},{q:.6g}" for t, p, q in zip(measure.column(d, "time"), 0.5 * (vp + vn), vp - vn)]
+        (bench.dir / "model_wake.csv").write_text("\n".join(rows) + "\n")
 
     for name in ("gain_transistors_db", "gain_model_db", "gain_error_db", "dr7_no_input_network_error_db",
                  "dr7_no_fold_tank_error_db", "q_in", "fold_share_db", "c1", "kc", "vlo_gate_v", "front_iip3_dbm",
                  "back_im3_dbc", "nf_rf_db",
-                 "model_idd_ma", "transistors_idd_ma", "zin_fit_err_ohm", "gm_fit_err_db", "im3_above_floor_db"):
+                 "model_idd_ma", "transistors_idd_ma", "zin_fit_err_ohm", "gm_fit_err_db", "im3_above_floor_db",
+                 "bias_block_wake_us", "assist_charge_pc", "vg_drop_v", "wake_bias_us", "wake_cm_us", "wake_us"):
         say(name, figures[name])
+    if "p1db_dbm" in figures:
+        say("p1db_dbm", figures["p1db_dbm"])
     if "iip3_dbm" in figures:
         say("iip3_dbm", figures["iip3_dbm"])
     else:

@@ -138,3 +138,90 @@ def test_iip3_amplitude_of_a_cubic():
     # y = x - x^3 / 3, two tones of amplitude A: products A^3 / 4, intercept amplitude 2
     a = 0.05
     assert modelfit.iip3_amplitude(a, [a, a], [a ** 3 / 8, a ** 3 / 4]) == pytest.approx(2.0)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
+
+def test_startup_state_runs_from_zero_to_one():
+    b = modelfit.startup_state(np.array([0.0, 1e-6]), 70e-9, 0.03)
+    assert b[0] == pytest.approx(0.0, abs=1e-12)
+    assert b[1] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_startup_fit_recovers_its_shape():
+    t = np.linspace(0, 400e-9, 40001)
+    b = modelfit.startup_state(t, 70e-9, 0.03)
+    half = modelfit.rise_time(t, b, 0.5, 0.0)
+    # p = 1 at tstart ln 2
+    assert half == pytest.approx(70e-9 * math.log(2), rel=1e-6)
+    tstart, bwidth = modelfit.startup_fit(half, modelfit.rise_time(t, b, 0.9, 0.0))
+    assert tstart == pytest.approx(70e-9, rel=1e-6)
+    assert bwidth == pytest.approx(0.03, rel=1e-4)
+
+
+def test_startup_fit_refuses_a_late_half():
+    with pytest.raises(FitError):
+        modelfit.startup_fit(60e-9, 50e-9)
+
+
+def test_rise_time_interpolates_after_the_start():
+    t = np.linspace(0, 1e-6, 101)
+    y = np.where(t < 0.2e-6, 5.0, t * 1e6)  # a spike before the start, then a ramp of 1 per us
+    assert modelfit.rise_time(t, y, 0.55, 0.3e-6) == pytest.approx(0.25e-6)
+
+
+def test_assist_fit_of_a_square_pulse():
+    t = np.linspace(0, 1e-6, 100001)
+    i_vg = 5e-6 + np.where((t >= 150e-9) & (t < 200e-9), 60e-6, 0.0)
+    current, duration = modelfit.assist_fit(t, i_vg, 5e-6, 100e-9)
+    assert current == pytest.approx(60e-6)
+    # the timer runs ln 2 of tassist: 50 ns of 60 uA
+    assert current * duration * math.log(2) == pytest.approx(3e-12, rel=1e-3)
+
+
+def test_assist_fit_refuses_no_pulse():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(FitError):
+        modelfit.assist_fit(t, np.full_like(t, 5e-6), 5e-6, 100e-9)
+
+
+def test_lo_average_of_a_table_linear_in_the_gate_voltage():
+    x = np.linspace(0.1, 0.6, 6)
+    d = np.linspace(0, 0.7, 8)
+    table = 0.2 + 0.5 * d[:, None] + x[None, :]
+    swing = 0.4 * np.sin(2 * np.pi * np.arange(1000) / 1000)
+    got = modelfit.lo_average(x, d, table, swing)
+    assert got == pytest.approx(0.2 + 0.5 * np.mean(abs(swing)) + x)
+
+
+def test_lo_average_refuses_a_swing_beyond_the_table():
+    x, d = np.linspace(0.1, 0.6, 6), np.linspace(0, 0.5, 6)
+    with pytest.raises(FitError):
+        modelfit.lo_average(x, d, np.zeros((6, 6)), [0.0, 0.6])
+
+
+def model_loop(x, xop=0.35, gloop=4e-4, islew=3e-5):
+    u = gloop * (xop - x) / islew
+    return islew * np.where(u > 0, np.tanh(u), u)
+
+
+def test_loop_fit_recovers_the_model_loop():
+    x = np.arange(0.05, 0.7001, 0.025)
+    cm = 0.26 * modelfit.ramp(x, 0.22, 0.06) / modelfit.ramp(0.35, 0.22, 0.06)
+    got = modelfit.loop_fit(x, model_loop(x), cm)
+    assert got["xop"] == pytest.approx(0.35, abs=1e-9)
+    assert got["islew"] == pytest.approx(3e-5 * math.tanh(4e-4 * 0.3 / 3e-5), rel=1e-9)
+    # the slope over +-20 mV: linear above xop, tanh under it
+    slope = (3e-5 * math.tanh(4e-4 * 0.02 / 3e-5) + 4e-4 * 0.02) / 0.04
+    assert got["gloop"] == pytest.approx(slope, rel=1e-2)
+    assert got["cm_op"] == pytest.approx(0.26, rel=2e-3)
+    assert got["xon"] == pytest.approx(0.22, abs=2e-3)
+    assert got["xw"] == pytest.approx(0.06, rel=0.05)
+
+
+def test_loop_fit_refuses_a_loop_that_never_balances():
+    x = np.arange(0.05, 0.7001, 0.025)
+    with pytest.raises(FitError):
+        modelfit.loop_fit(x, np.full_like(x, 2e-5), x)
