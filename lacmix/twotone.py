@@ -1,49 +1,16 @@
-"""Third-order intercept (two tones) and 1 dB compression point (power sweep) of the transistor mixer.
+# ----------------------------------------------------------------------------
+# twotone.py   two-tone intercepts and compression point
+# ----------------------------------------------------------------------------
+"""IIP3, IIP2 and P1dB of the transistor mixer from its run folders.
 
-Three command forms, each printing 'name = number' lines and exiting non-zero
-with a message where the data are missing or malformed:
+    python3 -m lacmix.twotone [RUN_FOLDER]               post of benches/tb_twotone.sp
+    python3 -m lacmix.twotone TWO_TONE_FOLDER FLOOR_FOLDER   products over the numerical floor
+    python3 -m lacmix.twotone --p1db DIR                 P1dB of a gain power sweep, per corner
 
-    python3 -m lacmix.twotone [RUN_FOLDER]
-        The post of benches/tb_twotone.sp: reads the run folder ($SIGNOFF_DIR,
-        or the folder named) and prints cm_drift_mv, ibias_ua and if_cm_v (as
-        lacmix.post's settled()), prf_dbm, the IF differential amplitudes of
-        the two tones (fund_lo_v at f_RF1 - f_LO, fund_hi_v at f_RF2 - f_LO)
-        and of the third-order products (im3_lo_v at 2 f_IF1 - f_IF2, im3_hi_v
-        at 2 f_IF2 - f_IF1), the RF differential pin amplitude of each tone
-        (vin_lo_v, vin_hi_v), and iip3_dbm. With the second tone off
-        (tone2 = 0, the numerical-floor run) it prints floor_lo_v and
-        floor_hi_v, the same two product bins with one tone, in place of the
-        products and the intercept.
-
-    python3 -m lacmix.twotone TWO_TONE_FOLDER FLOOR_FOLDER
-        im3_above_floor_db: the smaller of the two products over its own bin
-        in the floor run (same tones, LO, power and step cap); exits 1 when it
-        is under 30 dB, since the products are then not told from the
-        simulator's numerical floor.
-
-    python3 -m lacmix.twotone --p1db DIR
-        p1db_dbm from the gain benches' run folders DIR/spec/gain/*/ of a power
-        sweep (`signoff sim ... gain --at prf=...`), with the table of each
-        point's gain_db (or the note printed in its place) and gain_avail_db.
-        Each point's power is the last `.param prf=` of its run.sp (the one
-        signoff appends for --at), checked against the EMF the deck echoed.
-        p1db_dbm is the available input power at which the pin-referred
-        gain_db (the compression row's gain) falls 1 dB under its value at the
-        lowest power, by linear interpolation of the gain in dB against the
-        power in dBm between the two points that straddle that line
-        (p1db_dbm()); it needs gain_db at every point. p1db_avail_dbm is the
-        same from gain_avail_db, referred to the source.
-
-IIP3 is extrapolated from one product and its neighbouring fundamental:
-iip3_dbm = prf + (20 log10(fund / im3)) / 2, taken with the larger of the two
-products (the 3 MHz product against the 4 MHz tone, or the 6 MHz product
-against the 5 MHz tone); with fundamentals of near equal size that is the
-lower of the two intercepts. It is referred to prf, the available power of
-one tone from the 100 ohm source. As each transient bench, the run prints
-no intercept where the IF common mode drifts more than 1 mV across its window
-or the bias core is off. With two tones the IF common mode also carries
-their 1 MHz beat (second order), and each half of the 1 us window is half its
-period, so cm_drift_mv there holds part of that beat as well as any drift.
+IIP3 is taken from the larger third-order product and the fundamental beside it,
+referred to the available power of one tone. IIP2 is taken from the 1 MHz beat
+against the mean of the two fundamentals. With two tones the IF common mode also
+carries the beat, so cm_drift_mv there holds part of it as well as any drift.
 """
 
 import math
@@ -57,9 +24,9 @@ from . import measure, post
 from .measure import MeasureError
 from .post import need, note, say
 
-# The products must stand this far above the one-tone run's bins to be read as the circuit's.
+# products over the one-tone bins
 FLOOR_MARGIN_DB = 30.0
-# The compression point: the gain this far under its value at the lowest power of the sweep.
+# gain drop of the compression point
 COMPRESSION_DB = 1.0
 
 
@@ -72,12 +39,22 @@ def frequencies(values):
     im_lo, im_hi = 2 * fif1 - fif2, 2 * fif2 - fif1
     if im_lo <= 0:
         raise MeasureError(f"the lower third-order product lies at {im_lo:g} Hz: the tones are too far apart for this IF")
-    return {"rf1": f1, "rf2": f2, "lo": flo, "if1": fif1, "if2": fif2, "im_lo": im_lo, "im_hi": im_hi}
+    beat = fif2 - fif1
+    if beat in (im_lo, fif1):
+        raise MeasureError(f"the second-order beat at {beat:g} Hz falls on another tone's bin")
+    return {"rf1": f1, "rf2": f2, "lo": flo, "if1": fif1, "if2": fif2, "im_lo": im_lo, "im_hi": im_hi, "im2": beat}
 
 
 def iip3_dbm(prf, fund_lo, fund_hi, im3_lo, im3_hi):
     """The intercept from the larger product and its neighbouring fundamental, referred to prf (lacmix.measure)."""
     return measure.iip3_dbm(prf, [fund_lo, fund_hi], [im3_lo, im3_hi])
+
+
+def iip2_dbm(prf, fund_lo, fund_hi, im2):
+    """The second-order intercept, prf + (fund - IM2) in dB, with the two tones' mean as the fundamental."""
+    if not (fund_lo > 0 and fund_hi > 0 and im2 > 0):
+        raise MeasureError("a two-tone run needs positive tone amplitudes")
+    return prf + measure.db(0.5 * (fund_lo + fund_hi) / im2)
 
 
 class Run:
@@ -92,7 +69,7 @@ class Run:
         self.f = frequencies(self.values)
         self.tran = post.Tran(self.folder, "tran.txt", self.values)
         measure.whole_periods(self.tran.window, [self.f["rf1"], self.f["rf2"], self.f["lo"], self.f["if1"],
-                                                 self.f["if2"], self.f["im_lo"], self.f["im_hi"]])
+                                                 self.f["if2"], self.f["im_lo"], self.f["im_hi"], self.f["im2"]])
         t = self.tran
         self.vif = t.v("v(ifp)") - t.v("v(ifn)")
         self.vin = t.v("v(rfp)") - t.v("v(rfn)")
@@ -128,8 +105,11 @@ def bench_twotone(folder):
     say("vin_hi_v", vin_hi)
     say("im3_lo_v", lo)
     say("im3_hi_v", hi)
+    im2 = run.if_amplitude("im2")
+    say("im2_v", im2)
     if good:
         say("iip3_dbm", iip3_dbm(run.prf, fund_lo, fund_hi, lo, hi))
+        say("iip2_dbm", iip2_dbm(run.prf, fund_lo, fund_hi, im2))
 
 
 def im3_above_floor_db(two_tone_folder, floor_folder):
@@ -154,7 +134,9 @@ def im3_above_floor_db(two_tone_folder, floor_folder):
     return min(margins), sides
 
 
-# The power sweep.
+# ----------------------------------------------------------------------------
+# Power sweep
+# ----------------------------------------------------------------------------
 
 def p1db_dbm(powers, gains, drop=COMPRESSION_DB):
     """The input power at which the gain first falls `drop` dB under its value at the lowest power.
@@ -191,18 +173,50 @@ def sweep_point(folder):
     return point
 
 
-def sweep(directory):
+def corner_of(folder):
+    """The corner that names a sweep's run folder (CORNER_frf_..., CORNER_prf_...)."""
+    name = Path(folder).name
+    cuts = [name.find(key) for key in ("_frf_", "_prf_") if key in name]
+    if not cuts:
+        raise MeasureError(f"{folder}: no _frf_ or _prf_ in the run folder's name, so no corner")
+    return name[:min(cuts)]
+
+
+def sweeps(directory):
+    """{corner: the points of its sweep, by power}, from DIR/spec/gain/*/."""
     folders = sorted(p for p in (Path(directory) / "spec" / "gain").glob("*") if p.is_dir())
-    if len(folders) < 2:
-        raise MeasureError(f"{directory}/spec/gain holds {len(folders)} run folders, not a sweep")
-    points = sorted((sweep_point(f) for f in folders), key=lambda p: p["prf"])
-    if len({p["frf"] for p in points}) != 1:
-        raise MeasureError("the sweep's runs are at different RF frequencies")
-    return points
+    groups = {}
+    for folder in folders:
+        groups.setdefault(corner_of(folder), []).append(folder)
+    if not groups:
+        raise MeasureError(f"{directory}/spec/gain holds no run folders")
+    result = {}
+    for corner, members in groups.items():
+        if len(members) < 2:
+            raise MeasureError(f"{directory}/spec/gain holds {len(members)} run folder at {corner}, not a sweep")
+        points = sorted((sweep_point(f) for f in members), key=lambda p: p["prf"])
+        if len({p["frf"] for p in points}) != 1:
+            raise MeasureError(f"the sweep's runs at {corner} are at different RF frequencies")
+        result[corner] = points
+    return result
+
+
+def sweep(directory):
+    """The points of a one-corner sweep."""
+    groups = sweeps(directory)
+    if len(groups) != 1:
+        raise MeasureError(f"{directory} holds sweeps at {len(groups)} corners, not one")
+    return next(iter(groups.values()))
 
 
 def report_p1db(directory):
-    points = sweep(directory)
+    groups = sweeps(directory)
+    for corner, points in groups.items():
+        report_corner(corner, points, suffix="" if len(groups) == 1 else f"_{corner}")
+
+
+def report_corner(corner, points, suffix):
+    print(f"# {corner}")
     print(f"{'prf_dbm':>8} {'gain_db':>9} {'gain_avail_db':>14} {'cm_drift_mv':>12}  folder")
     for p in points:
         fig = p["figures"]
@@ -212,13 +226,13 @@ def report_p1db(directory):
         for text in p["notes"]:
             print(f"#   {p['prf']:g} dBm: {text}")
     powers = [p["prf"] for p in points]
-    say("frf_hz", points[0]["frf"])
+    say(f"frf_hz{suffix}", points[0]["frf"])
     # The compression row's gain is the pin-referred gain_db; the available gain's point is printed beside it.
     if all("gain_db" in p["figures"] for p in points):
-        say("p1db_dbm", p1db_dbm(powers, [p["figures"]["gain_db"] for p in points]))
+        say(f"p1db_dbm{suffix}", p1db_dbm(powers, [p["figures"]["gain_db"] for p in points]))
     else:
-        note("gain_db is missing at some powers (unsettled runs): no p1db_dbm")
-    say("p1db_avail_dbm", p1db_dbm(powers, [p["figures"]["gain_avail_db"] for p in points]))
+        note(f"gain_db is missing at some powers at {corner} (unsettled runs): no p1db_dbm")
+    say(f"p1db_avail_dbm{suffix}", p1db_dbm(powers, [p["figures"]["gain_avail_db"] for p in points]))
 
 
 USAGE = ("usage: python3 -m lacmix.twotone [RUN_FOLDER]\n"
