@@ -291,3 +291,59 @@ def loop_fit(x, i_net, cm, reach=0.05):
         raise FitError(f"the common mode's ramp did not fit ({error})") from None
     return dict(xop=xop, gloop=gloop, islew=islew, xon=float(xon), xw=float(xw), cm_op=cm_op,
                 ramp_err_v=float(np.max(abs(shape(x[keep], xon, xw) - cm[keep]))))
+
+
+def sense(c, ibal, iloop, cmref, vsense):
+    """The OTA's sink on VG against the sensed common mode c: ibal + iloop tanh((cmref - c) / vsense)."""
+    return ibal + iloop * np.tanh((cmref - np.asarray(c, float)) / vsense)
+
+
+def sense_fit(c, i_vg, cm_final):
+    """(ibal, iloop, cmref, vsense) of the OTA's sink on VG against its sensed common mode, with
+    cmref moved so that the sink balances at cm_final, and the move."""
+    c, i_vg = np.asarray(c, float), np.asarray(i_vg, float)
+    span = float(np.max(i_vg) - np.min(i_vg))
+    if not (i_vg[0] > 0 > i_vg[-1]):
+        raise FitError(f"the OTA's sink does not change sign over the sweep ({i_vg[0]:.4g} to {i_vg[-1]:.4g} A)")
+    # fitted on the sweep's span as the unit: curve_fit's tolerances are absolute
+    try:
+        (ibal, iloop, cmref, vsense), _ = optimize.curve_fit(
+            sense, c, i_vg / span, p0=[0.5 * (i_vg[0] + i_vg[-1]) / span, 0.5, float(np.mean(c)), 0.1 * float(np.ptp(c))],
+            bounds=([-1.0, 0.0, float(c[0]), 1e-4], [1.0, 1.0, float(c[-1]), float(np.ptp(c))]))
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"the OTA's sink did not fit ({error})") from None
+    ibal, iloop = ibal * span, iloop * span
+    if abs(ibal) >= iloop:
+        raise FitError(f"the OTA's sink never balances (offset {ibal:.4g} A, swing {iloop:.4g} A)")
+    balance = cmref + vsense * math.atanh(ibal / iloop)
+    return dict(ibal=float(ibal), iloop=float(iloop), cmref=float(cmref + cm_final - balance), vsense=float(vsense),
+                sense_shift_v=float(cm_final - balance),
+                sense_err_a=float(np.max(abs(sense(c, ibal, iloop, cmref, vsense) - i_vg))))
+
+
+
+def step_lag(t, i, start, final_window):
+    """The lag tau of a first-order response that settles as late as i does after a step at
+    start: i is within 10 % of its step, from its last value before start to its mean over the
+    last final_window, from start + tau ln 10 on (linear interpolation)."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if not np.any(t < start):
+        raise FitError(f"the response holds no value before its step at {start:.4g} s")
+    before = float(i[t < start][-1])
+    tail = t >= t[-1] - final_window
+    final = float(np.mean(i[tail]))
+    step = before - final
+    if step == 0:
+        raise FitError("the response does not step")
+    drift = float(i[tail][-1] - i[tail][0])
+    if abs(drift) > 0.02 * abs(step):
+        raise FitError(f"the response still moves {drift:.4g} over its final window, over 2 % of its {step:.4g} step")
+    late = np.nonzero((abs(i - final) > 0.1 * abs(step)) & (t >= start))[0]
+    if len(late) == 0:
+        raise FitError("the response is within 10 % of its final value at the step")
+    k = late[-1]
+    if k + 1 >= len(t):
+        raise FitError("the response leaves the 10 % band at its last point")
+    edge = final + 0.1 * abs(step) * np.sign(i[k] - final)
+    settle = t[k] + (edge - i[k]) / (i[k + 1] - i[k]) * (t[k + 1] - t[k])
+    return float((settle - start) / math.log(10.0))

@@ -1,4 +1,7 @@
-"""lacmix model bench: fits model/lacmix.va at one corner from block runs, and holds it against the transistors.
+# ----------------------------------------------------------------------------
+# fit.py   model bench: fit and comparison at one corner
+# ----------------------------------------------------------------------------
+"""Fits model/lacmix.va at one corner from block runs, and holds it against the transistors.
 
 Run by signoff as the command bench `model` (signoff/lacmix.toml), once a corner,
 in $SIGNOFF_DIR, with the corner's header ($SIGNOFF_HEADER) and the macro's
@@ -25,20 +28,31 @@ schematics). Each block run is a deck of its own, written and run here:
           products (isat), the IF common mode (vcm), the offset (vos), the supply
           current (idd)
   pd      .op, PD asserted, LO static: the power-down supply current (ipd)
+  bias_wake  transient, the bias cell alone with the mixer's loads from PD high: its
+          start-up (tstart, bwidth) and the wake-up assist on VG (iassist, tassist)
+  vg_loop .dc, VG forced under VDD and the switch gates held apart, LO quiet, the
+          sink on VG and the IF common mode averaged over the LO's swing (xop,
+          xon, xw); .ac at 1 MHz, the sense node grounded: the capacitance on VG (cvg)
+  vg_step transient of the same rig, VG stepped from VDD to the operating drop:
+          the OTA's sink recovering from its slew (tsense)
+  ota_sense  .dc, VG at the operating drop, CMS forced: the OTA's sink against
+          its sensed common mode (iloop, ibal, vsense, cmref)
   noise   .noise, LO static with one switch pair fully on (the switch gates held at
           VG -+ 0.3455 V): the RF-band noise at the two sidebands and the IF-band
           noise at 4 MHz (nf_dsb_db, sif)
   gain    the conversion-gain bench (benches/tb_gain.sp) on the transistors at 2.454 GHz
-and then the model in the gain bench's fixture (model_gain), two tones at
+and then the model in the gain bench's fixture (model_gain), its wake-up as the
+wakeup bench measures the transistors' (model_wake, LO quiet), two tones at
 -30 dBm each 1 MHz apart into the model (model_twotone), and one tone alone at
 the same step control for the numerical floor (model_floor).
 
-Prints gain_error_db = |G_model - G_transistors|, iip3_dbm and nf_dsb_db (an
-estimate), with the parts they come from; writes fit.json (the parameters and
-figures) and lacmix_CORNER.model (the .model card) in the run folder. With
-SIGNOFF_SWEEP=1 (`--at sweep=1`, for the datasheet) it also runs the model over
-input power and over f_RF (model_psweep.csv, model_band.csv). Exits non-zero when a
-simulation or a fit fails.
+Prints gain_error_db = |G_model - G_transistors|, iip3_dbm, nf_dsb_db (an
+estimate) and wake_us, with the parts they come from; writes fit.json (the
+parameters and figures) and lacmix_CORNER.model (the .model card) in the run
+folder. With SIGNOFF_SWEEP=1 (`--at sweep=1`, for the datasheet) it also writes
+model_psweep.csv, model_band.csv, model_twotone.csv (two tones at -35, -30 and
+-25 dBm) and model_wake.csv (the IF common mode from the release), and prints
+p1db_dbm. Exits non-zero when a simulation or a fit fails.
 """
 
 import contextlib
@@ -70,6 +84,7 @@ OSDI = ROOT / "build" / "model" / "lacmix.osdi"
 BAND = (2.40e9, 2.48e9, 81)  # 1 MHz steps: 2.454 GHz is a point
 TWO_TONE_PRF = -30.0
 TWO_TONE_SWEEP = [-35.0, -30.0, -25.0]
+PSWEEP = [-30.0, -10.0, -6.0, -3.0, 0.0, 3.0]
 FLOOR_MARGIN_DB = 30.0
 # The model's step caps. tanh(V(LO)/vlo) switches the RF current within its LO edges, an
 # algebraic current that no charge's truncation error watches: at a 10 ps cap the model's
@@ -384,8 +399,8 @@ wrdata pd_op.txt isup
 # ----------------------------------------------------------------------------
 
 WAKE_RELEASE = 100e-9
-BIAS_STOP = 1.0e-6
-BIAS_FINAL = 0.3e-6
+BIAS_STOP = 0.6e-6
+BIAS_FINAL = 0.2e-6
 
 
 def bias_wake(bench):
@@ -468,7 +483,61 @@ wrdata vg_loop_ac.txt ihold
     loop = modelfit.loop_fit(x, modelfit.lo_average(x, d, table_i, swing), modelfit.lo_average(x, d, table_cm, swing))
     ac = bench.data("vg_loop_ac.txt")
     cvg = float(abs(measure.complex_column(ac, "ihold")[0].imag) / (2 * math.pi * 1e6))
-    return dict(loop, cvg=cvg)
+    # the gate voltage whose static common mode at the operating drop is the LO's average, for vg_step
+    cm_at_op = np.array([np.interp(loop["xop"], x, row) for row in table_cm])
+    if np.any(np.diff(cm_at_op) <= 0) or not cm_at_op[0] <= loop["cm_op"] <= cm_at_op[-1]:
+        raise FitError(f"vg_loop: the common mode at the operating drop does not rise through {loop['cm_op']:.3g} V with the gate voltage")
+    return dict(loop, cvg=cvg, lag_gate_v=float(np.interp(loop["cm_op"], cm_at_op, d)))
+
+
+STEP_AT = 10e-9
+STEP_STOP = 90e-9
+STEP_FINAL = 20e-9
+
+
+def vg_step(bench, fit):
+    """The loop's large-signal lag: in the vg_loop rig, the gates held lag_gate_v apart, VG steps
+    from VDD to the operating drop, and the OTA's sink recovers from its full slew through the
+    switches, the IF load and the sense node. tsense is the first-order lag that settles within
+    10 % as late as the sink does. The LO pins sit on 50 ohm: a quiet LO source still puts its
+    edges' breakpoints into the run, which then steps at 20 ps and costs six times as much."""
+    bench.run("vg_step", f"""{RIG}{FIXTURE}
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+RLOP lop 0 50
+RLON lon 0 50
+VX vdd xdut.xcore.vg pwl(0 0 {STEP_AT} 0 {STEP_AT + 0.5e-9} {fit["xop"]:.6g})
+VD xd 0 dc {fit["lag_gate_v"]:.6g}
+EGP xdut.xcore.xquad_gp xdut.xcore.vg xd 0 -0.5
+EGN xdut.xcore.xquad_gn xdut.xcore.vg xd 0 0.5
+.control
+save vx#branch
+tran 0.1n {STEP_STOP} 0 0.2n
+linearize
+let ihold = vx#branch
+wrdata vg_step.txt ihold
+.endc""")
+    d = bench.data("vg_step.txt")
+    i_vg = measure.column(d, "ihold")
+    return dict(tsense=modelfit.step_lag(measure.column(d, "time"), i_vg, STEP_AT, STEP_FINAL),
+                step_sink_ua=float(i_vg[0]) * 1e6)
+
+
+def ota_sense(bench, fit):
+    """The OTA's sink on VG against its sensed common mode: VG held at its operating drop, CMS
+    forced over a DC sweep, LO quiet. The sink's balance is moved onto the IF common mode of the
+    back run, which the OTA holds with the LO running."""
+    bench.run("ota_sense", f"""{RIG}{FIXTURE}
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+XLO lop lon 0 lacmix_losrc alo=0
+VX vdd xdut.xcore.vg dc {fit["xop"]:.6g}
+VC xdut.xcore.cms 0 dc 0
+.control
+dc vc 0 0.6 0.01
+let ihold = vx#branch
+wrdata ota_sense.txt ihold
+.endc""")
+    d = bench.data("ota_sense.txt")
+    return modelfit.sense_fit(measure.column(d, "v-sweep"), measure.column(d, "ihold"), fit["vcm"])
 
 
 def model_wake(bench, params):
@@ -556,8 +625,8 @@ def transistor_gain(bench):
 
 
 MODEL_PARAMS = ["rin", "lin", "cin", "gm", "vsat", "lf", "rlf", "cf", "gsw", "vlo", "kc", "isat", "rd", "cd", "vcm", "vos",
-                "rlo", "clo", "idd", "ipd", "sif", "tstart", "bwidth", "iassist", "tassist", "cvg", "islew", "gloop", "xop", "xon",
-                "xw"]
+                "rlo", "clo", "idd", "ipd", "sif", "tstart", "bwidth", "iassist", "tassist", "cvg", "iloop", "ibal", "cmref",
+                "vsense", "tsense", "xop", "xon", "xw"]
 
 
 def model_card(params, name="lacmixm"):
@@ -616,26 +685,6 @@ def model_two_tone(bench, params, tmax, second=True, prf=TWO_TONE_PRF):
                 vin_v=[measure.amplitude(t, vpin, x, t0, t1) for x in (f1, f2)], f_if_hz=fif, f_im3_hz=fim)
 
 
-def model_wake_trace(bench, params, prf=-40.0):
-    """The model waking with the LO running and one RF tone in, for the datasheet's plot."""
-    arf = modelfit.available_emf(prf) / 2
-    bench.run("model_wake_trace", f"""
-VDD vdd 0 {{vdd}}
-VFIX vfix 0 {{vdd}}
-VPD pd 0 pwl(0 {{vdd}} {WAKE_RELEASE} {{vdd}} {WAKE_RELEASE + 1e-9} 0)
-NDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmixm
-{model_card(params)}
-XRF rfp rfn 0 lacmix_rfsrc arf={arf} frf={FRF}
-XLO lop lon 0 lacmix_losrc alo={ALO} flo={FLO}
-{FIXTURE}
-.control
-tran 0.1n 0.6u 0 {STEP_CAPS[0]}
-linearize v(ifp) v(ifn)
-wrdata model_wake_trace.txt v(ifp) v(ifn)
-.endc""", transistors=False)
-    return bench.data("model_wake_trace.txt")
-
-
 def cpu_seconds():
     """User and system time of the finished child processes (the ngspice runs) so far."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -654,6 +703,8 @@ def main():
     spent = cpu_seconds()
     fit.update(bias_wake(bench))
     fit.update(vg_loop(bench, fit))
+    fit.update(vg_step(bench, fit))
+    fit.update(ota_sense(bench, fit))
     cpu = dict(wake_blocks_s=cpu_seconds() - spent)
 
     # the switching function: its width at the LO pins from the switches' DC split and the LO's
@@ -684,7 +735,7 @@ def main():
 
     # the model's wake-up, measured as the wakeup bench measures the transistors'
     spent = cpu_seconds()
-    wake, _ = model_wake(bench, params)
+    wake, wake_data = model_wake(bench, params)
     cpu["model_wake_s"] = cpu_seconds() - spent
 
     # two tones into the model, and the numerical floor at the same step control
@@ -713,35 +764,35 @@ def main():
 
     record = dict(corner=bench.corner, netlist=bench.netlist_tag(), params=params, figures=figures, twotone=tone,
                   fit={k: (v if not isinstance(v, complex) else [v.real, v.imag]) for k, v in fit.items()},
-                  noise=nz, wake=wake, cpu=cpu)
+                  noise=nz, wake=wake, cpu=dict(cpu, bench_s=cpu_seconds()))
     (bench.dir / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
     (bench.dir / f"lacmix_{bench.corner}.model").write_text(
         f"* Generated by model/fit.py (the model bench) at {bench.corner} from its block runs\n" + model_card(params, "lacmix_" + bench.corner) + "\n")
 
     if bench.sweep:
         rows = ["prf_dbm,gain_db,gain_avail_db,vif_v"]
-        for prf in [-40, -30, -20, -14, -10, -8, -6, -4, -2, 0]:
+        for prf in PSWEEP:
             g, ga, vif, _ = model_gain(bench, params, prf=prf, name=f"model_gain_{prf:g}dbm")
-            rows.append(f"{prf},{g:.6g},{ga:.6g},{vif:.6g}")
+            rows.append(f"{prf:g},{g:.6g},{ga:.6g},{vif:.6g}")
         (bench.dir / "model_psweep.csv").write_text("\n".join(rows) + "\n")
+        psweep = np.loadtxt(bench.dir / "model_psweep.csv", delimiter=",", skiprows=1, ndmin=2)
+        figures["p1db_dbm"] = twotone.p1db_dbm(psweep[:, 0], psweep[:, 1])
+
         rows = ["frf_hz,gain_db"]
         for frf in np.arange(2.400e9, 2.4801e9, 10e6):
             g = model_gain(bench, params, frf=frf, name=f"model_band_{frf / 1e6:.0f}")[0]
             rows.append(f"{frf:.6g},{g:.6g}")
         (bench.dir / "model_band.csv").write_text("\n".join(rows) + "\n")
-        psweep = np.loadtxt(bench.dir / "model_psweep.csv", delimiter=",", skiprows=1, ndmin=2)
-        figures["p1db_dbm"] = twotone.p1db_dbm(psweep[:, 0], psweep[:, 2])
 
-        rows = ["prf_dbm,fund_4mhz_v,fund_5mhz_v,im3_3mhz_v,im3_6mhz_v,step_cap"]
+        rows = ["prf_dbm,fund_lo_v,fund_hi_v,im3_lo_v,im3_hi_v"]
         for prf in TWO_TONE_SWEEP:
             run = tone if prf == TWO_TONE_PRF else model_two_tone(bench, params, tone["step_cap"], prf=prf)
-            rows.append(f"{prf:g}," + ",".join(f"{v:.6g}" for v in run["fund_v"] + run["im3_v"]) + f",{tone['step_cap']}")
+            rows.append(f"{prf:g}," + ",".join(f"{v:.6g}" for v in run["fund_v"] + run["im3_v"]))
         (bench.dir / "model_twotone.csv").write_text("\n".join(rows) + "\n")
 
-        d = model_wake_trace(bench, params)
-        vp, vn = measure.column(d, "v(ifp)"), measure.column(d, "v(ifn)")
-        rows = ["time_s,if_cm_v,if_diff_v"]
-        rows += [f"{t:.6g},{p:.6g},{q:.6g}" for t, p, q in zip(measure.column(d, "time"), 0.5 * (vp + vn), vp - vn)]
+        t = measure.column(wake_data, "time")
+        cm = 0.5 * (measure.column(wake_data, "v(ifp)") + measure.column(wake_data, "v(ifn)"))
+        rows = ["time_s,if_cm_v"] + [f"{x - WAKE_RELEASE:.6g},{y:.6g}" for x, y in zip(t, cm)]
         (bench.dir / "model_wake.csv").write_text("\n".join(rows) + "\n")
 
     for name in ("gain_transistors_db", "gain_model_db", "gain_error_db", "dr7_no_input_network_error_db",

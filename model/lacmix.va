@@ -2,7 +2,7 @@
 // lacmix.va   behavioural view of the downconversion mixer macro
 // ----------------------------------------------------------------------------
 // Compiled by OpenVAF. Continuous time only: no events, no cross, timer,
-// transition, idtmod or absdelay, so the wake-up runs on three state nodes.
+// transition, idtmod or absdelay, so the wake-up runs on four state nodes.
 //
 // Signal path, per side (p and n are antiphase copies; a differential figure is p - n):
 //   RF port     RFP -- rin/2 -- lin/2 -- g_p -- 2 cin -- VSS             (the input network)
@@ -11,24 +11,27 @@
 //               switches' input conductance gsw to VSS:  i_sw = gsw V(x_p)
 //   switching   i_c = kc isat tanh(i_sw / isat) tanh(V(LOP, LON) / vlo) (commutated current:
 //               the switches' own compression, the commutation width and its efficiency)
-//   IF load     i_c out of IFP, into IFN; each pin has rd/2 || 2 cd to its common mode
-//               m (vcm +- vos/2)                                         (the IF pole, R || C)
+//   IF load     i_c out of IFP, into IFN; each pin has rd/2 to its common mode
+//               m (vcm +- vos/2), and cd stands across the pins          (the IF pole, R || C)
 //   supply      I(VDD) = b idd + ipd
 //
 // Power-down and wake-up. en is 1 with PD low and 0 with PD high (a smooth step at
-// VDD/2). Three states follow it:
+// VDD/2). Four states follow it:
 //   b    the bias core: its start-up p charges as tstart dp/dt = 2 - p, and the core
 //        snaps on as p passes 1, b = tanh((p - 1) / bwidth) scaled to run from 0 to 1
 //   a    the wake-up assist's timer: rises at b (2 - a) / tassist; the assist sinks
 //        iassist from VG while a < 1, which delivers iassist tassist ln 2 whatever
 //        the bias does
-//   x    VG's drop under VDD across cvg: the quad's, OTA's and bias sinks net of the
-//        replica, islew tanh(gloop (xop - x) / islew) under xop and gloop (xop - x)
-//        over it, scaled by b
-// The IF common mode follows x as the quad's does with the LO running: a ramp from
-// xon with a knee of width xw, m = 1 at xop. With PD high every state decays in tpd.
+//   x    VG's drop under VDD across cvg, pulled by the assist and by the OTA's sink
+//        ibal + iloop tanh((cmref - c) / vsense), both scaled by b
+//   c    the common mode as the OTA senses it, m vcm behind a lag tsense that
+//        stands for the OTA's recovery from its slew
+// The IF common mode m vcm follows x as the quad's does with the LO running: a ramp
+// from xon with a knee of width xw, m = 1 at xop. The loop slews at the OTA's full
+// sink until c nears cmref. The common mode itself sees no capacitor, as the IF
+// pins' own capacitance to VSS is small. With PD high every state decays in tpd.
 // The parameters are fitted at each corner from block runs (model/fit.py); the
-// defaults below are the tt fit's, rounded (the sign-off run of the model bench at tt,
+// defaults below are the tt fit's, rounded (`signoff sim signoff/lacmix.toml model --corner tt`,
 // extracted core), for a first simulation only: each corner's own card is
 // lacmix_CORNER.model in its run folder.
 `include "disciplines.vams"
@@ -39,55 +42,70 @@ module lacmix(VDD, VSS, PD, RFP, RFN, LOP, LON, IFP, IFN);
     electrical VDD, VSS, PD, RFP, RFN, LOP, LON, IFP, IFN;
     // gate and fold nodes, inductor branch currents (1 V = 1 A), wake-up states
     electrical g_p, g_n, x_p, x_n, kin_p, kin_n, kf_p, kf_n;
-    electrical bias, assist, vgdrop;
+    electrical bias, assist, vgdrop, sensed;
 
     // RF port, series R, L, C
-    parameter real rin     = 109.0    from (0:inf);   // ohm
-    parameter real lin     = 12.6e-9  from (0:inf);   // H
-    parameter real cin     = 0.347e-12 from (0:inf);  // F
+    parameter real rin     = 107.9    from (0:inf);   // ohm
+    parameter real lin     = 12.8e-9  from (0:inf);   // H
+    parameter real cin     = 0.342e-12 from (0:inf);  // F
     // transconductance and its compression
-    parameter real gm      = 6.33e-3  from [0:inf);   // S, differential
-    parameter real vsat    = 1.14     from (0:inf);   // V
+    parameter real gm      = 6.17e-3  from [0:inf);   // S, differential
+    parameter real vsat    = 1.15     from (0:inf);   // V
     // fold tank and switch input, per side
     parameter real lf      = 13.5e-9  from (0:inf);   // H
     parameter real rlf     = 20.8     from [0:inf);   // ohm, Q = 10
-    parameter real cf      = 0.361e-12 from [0:inf);  // F
-    parameter real gsw     = 5.23e-3  from (0:inf);   // S
+    parameter real cf      = 0.345e-12 from [0:inf);  // F
+    parameter real gsw     = 4.21e-3  from (0:inf);   // S
     // switching function
-    parameter real vlo     = 0.303    from (0:inf);   // V, at the LO pins
-    parameter real kc      = 1.017    from (0:inf);
-    parameter real isat    = 2.58e-3  from (0:inf);   // A
+    parameter real vlo     = 0.242    from (0:inf);   // V, at the LO pins
+    parameter real kc      = 0.984    from (0:inf);
+    parameter real isat    = 1.61e-3  from (0:inf);   // A
     // IF load, common mode and offset
-    parameter real rd      = 1045.0   from (0:inf);   // ohm, differential
-    parameter real cd      = 5.50e-12 from [0:inf);   // F, differential
-    parameter real vcm     = 0.353;                   // V
+    parameter real rd      = 1051.0   from (0:inf);   // ohm, differential
+    parameter real cd      = 5.57e-12 from [0:inf);   // F, differential
+    parameter real vcm     = 0.259;                   // V
     parameter real vos     = 0.0;                     // V
     // LO port, per side
-    parameter real rlo     = 2817.0   from (0:inf);   // ohm
+    parameter real rlo     = 2796.0   from (0:inf);   // ohm
     parameter real clo     = 0.274e-12 from [0:inf);  // F
     // supply and power-down
-    parameter real idd     = 3.17e-3  from [0:inf);   // A
-    parameter real ipd     = 12.4e-9  from [0:inf);   // A
+    parameter real idd     = 2.73e-3  from [0:inf);   // A
+    parameter real ipd     = 16.7e-9  from [0:inf);   // A
     parameter real vpdw    = 0.02     from (0:inf);   // V, PD threshold width
     // output noise, per IF pin
-    parameter real sif     = 3.65e-22 from [0:inf);   // A^2/Hz
+    parameter real sif     = 2.82e-22 from [0:inf);   // A^2/Hz
     // bias start-up
     parameter real tstart  = 73e-9    from (0:inf);   // s
     parameter real bwidth  = 0.034    from (0:inf);
     // wake-up assist
-    parameter real iassist = 72e-6    from [0:inf);   // A
-    parameter real tassist = 75e-9    from (0:inf);   // s
+    parameter real iassist = 59e-6    from [0:inf);   // A
+    parameter real tassist = 76e-9    from (0:inf);   // s
     // VG and the common-mode loop
-    parameter real cvg     = 12.0e-12 from (0:inf);   // F
-    parameter real islew   = 31e-6    from (0:inf);   // A
-    parameter real gloop   = 420e-6   from (0:inf);   // S
-    parameter real xop     = 0.35     from (0:inf);   // V
-    parameter real xon     = 0.22;                    // V
-    parameter real xw      = 0.03     from (0:inf);   // V
+    parameter real cvg     = 15.6e-12 from (0:inf);   // F
+    parameter real iloop   = 22.9e-6  from (0:inf);   // A
+    parameter real ibal    = 5.6e-6;                  // A
+    parameter real cmref   = 0.241;                   // V
+    parameter real vsense  = 0.071    from (0:inf);   // V
+    parameter real tsense  = 12.3e-9  from (0:inf);   // s
+    parameter real xop     = 0.350    from (0:inf);   // V
+    parameter real xon     = 0.229;                   // V
+    parameter real xw      = 0.062    from (0:inf);   // V
     // Power-down entry is not measured by any bench: every state falls in tpd.
     parameter real tpd     = 5e-9     from (0:inf);   // s
 
-    real en, vg, id, isw, s, ic, p, b, a, x, u, pull, gate, m;
+    // ln(1 + exp(u)) without overflow
+    analog function real softplus;
+        input u;
+        real u;
+        begin
+            if (u > 30.0)
+                softplus = u;
+            else
+                softplus = ln(1.0 + exp(u));
+        end
+    endfunction
+
+    real en, vg, id, isw, s, ic, p, b, a, x, pull, gate, m;
 
     analog begin
         en = 0.5 * (1.0 - tanh((V(PD, VSS) - 0.5 * V(VDD, VSS)) / vpdw));
@@ -102,17 +120,14 @@ module lacmix(VDD, VSS, PD, RFP, RFN, LOP, LON, IFP, IFN);
         I(assist) <+ tassist * ddt(V(assist)) - en * b * (2.0 - a) + (1.0 - en) * a * tassist / tpd;
         gate = 0.5 * (1.0 - tanh((a - 1.0) / 0.02));
 
-        // VG drop: the loop's net sink, saturating at islew while VG slews down
-        x = V(vgdrop);
-        u = gloop * (xop - x) / islew;
-        if (u > 0.0)
-            pull = islew * tanh(u);
-        else
-            pull = islew * u;
-        I(vgdrop) <+ cvg * ddt(V(vgdrop)) - b * (pull + iassist * gate) + (1.0 - en) * x * cvg / tpd;
-
         // IF common mode against VG's drop
-        m = ln(1.0 + exp((x - xon) / xw)) / ln(1.0 + exp((xop - xon) / xw));
+        x = V(vgdrop);
+        m = softplus((x - xon) / xw) / softplus((xop - xon) / xw);
+
+        // VG drop
+        I(sensed) <+ tsense * ddt(V(sensed)) + V(sensed) - m * vcm;
+        pull = ibal + iloop * tanh((cmref - V(sensed)) / vsense);
+        I(vgdrop) <+ cvg * ddt(V(vgdrop)) - b * (pull + iassist * gate) + (1.0 - en) * x * cvg / tpd;
 
         // input network
         I(RFP, g_p) <+ V(kin_p);
@@ -142,8 +157,9 @@ module lacmix(VDD, VSS, PD, RFP, RFN, LOP, LON, IFP, IFN);
         ic = kc * isat * tanh(isw / isat) * s;
 
         // IF load
-        I(IFP, VSS) <+ (V(IFP, VSS) - m * (vcm + 0.5 * vos)) * 2 / rd + ddt(2 * cd * V(IFP, VSS)) + ic;
-        I(IFN, VSS) <+ (V(IFN, VSS) - m * (vcm - 0.5 * vos)) * 2 / rd + ddt(2 * cd * V(IFN, VSS)) - ic;
+        I(IFP, VSS) <+ (V(IFP, VSS) - m * (vcm + 0.5 * vos)) * 2 / rd + ic;
+        I(IFN, VSS) <+ (V(IFN, VSS) - m * (vcm - 0.5 * vos)) * 2 / rd - ic;
+        I(IFP, IFN) <+ ddt(cd * V(IFP, IFN));
         I(IFP, VSS) <+ white_noise(sif, "if_p");
         I(IFN, VSS) <+ white_noise(sif, "if_n");
 

@@ -225,3 +225,41 @@ def test_loop_fit_refuses_a_loop_that_never_balances():
     x = np.arange(0.05, 0.7001, 0.025)
     with pytest.raises(FitError):
         modelfit.loop_fit(x, np.full_like(x, 2e-5), x)
+
+
+def test_sense_fit_recovers_a_tanh_and_moves_its_balance():
+    c = np.arange(0.0, 0.6001, 0.005)
+    i_vg = modelfit.sense(c, 5e-6, 23e-6, 0.27, 0.07)
+    got = modelfit.sense_fit(c, i_vg, 0.26)
+    assert got["iloop"] == pytest.approx(23e-6, rel=1e-4)
+    assert got["vsense"] == pytest.approx(0.07, rel=1e-4)
+    assert got["ibal"] == pytest.approx(5e-6, rel=1e-3)
+    # the balance moves from 0.27 + 0.07 atanh(5/23) to 0.26
+    assert got["sense_shift_v"] == pytest.approx(0.26 - 0.27 - 0.07 * math.atanh(5 / 23), abs=1e-6)
+    assert modelfit.sense(0.26, got["ibal"], got["iloop"], got["cmref"], got["vsense"]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_sense_fit_refuses_a_sink_that_keeps_its_sign():
+    c = np.arange(0.0, 0.6001, 0.005)
+    with pytest.raises(FitError):
+        modelfit.sense_fit(c, modelfit.sense(c, 30e-6, 20e-6, 0.27, 0.07), 0.26)
+
+
+
+def test_step_lag_of_a_first_order_step():
+    t = np.linspace(0, 200e-9, 20001)
+    i = np.where(t < 20e-9, 30e-6, 7e-6 + 23e-6 * np.exp(-(t - 20e-9) / 12e-9))
+    assert modelfit.step_lag(t, i, 20e-9, 20e-9) == pytest.approx(12e-9, rel=1e-4)
+
+
+def test_step_lag_reads_the_last_excursion_of_a_bump():
+    t = np.linspace(0, 200e-9, 20001)
+    # falls at once, then a bump of 10 uA over the 7 uA final that ends at 50 ns
+    i = np.where(t < 20e-9, 30e-6, 7e-6 + np.where((t > 30e-9) & (t < 50e-9), 10e-6, 0.0))
+    assert modelfit.step_lag(t, i, 20e-9, 20e-9) == pytest.approx(30e-9 / math.log(10), rel=1e-3)
+
+
+def test_step_lag_refuses_a_response_still_moving():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(FitError):
+        modelfit.step_lag(t, 30e-6 * np.exp(-t / 50e-9), 0.0, 10e-9)
