@@ -1,4 +1,7 @@
-"""lacmix model bench: fits model/lacmix.va at one corner from block runs, and holds it against the transistors.
+# ----------------------------------------------------------------------------
+# fit.py   model bench: fit and comparison at one corner
+# ----------------------------------------------------------------------------
+"""Fits model/lacmix.va at one corner from block runs, and holds it against the transistors.
 
 Run by signoff as the command bench `model` (signoff/lacmix.toml), once a corner,
 in $SIGNOFF_DIR, with the corner's header ($SIGNOFF_HEADER) and the macro's
@@ -25,26 +28,40 @@ schematics). Each block run is a deck of its own, written and run here:
           products (isat), the IF common mode (vcm), the offset (vos), the supply
           current (idd)
   pd      .op, PD asserted, LO static: the power-down supply current (ipd)
+  bias_wake  transient, the bias cell alone with the mixer's loads from PD high: its
+          start-up (tstart, bwidth) and the wake-up assist on VG (iassist, tassist)
+  vg_loop .dc, VG forced under VDD and the switch gates held apart, LO quiet, the
+          sink on VG and the IF common mode averaged over the LO's swing (xop,
+          xon, xw); .ac at 1 MHz, the sense node grounded: the capacitance on VG (cvg)
+  vg_step transient of the same rig, VG stepped from VDD to the operating drop:
+          the OTA's sink recovering from its slew (tsense)
+  ota_sense  .dc, VG at the operating drop, CMS forced: the OTA's sink against
+          its sensed common mode (iloop, ibal, vsense, cmref)
   noise   .noise, LO static with one switch pair fully on (the switch gates held at
           VG -+ 0.3455 V): the RF-band noise at the two sidebands and the IF-band
           noise at 4 MHz (nf_dsb_db, sif)
   gain    the conversion-gain bench (benches/tb_gain.sp) on the transistors at 2.454 GHz
-and then the model in the gain bench's fixture (model_gain), two tones at
+and then the model in the gain bench's fixture (model_gain), its wake-up as the
+wakeup bench measures the transistors' (model_wake, LO quiet), two tones at
 -30 dBm each 1 MHz apart into the model (model_twotone), and one tone alone at
 the same step control for the numerical floor (model_floor).
 
-Prints gain_error_db = |G_model - G_transistors|, iip3_dbm and nf_dsb_db (an
-estimate), with the parts they come from; writes fit.json (the parameters and
-figures) and lacmix_CORNER.model (the .model card) in the run folder. With
-SIGNOFF_SWEEP=1 (`--at sweep=1`, for the datasheet) it also runs the model over
-input power and over f_RF (model_psweep.csv, model_band.csv). Exits non-zero when a
-simulation or a fit fails.
+Prints gain_error_db = |G_model - G_transistors|, iip3_dbm, nf_dsb_db (an
+estimate) and wake_us, with the parts they come from; writes fit.json (the
+parameters and figures) and lacmix_CORNER.model (the .model card) in the run
+folder. With SIGNOFF_SWEEP=1 (`--at sweep=1`, for the datasheet) it also writes
+model_psweep.csv, model_band.csv, model_twotone.csv (two tones at -35, -30 and
+-25 dBm) and model_wake.csv (the IF common mode from the release), and prints
+p1db_dbm. Exits non-zero when a simulation or a fit fails.
 """
 
+import contextlib
+import io
 import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -55,7 +72,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from lacmix import measure, modelfit, post  # noqa: E402
+from lacmix import measure, modelfit, post, twotone  # noqa: E402
 from lacmix.measure import MeasureError  # noqa: E402
 from lacmix.modelfit import FitError  # noqa: E402
 
@@ -66,6 +83,8 @@ ALO = 0.3455  # each side's LO EMF swing (0 dBm available with 40 ps edges)
 OSDI = ROOT / "build" / "model" / "lacmix.osdi"
 BAND = (2.40e9, 2.48e9, 81)  # 1 MHz steps: 2.454 GHz is a point
 TWO_TONE_PRF = -30.0
+TWO_TONE_SWEEP = [-35.0, -30.0, -25.0]
+PSWEEP = [-30.0, -10.0, -6.0, -3.0, 0.0, 3.0]
 FLOOR_MARGIN_DB = 30.0
 # The model's step caps. tanh(V(LO)/vlo) switches the RF current within its LO edges, an
 # algebraic current that no charge's truncation error watches: at a 10 ps cap the model's
@@ -101,9 +120,10 @@ class Bench:
         drawn = re.findall(r"(?m)^\*\s*(\w+), extracted by the project", self.cells)
         return f"{', '.join(drawn)} extracted; the others schematic" if drawn else "schematic"
 
-    def run(self, name, body, transistors=True, top=True):
+    def run(self, name, body, transistors=True, top=True, folder=None):
         """Write NAME.sp and run it: the corner's header; the cells where transistors; the top
-        level and the fixtures where top (a deck of benches/ includes them itself)."""
+        level and the fixtures where top (a deck of benches/ includes them itself). With a
+        folder, the deck is folder/run.sp and its log run.log, as a row bench leaves them."""
         lines = [f"* lacmix model bench, {name}, {self.corner}", f".include {self.header}"]
         if transistors:
             lines += [f".include {self.netlist}"]
@@ -112,11 +132,15 @@ class Bench:
         if top:
             lines += [f".include {ROOT}/benches/fixtures.spice"]
         lines += [body.strip(), ".end", ""]
-        deck = self.dir / f"{name}.sp"
+        where = self.dir if folder is None else folder
+        if folder is not None:
+            folder.mkdir(exist_ok=True)
+            shutil.copy(self.dir / ".spiceinit", folder / ".spiceinit")
+        deck = where / (f"{name}.sp" if folder is None else "run.sp")
         deck.write_text("\n".join(lines))
-        log = self.dir / f"{name}.log"
+        log = deck.with_suffix(".log")
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, stdout=out, stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
         bad = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I) or "no such" in line.lower()]
         if done.returncode != 0 or bad:
@@ -369,6 +393,196 @@ wrdata pd_op.txt isup
     return dict(ipd=abs(float(measure.column(bench.data("pd_op.txt"), "isup")[0])))
 
 
+
+# ----------------------------------------------------------------------------
+# Wake-up blocks
+# ----------------------------------------------------------------------------
+
+WAKE_RELEASE = 100e-9
+BIAS_STOP = 0.6e-6
+BIAS_FINAL = 0.2e-6
+
+
+def bias_wake(bench):
+    """The bias cell alone from power-down, with the mixer's loads (benches/blocks/bias_loads.spice),
+    as the bias_wake bench runs it: the core's start-up (tstart, bwidth) from its supply current, and
+    the wake-up assist (iassist, tassist) from the current it sinks from the VG net."""
+    bench.run("bias_wake", f"""
+VDDS vsup 0 dc {{vdd}}
+VPROBE vsup vddb 0
+VPD pd 0 pwl(0 {{vdd}} {WAKE_RELEASE} {{vdd}} {WAKE_RELEASE + 1e-9} 0)
+XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
+.include {ROOT}/benches/blocks/bias_loads.spice
+.control
+save i(vprobe) i(vmvg) i(vmota) v(vref)
+tran 0.5n {BIAS_STOP} 0 1n
+linearize
+let isup = i(vprobe)
+let ivg = i(vmvg)
+let iota = i(vmota)
+wrdata bias_wake.txt isup ivg iota v(vref)
+.endc""", top=False)
+    d = bench.data("bias_wake.txt")
+    t = measure.column(d, "time")
+    def final(name):
+        return measure.mean_over(t, measure.column(d, name), BIAS_STOP - BIAS_FINAL, BIAS_STOP)
+    isup, ivg = measure.column(d, "isup"), measure.column(d, "ivg")
+    i_final = final("isup")
+    if i_final * 1e6 < post.IBIAS_ON_UA:
+        raise FitError(f"bias_wake: the bias current ends at {i_final * 1e6:.3g} uA: the core did not start")
+    # the supply current spikes as PD falls: the start-up is read at 50 and 90 % only
+    t_half = modelfit.rise_time(t, isup, 0.5 * i_final, WAKE_RELEASE)
+    t_ninety = modelfit.rise_time(t, isup, 0.9 * i_final, WAKE_RELEASE)
+    t_bias = measure.settling_time(t, isup, i_final, 0.02 * i_final, WAKE_RELEASE)
+    tstart, bwidth = modelfit.startup_fit(t_half, t_ninety)
+    iassist, tassist = modelfit.assist_fit(t, ivg, final("ivg"), WAKE_RELEASE)
+    return dict(bias_half_us=t_half * 1e6, bias_ninety_us=t_ninety * 1e6, bias_wake_us=t_bias * 1e6, tstart=tstart,
+                bwidth=bwidth, iassist=iassist,
+                tassist=tassist, ivg_ua=final("ivg") * 1e6, iota_ua=final("iota") * 1e6, vref_v=final("v(vref)"))
+
+
+def vg_loop(bench, fit):
+    """The common-mode loop in place, quasi-static: a DC sweep of VG's drop under VDD (forced) and
+    of the switch gates' differential voltage (GP and GN held at VG -+ d/2, as run split), LO
+    quiet, reading the current that holds VG and the IF common mode; then each averaged over the
+    LO's swing at the gates (the lo run's coupling times the model's LO pin waveform). An .ac at
+    1 MHz of the same source, the loop cut at the sense node, reads the capacitance on VG: the
+    OTA's two capacitors and, through the gate resistors, the LO coupling capacitors."""
+    _, v_lo = modelfit.lo_pin_waveform(FLO, ALO, 50.0, fit["rlo"], fit["clo"])
+    swing = fit["lo_coupling"] * v_lo
+    d_top = 0.1 * math.ceil(np.max(abs(swing)) / 0.1 + 0.5)
+    bench.run("vg_loop", f"""{RIG}{FIXTURE}
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+XLO lop lon 0 lacmix_losrc alo=0
+VX vdd xdut.xcore.vg dc 0.35 ac 1
+VD xd 0 dc 0
+EGP xdut.xcore.xquad_gp xdut.xcore.vg xd 0 -0.5
+EGN xdut.xcore.xquad_gn xdut.xcore.vg xd 0 0.5
+* the loop cut at the sense node for the .ac (a DC open)
+CCUT xdut.xcore.cms 0 1
+.control
+dc vx 0.05 0.7 0.025 vd 0 {d_top:.2f} 0.1
+let cm = 0.5 * (v(ifp) + v(ifn))
+let ihold = vx#branch
+wrdata vg_loop_dc.txt cm ihold
+ac lin 1 1meg 1meg
+let ihold = vx#branch
+wrdata vg_loop_ac.txt ihold
+.endc""")
+    dc = bench.data("vg_loop_dc.txt")
+    sweep = measure.column(dc, "v-sweep")
+    count = int(np.argmax(sweep[1:] <= sweep[0])) + 1  # the drop runs inside, the gate voltage outside
+    steps = len(sweep) // count
+    if count < 2 or steps * count != len(sweep):
+        raise FitError(f"vg_loop: {len(sweep)} points are no whole sweep of {count} drops")
+    x = sweep[:count]
+    d = 0.1 * np.arange(steps)
+    # VX's branch current flows from VDD through the source into VG: the net sink on VG
+    table_i = measure.column(dc, "ihold").reshape(steps, count)
+    table_cm = measure.column(dc, "cm").reshape(steps, count)
+    loop = modelfit.loop_fit(x, modelfit.lo_average(x, d, table_i, swing), modelfit.lo_average(x, d, table_cm, swing))
+    ac = bench.data("vg_loop_ac.txt")
+    cvg = float(abs(measure.complex_column(ac, "ihold")[0].imag) / (2 * math.pi * 1e6))
+    # the gate voltage whose static common mode at the operating drop is the LO's average, for vg_step
+    cm_at_op = np.array([np.interp(loop["xop"], x, row) for row in table_cm])
+    if np.any(np.diff(cm_at_op) <= 0) or not cm_at_op[0] <= loop["cm_op"] <= cm_at_op[-1]:
+        raise FitError(f"vg_loop: the common mode at the operating drop does not rise through {loop['cm_op']:.3g} V with the gate voltage")
+    return dict(loop, cvg=cvg, lag_gate_v=float(np.interp(loop["cm_op"], cm_at_op, d)))
+
+
+STEP_AT = 10e-9
+STEP_STOP = 90e-9
+STEP_FINAL = 20e-9
+
+
+def vg_step(bench, fit):
+    """The loop's large-signal lag: in the vg_loop rig, the gates held lag_gate_v apart, VG steps
+    from VDD to the operating drop, and the OTA's sink recovers from its full slew through the
+    switches, the IF load and the sense node. tsense is the first-order lag that settles within
+    10 % as late as the sink does. The LO pins sit on 50 ohm: a quiet LO source still puts its
+    edges' breakpoints into the run, which then steps at 20 ps and costs six times as much."""
+    bench.run("vg_step", f"""{RIG}{FIXTURE}
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+RLOP lop 0 50
+RLON lon 0 50
+VX vdd xdut.xcore.vg pwl(0 0 {STEP_AT} 0 {STEP_AT + 0.5e-9} {fit["xop"]:.6g})
+VD xd 0 dc {fit["lag_gate_v"]:.6g}
+EGP xdut.xcore.xquad_gp xdut.xcore.vg xd 0 -0.5
+EGN xdut.xcore.xquad_gn xdut.xcore.vg xd 0 0.5
+.control
+save vx#branch
+tran 0.1n {STEP_STOP} 0 0.2n
+linearize
+let ihold = vx#branch
+wrdata vg_step.txt ihold
+.endc""")
+    d = bench.data("vg_step.txt")
+    i_vg = measure.column(d, "ihold")
+    return dict(tsense=modelfit.step_lag(measure.column(d, "time"), i_vg, STEP_AT, STEP_FINAL),
+                step_sink_ua=float(i_vg[0]) * 1e6)
+
+
+def ota_sense(bench, fit):
+    """The OTA's sink on VG against its sensed common mode: VG held at its operating drop, CMS
+    forced over a DC sweep, LO quiet. The sink's balance is moved onto the IF common mode of the
+    back run, which the OTA holds with the LO running."""
+    bench.run("ota_sense", f"""{RIG}{FIXTURE}
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+XLO lop lon 0 lacmix_losrc alo=0
+VX vdd xdut.xcore.vg dc {fit["xop"]:.6g}
+VC xdut.xcore.cms 0 dc 0
+.control
+dc vc 0 0.6 0.01
+let ihold = vx#branch
+wrdata ota_sense.txt ihold
+.endc""")
+    d = bench.data("ota_sense.txt")
+    return modelfit.sense_fit(measure.column(d, "v-sweep"), measure.column(d, "ihold"), fit["vcm"])
+
+
+def model_wake(bench, params):
+    """The model's wake-up as the wakeup bench measures the transistors': a live run, then PD
+    released at 100 ns, read by lacmix.post's own wake-up measurement. The LO is quiet (its pins
+    on 50 ohm): no state of the model's wake-up sees it, and the LO source's edges would set the
+    step. Returns the post's figures and the released run's data."""
+    folder = bench.dir / "model_wake"
+    bench.run("model_wake", f"""
+.param pdhigh=0
+.csparam vddv={{vdd}}
+VDD vdd 0 {{vdd}}
+VFIX vfix 0 {{vdd}}
+VPD pd 0 pwl(0 {{pdhigh}} {WAKE_RELEASE} {{pdhigh}} {WAKE_RELEASE + 1e-9} 0)
+NDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmixm
+{model_card(params)}
+XRF rfp rfn 0 lacmix_rfsrc arf=0
+RLOP lop 0 50
+RLON lon 0 50
+{FIXTURE}
+.control
+tran 0.5n 200n 0 0.5n
+linearize v(ifp) v(ifn) vdd#branch
+let iprobe = vdd#branch
+wrdata live.txt v(ifp) v(ifn) iprobe
+alterparam pdhigh=$&vddv
+reset
+tran 0.5n {WAKE_RELEASE + 4e-6} 0 0.5n
+linearize v(ifp) v(ifn) vdd#branch
+let iprobe = vdd#branch
+wrdata wake.txt v(ifp) v(ifn) iprobe
+echo "flo_hz = {FLO}"
+echo "tlive_s = 200e-9"
+echo "live_window_s = 100e-9"
+echo "t_release_s = {WAKE_RELEASE}"
+.endc""", transistors=False, folder=folder)
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        post.bench_wakeup(folder)
+    figures = {name.lower(): float(value) for name, value in post.NUMBER_LINE.findall(printed.getvalue())}
+    if "t_wake_us" not in figures:
+        notes = [line for line in printed.getvalue().splitlines() if line.startswith("note:")]
+        raise FitError(f"model_wake: the wake-up measurement gives no figure ({'; '.join(notes)})")
+    return figures, measure.read_wrdata(folder / "wake.txt")
+
 def noise(bench, fit):
     fm, fp = FLO - FIF, FLO + FIF
     bench.run("noise", f"""{RIG}{FIXTURE}{ONE_PAIR_ON}
@@ -411,7 +625,8 @@ def transistor_gain(bench):
 
 
 MODEL_PARAMS = ["rin", "lin", "cin", "gm", "vsat", "lf", "rlf", "cf", "gsw", "vlo", "kc", "isat", "rd", "cd", "vcm", "vos",
-                "rlo", "clo", "idd", "ipd", "sif"]
+                "rlo", "clo", "idd", "ipd", "sif", "tstart", "bwidth", "iassist", "tassist", "cvg", "iloop", "ibal", "cmref",
+                "vsense", "tsense", "xop", "xon", "xw"]
 
 
 def model_card(params, name="lacmixm"):
@@ -453,11 +668,11 @@ def model_gain(bench, params, prf=-40.0, frf=FRF, name="model_gain"):
     return measure.db(vif / vrf), measure.db(vif / arf), vif, -measure.mean_over(t, measure.column(d, "isup"), t0, t1)
 
 
-def model_two_tone(bench, params, tmax, second=True):
-    a = modelfit.available_emf(TWO_TONE_PRF) / 2
+def model_two_tone(bench, params, tmax, second=True, prf=TWO_TONE_PRF):
+    a = modelfit.available_emf(prf) / 2
     f1, f2 = FRF, FRF + 1e6
     source = f"XRF rfp rfn 0 lacmix_rf2src arf={a} f1={f1} f2={f2} on2={1 if second else 0}"
-    name = f"model_{'twotone' if second else 'floor'}_{tmax}"
+    name = f"model_{'twotone' if second else 'floor'}_{tmax}" + ("" if prf == TWO_TONE_PRF else f"_{prf:g}dbm")
     d = model_run(bench, name, params, source, "1.1u", "0.1u", tmax, "v(rfp) v(rfn) v(ifp) v(ifn)")
     t = measure.column(d, "time")
     t0, t1 = 0.1e-6, 1.1e-6
@@ -470,6 +685,12 @@ def model_two_tone(bench, params, tmax, second=True):
                 vin_v=[measure.amplitude(t, vpin, x, t0, t1) for x in (f1, f2)], f_if_hz=fif, f_im3_hz=fim)
 
 
+def cpu_seconds():
+    """User and system time of the finished child processes (the ngspice runs) so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
     bench = Bench()
     fit = {}
@@ -479,6 +700,12 @@ def main():
     fit.update(split(bench))
     fit.update(back(bench, fit))
     fit.update(power_down(bench))
+    spent = cpu_seconds()
+    fit.update(bias_wake(bench))
+    fit.update(vg_loop(bench, fit))
+    fit.update(vg_step(bench, fit))
+    fit.update(ota_sense(bench, fit))
+    cpu = dict(wake_blocks_s=cpu_seconds() - spent)
 
     # the switching function: its width at the LO pins from the switches' DC split and the LO's
     # coupling to the gates; its efficiency kc is the conversion that the quad's block run shows,
@@ -506,6 +733,11 @@ def main():
     params["sif"] = source_if * (f_dsb - 1) / (2 * z_if ** 2)
     fit["sif"] = params["sif"]
 
+    # the model's wake-up, measured as the wakeup bench measures the transistors'
+    spent = cpu_seconds()
+    wake, wake_data = model_wake(bench, params)
+    cpu["model_wake_s"] = cpu_seconds() - spent
+
     # two tones into the model, and the numerical floor at the same step control
     for tmax in STEP_CAPS:
         tone = model_two_tone(bench, params, tmax)
@@ -523,35 +755,54 @@ def main():
                    front_iip3_dbm=fit["front_iip3_dbm"], nf_rf_db=10 * math.log10(f_rf),
                    model_idd_ma=idd_m * 1e3, transistors_idd_ma=fit["idd"] * 1e3,
                    zin_fit_err_ohm=fit["zin_fit_err_ohm"], gm_fit_err_db=fit["gm_fit_err_db"],
-                   im3_above_floor_db=above)
+                   im3_above_floor_db=above, wake_us=wake["t_wake_us"], wake_cm_us=wake["t_cm_us"],
+                   wake_bias_us=wake["t_bias_us"], bias_block_wake_us=fit["bias_wake_us"], vg_drop_v=fit["xop"],
+                   assist_charge_pc=fit["iassist"] * fit["tassist"] * math.log(2) * 1e12)
     if above >= FLOOR_MARGIN_DB:
         figures["iip3_dbm"] = measure.iip3_dbm(TWO_TONE_PRF, tone["fund_v"], tone["im3_v"])
     figures["nf_dsb_db"] = 10 * math.log10(f_dsb)
 
     record = dict(corner=bench.corner, netlist=bench.netlist_tag(), params=params, figures=figures, twotone=tone,
                   fit={k: (v if not isinstance(v, complex) else [v.real, v.imag]) for k, v in fit.items()},
-                  noise=nz)
+                  noise=nz, wake=wake, cpu=dict(cpu, bench_s=cpu_seconds()))
     (bench.dir / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
     (bench.dir / f"lacmix_{bench.corner}.model").write_text(
         f"* Generated by model/fit.py (the model bench) at {bench.corner} from its block runs\n" + model_card(params, "lacmix_" + bench.corner) + "\n")
 
     if bench.sweep:
         rows = ["prf_dbm,gain_db,gain_avail_db,vif_v"]
-        for prf in [-40, -30, -20, -14, -10, -8, -6, -4, -2, 0]:
+        for prf in PSWEEP:
             g, ga, vif, _ = model_gain(bench, params, prf=prf, name=f"model_gain_{prf:g}dbm")
-            rows.append(f"{prf},{g:.6g},{ga:.6g},{vif:.6g}")
+            rows.append(f"{prf:g},{g:.6g},{ga:.6g},{vif:.6g}")
         (bench.dir / "model_psweep.csv").write_text("\n".join(rows) + "\n")
+        psweep = np.loadtxt(bench.dir / "model_psweep.csv", delimiter=",", skiprows=1, ndmin=2)
+        figures["p1db_dbm"] = twotone.p1db_dbm(psweep[:, 0], psweep[:, 1])
+
         rows = ["frf_hz,gain_db"]
         for frf in np.arange(2.400e9, 2.4801e9, 10e6):
             g = model_gain(bench, params, frf=frf, name=f"model_band_{frf / 1e6:.0f}")[0]
             rows.append(f"{frf:.6g},{g:.6g}")
         (bench.dir / "model_band.csv").write_text("\n".join(rows) + "\n")
 
+        rows = ["prf_dbm,fund_lo_v,fund_hi_v,im3_lo_v,im3_hi_v"]
+        for prf in TWO_TONE_SWEEP:
+            run = tone if prf == TWO_TONE_PRF else model_two_tone(bench, params, tone["step_cap"], prf=prf)
+            rows.append(f"{prf:g}," + ",".join(f"{v:.6g}" for v in run["fund_v"] + run["im3_v"]))
+        (bench.dir / "model_twotone.csv").write_text("\n".join(rows) + "\n")
+
+        t = measure.column(wake_data, "time")
+        cm = 0.5 * (measure.column(wake_data, "v(ifp)") + measure.column(wake_data, "v(ifn)"))
+        rows = ["time_s,if_cm_v"] + [f"{x - WAKE_RELEASE:.6g},{y:.6g}" for x, y in zip(t, cm)]
+        (bench.dir / "model_wake.csv").write_text("\n".join(rows) + "\n")
+
     for name in ("gain_transistors_db", "gain_model_db", "gain_error_db", "dr7_no_input_network_error_db",
                  "dr7_no_fold_tank_error_db", "q_in", "fold_share_db", "c1", "kc", "vlo_gate_v", "front_iip3_dbm",
                  "back_im3_dbc", "nf_rf_db",
-                 "model_idd_ma", "transistors_idd_ma", "zin_fit_err_ohm", "gm_fit_err_db", "im3_above_floor_db"):
+                 "model_idd_ma", "transistors_idd_ma", "zin_fit_err_ohm", "gm_fit_err_db", "im3_above_floor_db",
+                 "bias_block_wake_us", "assist_charge_pc", "vg_drop_v", "wake_bias_us", "wake_cm_us", "wake_us"):
         say(name, figures[name])
+    if "p1db_dbm" in figures:
+        say("p1db_dbm", figures["p1db_dbm"])
     if "iip3_dbm" in figures:
         say("iip3_dbm", figures["iip3_dbm"])
     else:
