@@ -473,6 +473,74 @@ Either part left out moves the error by more than the whole model leaves,
 at every corner. The error without the input network is larger than the
 model_agreement limit.
 
+**The quasi-static loop made the model's wake-up 27 % slow at tt.** The
+first wake-up model pulled VG with the slope of a DC sweep of its net sink,
+averaged over the LO's swing at the switch gates. It woke in 0.205 us at tt
+against the transistors' 0.162 us. The average smears the OTA's tanh over
+the switches' whole gate range, while the transistors' VG slews at a near
+constant 16 uA until it reaches its operating point. The model's loop is now
+the OTA's sink against its sensed common mode, from a DC sweep of CMS with
+VG held at its operating drop (block ota_sense).
+
+**The model's IF common mode lagged by the differential IF pole.** Each IF
+pin had rd/2 in parallel with 2 cd to its common mode, so the common mode
+settled with rd cd (5.9 ns at tt), where the transistors' IF pins have about
+1 pF each to VSS. cd now stands across the pins only, and the gain and noise
+see the same differential load as before.
+
+**With no lag in the sensed common mode the model woke 28 % early at
+ff_cold**, in 0.101 us against 0.140 us, because the transistors' common
+mode overshoots by 12 mV there and the model's did not. After a step of VG,
+the OTA's sink dips and settles 22-30 ns later as its mirrors recover from
+the slew. The model's lag tsense is the first-order lag that settles within
+10 % as late as that step response (block vg_step, 9.6-13.0 ns over the
+corners). The step block first cost 8 s a corner, because the quiet LO
+source's edges still set breakpoints. With the LO pins on 50 ohm it takes
+1.2 s. The wake-up blocks add 23 CPU-seconds over the five corners.
+
+The table below gives the model's wake-up beside the transistors'
+(`signoff sim signoff/lacmix.toml model -j 2`, extracted core; the
+transistors' from the sign-off's wakeup bench). The gain error stays at
+0.0016-0.031 dB.
+
+| Corner | Transistors (us) | Model (us) | Model / transistors |
+|---|---|---|---|
+| tt | 0.162 | 0.138 | 0.86 |
+| ss_cold | 0.284 | 0.299 | 1.05 |
+| ss_hot | 0.222 | 0.233 | 1.05 |
+| ff_cold | 0.140 | 0.139 | 0.99 |
+| ff_hot | 0.136 | 0.129 | 0.95 |
+
+**The model compresses about 5 dB earlier than the transistors.** Its P1dB
+is -7.0 dBm at tt against -2.1 dBm, while its IIP3 (2.14 dBm) is within
+0.4 dB of theirs, 2.48 dBm (`signoff sim signoff/lacmix.toml model --corner
+tt --at sweep=1`; the transistors' from the datasheet runs). Its two tanh,
+the transconductor's vsat and the switches' isat, are fitted at small
+signal, and a sum over one LO period of the two reads the model's whole
+sweep to 0.04 dB. The transistors behave otherwise. Their transconductor
+expands, by 0.35, 0.59 and 0.96 dB at -3, 0 and +3 dBm (fold nodes held at
+VDD, one tone). Above -6 dBm the loop runs VG to its rail, and the IF
+common mode then rises with the rectified current. The first attempt at
+the model's large-signal shape was the isat fit above (P1dB -4.0 against
+-1.69 dBm on the circuit then), the second is today's fit (IIP3 within
+1 dB, P1dB -7.0 dBm). The third tried block runs with VG held at VDD at
+tt, whose gain drops against -30 dBm are given below.
+
+| Block | -3 dBm | 0 dBm | +3 dBm |
+|---|---|---|---|
+| Quad and IF load alone (dB) | -1.12 | -3.58 | -11.15 |
+| Whole macro, VG held, with the front's expansion (dB) | -1.05 | -1.86 | -5.07 |
+| Transistors' power sweep (dB) | -0.70 | -1.71 | -5.06 |
+
+The whole-macro block follows the transistors, with the IF common mode
+within 60 mV of theirs, but the quad alone does not. The railed state's
+conversion phase moves by 39 to 44 degrees, so each level needs two runs 90
+degrees apart. A fit from these blocks costs about 67 CPU-seconds a corner
+(a 40 ns whole-macro run takes 10.7 s, a held-front run 12 s), which the
+sign-off's 180 core-minutes cannot hold. The item stays open in
+signoff/pending. A next attempt needs a cheaper rig that keeps the
+transconductor's drain at the fold node.
+
 ## 7. Departures from the plan
 
 The built circuit departs from the architecture in the points below.
