@@ -1,23 +1,17 @@
-* ------------------------------------------------------------------------
-* settle.spice  each corner's settling before an LO-running window
-* ------------------------------------------------------------------------
-* Included by every LO-running deck (gain, compression, offset, power,
-* wake-up's live run, two-tone) and by model/fit.py's whole-mixer runs.
-* Each value is the corner's extracted wake-up time (wakeup bench,
-* t_wake_us) plus 10 %, rounded up to 10 ns, or longer where a run started
-* from the operating point settles slower: there VG must rise from its
-* static value to its LO-running one (0.41 to 0.61 V at ss_hot), which the
-* wake-up assist does not speed, and at ss_cold
-* and ss_hot the windows drifted up to 0.73 and 1.33 mV after the wake-up
-* time, so those two settle 0.40 and 0.36 us. The control block leaves the
-* vector tsettle (s): the value of the corner whose MOS and passive
-* libraries, supply and temperature the run has, else the largest value
-* (crossings, other supplies). Wake-up figures: `signoff sim
-* signoff/lacmix.toml wakeup`, each corner, extracted core, with the
-* replica reference and the wake-up assist.
-* A large-signal run (compression's -14 dBm, the gain bench above -20 dBm)
-* settles tsettle_large, at least settle_large: its IF common mode moves
-* with the signal (13 mV at -14 dBm) and settles slower than the wake-up.
+* ----------------------------------------------------------------------------
+* settle.spice   each corner's settling before an LO-running window
+* ----------------------------------------------------------------------------
+* Each value is the corner's wake-up time plus 10 %, rounded up to 10 ns,
+* or longer where a run started from the operating point settles slower.
+* There VG must rise from its static value to its LO-running one (0.41 to
+* 0.61 V at ss_hot), which the wake-up assist does not speed. At ss_cold and
+* ss_hot the windows drifted up to 0.73 and 1.33 mV after the wake-up time,
+* so those two settle 0.40 and 0.36 us. A corner that is none of these
+* (crossings, other supplies) takes the largest value.
+* Wake-up times from `signoff sim signoff/lacmix.toml wakeup`, each corner,
+* extracted core.
+* A large-signal run (above -20 dBm) settles at least settle_large, because
+* its IF common mode moves with the signal and settles slower.
 *
 *                       settling   wake-up    corner
 .csparam settle_tt      = 0.18u  $ 0.160 us   tt       1.0 V   27 C
@@ -26,7 +20,7 @@
 .csparam settle_ff_hot  = 0.16u  $ 0.139 us   ff_hot   1.1 V   85 C
 .csparam settle_ff_cold = 0.16u  $ 0.144 us   ff_cold  1.1 V  -20 C
 .csparam settle_large   = 0.50u  $ -14 dBm: drift 1.0 mV at 0.16 us (ff_hot)
-* the corner as the kit's libraries and signoff set it
+* the corner as the kit's libraries set it
 .csparam settle_ntox    = {sg13g2_lv_nmos_toxo}
 .csparam settle_ptox    = {sg13g2_lv_pmos_toxo}
 .csparam settle_rsil    = {rsh_rsil}

@@ -1,26 +1,25 @@
-* lacmix cm_phase_margin: common-mode loop gain by double injection, LO static in balance, RF quiet (specification, how each row is measured: cm_phase_margin)
-* The loop is broken where the OTA output (VGO) meets the switches' gate bias
-* (VGI), in lacmix_open. First a 1 V series voltage injection (VINJ), then a
-* 1 A shunt current injection into VGO (IINJ); lacmix.post combines the two
-* return ratios (Middlebrook) and prints pm_deg = 180 + phase at the first
-* 0 dB crossing, ugf_mhz and the DC loop gain, and from the operating point the
-* OTA input pair's source-drain voltage. No figure when the bias core is off
-* (review DR9).
+* lacmix cm_phase_margin: common-mode loop gain, LO static in balance, RF quiet
+* ----------------------------------------------------------------------------
+* tb_cmloop.sp   common-mode loop gain by double injection
+* ----------------------------------------------------------------------------
+* The loop is cut between the OTA's output (VGO) and the switches' gate bias
+* (VGI). VINJ injects 1 V in series, then IINJ 1 A into VGO, and lacmix.post
+* joins the two return ratios. It gives no figure when the bias core is off.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
-* the core with the loop cut (make extracted)
+* core with the loop cut
 .include build/extracted/lacmix_core_open.spice
 .param av=1
 .param ai=0
-VDD vdd 0 {vdd}
-VFIX vfix 0 {vdd}
-VPD pd 0 0
-XDUT vdd 0 pd rfp rfn lop lon ifp ifn vgo vgi lacmix_open
-VINJ vgi vgo dc 0 ac {av}
-IINJ 0 vgo dc 0 ac {ai}
-XRF rfp rfn 0 lacmix_rfsrc arf=0
-XLO lop lon 0 lacmix_losrc alo=0
-XIF ifp ifn vfix 0 lacmix_ifamp
+VDD  vdd  0   {vdd}
+VFIX vfix 0   {vdd}
+VPD  pd   0   0
+XDUT vdd  0   pd rfp rfn lop lon ifp ifn vgo vgi lacmix_open
+VINJ vgi  vgo dc 0 ac {av}
+IINJ 0    vgo dc 0 ac {ai}
+XRF  rfp  rfn 0 lacmix_rfsrc arf=0
+XLO  lop  lon 0 lacmix_losrc alo=0
+XIF  ifp  ifn vfix 0 lacmix_ifamp
 .control
 op
 let iprobe = v.xdut.xtop.vprobe#branch

@@ -1,10 +1,9 @@
-* lacmix compression: the gain at -40 dBm and at -14 dBm, f_RF = 2.454 GHz (specification, how each row is measured: compression)
-* Two runs of the conversion-gain conditions, one at each input power; the
-* -40 dBm run settles for the corner's tsettle (benches/settle.spice: its
-* wake-up time with margin), the -14 dBm run for tsettle_large, and each
-* keeps the 500 ns after it. lacmix.post prints gain_drop_db = G(-40) - G(-14)
-* and the IF amplifier tail's headroom (VFIX less its tail node), the least
-* over both windows.
+* lacmix compression: the gain at -40 dBm and at -14 dBm, f_RF = 2.454 GHz
+* ----------------------------------------------------------------------------
+* tb_compression.sp   gain drop from -40 to -14 dBm
+* ----------------------------------------------------------------------------
+* The -40 dBm run settles tsettle and the -14 dBm run tsettle_large, and
+* each keeps the 500 ns after it.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .include benches/settle.spice
@@ -12,13 +11,13 @@
 .param prf=-40
 .csparam frf={frf}
 .csparam flo={frf-4e6}
-VDD vdd 0 {vdd}
-VFIX vfix 0 {vdd}
-VPD pd 0 0
-XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
-XRF rfp rfn 0 lacmix_rfsrc arf={sqrt(800*pow(10,(prf-30)/10))/2} frf={frf}
-XLO lop lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
-XIF ifp ifn vfix 0 lacmix_ifamp
+VDD  vdd  0   {vdd}
+VFIX vfix 0   {vdd}
+VPD  pd   0   0
+XDUT vdd  0   pd rfp rfn lop lon ifp ifn lacmix
+XRF  rfp  rfn 0 lacmix_rfsrc arf={sqrt(800*pow(10,(prf-30)/10))/2} frf={frf}
+XLO  lop  lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
+XIF  ifp  ifn vfix 0 lacmix_ifamp
 .control
 let tstop_small = tsettle + 500n
 let tstop_large = tsettle_large + 500n

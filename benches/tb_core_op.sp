@@ -4,13 +4,13 @@
 * ----------------------------------------------------------------------------
 .include spice/lacmix.spice
 .include benches/fixtures.spice
-VDD vdd 0 {vdd}
-VFIX vfix 0 {vdd}
-VPD pd 0 0
-XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
-XRF rfp rfn 0 lacmix_rfsrc arf=0 acm=0.5
-XLO lop lon 0 lacmix_losrc alo=0
-XIF ifp ifn vfix 0 lacmix_ifamp
+VDD  vdd  0   {vdd}
+VFIX vfix 0   {vdd}
+VPD  pd   0   0
+XDUT vdd  0   pd rfp rfn lop lon ifp ifn lacmix
+XRF  rfp  rfn 0 lacmix_rfsrc arf=0 acm=0.5
+XLO  lop  lon 0 lacmix_losrc alo=0
+XIF  ifp  ifn vfix 0 lacmix_ifamp
 
 .control
 op

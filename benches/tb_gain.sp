@@ -1,12 +1,10 @@
-* lacmix conversion_gain: RF at -40 dBm, LO running (specification, how each row is measured: conversion_gain)
-* The whole mixer on transistors, the RF and LO sources and the IF amplifier
-* fixture. The run settles for the corner's tsettle (benches/settle.spice:
-* its wake-up time with margin, review DR8; tsettle_large above -20 dBm,
-* as the datasheet's power sweep runs it) and keeps a window of whole RF,
-* LO and IF periods: 250 ns where f_RF x 250 ns is whole (2.400, 2.480 GHz),
-* else 500 ns (2.454 GHz). lacmix.post takes the 4 MHz and f_RF DFT
-* amplitudes at the macro's pins, and the IF amplifier tail's headroom
-* (VFIX less its tail node) over the window.
+* lacmix conversion_gain: RF at -40 dBm, LO running
+* ----------------------------------------------------------------------------
+* tb_gain.sp   conversion gain, LO running
+* ----------------------------------------------------------------------------
+* The window holds whole RF, LO and IF periods: 250 ns where f_RF x 250 ns
+* is whole (2.400, 2.480 GHz), else 500 ns. Above -20 dBm the run settles
+* tsettle_large, as the datasheet's power sweep runs it.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .include benches/settle.spice
@@ -19,13 +17,13 @@
 .csparam flo={frf-4e6}
 .csparam arf={sqrt(800*pow(10,(prf-30)/10))/2}
 .csparam vddv={vdd}
-VDD vdd 0 {vdd}
-VFIX vfix 0 {vdd}
-VPD pd 0 0
-XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
-XRF rfp rfn 0 lacmix_rfsrc arf={sqrt(800*pow(10,(prf-30)/10))/2} frf={frf}
-XLO lop lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
-XIF ifp ifn vfix 0 lacmix_ifamp
+VDD  vdd  0   {vdd}
+VFIX vfix 0   {vdd}
+VPD  pd   0   0
+XDUT vdd  0   pd rfp rfn lop lon ifp ifn lacmix
+XRF  rfp  rfn 0 lacmix_rfsrc arf={sqrt(800*pow(10,(prf-30)/10))/2} frf={frf}
+XLO  lop  lon 0 lacmix_losrc alo=0.3455 flo={frf-4e6}
+XIF  ifp  ifn vfix 0 lacmix_ifamp
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xcore.vg) vdd#branch v.xdut.xtop.vprobe#branch l.xdut.xtop.xlfap.l1#branch v(vfix) v(xif.tail)
 let tset = tsettle

@@ -1,23 +1,22 @@
-* lacmix powerdown_current: PD asserted, LO stopped, RF quiet (specification, how each row is measured: powerdown_current)
-* Three transients of 2 us from the power-down operating point: LO stopped
-* (the row's figure), LO running, and PD held at VDD/2 (both information).
-* lacmix.post prints the mean supply current of the macro's VDD source over
-* the last 1 us of each, in uA, as a magnitude. A fourth, short run with the
-* LO running saves every node over its last 20 ns (200 ns from the same
-* power-down operating point: the gate feeds settle in a few ns), and
-* lacmix.post prints the largest voltage across any two terminals of any
-* sg13_lv device in it (review R3-2: the LO on gates parked at VDD).
+* lacmix powerdown_current: PD asserted, LO stopped, RF quiet
+* ----------------------------------------------------------------------------
+* tb_pdcurrent.sp   power-down supply current
+* ----------------------------------------------------------------------------
+* Three 2 us runs from the power-down operating point: LO stopped (the row's
+* figure), LO running, and PD at VDD/2. A fourth, 200 ns with the LO running,
+* saves every node for the largest terminal voltage of any device, because
+* the LO reaches gates parked at VDD.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .param pdfrac=1
 .param alo=0
-VDD vdd 0 {vdd}
-VFIX vfix 0 {vdd}
-VPD pd 0 {pdfrac*vdd}
-XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
-XRF rfp rfn 0 lacmix_rfsrc arf=0
-XLO lop lon 0 lacmix_losrc alo={alo} flo=2.450e9
-XIF ifp ifn vfix 0 lacmix_ifamp
+VDD  vdd  0   {vdd}
+VFIX vfix 0   {vdd}
+VPD  pd   0   {pdfrac*vdd}
+XDUT vdd  0   pd rfp rfn lop lon ifp ifn lacmix
+XRF  rfp  rfn 0 lacmix_rfsrc arf=0
+XLO  lop  lon 0 lacmix_losrc alo={alo} flo=2.450e9
+XIF  ifp  ifn vfix 0 lacmix_ifamp
 .control
 save vdd#branch
 tran 1n 2u

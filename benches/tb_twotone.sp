@@ -1,16 +1,11 @@
-* lacmix two-tone: two RF tones of equal available power, 1 MHz apart, LO running (datasheet, IIP3 on the transistors)
-* The whole mixer on transistors, a two-tone RF source, the LO source and the
-* IF amplifier fixture. The tones are at 2.454 and 2.455 GHz with the LO at
-* 2.450 GHz: IF tones at 4 and 5 MHz, third-order products (2f1-f2, 2f2-f1)
-* at 3 and 6 MHz. The run settles for the corner's tsettle (benches/
-* settle.spice: its wake-up time with margin, review DR8, as the gain bench)
-* and keeps the 1 us after it, which holds whole periods of 1 MHz, both RF
-* tones, the LO and every IF tone;
-* lacmix.twotone takes the DFT amplitudes at the macro's pins.
-* prf is the available power of each tone into 100 ohm; tone2=0 turns the
-* second tone off (the numerical-floor run: the 3 and 6 MHz bins with one
-* tone); tmax is the step cap, tightened by parameter until the products
-* stand 30 dB above that floor.
+* lacmix two-tone: two RF tones of equal available power, 1 MHz apart, LO running
+* ----------------------------------------------------------------------------
+* tb_twotone.sp   two-tone IIP3 on the transistors
+* ----------------------------------------------------------------------------
+* Tones at 2.454 and 2.455 GHz, LO at 2.450 GHz: IF tones at 4 and 5 MHz,
+* third-order products at 3 and 6 MHz. The 1 us window holds whole periods
+* of every tone. prf is each tone's available power, tone2=0 turns the
+* second tone off (the numerical-floor run), and tmax is the step cap.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .include benches/settle.spice
@@ -29,16 +24,16 @@
 .csparam arf={sqrt(800*pow(10,(prf-30)/10))/2}
 .csparam vddv={vdd}
 
-VDD vdd 0 {vdd}
-VFIX vfix 0 {vdd}
-VPD pd 0 0
-XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
-XRF rfp rfn 0 lacmix_rf2src arf={sqrt(800*pow(10,(prf-30)/10))/2} f1={frf1} f2={frf2} on2={tone2}
-XLO lop lon 0 lacmix_losrc alo=0.3455 flo={flo}
-XIF ifp ifn vfix 0 lacmix_ifamp
+VDD  vdd  0   {vdd}
+VFIX vfix 0   {vdd}
+VPD  pd   0   0
+XDUT vdd  0   pd rfp rfn lop lon ifp ifn lacmix
+XRF  rfp  rfn 0 lacmix_rf2src arf={sqrt(800*pow(10,(prf-30)/10))/2} f1={frf1} f2={frf2} on2={tone2}
+XLO  lop  lon 0 lacmix_losrc alo=0.3455 flo={flo}
+XIF  ifp  ifn vfix 0 lacmix_ifamp
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) vdd#branch v.xdut.xtop.vprobe#branch
-* 10 ps output grid (linearize), the step capped at tmax.
+* 10 ps output grid, step capped at tmax
 let tstop = tsettle + 1u
 tran 10p $&tstop $&tsettle $&tmaxv
 linearize

@@ -1,48 +1,24 @@
 # ----------------------------------------------------------------------------
 # lacmix_bias.tcl   bias cell layout
 # ----------------------------------------------------------------------------
-# Pins, for assembling the core (um; outline 0 0 to 127.0 51.2, origin at its
-# lower left; a pin's x or y is the centre of its patch, which touches the edge)
-#   name   edge     x         y        layer    patch
-#   IVG    left     0.50      12.15    metal3   1.0 x 0.3
-#   PDB    left     0.50      12.75    metal3   1.0 x 0.3
-#   PDX    top      17.34     50.70    metal3   0.3 x 1.0
-#   IGM    top      60.00     50.70    metal3   0.3 x 1.0
-#   IOTA   bottom   5.20      0.50     metal3   0.3 x 1.0
-#   VREF   bottom   7.40      0.50     metal3   0.3 x 1.0
-#   PD     bottom   104.00    0.50     metal3   0.3 x 1.0
-#   VDD    bottom   110.00    0.50     metal3   0.3 x 1.0
-#   VSS    bottom   116.00    0.30     metal1   2.0 x 0.6 (on the tap ring)
-#
-# Floorplan, bottom to top, in a substrate-tap ring on VSS:
-#   A  RS: five straight 114 um bars in series (rsil, 1 um wide), joined
-#      end to end on Metal1; VSS at the right end of the lowest, NS at the
-#      left end of the highest.
-#   B  the NMOS row on a VSS tap: the power-down logic and switches, then the
-#      mirror on VNB, all L = 1 um, dummies at its ends:
+# floorplan, bottom to top, in a substrate-tap ring on VSS
+#   A  RS, five straight 114 um rsil bars in series on metal1
+#   B  NMOS row on a VSS tap, L = 1 um, logic and switches then the mirror
 #        dummy | MNB | MNVG MNOTA | MN2 MN1 MN2 | MNREF MDET | MNB | dummy
-#      MN1 (two fingers) between MN2's two four-finger halves: common centroid.
-#   C  on a VSS tap: MQ in its own n-well on VQ, MF, the PMOS switches,
-#      inverters and MSF, MRF in a VDD well, then the RM1/RM2 array; CT (MIM)
-#      over the PMOS group.
-#   D  the PMOS mirror on VPB, one diffusion of 86 fingers of 5 um / 1 um on a
-#      VDD n-tap: a dummy finger at each end and 42 two-finger units
+#   C  MQ in its own n-well on VQ, MF, the PMOS switches, inverters, MSF, MRF,
+#      then the RM1/RM2 array, CT (MIM) over the PMOS group
+#   D  PMOS mirror on VPB, one diffusion of 86 fingers of 5 um / 1 um, MPT beside
 #        G G G G G 2 1 G G G Q G G G G 2 1 G G G G | mirror image
-#      (G MPGM, 2 MP2, 1 MP1, Q MPQ), every device's centroid on the row's
-#      centre; MPT beside it.
-# Wiring: Metal1 for strips and gate bars, Metal2 for horizontal tracks (one
-# a net in each channel, under the row where the row is tall), Metal3 for
-# vertical risers, one column a net. A strip drops to its track with a via;
-# the supply's strips drop to the tap.
-# RM1 and RM2 share one unit bar of 33.75 um; the bars lie horizontally, 17
-# of them 0.68 um apart, numbered 0 to 16 from the bottom:
+#        (G MPGM, 2 MP2, 1 MP1, Q MPQ), every centroid on the row's centre
+# Metal1 carries strips and gate bars, metal2 the tracks, one a net in each
+# channel, and metal3 the risers, one column a net.
+# RM1 and RM2 share a 33.75 um unit bar, 17 bars 0.68 um apart from the bottom
 #   dummy B B B A A B B B* B B A A B B B dummy   (A RM1, B RM2)
-# RM1 = 4 x 33.75 = 135 um; RM2 = 10 x 33.75 + 29.0 (bar 8, *) = 366.5 um.
-# Both centroids fall on bar 8. The chains alternate ends; the jumps over
-# the other resistor's bars run on Metal2 (RM1 5-11 on the right, RM2 10-13
-# on the left) and Metal3 (RM2 3-6 on the right).
+# RM1 = 4 x 33.75 = 135 um, RM2 = 10 x 33.75 + 29.0 (bar 8, *) = 366.5 um,
+# both centroids on bar 8. The jumps over the other resistor's bars run on
+# metal2 (RM1 5-11 right, RM2 10-13 left) and metal3 (RM2 3-6 right).
 
-# Grid-exact coordinates for Magic
+# grid-exact coordinates for Magic
 proc bias_snap {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
@@ -51,7 +27,7 @@ proc bias_rect {layer x1 y1 x2 y2} {
     wire $layer [bias_snap $x1] [bias_snap $y1] [bias_snap $x2] [bias_snap $y2]
 }
 
-# Square vias of each layer in the list, centred at (x, y)
+# square vias centred at (x, y)
 proc bias_via {layers x y {half 0.15}} {
     foreach layer $layers {
         bias_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]

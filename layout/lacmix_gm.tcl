@@ -1,45 +1,32 @@
-# lacmix_gm: the inductively degenerated NMOS pair, its replica bias diode,
-# the DC-block and gate-source MIM caps and the gate-feed resistors.
-#
-# Floorplan (x = 0 is the mirror axis; P half left, N half right; um):
-#
-#   y 40..45   RGP (left end G1P, right end IGM) and RGN (its mirror image),
-#              two straight 142 um rsil bars between VSS substrate taps; IGM on M3 above
-#   y 10..38   CXP | CXN (27.1 um cmim) over the transistors, IGM (M3) and
-#              PDX (M2) up the 4.4 um gap between them
-#   y -9..29   CBP (36.5 um cmim) lower left, CBN lower right; GP, GN on their
-#              Metal5 bottom plates at the side edges
-#   y -9..9    the transistor row in a VSS substrate ring:
-#     Dum | A B B A A B B A | R | A1 B1 | R | B A A B B A A B | Dum
-#     A = two M1 fingers sharing a drain (S G D G S), B = the same for M2,
-#     A1/B1 = one finger of M1/M2 (the 17th), R = two MR fingers, Dum = two
-#     fingers on VSS. Every island is its own diffusion with the same 0.6 um
-#     gap, so each finger sees the same STI on both sides. The right half is
-#     the left half mirrored with A and B swapped: the pair units' centroids
-#     fall on the axis for both devices, MR's on the axis exactly, and the two
-#     single fingers leave M1 and M2 0.04 um either side of it (17 is odd, so
-#     an exact common centroid in one row has no solution).
-#     Sources and drains: M1 strips down to four M2 rails, DP, DN, SN, SP from
-#     the row down under the left half and DN, DP, SP, SN under the right.
-#     Gates contact at the top: M1 stubs up to the M2 rails G1P, G1N (G1N, G1P
-#     under the right half) and IGM. So the right half is the left one
-#     mirrored with P and N swapped, wiring included; the rails change places
-#     in a twist at the axis (one of each pair on an M3 jumper). MR's sources
-#     and the dummies go on to the ring.
-#     MPD lies on its side above the IGM rail at the axis.
-#   DP, SP leave the rails at the left end for the pins on the bottom edge
-#   (Metal3) and SP climbs on Metal5 to CXP's bottom plate; DN, SN mirror that
-#   on the right. G1P and G1N leave at their ends up a via stack to TopMetal1,
-#   which joins the top plates of CBP and CXP (CBN and CXN) and RGP's end.
+# ----------------------------------------------------------------------------
+# lacmix_gm.tcl   transconductor layout
+# ----------------------------------------------------------------------------
+# floorplan, x = 0 on the mirror axis, P half left (um)
+#   y 40..45   RGP | RGN, straight rsil bars between substrate taps
+#   y 10..38   CXP | CXN over the row, IGM (metal3) and PDX (metal2) up the gap
+#   y -9..29   CBP | CBN in the lower corners, GP and GN on their bottom plates
+#   y -9..9    transistor row in a VSS substrate ring
+#              Dum | A B B A A B B A | R | A1 B1 | R | B A A B B A A B | Dum
+#   A      two M1 fingers sharing a drain (S G D G S), B the same for M2
+#   A1 B1  the 17th finger of M1 and M2
+#   R      two MR fingers, Dum two fingers on VSS
+# Every island has the same 0.6 um gap, so each finger sees the same STI. The
+# right half is the left one mirrored with P and N swapped, wiring included,
+# so the rail pairs twist at the axis. With 17 fingers no exact common
+# centroid exists in one row, and the single fingers leave M1 and M2 0.04 um
+# either side of the axis.
+# Sources and drains drop to four metal2 rails under the row, gates rise to
+# the G1P, G1N and IGM rails. G1P and G1N climb to TopMetal1, which joins the
+# top plates of CB and CX and the end of RG.
 
-# Place CHILD with its own origin at (x, y) um (the generators centre a device on it).
+# CHILD with its own origin at (x, y) um
 proc gm_put {parent child x y {orient 0}} {
     load $parent -silent
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $child child 0 0 $orient
 }
 
-# A ptap strip (substrate contact with its metal1) in a box.
+# substrate tap strip in a box
 proc gm_tap {x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     sg13g2::subconn_draw
@@ -55,8 +42,8 @@ proc draw_lacmix_gm {} {
     mkdev rsil gm_rg w 0.5 l 142 guard 0 bar 0 doports 0
     load lacmix_gm -silent
 
-    # Row geometry (device origin at y = 0): diffusion -1.695..1.505, S/D
-    # strips -1.625..1.435 (0.26 wide), gate pads 1.645..1.805 at the top.
+    # row geometry, device origin at y = 0
+    # diffusion -1.695..1.505, strips -1.625..1.435, gate pads 1.645..1.805
     set gap 0.6 ;# diffusion gap between islands
     set wp 1.32 ;# width of a two-finger island
     set ws 0.81 ;# width of a one-finger island
@@ -137,10 +124,10 @@ proc draw_lacmix_gm {} {
         }
     }
 
-    # Rails. The P nets leave at the left end, the N nets at the right end.
-    # At the axis each pair of rails twists: DN, SN and G1N step across on M2,
-    # DP, SP and G1P on an M3 jumper over them (clear of A1's and B1's vias;
-    # the source twist sits 0.3 um right, clear of B1's source via).
+    # rails, P nets out at the left end and N nets at the right
+    # Each pair twists at the axis, DN, SN and G1N across on M2 and DP, SP and
+    # G1P on an M3 jumper, clear of A1's and B1's vias (the source twist 0.3 um
+    # right of the axis).
     set xa [expr {$xend - 0.2}] ;# past the outermost active strip
     foreach {p n ex j} {DP DN 24.4 0.0 SP SN 27.0 0.3 G1P G1N 30.0 0.0} {
         lassign [dict get $rail $p] plo phi ;# P's rail on the left, N's on the right
@@ -175,9 +162,8 @@ proc draw_lacmix_gm {} {
     wire metal1 0.545 [expr {$ym - 0.2}] 1.2 [expr {$ym + 0.2}]
     wire via1 0.8 [expr {$ym - 0.15}] 1.15 [expr {$ym + 0.15}]
 
-    # Caps, mirrored about the axis: CB (36.5 um, M5 37.7 um square) in the
-    # lower corners, CX (27.1 um, M5 28.3 um) above the row, 4.4 um apart.
-    # Top plates (TopMetal1) are G1P / G1N; bottom plates (Metal5) GP / SP.
+    # caps, mirrored about the axis, CB in the lower corners, CX above the row
+    # top plates (TopMetal1) G1P and G1N, bottom plates (Metal5) GP and SP
     gm_put lacmix_gm gm_cb -50.65 9.85
     gm_put lacmix_gm gm_cb 50.65 9.85
     gm_put lacmix_gm gm_cx -16.55 24.35
@@ -208,11 +194,9 @@ proc draw_lacmix_gm {} {
         lassign [{*}$X 69.5 78.6] a b; wire metal5 $a 8.85 $b 10.85
     }
 
-    # Gate-feed resistors: two straight rsil bars, RGN the mirror image of RGP
-    # (offset 3 um either way so that the ends do not meet), with substrate
-    # taps below, between and above them (the generator's own guard ring
-    # breaks EXTB.c and Cnt.b, so it is off).
-    # RGP: G1P at its left end, IGM at its right; RGN: IGM left, G1N right.
+    # gate-feed resistors, RGN the mirror image of RGP, 3 um apart
+    # The generator's guard ring breaks EXTB.c and Cnt.b, so it is off and
+    # substrate taps lie below, between and above the bars.
     set r1 40.5
     set r2 [expr {$r1 + 2.02}]
     gm_put lacmix_gm gm_rg -3.0 $r1 90

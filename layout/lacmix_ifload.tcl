@@ -1,52 +1,28 @@
 # ----------------------------------------------------------------------------
 # lacmix_ifload.tcl   IF load layout
 # ----------------------------------------------------------------------------
-#
-# Pins (um; origin at the ring's outer lower-left corner, outline 91.3 x 76.0):
-#
-#   name   edge     x              y              layer
-#   IFP    right    89.30 - 91.30  30.40 - 31.60  metal3
-#   IFN    right    89.30 - 91.30  32.10 - 33.30  metal3
-#   CMS    bottom   51.05 - 53.05   0.00 -  1.50  metal3
-#   VSS    bottom   42.20 - 44.20   0.10 -  0.60  metal1 (ring)
-#
-# The IFP and IFN tracks run the whole width, so the left edge carries them
-# at the same heights. Their pitch is the quad's: placed 20.0 um above the
-# quad's origin, they meet its IFP and IFN tracks (quad y 50.4 and 52.1).
-#
-# Floorplan; capacitors mirror-symmetric about x = XC = 43.2 um (left IFP,
-# right IFN), resistor bars horizontal across the width:
-#
-#   upper   CLA (top plate IFP) | CLB (top plate IFN), each half of C_L
-#   gap     IFP and IFN tracks on metal3; plate stacks land on them
-#   lower   CCP | CS | CCN, bottom plates joined on VSS
-#   under   the sense pair, 10 bars of 0.5 um x 88.12 um under C_L, bottom
-#           to top X A B B A A B B A X  (A = RSP, B = RSN)
-#           the R_a pair, 6 bars of 2 um x 84.35 um under the lower row,
-#           bottom to top X A B B A X   (A = RAP, B = RAN)
-#   ring    substrate tap on VSS all round
-#
-# Both chains of a pair run the same way along the same x span, so only the
-# order of the rows tells them apart. An A link that skips the two B bars
-# between runs on metal2 over the B pair's metal1 link. The IF ends of both
-# pairs sit at the left on two columns that cross the tracks: IFP (R_a on
-# metal2, sense on metal1) and IFN (metal2 from R_a's bar to the sense bar).
-# Dummies X have both ends on VSS, so LVS drops them.
-#
-# The cell is 4.9 um wider than the 86.4 um the C_L halves need, for the
-# 88.12 um sense bars (EXTBlock 0.31 um off the ring's pSD); the extra width
-# is all on the right. Keep metal3 off x 88.2 to 91.3 below the tracks: the core runs VG there, 12 um to the
-# right of the cell's origin at x 100.5-101.5.
+# floorplan, capacitors mirrored about x = XC, bars across the width
+#   upper   CLA (top plate IFP) | CLB (top plate IFN)
+#   gap     IFP and IFN tracks on metal3, at the quad's track pitch
+#   lower   CCP | CS | CCN, bottom plates on VSS
+#   under   sense pair, 10 bars   X A B B A A B B A X   (A RSP, B RSN)
+#           R_a pair, 6 bars      X A B B A X           (A RAP, B RAN)
+#   ring    substrate taps on VSS
+# Both chains of a pair run the same way over the same x span. An A link that
+# skips two B bars runs on metal2 over the B link. The dummies X have both
+# ends on VSS, so LVS drops them.
+# The cell is 4.9 um wider than the C_L halves need, for the 88.12 um sense
+# bars, all on the right. Keep metal3 off x 88.2 to 91.3 below the tracks,
+# because the core runs VG there.
 
-# A cell-local helper: place CHILD with its origin (the generator draws about
-# its own origin) at (x, y) um.
+# CHILD with its own origin at (x, y) um
 proc ifload_at {child x y {orient 0}} {
     load lacmix_ifload -silent
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $child child 0 0 $orient
 }
 
-# A stack of vias (each layer in the list) over one box.
+# via stack over one box
 proc ifload_stack {layers x1 y1 x2 y2} {
     foreach layer $layers { wire $layer $x1 $y1 $x2 $y2 }
 }

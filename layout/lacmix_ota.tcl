@@ -1,54 +1,23 @@
-# lacmix_ota: the common-mode loop's PMOS-input current-mirror OTA
-# (cells/lacmix_ota.sch). Floorplan, bottom to top; X0 is the centre line of
-# the input pair and of the NMOS mirrors:
-#   - VSS: a substrate-tap ring round the NMOS row; its bottom side is the VSS rail.
-#   - NMOS row, 16 units of 2 um / 1 um, one finger each, mirrored about X0:
-#       dummy | MN4 MN4 MN4 MN2 MN4 MN4 MN4 | MN3 MN3 MN3 MN1 MN3 MN3 MN3 | dummy
-#     each 6:1 mirror interdigitated round its diode, the two halves mirror
-#     images; gates of a half joined by a metal1 bar (D2 left, D1 right).
-#     Below the row: PM (MN4 drains) and VG (MN3 drains) on metal2.
-#   - Channel: the PMOS row's buses on metal2 (VDD, PM/D1/IOTA, VG/TAIL, D2).
-#   - PMOS row, one n-well, gate contacts on top, drains and sources down:
-#       MPD2 MPD3 | MP5/MP6 | input pair M1/M2 | MPT/MPB | MPD1
-#     The input pair is one diffusion of 18 fingers of 5 um / 0.5 um: a dummy
-#     at each end, then finger pairs A B B A A B B A (A = M1 on CMS, B = M2 on
-#     VREF), each pair on its own drain, the tail between: common centroid on X0.
-#     MP5/MP6 is one diffusion, dummy A B B A dummy (drains PM VG PM).
-#     MPT/MPB is one diffusion, dummy MPT MPB dummy, sharing the VDD source.
-#   - Above the row: gate buses CMS, VREF, PDB on metal2; the VDD rail with
-#     the n-well tap.
-#   - CC1 and CC2 side by side over the whole: bottom plates (Metal5) joined
-#     on VDD, top plates (TopMetal1) joined on VG.
-# Inter-row links are metal3 verticals: VG at X0-13.5 (up to the capacitors),
-# PM at X0-10.5, D2 at X0-2.2, D1 at X0+2.2.
-# Every dummy has gate, drain and source on one net, so LVS drops it (one with
-# only drain and source joined is kept): the pair's on TAIL, MP5/MP6's on PM,
-# MPT/MPB's on TAIL and IOTA, the NMOS ones on VSS.
-#
-# Outline 130.4 um x 85.8 um (x 0 to 130.4, y -0.1 to 85.7): the capacitors'
-# plates set the sides and the top, the tap ring's implant the bottom. Every
-# pin is a 1 um patch on the outline, reached by a straight wire or an L:
-#   CMS   the A bus on metal2 left to x 38, then metal3 down
-#   VREF  metal3 from the B bus's right end along y 16.35
-#   VG    the VG bus on metal2 right to x 97, then metal3 down
-#   IOTA  metal3 from its bus's right end along y 7.65
-#   PDB   the PDB bus on metal2 right to x 101, then metal2 down under IOTA
-#         and VREF, via2 into the patch
-#   VDD   the capacitors' bottom plates (metal5) on the top edge; the metal1
-#         rail joins them through the two via stacks
-#   VSS   the ring's bottom side, its metal1 carried down to the outline
-#
-# Pins (cell coordinates, um):
-#   pin    edge    x                  y                layer
-#   CMS    bottom   37.50 ..  38.50   -0.10 ..  0.90   metal3
-#   VREF   right   129.40 .. 130.40   15.85 .. 16.85   metal3
-#   VG     bottom   96.50 ..  97.50   -0.10 ..  0.90   metal3
-#   IOTA   right   129.40 .. 130.40    7.15 ..  8.15   metal3
-#   PDB    bottom  100.50 .. 101.50   -0.10 ..  0.90   metal3
-#   VDD    top      64.70 ..  65.70   84.70 .. 85.70   metal5
-#   VSS    bottom   46.60 ..  47.60   -0.10 ..  0.45   metal1
+# ----------------------------------------------------------------------------
+# lacmix_ota.tcl   common-mode loop OTA layout
+# ----------------------------------------------------------------------------
+# floorplan, bottom to top, X0 on the centre line of the pair and mirrors
+#   ring      substrate taps round the NMOS row, its bottom side the VSS rail
+#   NMOS row  dummy | MN4 MN4 MN4 MN2 MN4 MN4 MN4 | MN3 MN3 MN3 MN1 MN3 MN3 MN3 | dummy
+#             PM and VG on metal2 below
+#   channel   VDD, PM/D1/IOTA, VG/TAIL and D2 buses on metal2
+#   PMOS row  MPD2 MPD3 | MP5/MP6 | M1/M2 | MPT/MPB | MPD1, one n-well
+#             pair  dummy A B B A A B B A dummy   (A M1 on CMS, B M2 on VREF)
+#             MP5/MP6  dummy A B B A dummy,  MPT/MPB  dummy MPT MPB dummy
+#   above     CMS, VREF and PDB gate buses on metal2, VDD rail and n-well tap
+#   top       CC1 | CC2 over the whole, bottom plates on VDD, top plates on VG
+# Each 6:1 mirror is interdigitated round its diode, and the pair's finger
+# pairs sit in common centroid on X0. Metal3 verticals join the rows (VG at
+# X0-13.5, PM X0-10.5, D2 X0-2.2, D1 X0+2.2).
+# Every dummy has all three terminals on one net, so LVS drops it. One with
+# only drain and source joined would be kept.
 
-# A device cell placed with its own origin at (x, y) um.
+# device cell with its own origin at (x, y) um
 proc ota_dev {child x y name} {
     load lacmix_ota -silent
     box values ${x}um ${y}um ${x}um ${y}um
@@ -56,7 +25,7 @@ proc ota_dev {child x y name} {
     identify $name
 }
 
-# Square vias (each layer in the list) centred at (x, y), half-side h um.
+# square vias centred at (x, y), half-side h um
 proc ota_via {layers x y {h 0.15}} {
     foreach l $layers {
         wire $l [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]

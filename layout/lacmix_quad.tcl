@@ -1,34 +1,24 @@
-# lacmix_quad: the folded PMOS switching quad, its coupling (Cc) and LO (Clo)
-# capacitors and gate feeds. Sourced by layout/lacmix_core.tcl (mkdev, place,
-# wire, pin); coordinates in um, x = 0 and y = 0 at the ring's outer corner.
-#
-# Floorplan (104 um x 108 um, mirror-symmetric about x = XC = 52 um):
-#
-#   ring  substrate tap ring on VSS all round
-#   top   CCP (DP over SBP) | CCN (DN over SBN)      45 um x 45 um each, mirrored
-#         M3 tracks, one a net, full row length:     S3 SBN SBP S2 IFN IFP S1 VG PDB
-#         (S1-S3: VDD shields)
-#         n-well tap strip on VDD (metal1)
-#   row   X A B D C C D B A  MR1 MPSa MPSb MR2  A B D C C D B A X
-#         one n-well; every unit 15 um / 0.25 um in 4 fingers, the right half
-#         the left half mirrored, so each switch's four units sit at the same
-#         mean x (common centroid); the replicas and the power-down short on the
-#         centre line; the dummies X (all terminals VDD) at the ends
-#         M3 gate buses below: GP, GN
-#   low   CLP (LOP over GP) | CLN (LON over GN)      32 um x 32 um each, mirrored
-#   sides RGP (left) and RGN (right), mirrored: each 142 um of rsil as two
-#         71 um legs joined at the top by metal2, both ends at the bottom
-#
-# Every source and drain strip rises on its own metal2 line to the top of the
-# track stack (the same length for every strip) and drops a via2 on its own
-# net's track; every gate group falls on metal2 to the bottom of the two buses.
-# A unit's two inner strips are its source (SBP/SBN, the RF node: two strips,
-# less junction), the three outer ones its drain (IFP/IFN). MPS is drawn as two
-# 4-finger halves, mirrored with GP and GN exchanged, so each of GP and GN
-# holds five strips.
+# ----------------------------------------------------------------------------
+# lacmix_quad.tcl   switching quad layout
+# ----------------------------------------------------------------------------
+# floorplan, 104 um x 108 um, mirrored about x = XC (um, origin at the ring's
+# outer corner)
+#   top    CCP (DP over SBP) | CCN (DN over SBN)
+#          metal3 tracks  S3 SBN SBP S2 IFN IFP S1 VG PDB  (S1-S3 VDD shields)
+#          n-well tap strip on VDD
+#   row    X A B D C C D B A  MR1 MPSa MPSb MR2  A B D C C D B A X
+#          gate buses GP, GN below on metal3
+#   low    CLP (LOP over GP) | CLN (LON over GN)
+#   sides  RGP | RGN, each two 71 um legs joined at the top
+#   ring   substrate taps on VSS
+# Each switch's four units share one mean x (common centroid), and the
+# dummies X have every terminal on VDD.
+# Every source and drain strip rises on metal2 to the top of the track stack,
+# the same length for every strip, and drops a via2 on its own track. A unit's
+# two inner strips are its source (SB, less junction on the RF node), the
+# three outer ones its drain (IF).
 
-# A cell-local helper: place CHILD with its origin (the kit generator draws
-# about its own origin) at (x, y) um, in orientation 0 or h (mirrored in x).
+# CHILD with its own origin at (x, y) um, orientation 0 or h
 proc quad_at {parent child x y {orient 0}} {
     load $parent -silent
     box values ${x}um ${y}um ${x}um ${y}um
@@ -50,20 +40,19 @@ proc draw_lacmix_quad {} {
     # Cc and Clo: lmax and wmax lift the generator's 30 um cut
     mkdev cap_cmim lacmix_quad_cc w 45 l 45 wmax 45 lmax 45
     mkdev cap_cmim lacmix_quad_cl w 32 l 32 wmax 45 lmax 45
-    # gate feed: two 71 um legs of 0.5 um rsil, joined in series at their top
-    # ends by metal2 (below); no bar; no guard ring of its own (its contacts
-    # would crowd the ring's): the cell's ring, about 1 um away, ties the
-    # substrate under it
+    # gate feed: two 71 um legs of 0.5 um rsil, joined at the top on metal2
+    # No guard ring of its own, because its contacts would crowd the cell's
+    # ring, which ties the substrate about 1 um away.
     mkdev rsil lacmix_quad_rg w 0.5 l 71 nx 2 bar 0 guard 0
 
     load lacmix_quad -silent
     set top lacmix_quad
 
     # --- nets and heights ---
-    # M3 tracks above the row (y1 y2 from YR); buses below. VDD shields (S1
-    # to S3) part the IF pair from VG and from the SB pair, and cap the SB
-    # pair, so that each of IFP, IFN, SBP and SBN has one like neighbour and
-    # one shield: the SB-to-IF couplings of A + C and B + D stay equal.
+    # M3 tracks above the row (y1 y2 from YR), buses below
+    # The VDD shields S1-S3 give each of IFP, IFN, SBP and SBN one like
+    # neighbour and one shield, so the SB-to-IF couplings of A + C and B + D
+    # stay equal.
     array set trk {
         PDB {4.3 5.1}  VG {5.6 6.4}  S1 {6.9 7.5}
         IFP {8.0 9.2}  IFN {9.7 10.9}  S2 {11.4 12.0}

@@ -1,9 +1,8 @@
-"""Pictures of the drawn cells for the README: build/layout/CELL.gds to doc/layout_CELL.png.
-
-Run with the Python that has the klayout module ($PYTHON_EXE):
-    $PYTHON_EXE layout/png.py lacmix_core lacmix_gm lacmix_quad lacmix_ifload lacmix_ota lacmix_bias
-Each PNG carries a text chunk that names this generator and the GDS it drew.
-"""
+# ----------------------------------------------------------------------------
+# png.py   pictures of the drawn cells from their GDS
+# ----------------------------------------------------------------------------
+# Needs the klayout module, so run it with $PYTHON_EXE:
+#   $PYTHON_EXE layout/png.py lacmix_core lacmix_gm ...
 
 import os
 import struct

@@ -1,9 +1,8 @@
 * ----------------------------------------------------------------------------
 * lacmix_core.spice   the drawn core: five cells joined
 * ----------------------------------------------------------------------------
-* The inductors and the bias supply probe stay at the top level
-* (spice/lacmix.spice): the core brings out their nets. VDDB is the bias
-* cell's own supply, joined to VDD through the probe.
+* VDDB is the bias cell's own supply, joined to VDD through the probe at the
+* level above.
 
 .subckt lacmix_core VDD VDDB VSS PD GP GN SP SN DP DN SBP SBN LOP LON IFP IFN
 XGM   GP GN SP SN DP DN IGM PDX VSS                  lacmix_gm

@@ -1,17 +1,17 @@
 * lacmix block bench bias_pd: lacmix_bias in power-down
-* PD = VDD through a source; transient of 2 us from the power-down operating
-* point; i_pd_bias_ua = the mean supply current of the cell (through the 0 V
-* probe) over the last 1 us, as a magnitude. Then the same with PD held at
-* VDD/2 (i_pd_mid_ua, information: it must stay bounded).
-* Loads as in the mixer (benches/blocks/bias_loads.spice).
+* ----------------------------------------------------------------------------
+* tb_bias_pd.sp   bias cell power-down current
+* ----------------------------------------------------------------------------
+* Two 2 us runs from the power-down operating point, PD at VDD and at VDD/2,
+* each averaged over its last 1 us.
 
-VDDS vsup 0 dc {vdd}
+VDDS   vsup 0    dc {vdd}
 VPROBE vsup vddb 0
-VPD pd 0 dc {vdd}
-XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
+VPD    pd   0    dc {vdd}
+XB     pd   igm  iota ivg vref pdx pdb vddb 0 lacmix_bias
 
 .include benches/blocks/bias_loads.spice
-* the corner's supply, read back by the control section
+* corner's supply, read back below
 VVREF vddref 0 dc {vdd}
 RVREF vddref 0 1meg
 

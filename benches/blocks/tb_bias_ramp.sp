@@ -1,14 +1,15 @@
-* lacmix block bench bias_ramp: lacmix_bias alone, supply ramped from 0 V with PD low (review R3-7)
-* Beside the DC sweep of bench bias_startup: the supply rises from 0 V to the
-* corner's in 10 ns, then in 1 us, every node starting at zero (uic). The core
-* must leave its zero-current state by its start-up. ibias_ramp_min_ua is the
-* least bias current (through the 0 V probe) over the last 0.5 us of the two
-* runs, each of which lasts 1.5 us after its ramp ends.
+* lacmix block bench bias_ramp: lacmix_bias alone, supply ramped from 0 V with PD low
+* ----------------------------------------------------------------------------
+* tb_bias_ramp.sp   bias start-up on a supply ramp
+* ----------------------------------------------------------------------------
+* The supply rises from 0 V in 10 ns, then in 1 us, every node starting at
+* zero (uic). ibias_ramp_min_ua is the least bias current over the last
+* 0.5 us of either run.
 .param tramp=10n
-VDDS vsup 0 pwl(0 0 {tramp} {vdd})
+VDDS   vsup 0    pwl(0 0 {tramp} {vdd})
 VPROBE vsup vddb 0
-VPD pd 0 dc 0
-XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
+VPD    pd   0    dc 0
+XB     pd   igm  iota ivg vref pdx pdb vddb 0 lacmix_bias
 .include benches/blocks/bias_loads.spice
 
 .control

@@ -1,19 +1,18 @@
 * lacmix block bench bias_startup: lacmix_bias alone, supply swept from 0 V with PD low
-* The zero-current state of the constant-gm core must not be a DC solution: the
-* sweep starts every node at zero and must leave that state by itself (review DR9);
-* a second sweep releases PD slowly from power-down at the corner's supply.
-* In DC, device leakage alone carries the core out of the zero state even with
-* the start-up injector removed; a missing start-up shows in bench bias_wake
-* (from power-down the core then stays near zero current).
-* Loads as in the mixer (benches/blocks/bias_loads.spice).
+* ----------------------------------------------------------------------------
+* tb_bias_startup.sp   bias start-up in DC
+* ----------------------------------------------------------------------------
+* The zero-current state must not be a DC solution. Note that device leakage
+* alone carries the core out of it in DC even without the start-up injectors,
+* so a missing start-up shows in bias_wake, not here.
 
-VDDS vsup 0 dc {vdd}
+VDDS   vsup 0    dc {vdd}
 VPROBE vsup vddb 0
-VPD pd 0 dc 0
-XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
+VPD    pd   0    dc 0
+XB     pd   igm  iota ivg vref pdx pdb vddb 0 lacmix_bias
 
 .include benches/blocks/bias_loads.spice
-* the corner's supply, read back by the control section
+* corner's supply, read back below
 VVREF vddref 0 dc {vdd}
 RVREF vddref 0 1meg
 
@@ -48,10 +47,7 @@ let seg = ib[k0,k1]
 let imin = vecmin(seg)
 echo "startup_ibias_ua = $&ilast"
 echo "ibias_min_ua = $&imin"
-* Second path into the same question: from power-down (every core node held at
-* zero current by the switches) PD is swept down to 0 at the corner's supply;
-* each step starts from the last, so the core must leave the zero state by its
-* start-up alone.
+* release from power-down, each step from the last
 dc VPD $vnoms 0 -0.01
 let ibr = i(vprobe)*1e6
 let nr = length(ibr)

@@ -1,14 +1,15 @@
 * lacmix block bench bias_wake: lacmix_bias wake-up from power-down
-* PD is high from the operating point on (every node of the cell held at zero
-* current), falls in 1 ns at 100 ns; the core starts from zero current.
-* t_bias_us = the last time the bias cell's supply current (through the 0 V
-* probe) is outside 2 % of its final value (mean over the last 0.3 us), less
-* the release time. Loads as in the mixer (see bench bias_startup).
+* ----------------------------------------------------------------------------
+* tb_bias_wake.sp   bias wake-up from power-down
+* ----------------------------------------------------------------------------
+* PD is high from the operating point and falls in 1 ns at 100 ns.
+* t_bias_us is the last time the supply current lies outside 2 % of its
+* final value, less the release time.
 
-VDDS vsup 0 dc {vdd}
+VDDS   vsup 0    dc {vdd}
 VPROBE vsup vddb 0
-VPD pd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-XB pd igm iota ivg vref pdx pdb vddb 0 lacmix_bias
+VPD    pd   0    pwl(0 {vdd} 100n {vdd} 101n 0)
+XB     pd   igm  iota ivg vref pdx pdb vddb 0 lacmix_bias
 
 .include benches/blocks/bias_loads.spice
 
@@ -35,7 +36,7 @@ let ifua = ifin*1e6
 let gfua = gfin*1e6
 echo "ibias_final_ua = $&ifua"
 echo "igm_final_ua = $&gfua"
-* A core that stayed off gives no settling time: a live core draws tens of uA.
+* a core that stayed off gives no time
 if ifua > 10
   echo "t_bias_us = $&tbus"
 else

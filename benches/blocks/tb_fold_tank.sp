@@ -1,20 +1,20 @@
-* lacmix block bench fold_tank: where the fold tanks resonate (review R3-3), the whole macro with the LO static in balance, RF quiet
-* Cc (3 pF, 22 ohm at 2.44 GHz) joins each drain node DP to its quad source node SBP,
-* so each side has one tank: LFA || LFB with the capacitance of both nodes (the drawn
-* cells' extraction and the route loads). A differential 1 A test current into DP/DN
-* reads the impedance across them; f_peak_ghz is the frequency of its largest
-* magnitude, z_band_ohm its least over 2.40-2.48 GHz. No figure with the bias off.
+* lacmix block bench fold_tank: where the fold tanks resonate, the whole macro with the LO static in balance, RF quiet
+* ----------------------------------------------------------------------------
+* tb_fold_tank.sp   fold tank resonance across DP and DN
+* ----------------------------------------------------------------------------
+* A differential 1 A test current into DP and DN reads the tank impedance.
+* No figure with the bias core off.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
-VDD vdd 0 {vdd}
-VFIX vfix 0 {vdd}
-VPD pd 0 0
-XDUT vdd 0 pd rfp rfn lop lon ifp ifn lacmix
-XRF rfp rfn 0 lacmix_rfsrc arf=0
-XLO lop lon 0 lacmix_losrc alo=0
-XIF ifp ifn vfix 0 lacmix_ifamp
-IDP 0 xdut.dp dc 0 ac 0.5
-IDN 0 xdut.dn dc 0 ac 0.5 180
+VDD  vdd  0       {vdd}
+VFIX vfix 0       {vdd}
+VPD  pd   0       0
+XDUT vdd  0       pd rfp rfn lop lon ifp ifn lacmix
+XRF  rfp  rfn     0 lacmix_rfsrc arf=0
+XLO  lop  lon     0 lacmix_losrc alo=0
+XIF  ifp  ifn     vfix 0 lacmix_ifamp
+IDP  0    xdut.dp dc 0 ac 0.5
+IDN  0    xdut.dn dc 0 ac 0.5 180
 .control
 op
 let ibias = abs(v.xdut.xtop.vprobe#branch)*1e6
@@ -28,7 +28,7 @@ meas ac zband min mz from=2.40e9 to=2.48e9
 let fghz = fpk/1e9
 echo "z_peak_ohm = $&kpk"
 echo "z_band_ohm = $&zband"
-* a live bias core draws tens of uA; the zero state only leakage
+* live bias core only
 let ib = $ibias_op
 if ib > 10
   echo "f_peak_ghz = $&fghz"

@@ -1,46 +1,42 @@
 * lacmix block bench gm_ac: lacmix_gm with its input match and fold inductors, .ac over 2.40-2.48 GHz
-* Prints the DC operating point (id_m1_ma, vgb_v), the differential RF match (s11_max_db against
-* 100 ohm), the effective transconductance from the RF pins to the quad source nodes (gm_eff_ms)
-* and the input network's voltage gain q_in (gate-source over pin voltage).
-* The quad is stood in for by Cc = 3 pF (ideal, bench only), LFB to VDD, 150 ohm from each SB node
-* to VDD (the on-switches' 1/gm, an AC ground) and 0.3 pF from each SB node to VSS.
-* M1's gm and Vdsat come from device probes (@n.xgm.xm1...), which name the schematic's
-* devices: run it with --schematic (signoff sim signoff/lacmix.toml gm_ac --schematic).
+* ----------------------------------------------------------------------------
+* tb_gm_ac.sp   transconductor match and gain, 2.40-2.48 GHz
+* ----------------------------------------------------------------------------
+* The device probes (@n.xgm.xm1) name the schematic's devices, so run it
+* with --schematic.
 .include spice/lacmix.spice
-* Lumped inductors per side (Q = 10): Lg, Ls set the match; LFA drain fold; LFB quad source fold.
-* Lg, Ls, LFA and LFB are the macro's own values (.param lines of spice/lacmix.spice).
 
-* Supply of the fold inductors and of the ideal IGM source
+* fold inductors' and IGM's supply
 VSUP VDDB 0 {vdd}
-* Differential 100 ohm RF source: an ac magnitude on each side's EMF, opposite signs; no DC
-VP EP 0 dc 0 ac 0.5
-VN EN 0 dc 0 ac 0.5 180
-RP EP RFP 50
-RN EN RFN 50
-XLGP RFP GP inductor_q10 l={lg}
-XLGN RFN GN inductor_q10 l={lg}
-XLSP SP 0 inductor_q10 l={ls}
-XLSN SN 0 inductor_q10 l={ls}
-* 0 V sources measure each input device's drain current through LFA
-VIDP VDDB VDAP 0
-VIDN VDDB VDAN 0
-XLFAP VDAP DP inductor_q10 l={lfa}
-XLFAN VDAN DN inductor_q10 l={lfa}
-* Bias: ideal 160 uA pushed into IGM; PDX low (active)
+* RF source, 100 ohm differential
+VP   EP  0   dc 0 ac 0.5
+VN   EN  0   dc 0 ac 0.5 180
+RP   EP  RFP 50
+RN   EN  RFN 50
+XLGP RFP GP  inductor_q10 l={lg}
+XLGN RFN GN  inductor_q10 l={lg}
+XLSP SP  0   inductor_q10 l={ls}
+XLSN SN  0   inductor_q10 l={ls}
+* drain current meters
+VIDP  VDDB VDAP 0
+VIDN  VDDB VDAN 0
+XLFAP VDAP DP   inductor_q10 l={lfa}
+XLFAN VDAN DN   inductor_q10 l={lfa}
+* bias, 160 uA into IGM, PDX low
 IIGM VDDB IGM 160u
-VPDX PDX 0 0
-Xgm GP GN SP SN DP DN IGM PDX 0 lacmix_gm
-* Quad stand-in (bench only)
-CCP DP SBP 3p
-CCN DN SBN 3p
-XLFBP VDDB SBP inductor_q10 l={lfb}
-XLFBN VDDB SBN inductor_q10 l={lfb}
-RSWP SBP SWP 150
-RSWN SBN SWN 150
-VISP SWP VDDB 0
-VISN SWN VDDB 0
-CSBP SBP 0 0.3p
-CSBN SBN 0 0.3p
+VPDX PDX  0   0
+Xgm  GP   GN  SP SN DP DN IGM PDX 0 lacmix_gm
+* quad stand-in, Cc, LFB, 150 ohm on-switches and 0.3 pF
+CCP   DP   SBP  3p
+CCN   DN   SBN  3p
+XLFBP VDDB SBP  inductor_q10 l={lfb}
+XLFBN VDDB SBN  inductor_q10 l={lfb}
+RSWP  SBP  SWP  150
+RSWN  SBN  SWN  150
+VISP  SWP  VDDB 0
+VISN  SWN  VDDB 0
+CSBP  SBP  0    0.3p
+CSBN  SBN  0    0.3p
 
 .control
 op
@@ -61,15 +57,14 @@ echo "vgb_v = $&vgb_v"
 echo "vgs_m1_v = $&vgs_m1_v"
 echo "vds_m1_v = $&vds_m1_v"
 ac lin 17 2.40G 2.48G
-* differential input impedance at the pins and S11 against 100 ohm
+* input impedance and S11, 100 ohm
 let vd = v(rfp)-v(rfn)
 let z = vd/((v(ep)-v(rfp))/50)
 let s11db = db((z-100)/(z+100))
 let s11_max_db = vecmax(s11db)
 let zin_re_ohm = real(z[8])
 let zin_im_ohm = imag(z[8])
-* effective transconductance: differential RF current into the SB stand-ins (through the
-* 150 ohm) per differential pin voltage; index 8 is 2.44 GHz
+* effective transconductance, index 8 is 2.44 GHz
 let gmeff = mag((i(visp)-i(visn))/vd)*1000
 let gm_eff_ms = gmeff[8]
 let gm_eff_min_ms = vecmin(gmeff)

@@ -1,65 +1,62 @@
 * lacmix block bench gm_tran: lacmix_gm at -14 dBm, in power-down and waking up
-* Two copies of the same block, each with its own input network, fold inductors and quad stand-in:
-*  A: active from the operating point, RF at -14 dBm available (arf = 89.2 mV per side) at 2.454 GHz:
-*     gate_swing_mv (peak gate-source swing a side; gate_node_swing_mv: gate to VSS) and i_sb_peak_ma (peak RF current into a quad
-*     source node, through its 150 ohm on-switch stand-in), over 30-50 ns.
-*  B: RF quiet; PDX at VDD and IGM's source off from the operating point to 1 us (i_pd_gm_ua, the
-*     mean current from B's LFA supply over 0.5-1 us), then PDX falls in 1 ns and the 160 uA steps on
-*     at 1 us (t_feed_us: time until M1's drain current stays within 2 % of its final value).
+* ----------------------------------------------------------------------------
+* tb_gm_tran.sp   transconductor at -14 dBm and waking up
+* ----------------------------------------------------------------------------
+* Copy A runs at -14 dBm (89.2 mV a side) from the operating point. Copy B,
+* RF quiet, stays in power-down to 1 us, then PDX falls and IGM steps on.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
-* Lg, Ls, LFA and LFB are the macro's own values (.param lines of spice/lacmix.spice).
 
-* ---- copy A: active, -14 dBm ----
-VSUPA VDDA 0 {vdd}
-XRFA RFPA RFNA 0 lacmix_rfsrc arf=89.2m frf=2.454e9
-XLGPA RFPA GPA inductor_q10 l={lg}
-XLGNA RFNA GNA inductor_q10 l={lg}
-XLSPA SPA 0 inductor_q10 l={ls}
-XLSNA SNA 0 inductor_q10 l={ls}
-VIDPA VDDA DAPA 0
-VIDNA VDDA DANA 0
-XLFAPA DAPA DPA inductor_q10 l={lfa}
-XLFANA DANA DNA inductor_q10 l={lfa}
-IIGMA VDDA IGMA 160u
-VPDXA PDXA 0 0
-XA GPA GNA SPA SNA DPA DNA IGMA PDXA 0 lacmix_gm
-CCPA DPA SBPA 3p
-CCNA DNA SBNA 3p
+* copy A, active at -14 dBm
+VSUPA  VDDA 0    {vdd}
+XRFA   RFPA RFNA 0 lacmix_rfsrc arf=89.2m frf=2.454e9
+XLGPA  RFPA GPA  inductor_q10 l={lg}
+XLGNA  RFNA GNA  inductor_q10 l={lg}
+XLSPA  SPA  0    inductor_q10 l={ls}
+XLSNA  SNA  0    inductor_q10 l={ls}
+VIDPA  VDDA DAPA 0
+VIDNA  VDDA DANA 0
+XLFAPA DAPA DPA  inductor_q10 l={lfa}
+XLFANA DANA DNA  inductor_q10 l={lfa}
+IIGMA  VDDA IGMA 160u
+VPDXA  PDXA 0    0
+XA     GPA  GNA  SPA SNA DPA DNA IGMA PDXA 0 lacmix_gm
+CCPA   DPA  SBPA 3p
+CCNA   DNA  SBNA 3p
 XLFBPA VDDA SBPA inductor_q10 l={lfb}
 XLFBNA VDDA SBNA inductor_q10 l={lfb}
-RSWPA SBPA SWPA 150
-RSWNA SBNA SWNA 150
-VISPA SWPA VDDA 0
-VISNA SWNA VDDA 0
-CSBPA SBPA 0 0.3p
-CSBNA SBNA 0 0.3p
+RSWPA  SBPA SWPA 150
+RSWNA  SBNA SWNA 150
+VISPA  SWPA VDDA 0
+VISNA  SWNA VDDA 0
+CSBPA  SBPA 0    0.3p
+CSBNA  SBNA 0    0.3p
 
-* ---- copy B: power-down, then wake-up; RF quiet ----
-VSUPB VDDB 0 {vdd}
-XRFB RFPB RFNB 0 lacmix_rfsrc arf=0
-XLGPB RFPB GPB inductor_q10 l={lg}
-XLGNB RFNB GNB inductor_q10 l={lg}
-XLSPB SPB 0 inductor_q10 l={ls}
-XLSNB SNB 0 inductor_q10 l={ls}
-VIDPB VDDB DAPB 0
-VIDNB VDDB DANB 0
-XLFAPB DAPB DPB inductor_q10 l={lfa}
-XLFANB DANB DNB inductor_q10 l={lfa}
-VSUPIB VDDIB 0 {vdd}
-IIGMB VDDIB IGMB pulse(0 160u 1u 1n 1n 10u 20u)
-VPDXB PDXB 0 pulse({vdd} 0 1u 1n 1n 10u 20u)
-XB GPB GNB SPB SNB DPB DNB IGMB PDXB 0 lacmix_gm
-CCPB DPB SBPB 3p
-CCNB DNB SBNB 3p
-XLFBPB VDDB SBPB inductor_q10 l={lfb}
-XLFBNB VDDB SBNB inductor_q10 l={lfb}
-RSWPB SBPB SWPB 150
-RSWNB SBNB SWNB 150
-VISPB SWPB VDDB 0
-VISNB SWNB VDDB 0
-CSBPB SBPB 0 0.3p
-CSBNB SBNB 0 0.3p
+* copy B, power-down then wake-up
+VSUPB  VDDB  0    {vdd}
+XRFB   RFPB  RFNB 0 lacmix_rfsrc arf=0
+XLGPB  RFPB  GPB  inductor_q10 l={lg}
+XLGNB  RFNB  GNB  inductor_q10 l={lg}
+XLSPB  SPB   0    inductor_q10 l={ls}
+XLSNB  SNB   0    inductor_q10 l={ls}
+VIDPB  VDDB  DAPB 0
+VIDNB  VDDB  DANB 0
+XLFAPB DAPB  DPB  inductor_q10 l={lfa}
+XLFANB DANB  DNB  inductor_q10 l={lfa}
+VSUPIB VDDIB 0    {vdd}
+IIGMB  VDDIB IGMB pulse(0 160u 1u 1n 1n 10u 20u)
+VPDXB  PDXB  0    pulse({vdd} 0 1u 1n 1n 10u 20u)
+XB     GPB   GNB  SPB SNB DPB DNB IGMB PDXB 0 lacmix_gm
+CCPB   DPB   SBPB 3p
+CCNB   DNB   SBNB 3p
+XLFBPB VDDB  SBPB inductor_q10 l={lfb}
+XLFBNB VDDB  SBNB inductor_q10 l={lfb}
+RSWPB  SBPB  SWPB 150
+RSWNB  SBNB  SWNB 150
+VISPB  SWPB  VDDB 0
+VISNB  SWNB  VDDB 0
+CSBPB  SBPB  0    0.3p
+CSBNB  SBNB  0    0.3p
 
 .control
 save v(xa.g1p) v(spa) v(igma) v(xb.g1p) v(igmb) i(vidpa) i(vidpb) i(vidnb) i(vispa) i(visna) v(rfpa) v(rfna)
@@ -68,7 +65,7 @@ let id_m1_ma = i(vidpa)*1000
 let vgb_v = v(igma)
 echo "id_m1_ma = $&id_m1_ma"
 echo "vgb_v = $&vgb_v"
-* run 1: RF on copy A, 50 ns from the operating point
+* copy A, 50 ns
 tran 10p 50n
 let vgsa = v(xa.g1p)-v(spa)
 meas tran vgs_hi max vgsa from=30n to=50n
@@ -91,7 +88,7 @@ echo "gate_node_swing_mv = $&gate_node_swing_mv"
 echo "pin_swing_mv = $&pin_swing_mv"
 echo "i_sb_peak_ma = $&i_sb_peak_ma"
 echo "i_sb_share = $&i_sb_share"
-* run 2: copy A's RF stopped; copy B in power-down to 1 us, then released
+* copy B, released at 1 us
 alter @v.xrfa.vp[sin] = [ 0 0 2.454e9 0 0 0 ]
 alter @v.xrfa.vn[sin] = [ 0 0 2.454e9 0 0 180 ]
 tran 1n 1.3u
@@ -100,8 +97,8 @@ meas tran ipd_avg avg ipdb from=0.5u to=1u
 let i_pd_gm_ua = abs(ipd_avg)*1e6
 echo "i_pd_gm_ua = $&i_pd_gm_ua"
 meas tran id_fin avg i(vidpb) from=1.25u to=1.3u
-* last time at which M1's current is outside +-2 % of final (no .meas: a crossing that never
-* happens would fail it)
+* last time outside 2 % of final, without .meas, which fails on a crossing
+* that never happens
 let idb = i(vidpb)
 let outside = abs(idb - id_fin) gt 0.02*abs(id_fin)
 let t_out = outside*time

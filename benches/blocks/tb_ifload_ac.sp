@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * tb_ifload_ac.sp   IF load's differential pole
 * ----------------------------------------------------------------------------
-* The load has no supply: the corners reach it through rsil, cmim and
+* The load has no supply, so the corners reach it through rsil, cmim and
 * temperature alone.
 
 * switch current a pin, and a 1 A differential drive

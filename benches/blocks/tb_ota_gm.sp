@@ -1,16 +1,15 @@
 * lacmix block bench ota_gm: lacmix_ota alone, output held at VG = 0.55 V, inputs at VREF = 0.1167 V
-* Prints the supply current at balance (i_vdd_ua, the ideal 10 uA IOTA sink included), the
-* output current at balance (i_vg_ua, positive out of the OTA into VG), the transconductance
-* from CMS to the VG current at 1 kHz (gm_ota_us, positive when CMS up drives current into VG)
-* and, with PDB low, the pull-up current that MPD2 sources into VG held at 0.55 V (i_pd_vg_ua).
-* Stand-ins (bench only): ideal 10 uA sink on IOTA, VREF and CMS ideal sources, VG held by VVG.
-VDD VDD 0 {vdd}
-IIOTA IOTA 0 10u
-VREF VREF 0 0.1167
-VCMS CMS 0 dc 0.1167 ac 1
-VVG VG 0 0.55
-VPDB PDB 0 {vdd}
-Xota CMS VREF VG IOTA PDB VDD 0 lacmix_ota
+* ----------------------------------------------------------------------------
+* tb_ota_gm.sp   OTA transconductance and power-down pull-up
+* ----------------------------------------------------------------------------
+* gm_ota_us is positive when CMS rising drives current into VG.
+VDD   VDD  0    {vdd}
+IIOTA IOTA 0    10u
+VREF  VREF 0    0.1167
+VCMS  CMS  0    dc 0.1167 ac 1
+VVG   VG   0    0.55
+VPDB  PDB  0    {vdd}
+Xota  CMS  VREF VG IOTA PDB VDD 0 lacmix_ota
 
 .control
 op

@@ -1,48 +1,49 @@
 * lacmix block bench quad_cmloop: common-mode loop gain of quad + IF load + OTA, LO static in balance, RF quiet
-* Loop broken at the OTA output by Middlebrook double injection: copy 1 takes a series voltage,
-* copy 2 a shunt current, at the same break; T = (Tv Ti - 1) / (Tv + Ti + 2).
-* Copy 3 gives the IF pole: a differential test current into the IF pins, fixture on them.
-* Copy 4 is power-down (PDB low, bias currents zero): the quad's and the OTA's supply currents, VG pulled to VDD.
-* Stand-ins for the rest of the macro (bench only): the macro's fold inductors LFA and LFB (Q = 10), ideal IVG = 5 uA
-* sink from VG, ideal IOTA = 3.9 uA sink, VREF = 0.155 V ideal.
+* ----------------------------------------------------------------------------
+* tb_quad_cmloop.sp   block common-mode loop gain and IF pole
+* ----------------------------------------------------------------------------
+* Copies 1 and 2 take a series voltage and a shunt current at the OTA's
+* output, T = (Tv Ti - 1) / (Tv + Ti + 2). Copy 3 gives the IF pole and
+* copy 4 the power-down currents.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 
+* rest of the macro, ideal IVG, IOTA and VREF
 .subckt qbench VDDQ VDDO VGO VGQ IFP IFN ivg=5u iota=3.9u pdbv=1
-XLFAP VDDQ DP inductor_q10 l={lfa}
-XLFAN VDDQ DN inductor_q10 l={lfa}
-XLFBP VDDQ SBP inductor_q10 l={lfb}
-XLFBN VDDQ SBN inductor_q10 l={lfb}
-Xquad DP DN SBP SBN LOP LON VGQ IFP IFN PDB VDDQ 0 lacmix_quad
-Xload IFP IFN CMS 0 lacmix_ifload
-Xota CMS VREF VGO IOTA PDB VDDO 0 lacmix_ota
-IVG VGQ 0 {ivg}
-IIOTA IOTA 0 {iota}
-VREF VREF 0 0.155
-VPDB PDB 0 {pdbv*vdd}
-VFIX VFIX 0 {vdd}
-Xif IFP IFN VFIX 0 lacmix_ifamp
-Xlo LOP LON 0 lacmix_losrc alo=0 flo=2.45e9
+XLFAP VDDQ DP   inductor_q10 l={lfa}
+XLFAN VDDQ DN   inductor_q10 l={lfa}
+XLFBP VDDQ SBP  inductor_q10 l={lfb}
+XLFBN VDDQ SBN  inductor_q10 l={lfb}
+Xquad DP   DN   SBP SBN LOP LON VGQ IFP IFN PDB VDDQ 0 lacmix_quad
+Xload IFP  IFN  CMS 0 lacmix_ifload
+Xota  CMS  VREF VGO IOTA PDB VDDO 0 lacmix_ota
+IVG   VGQ  0    {ivg}
+IIOTA IOTA 0    {iota}
+VREF  VREF 0    0.155
+VPDB  PDB  0    {pdbv*vdd}
+VFIX  VFIX 0    {vdd}
+Xif   IFP  IFN  VFIX 0 lacmix_ifamp
+Xlo   LOP  LON  0 lacmix_losrc alo=0 flo=2.45e9
 .ends qbench
 
 VDD VDD 0 {vdd}
-* copy 1: voltage injection, V(VGQ1) - V(VGO1) = vinj; the OTA on a supply of its own (VDDO1) to read its current
-VDDO1 VDDO1 0 {vdd}
-X1 VDD VDDO1 VGO1 VGQ1 IFP1 IFN1 qbench
-VINJ VGQ1 VGO1 dc 0 ac 1
-* copy 2: current injection into the junction J2
-X2 VDD VDD VGO2 VGQ2 IFP2 IFN2 qbench
-VR VGO2 J2 0
-VF J2 VGQ2 0
-IINJ 0 J2 dc 0 ac 1
-* copy 3: IF pole, 1 A test current into IFP and out of IFN: V(IFP3)-V(IFN3) is the differential load
-X3 VDD VDD VG3 VG3 IFP3 IFN3 qbench
-IIFP 0 IFP3 dc 0 ac 1
-IIFN IFN3 0 dc 0 ac 1
-* copy 4: power-down, the quad's own supply separate
-VDDQ4 VDDQ4 0 {vdd}
-VDDO4 VDDO4 0 {vdd}
-X4 VDDQ4 VDDO4 VG4 VG4 IFP4 IFN4 qbench ivg=0 iota=0 pdbv=0
+* copy 1, voltage injection, OTA on its own supply
+VDDO1 VDDO1 0     {vdd}
+X1    VDD   VDDO1 VGO1 VGQ1 IFP1 IFN1 qbench
+VINJ  VGQ1  VGO1  dc 0 ac 1
+* copy 2, current injection at J2
+X2   VDD  VDD  VGO2 VGQ2 IFP2 IFN2 qbench
+VR   VGO2 J2   0
+VF   J2   VGQ2 0
+IINJ 0    J2   dc 0 ac 1
+* copy 3, IF pole
+X3   VDD  VDD  VG3 VG3 IFP3 IFN3 qbench
+IIFP 0    IFP3 dc  0 ac 1
+IIFN IFN3 0    dc  0 ac 1
+* copy 4, power-down, quad on its own supply
+VDDQ4 VDDQ4 0     {vdd}
+VDDO4 VDDO4 0     {vdd}
+X4    VDDQ4 VDDO4 VG4 VG4 IFP4 IFN4 qbench ivg=0 iota=0 pdbv=0
 
 .control
 op

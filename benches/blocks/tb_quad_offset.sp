@@ -1,27 +1,27 @@
 * lacmix block bench quad_offset: IF differential DC offset of quad + IF load + OTA, RF quiet, LO running
-* Stand-ins for the rest of the macro (bench only): LFA and LFB (Q = 10) from VDD, the macro's values, no RF drive,
-* ideal IVG = 5 uA sink from VG, ideal IOTA = 3.9 uA sink, VREF = 0.155 V, PDB at VDD.
-* The LO's start settles in about 0.1 us here (Clo x R_g = 3.5 ns, CM loop crossing near 9 MHz);
-* window 0.2-0.4 us = 490 LO periods. vos_mv is printed only when the IF common mode drifts by
-* no more than 1 mV across the window. Run with --samples N for mismatch.
+* ----------------------------------------------------------------------------
+* tb_quad_offset.sp   block IF offset, LO running
+* ----------------------------------------------------------------------------
+* The LO's start settles in about 0.1 us, and the 0.2-0.4 us window holds
+* 490 LO periods. Run with --samples N for mismatch.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 
-VDD VDD 0 {vdd}
-XLFAP VDD DP inductor_q10 l={lfa}
-XLFAN VDD DN inductor_q10 l={lfa}
-XLFBP VDD SBP inductor_q10 l={lfb}
-XLFBN VDD SBN inductor_q10 l={lfb}
-Xquad DP DN SBP SBN LOP LON VG IFP IFN PDB VDD 0 lacmix_quad
-Xload IFP IFN CMS 0 lacmix_ifload
-Xota CMS VREF VG IOTA PDB VDD 0 lacmix_ota
-IVG VG 0 5u
-IIOTA IOTA 0 3.9u
-VREF VREF 0 0.155
-VPDB PDB 0 {vdd}
-VFIX VFIX 0 {vdd}
-Xif IFP IFN VFIX 0 lacmix_ifamp
-Xlo LOP LON 0 lacmix_losrc alo=0.3455 flo=2.45e9
+VDD   VDD  0    {vdd}
+XLFAP VDD  DP   inductor_q10 l={lfa}
+XLFAN VDD  DN   inductor_q10 l={lfa}
+XLFBP VDD  SBP  inductor_q10 l={lfb}
+XLFBN VDD  SBN  inductor_q10 l={lfb}
+Xquad DP   DN   SBP SBN LOP LON VG IFP IFN PDB VDD 0 lacmix_quad
+Xload IFP  IFN  CMS 0 lacmix_ifload
+Xota  CMS  VREF VG IOTA PDB VDD 0 lacmix_ota
+IVG   VG   0    5u
+IIOTA IOTA 0    3.9u
+VREF  VREF 0    0.155
+VPDB  PDB  0    {vdd}
+VFIX  VFIX 0    {vdd}
+Xif   IFP  IFN  VFIX 0 lacmix_ifamp
+Xlo   LOP  LON  0 lacmix_losrc alo=0.3455 flo=2.45e9
 
 .control
 save v(ifp) v(ifn)

@@ -1,31 +1,30 @@
 * lacmix block bench quad_tran: quad + IF load + OTA, LO running, RF currents into DP/DN
-* Stand-ins for the rest of the macro (bench only): ideal RF currents at f_RF = 2.454 GHz into DP/DN
-* (antiphase, no DC), LFA and LFB (Q = 10) from VDD, the macro's values, ideal IVG = 5 uA sink from VG, ideal
-* IOTA = 3.9 uA sink, VREF = 0.155 V, PDB at VDD. LO 2.450 GHz from the bench LO source.
-* Settle 0.5 us (the LO start settles in about 0.2 us: Clo x R_g = 3.5 ns, CM loop crossing near 9 MHz),
-* then window 0.5-1.0 us (vsd_min_big_v: the smallest source-drain voltage of the four switches in the window): 2 IF, 1225 LO and 1227 RF periods. Figures printed only when the IF common
-* mode drifts by no more than 1 mV across the window.
+* ----------------------------------------------------------------------------
+* tb_quad_tran.sp   block transimpedance, LO running
+* ----------------------------------------------------------------------------
+* Ideal RF currents at 2.454 GHz into DP and DN. The 0.5-1.0 us window holds
+* 2 IF, 1225 LO and 1227 RF periods.
 .include spice/lacmix.spice
 .include benches/fixtures.spice
 .param irf=0.05m aloq=0.3455
 
-VDD VDD 0 {vdd}
-XLFAP VDD DP inductor_q10 l={lfa}
-XLFAN VDD DN inductor_q10 l={lfa}
-XLFBP VDD SBP inductor_q10 l={lfb}
-XLFBN VDD SBN inductor_q10 l={lfb}
-IRFP DP 0 dc 0 sin(0 {irf} 2.454e9)
-IRFN DN 0 dc 0 sin(0 {-irf} 2.454e9)
-Xquad DP DN SBP SBN LOP LON VG IFP IFN PDB VDD 0 lacmix_quad
-Xload IFP IFN CMS 0 lacmix_ifload
-Xota CMS VREF VG IOTA PDB VDD 0 lacmix_ota
-IVG VG 0 5u
-IIOTA IOTA 0 3.9u
-VREF VREF 0 0.155
-VPDB PDB 0 {vdd}
-VFIX VFIX 0 {vdd}
-Xif IFP IFN VFIX 0 lacmix_ifamp
-Xlo LOP LON 0 lacmix_losrc alo={aloq} flo=2.45e9
+VDD   VDD  0    {vdd}
+XLFAP VDD  DP   inductor_q10 l={lfa}
+XLFAN VDD  DN   inductor_q10 l={lfa}
+XLFBP VDD  SBP  inductor_q10 l={lfb}
+XLFBN VDD  SBN  inductor_q10 l={lfb}
+IRFP  DP   0    dc 0 sin(0 {irf} 2.454e9)
+IRFN  DN   0    dc 0 sin(0 {-irf} 2.454e9)
+Xquad DP   DN   SBP SBN LOP LON VG IFP IFN PDB VDD 0 lacmix_quad
+Xload IFP  IFN  CMS 0 lacmix_ifload
+Xota  CMS  VREF VG IOTA PDB VDD 0 lacmix_ota
+IVG   VG   0    5u
+IIOTA IOTA 0    3.9u
+VREF  VREF 0    0.155
+VPDB  PDB  0    {vdd}
+VFIX  VFIX 0    {vdd}
+Xif   IFP  IFN  VFIX 0 lacmix_ifamp
+Xlo   LOP  LON  0 lacmix_losrc alo={aloq} flo=2.45e9
 
 .control
 save v(ifp) v(ifn) v(vg) i(vdd) v(sbp) v(sbn)
@@ -38,7 +37,7 @@ let idds = -i(vdd)*1e3
 echo "vcm_static_v = $&vcms"
 echo "vg_static_v = $&vgs"
 echo "idd_static_ma = $&idds"
-* small signal: 0.05 mA peak a side
+* small signal, 0.05 mA a side
 alterparam aloq=0.3455
 alterparam irf=0.05m
 reset
@@ -68,7 +67,7 @@ if abs(drift) <= 1
 else
     echo "unsettled: drift $&drift mV, no figures"
 end
-* large signal: 0.45 mA peak a side (what -14 dBm may put into a source node)
+* large signal, 0.45 mA a side (-14 dBm)
 alterparam irf=0.45m
 reset
 tran 20p 1.0u 0.5u 20p
