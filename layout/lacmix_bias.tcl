@@ -34,14 +34,14 @@ proc bias_via {layers x y {half 0.15}} {
     }
 }
 
-# A riser's landing on Metal1: via1, a Metal2 pad long enough for its area, via2
+# riser landing on metal1
 proc bias_stack {x y} {
     bias_via via1 $x $y
     bias_rect metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
     bias_via via2 $x $y
 }
 
-# Place CHILD with its own origin at (x, y) um
+# CHILD with its own origin at (x, y) um
 proc bias_put {child x y {orient 0} {name ""}} {
     load lacmix_bias -silent
     box values [bias_snap $x]um [bias_snap $y]um [bias_snap $x]um [bias_snap $y]um
@@ -49,7 +49,7 @@ proc bias_put {child x y {orient 0} {name ""}} {
     if {$name ne ""} { identify $name }
 }
 
-# One generated cell for each MOS size
+# one cell per MOS size
 proc bias_cell {dev w l nf} {
     set name [string map {. p} "bias_${dev}_w${w}_l${l}_n${nf}"]
     if {[lsearch -exact $::bias_made $name] < 0} {
@@ -60,7 +60,7 @@ proc bias_cell {dev w l nf} {
     return $name
 }
 
-# Track and channel bookkeeping
+# track and channel bookkeeping
 proc bias_y {band channel net} {
     dict get $::bias_track($band,$channel) $net
 }
@@ -69,7 +69,7 @@ proc bias_point {band channel net x} {
     lappend ::bias_points($band,$channel,$net) $x
 }
 
-# A riser's via onto its net's track
+# riser via onto its track
 proc bias_join {band channel net x} {
     set y [bias_y $band $channel $net]
     bias_via via2 $x $y
@@ -77,13 +77,13 @@ proc bias_join {band channel net x} {
     return $y
 }
 
-# A riser (Metal3) between two heights
+# metal3 riser
 proc bias_column {net x y1 y2} {
     bias_rect metal3 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
     lappend ::bias_columns [list $net $x $y1 $y2]
 }
 
-# A gate bar's stub up to its gate track
+# gate stub to its track
 proc bias_stub {band net x} {
     set y [bias_y $band gate $net]
     set top $::bias_top($band)
@@ -92,9 +92,8 @@ proc bias_stub {band net x} {
     bias_point $band gate $net $x
 }
 
-# One MOS island: left diffusion edge at xl, gate pads on the band's line.
-# nets names each source/drain strip left to right; tie joins that strip to
-# the gate bar (diodes, dummies). Returns the right diffusion edge.
+# one MOS island from its left diffusion edge
+# nets names the strips left to right, tie joins one to the gate bar
 proc bias_mos {band inst dev w l nf xl nets gate {tie -1}} {
     set top $::bias_top($band)
     set xs {}
@@ -136,8 +135,7 @@ proc bias_mos {band inst dev w l nf xl nets gate {tie -1}} {
     return [expr {$x0 + $half}]
 }
 
-# A band's strips down to their tracks (the supply's to its tap), and its
-# gate bars, neighbours on one net joined
+# band strips and gate bars to their tracks
 proc bias_wire_band {band supply tap_top} {
     foreach strip $::bias_strips($band) {
         lassign $strip net x lo hi
@@ -173,7 +171,7 @@ proc bias_draw_tracks {} {
     }
 }
 
-# Risers that overlap in height must stand apart
+# risers overlapping in height stand apart
 proc bias_check_columns {} {
     set columns $::bias_columns
     for {set i 0} {$i < [llength $columns]} {incr i} {
@@ -248,7 +246,7 @@ proc draw_lacmix_bias {} {
     bias_ptap $a 19.35 $b 19.65
 
     # --- band A: RS ---
-    # taps 1.09 um off a bar's axis at least: EXTBlock 0.68, EXTB.c 0.31, pSD 0.1
+    # taps at least 1.09 um off a bar's axis (EXTBlock 0.68, EXTB.c 0.31, pSD 0.1)
     mkdev rsil bias_rs w 1 l 114 guard 0 bar 0 vias 0 doports 0
     set xr 63.5
     set rs_y {}
@@ -407,7 +405,7 @@ proc draw_lacmix_bias {} {
             bias_column $net $x [bias_join C sd $net $x] $y
         }
     }
-    # VSS spines on Metal1 at both ends to the tap; the dummies (bars 0, 16) on them
+    # VSS spines at both ends, dummy bars 0 and 16 on them
     set y16 [lindex $ry 16]
     bias_rect metal1 [expr {$x_vss - 0.15}] 19.5 [expr {$x_vss + 0.15}] [expr {$y16 + 0.15}]
     bias_rect metal1 [expr {$x_vss_left - 0.15}] 19.5 [expr {$x_vss_left + 0.15}] [expr {$y16 + 0.15}]

@@ -4,10 +4,8 @@
 # Run from build/layout with LACMIX_CELL set to one cell or to lacmix_core:
 #   LACMIX_CELL=lacmix_quad magic -dnull -noconsole \
 #     -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/lacmix_core.tcl
-# A cell's devices and wires are in layout/CELL.tcl (proc draw_CELL). The core
-# draws all five, places them and joins them with straight wires; it writes
-# CELL.gds, and the core also lacmix_core.lef. No router: every wire is a
-# straight box between two drawn points.
+# Each cell is drawn by draw_CELL in layout/CELL.tcl. The core has no router,
+# so every joining wire is a straight box between two drawn points.
 
 set here [file dirname [file normalize [info script]]]
 set cell $env(LACMIX_CELL)
@@ -19,9 +17,10 @@ crashbackups stop
 # Shared procs
 # ============================================================================
 
-# One device from the kit's generator into its own cell (the generator's own
-# procs, since magic::gencell under -dnull leaves the edit cell inside it).
-# w is per finger: 4 um in 2 fingers is `w 2.0 nf 2`.
+# kit device in its own cell
+# The generator's procs are called directly, because magic::gencell under
+# -dnull leaves the edit cell inside the new cell. Note that w is per finger
+# (4 um in 2 fingers is `w 2.0 nf 2`).
 proc mkdev {dev cname args} {
     set p [dict merge [sg13g2::${dev}_defaults] $args]
     set p [sg13g2::${dev}_check $p]
@@ -33,8 +32,7 @@ proc mkdev {dev cname args} {
     property parameters $p
 }
 
-# Place CHILD into PARENT with its lower left at (x, y) um; orient is one of
-# Magic's 0 90 180 270 v h. Returns the instance name.
+# CHILD in PARENT, lower left at (x, y) um
 proc place {parent child x y {orient 0} {name ""}} {
     load $parent -silent
     box values ${x}um ${y}um ${x}um ${y}um
@@ -43,13 +41,13 @@ proc place {parent child x y {orient 0} {name ""}} {
     return [lindex [what -list] 2 0]
 }
 
-# A straight wire: a rectangle of LAYER from (x1, y1) to (x2, y2) um.
+# straight wire box
 proc wire {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-# A port label on metal in the top cell, in the schematic's port order.
+# port label in schematic order
 proc pin {name layer x1 y1 x2 y2 order} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -58,8 +56,7 @@ proc pin {name layer x1 y1 x2 y2 order} {
     select clear
 }
 
-# A substrate-tap ring on VSS, 0.5 um wide, 0.1 um inside a W x H outline
-# whose lower left is the origin.
+# VSS tap ring inside a W x H outline
 proc tap_ring {W H} {
     foreach {x1 y1 x2 y2} [list 0.1 0.1 [expr {$W - 0.1}] 0.6 \
             0.1 [expr {$H - 0.6}] [expr {$W - 0.1}] [expr {$H - 0.1}] \
@@ -74,8 +71,7 @@ proc tap_ring {W H} {
 # Core assembly
 # ============================================================================
 
-# Each cell's pins in its own coordinates: layer x1 y1 x2 y2 (um), from
-# layout/CELL.tcl.
+# cell pins in cell coordinates, layer x1 y1 x2 y2 (um)
 set cellpins [dict create \
     lacmix_gm [dict create \
         GP  {metal5 -78.6  8.85 -77.6 10.85}  GN  {metal5 77.6  8.85 78.6 10.85} \
@@ -108,11 +104,10 @@ set cellpins [dict create \
         VSS  {metal1 115.0 0.0 117.0 0.6}] \
     ]
 
-# Instance places: child origin (x, y) and orientation (0 or v).
+# instance origins and orientations
 set places [dict create]
 
-# Put CHILD's own origin at (x, y) in the core, orientation 0 or v (mirrored
-# top to bottom about the origin).
+# CHILD's origin at (x, y), orientation 0 or v (mirrored top to bottom)
 proc core_put {child x y {orient 0}} {
     global places
     load lacmix_core -silent
@@ -122,7 +117,7 @@ proc core_put {child x y {orient 0}} {
     dict set places $child [list $x $y $orient]
 }
 
-# A point of CHILD in core coordinates.
+# CHILD point in core coordinates
 proc at {child px py} {
     global places
     lassign [dict get $places $child] x y orient
@@ -130,7 +125,7 @@ proc at {child px py} {
     return [list [expr {$x + $px}] [expr {$y + $py}]]
 }
 
-# A pin rectangle of CHILD in core coordinates: layer x1 y1 x2 y2.
+# CHILD pin box in core coordinates
 proc pinbox {child name} {
     global cellpins
     lassign [dict get $cellpins $child $name] layer x1 y1 x2 y2
@@ -139,7 +134,7 @@ proc pinbox {child name} {
     return [list $layer [expr {min($a, $c)}] [expr {min($b, $d)}] [expr {max($a, $c)}] [expr {max($b, $d)}]]
 }
 
-# Metals from..to over one rectangle with the vias between them.
+# via stack over one rectangle
 proc stack {from to x1 y1 x2 y2} {
     set vias {1 via1 2 via2 3 via3 4 via4 5 via5}
     for {set m $from} {$m <= $to} {incr m} { wire metal$m $x1 $y1 $x2 $y2 }
@@ -154,7 +149,7 @@ proc stack {from to x1 y1 x2 y2} {
     }
 }
 
-# A core pin: label, port, class and use for the LEF.
+# core pin with LEF class and use
 proc core_pin {name layer x1 y1 x2 y2 order class {use signal}} {
     wire $layer $x1 $y1 $x2 $y2
     pin $name $layer $x1 $y1 $x2 $y2 $order
@@ -167,10 +162,9 @@ proc core_pin {name layer x1 y1 x2 y2 order class {use signal}} {
 
 proc draw_lacmix_core {} {
     # --- floorplan (um) ---
-    # quad in the middle, transconductor above it (drains over Cc), IF load
-    # and OTA (mirrored top to bottom) to its left, bias to its right; RF
-    # pins on the top edge, LO on the bottom, IF on the left, PD and VDDB on
-    # the right
+    # quad in the middle, transconductor above (drains over Cc), IF load and
+    # mirrored OTA left, bias right
+    # RF pins top, LO bottom, IF left, PD and VDDB right
     set Qx 110.0 ; set Qy 96.0             ;# quad origin
     set Gx [expr {$Qx + 52.0}]             ;# centre line; transconductor origin x
     set Gy [expr {$Qy + 127.5}]            ;# transconductor origin y (its bottom 10.5 under it)
@@ -191,9 +185,9 @@ proc draw_lacmix_core {} {
     tap_ring $W $H
 
     # --- RF: drains onto Cc, then out to the top edge, P side left ---
-    # Each net leaves on its own layer; the lowest horizontal takes the
-    # outermost vertical, so no route crosses another on the same side.
-    # x of the verticals, P side; the N side is their mirror image about Gx
+    # Each net leaves on its own layer, and the lowest horizontal takes the
+    # outermost vertical, so no two routes of a side cross.
+    # verticals' x, P side, mirrored about Gx for N
     set Xgp [expr {$Qx - 40.0}] ; set Xsp [expr {$Qx - 44.0}]
     set Xdp [expr {$Qx - 49.0}] ; set Xsbp [expr {$Qx - 54.0}]
     set ysp [expr {$Qy + 113.4}]           ;# SP/SN track, metal3
@@ -403,7 +397,7 @@ select top cell
 gds write $cell.gds
 if {$cell eq "lacmix_core"} {
     lef write $cell.lef -hide
-    # first line: what wrote it
+    # generator line first
     set f [open $cell.lef r] ; set body [read $f] ; close $f
     set f [open $cell.lef w]
     puts -nonewline $f "# Generated by layout/lacmix_core.tcl (Magic, lef write -hide) from the drawn core; `make lef` copies it here.\n$body"

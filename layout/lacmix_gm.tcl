@@ -33,7 +33,7 @@ proc gm_tap {x1 y1 x2 y2} {
 }
 
 proc draw_lacmix_gm {} {
-    set w 3.2 ;# finger width (um), L 0.13 um: the schematic's unit finger
+    set w 3.2 ;# the schematic's unit finger, L 0.13 um
     mkdev sg13_lv_nmos gm_pair   w $w l 0.13 nf 2 topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0
     mkdev sg13_lv_nmos gm_single w $w l 0.13 nf 1 topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0
     mkdev sg13_lv_nmos gm_mpd    w 1.0 l 0.13 nf 1 topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0
@@ -47,16 +47,16 @@ proc draw_lacmix_gm {} {
     set gap 0.6 ;# diffusion gap between islands
     set wp 1.32 ;# width of a two-finger island
     set ws 0.81 ;# width of a one-finger island
-    # rails (M2): name lo hi; source and drain rails as under the left half
-    # (under the right half a net takes its twin's place: DN that of DP, ...)
+    # metal2 rails, name lo hi, as under the left half
+    # (under the right half each net takes its twin's rail)
     set rail {DP {-3.2 -2.0} DN {-4.8 -3.6} SN {-6.4 -5.2} SP {-8.0 -6.8}
               G1P {2.4 3.0} G1N {4.0 4.6} IGM {5.1 5.7}}
-    # (the gate rails 1 um apart: G1P and G1N run side by side for 45 um)
+    # gate rails 1 um apart, G1P and G1N side by side for 45 um
     set ringlo -9.3 ;# bottom of the substrate ring (its M1 reaches -9.35)
     set ringhi 8.4  ;# top ring strip starts here
 
-    # Left half, from the centre outward: kind (A B R), unit size.
-    # Right half: the same with A and B swapped.
+    # left half from the centre out, kind and size
+    # (the right half swaps A and B)
     set left {A1 1 R 2 A 2 B 2 B 2 A 2 A 2 B 2 B 2 A 2 D 2}
     set isl {}
     set x 0.0
@@ -93,8 +93,7 @@ proc draw_lacmix_gm {} {
             R      { set dn IGM; set sn VSS; set gn IGM }
             D      { set dn VSS; set sn VSS; set gn VSS }
         }
-        # gate stub up to its rail (the dummies' to the ring); under the
-        # right half G1N takes G1P's rail and G1P G1N's
+        # gate stub up to its rail, the dummies' to the ring
         if {$gn eq "VSS"} { set gtop [expr {$ringhi + 0.1}] } else {
             set rn [expr {$cx > 0 ? [string map {P N N P} $gn] : $gn}]
             lassign [dict get $rail $rn] glo gtop
@@ -103,13 +102,13 @@ proc draw_lacmix_gm {} {
         if {$gn ne "VSS"} {
             wire via1 [expr {$cx - 0.1}] [expr {$glo + 0.1}] [expr {$cx + 0.1}] [expr {$gtop - 0.1}]
         }
-        # source and drain strips down to their rails (VSS: to the ring)
+        # source and drain strips down to the rails
         foreach net [list $dn $sn] xs [list $d $s] {
             foreach sx $xs {
                 if {$net eq "VSS"} {
                     wire metal1 [expr {$sx - 0.13}] [expr {$ringlo + 0.1}] [expr {$sx + 0.13}] -1.5
                 } elseif {$net eq "IGM"} {
-                    # the replica's drain joins its own gate on M2: a diode
+                    # replica diode, drain to gate on M2
                     wire via1 [expr {$sx - 0.1}] 0.4 [expr {$sx + 0.1}] 1.2
                     wire via1 [expr {$sx - 0.1}] 1.7 [expr {$sx + 0.1}] 2.0
                     wire metal2 [expr {$sx - 0.15}] 0.35 [expr {$sx + 0.15}] 2.05
@@ -144,15 +143,14 @@ proc draw_lacmix_gm {} {
     }
     lassign [dict get $rail IGM] lo hi; wire metal2 -3.0 $lo 3.0 $hi
 
-    # Substrate ring around the row
+    # substrate ring round the row
     set rx [expr {$xend + 1.5}]
     gm_tap -$rx $ringlo [expr {-$rx + 0.3}] [expr {$ringhi + 0.3}]
     gm_tap [expr {$rx - 0.3}] $ringlo $rx [expr {$ringhi + 0.3}]
     gm_tap -$rx $ringlo $rx [expr {$ringlo + 0.3}]
     gm_tap -$rx $ringhi $rx [expr {$ringhi + 0.3}]
 
-    # MPD on its side above the IGM rail: drain (lower strip) down to IGM,
-    # source (upper strip) up to the ring, gate pad to the right for PDX.
+    # MPD on its side above the IGM rail
     lassign [dict get $rail IGM] ilo ihi
     set ym [expr {$ihi + 1.4}]
     gm_put lacmix_gm gm_mpd 0 $ym 90
@@ -169,28 +167,27 @@ proc draw_lacmix_gm {} {
     gm_put lacmix_gm gm_cx -16.55 24.35
     gm_put lacmix_gm gm_cx 16.55 24.35
     foreach sg {-1 1} {
-        # x' = sg * x: the left half is drawn for sg = -1, the right for +1
+        # x' = sg * x, sg = -1 on the left half
         set X [list apply {{sg a b} {
             set a [expr {$sg * $a}]; set b [expr {$sg * $b}]
             return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]}} $sg]
         set P [expr {$sg < 0}] ;# 1 on the P half
-        # G1P/G1N: rail end, stack up to TopMetal1, which joins CB's and CX's top plates
+        # G1P/G1N up to the top plates
         lassign [{*}$X 28.0 30.0] a b; stack 2 6 $a 1.9 $b 5.1
         lassign [{*}$X 28.0 33.0] a b; wire metal6 $a 1.9 $b 5.1
         lassign [{*}$X 28.0 30.0] a b; wire metal6 $a 1.9 $b 11.8
-        # SP/SN: rail end, stack up to Metal5, straight up into CX's bottom plate,
-        # and down on Metal3 to the pin on the bottom edge
+        # SP/SN up to CX's bottom plate and down to the pin
         set srail [dict get $rail SP] ;# SN takes SP's place on the right
         lassign [{*}$X 25.2 27.0] a b
         stack 2 5 $a [lindex $srail 0] $b [lindex $srail 1]
         wire metal5 $a [lindex $srail 0] $b 10.8
         wire metal3 $a -10.5 $b [lindex $srail 1]
-        # DP/DN: rail end, down on Metal3 to the pin on the bottom edge
+        # DP/DN down to the pin
         set drail [dict get $rail DP]
         lassign [{*}$X 23.2 24.4] a b
         wire metal3 $a -10.5 $b [lindex $drail 1]
         wire via2 [expr {$a + 0.1}] [expr {[lindex $drail 0] + 0.1}] [expr {$b - 0.1}] [expr {[lindex $drail 1] - 0.1}]
-        # GP/GN: CB's bottom plate out to the side edge on Metal5
+        # GP/GN out to the side edge
         lassign [{*}$X 69.5 78.6] a b; wire metal5 $a 8.85 $b 10.85
     }
 
@@ -201,7 +198,7 @@ proc draw_lacmix_gm {} {
     set r2 [expr {$r1 + 2.02}]
     gm_put lacmix_gm gm_rg -3.0 $r1 90
     gm_put lacmix_gm gm_rg 3.0 $r2 90
-    # taps 0.86 um off a body's axis: its EXTBlock (0.43), EXTB.c (0.31), pSD (0.07) and 0.05 to spare
+    # taps 0.86 um off a bar's axis (EXTBlock 0.43, EXTB.c 0.31, pSD 0.07, 0.05 spare)
     foreach y [list [expr {$r1 - 1.16}] [expr {$r1 + 0.86}] [expr {$r2 + 0.86}]] {
         gm_tap -66.0 $y 66.0 [expr {$y + 0.3}]
     }
@@ -209,28 +206,27 @@ proc draw_lacmix_gm {} {
         set X [list apply {{sg a b} {
             set a [expr {$sg * $a}]; set b [expr {$sg * $b}]
             return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]}} $sg]
-        # gate end (outer): M2 out of the guard ring, stack to TopMetal1,
-        # TopMetal1 down to CB's top plate
+        # outer gate end to CB's top plate
         lassign [{*}$X 74.0 76.6] a b; wire metal2 $a [expr {$y - 0.3}] $b [expr {$y + 0.3}]
         lassign [{*}$X 76.6 78.6] a b; stack 2 6 $a [expr {$y - 1.0}] $b [expr {$y + 1.0}]
         wire metal6 $a 26.0 $b [expr {$y + 1.0}]
         lassign [{*}$X 67.0 78.6] a b; wire metal6 $a 26.0 $b 27.9
-        # IGM end (inner, at the other side): M2 out of the ring, Metal3 up to the IGM line
+        # inner end up to the IGM line
         lassign [{*}$X -70.6 -68.0] a b; wire metal2 $a [expr {$y - 0.3}] $b [expr {$y + 0.3}]
         lassign [{*}$X -70.5 -69.7] a b
         wire via2 [expr {$a + 0.1}] [expr {$y - 0.2}] [expr {$b - 0.1}] [expr {$y + 0.2}]
         wire metal3 $a [expr {$y - 0.3}] $b 45.0
     }
-    # IGM: the rail up the gap between CXP and CXN on Metal3 to the line over the resistors
+    # IGM up the CX gap
     wire metal3 -70.5 44.2 70.5 45.0
     wire metal3 -1.2 $ilo -0.6 46.0
     wire via2 -1.1 [expr {$ilo + 0.1}] -0.7 [expr {$ihi - 0.1}]
-    # PDX: MPD's gate up the same gap on Metal2 to the top edge
+    # PDX up the same gap
     wire metal2 0.75 [expr {$ym - 0.2}] 1.2 46.0
-    # VSS: the row's ring up to the resistors' taps on Metal1 (across both bars)
+    # VSS ring to the resistor taps
     wire metal1 -0.3 $ringhi 0.3 [expr {$r2 + 1.16}]
 
-    # Inner nets named as in the schematic (probes), then the ports in order
+    # probe nets, then ports in order
     foreach n {G1P G1N} {
         lassign [dict get $rail $n] lo hi
         box values 0um ${lo}um 0um ${hi}um

@@ -31,17 +31,15 @@ proc ifload_via1 {x y} {
     wire via1 [expr {$x - 0.14}] [expr {$y - 0.13}] [expr {$x + 0.14}] [expr {$y + 0.13}]
 }
 
-# A horizontal bar of CHILD, body from X1 to X2 at height Y, with metal1 pads
-# of half height PW over both heads, from 0.07 um past the body to EL and ER.
+# horizontal bar with metal1 pads over both heads
 proc ifload_bar {child x1 x2 y pw el er} {
     ifload_at $child [expr {($x1 + $x2) / 2.0}] $y 90
     wire metal1 [expr {$x1 - $el}] [expr {$y - $pw}] [expr {$x1 - 0.07}] [expr {$y + $pw}]
     wire metal1 [expr {$x2 + 0.07}] [expr {$y - $pw}] [expr {$x2 + $er}] [expr {$y + $pw}]
 }
 
-# Series links at one end (pad centre XP, half length HX) of an array of rows
-# YS: pairs of row indices. Adjacent rows share a metal1 pad; rows further
-# apart are joined on metal2 with a via1 on each pad.
+# series links at one end of a row array
+# Adjacent rows share a metal1 pad, rows further apart join on metal2.
 proc ifload_links {ys xp hx pw mw pairs} {
     foreach {i j} $pairs {
         set yi [lindex $ys $i] ; set yj [lindex $ys $j]
@@ -60,11 +58,9 @@ proc draw_lacmix_ifload {} {
     set YG 29.5                        ;# top of the lower row's MIMs
 
     # --- devices from the kit's generators ---
-    # R_a bar: 2 um x 84.35 um; two in series read 593.6 ohm at tt, as one
-    # 170 um bar, the added head taken off the length
+    # R_a bar, two in series read as one 170 um bar (593.6 ohm at tt)
     mkdev rsil lacmix_ifload_ra w 2.0 l 84.35 bar 0 guard 0 vias 0
-    # sense bar: 0.5 um x 88.12 um; four in series read 4.82 kohm at tt, as
-    # one 356.5 um bar
+    # sense bar, four in series read as one 356.5 um bar (4.82 kohm at tt)
     mkdev rsil lacmix_ifload_rs w 0.5 l 88.12 bar 0 guard 0 vias 0
     # the lowest sense dummy starts 1.6 um later, clear of the IF columns
     mkdev rsil lacmix_ifload_rd w 0.5 l 86.52 bar 0 guard 0 vias 0
@@ -127,8 +123,7 @@ proc draw_lacmix_ifload {} {
     set xsl [expr {$sx1 - 0.335}] ; set xsr [expr {$sx2 + 0.26}]
     ifload_links $ys $xsr 0.19 0.3 0.2 {1 4  5 8  2 3  6 7}
     ifload_links $ys $xsl 0.265 0.3 0.2 {4 5  3 6  7 8}
-    # dummies: row 9 to the ring at both ends, row 0 along itself on metal2
-    # to its right end and from there to the ring
+    # dummies to the ring, row 9 at both ends, row 0 at its right end
     set y [lindex $ys 9]
     wire metal1 0.1 [expr {$y - 0.3}] [expr {$sx1 - 0.07}] [expr {$y + 0.3}]
     wire metal1 [expr {$sx2 + 0.07}] [expr {$y - 0.3}] [expr {$W - 0.1}] [expr {$y + 0.3}]
@@ -171,8 +166,8 @@ proc draw_lacmix_ifload {} {
     ifload_at lacmix_ifload_cc [expr {$XC - 24.2}] [expr {$YG - 13.0}]
     ifload_at lacmix_ifload_cs $XC [expr {$YG - 9.0}]
     ifload_at lacmix_ifload_cc [expr {$XC + 24.2}] [expr {$YG - 13.0}] h
-    # lower row's bottom plates joined, and down to the ring at both sides
-    # under the R_a rows; the right stack keeps clear of the core's VG
+    # lower bottom plates joined and down to the ring at both sides
+    # (the right stack keeps clear of the core's VG)
     wire metal5 [expr {$XC - 10.8}] [expr {$YG - 18.6}] [expr {$XC - 9.4}] [expr {$YG + 0.6}]
     wire metal5 [expr {$XC + 9.4}] [expr {$YG - 18.6}] [expr {$XC + 10.8}] [expr {$YG + 0.6}]
     foreach {x1 x2 xv} [list 0.3 [expr {$XC - 37.6}] 0.3 [expr {$XC + 37.6}] 87.6 86.2] {
@@ -184,8 +179,7 @@ proc draw_lacmix_ifload {} {
     wire metal1 86.0 11.0 [expr {$W - 0.1}] 13.0
 
     # --- plate stacks onto the tracks, mirrored ---
-    # top plates of CLA and CCP bridged on TopMetal1, down to IFP at the left;
-    # CLB and CCN to IFN at the right
+    # top plates, CLA and CCP to IFP at the left, CLB and CCN to IFN at the right
     foreach {x n} [list [expr {$XC - 34.5}] IFP [expr {$XC + 34.5}] IFN] {
         lassign $trk($n) a b
         wire metal6 [expr {$x - 1.0}] [expr {$YG - 0.5}] [expr {$x + 1.0}] [expr {$YG + 5.1}]
@@ -198,8 +192,9 @@ proc draw_lacmix_ifload {} {
         wire metal5 [expr {$x - 1.0}] $a [expr {$x + 1.0}] [expr {$YG + 4.1}]
         ifload_stack {via3 via4} [expr {$x - 0.5}] [expr {$a + 0.1}] [expr {$x + 0.5}] [expr {$b - 0.1}]
     }
-    # CS top plate up into the gap, onto the CMS line; the tab keeps to the
-    # plate's edge, since a jog there narrows TopMetal1 under its 1.64 um
+    # CS top plate onto the CMS line
+    # The tab keeps to the plate's edge, because a jog there narrows TopMetal1
+    # under its 1.64 um minimum.
     set xt [expr {$XC + 8.8}]
     wire metal6 [expr {$xt - 1.7}] [expr {$YG - 0.2}] $xt [expr {$YG + 3.1}]
     wire metal5 [expr {$xt - 1.5}] [expr {$YG + 0.9}] [expr {$xm + 0.5}] [expr {$YG + 2.9}]

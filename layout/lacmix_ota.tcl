@@ -32,19 +32,18 @@ proc ota_via {layers x y {h 0.15}} {
     }
 }
 
-# A source/drain strip at x carried down on metal1 from its bottom yb to the
-# metal2 bus centred at yt, with a via1 there.
+# strip down to its metal2 bus
 proc ota_drop {x yb yt} {
     wire metal1 [expr {$x-0.13}] [expr {$yt-0.15}] [expr {$x+0.13}] [expr {$yb+0.05}]
     ota_via via1 $x $yt
 }
 
-# A horizontal bus of width 0.3 um centred at y.
+# 0.3 um horizontal bus
 proc ota_bus {layer x1 x2 y} {
     wire $layer $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
 }
 
-# A 1 um square pin patch on LAYER centred at (x, y), labelled as port ORDER.
+# 1 um pin patch as port ORDER
 proc ota_pin {name layer x y order} {
     set box [list [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]]
     wire $layer {*}$box
@@ -246,8 +245,7 @@ proc draw_lacmix_ota {} {
     }
 
     # --- routes to the outline ---
-    # The outline is set by the capacitors' plates (x 0 to W, top yt) and the
-    # tap ring's implant (bottom yb).
+    # outline from the capacitor plates and the tap ring's implant
     set W 130.4; set yb -0.1; set yt 85.7
     set xcms 38.0; set xvg 97.0; set xpdb 101.0
     # input taps: CMS on the A bus (M1's gates), VREF on the B bus (M2's gates)

@@ -146,7 +146,7 @@ proc draw_lacmix_quad {} {
     quad_tab [expr {$XC + 18.5}] [expr {$YR - 8.1}] $YR GN
 
     # --- gate feeds RGP (left) and RGN (right, mirrored) ---
-    # legs 0.68 um apart; ends (metal2 pads) 35.7 um from the cell centre
+    # legs 0.68 um apart, end pads 35.7 um from the centre
     set yrg [expr {$YR + 27.7}]
     foreach {x s g} [list 2.6 1 GP [expr {$W - 2.6}] -1 GN] {
         quad_at $top lacmix_quad_rg $x $yrg [expr {$s > 0 ? 0 : "h"}]
@@ -164,7 +164,7 @@ proc draw_lacmix_quad {} {
     }
 
     # --- substrate ring on VSS ---
-    # (contacts 0.5 um wide; the tap diffusion reaches the cell outline)
+    # (0.5 um contacts, tap diffusion to the outline)
     tap_ring $W $H
 
     # --- ports, in the schematic's order (metal painted in this cell) ---
@@ -193,10 +193,8 @@ proc draw_lacmix_quad {} {
     pin VSS metal1 [expr {$XC - 1.0}] 0.1 [expr {$XC + 1.0}] 0.6 12
 }
 
-# A source or drain strip of a device at x0 (offset dx) rising from y0 + yb on
-# metal2 to the top of the track stack, with a via to its net (VDD: via1 on
-# the n-well tap strip and via2 on each shield track; else via2 on the net's
-# track).
+# strip up to the top of the track stack
+# A VDD strip also takes the n-well tap and every shield track.
 proc quad_strip {x0 dx y0 yb netname} {
     upvar 1 trk trk ttop ttop ntap ntap
     set x [expr {$x0 + $dx}]
@@ -213,7 +211,7 @@ proc quad_strip {x0 dx y0 yb netname} {
     }
 }
 
-# A strip of MPS falling on metal2 from y to the bottom of the bus pair.
+# MPS strip down to the bus pair
 proc quad_fall {x0 dx y netname} {
     upvar 1 trk trk bbot bbot YR YR
     set x [expr {$x0 + $dx}]
@@ -222,7 +220,7 @@ proc quad_fall {x0 dx y netname} {
     quad_via2 $x [expr {$YR + ($a + $b) / 2.0}] 0.2
 }
 
-# A gate group's drop from a device's gate bar (at y0 - 2.0) to its bus.
+# gate bar down to its bus
 proc quad_gate {x y0 netname} {
     upvar 1 trk trk bbot bbot
     wire metal1 [expr {$x - 0.15}] [expr {$y0 - 3.4}] [expr {$x + 0.15}] [expr {$y0 - 1.92}]
@@ -232,13 +230,12 @@ proc quad_gate {x y0 netname} {
     quad_via2 $x [expr {$y0 + ($a + $b) / 2.0}] 0.3
 }
 
-# A via2 of width w on a vertical metal2 line at x, centred at yc (two cuts).
+# two-cut via2 on a vertical line
 proc quad_via2 {x yc w} {
     wire via2 [expr {$x - $w / 2.0}] [expr {$yc - 0.31}] [expr {$x + $w / 2.0}] [expr {$yc + 0.31}]
 }
 
-# A capacitor's bottom-plate tab: metal5 from its plate edge at ye to the
-# net's track, and a via3 + via4 stack on the track.
+# bottom-plate tab down to its track
 proc quad_tab {x ye y0 netname} {
     upvar 1 trk trk
     lassign $trk($netname) a b
