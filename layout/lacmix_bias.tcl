@@ -1,48 +1,24 @@
 # ----------------------------------------------------------------------------
 # lacmix_bias.tcl   bias cell layout
 # ----------------------------------------------------------------------------
-# Pins, for assembling the core (um; outline 0 0 to 127.0 51.2, origin at its
-# lower left; a pin's x or y is the centre of its patch, which touches the edge)
-#   name   edge     x         y        layer    patch
-#   IVG    left     0.50      12.15    metal3   1.0 x 0.3
-#   PDB    left     0.50      12.75    metal3   1.0 x 0.3
-#   PDX    top      17.34     50.70    metal3   0.3 x 1.0
-#   IGM    top      60.00     50.70    metal3   0.3 x 1.0
-#   IOTA   bottom   5.20      0.50     metal3   0.3 x 1.0
-#   VREF   bottom   7.40      0.50     metal3   0.3 x 1.0
-#   PD     bottom   104.00    0.50     metal3   0.3 x 1.0
-#   VDD    bottom   110.00    0.50     metal3   0.3 x 1.0
-#   VSS    bottom   116.00    0.30     metal1   2.0 x 0.6 (on the tap ring)
-#
-# Floorplan, bottom to top, in a substrate-tap ring on VSS:
-#   A  RS: five straight 114 um bars in series (rsil, 1 um wide), joined
-#      end to end on Metal1; VSS at the right end of the lowest, NS at the
-#      left end of the highest.
-#   B  the NMOS row on a VSS tap: the power-down logic and switches, then the
-#      mirror on VNB, all L = 1 um, dummies at its ends:
+# floorplan, bottom to top, in a substrate-tap ring on VSS
+#   A  RS, five straight 114 um rsil bars in series on metal1
+#   B  NMOS row on a VSS tap, L = 1 um, logic and switches then the mirror
 #        dummy | MNB | MNVG MNOTA | MN2 MN1 MN2 | MNREF MDET | MNB | dummy
-#      MN1 (two fingers) between MN2's two four-finger halves: common centroid.
-#   C  on a VSS tap: MQ in its own n-well on VQ, MF, the PMOS switches,
-#      inverters and MSF, MRF in a VDD well, then the RM1/RM2 array; CT (MIM)
-#      over the PMOS group.
-#   D  the PMOS mirror on VPB, one diffusion of 86 fingers of 5 um / 1 um on a
-#      VDD n-tap: a dummy finger at each end and 42 two-finger units
+#   C  MQ in its own n-well on VQ, MF, the PMOS switches, inverters, MSF, MRF,
+#      then the RM1/RM2 array, CT (MIM) over the PMOS group
+#   D  PMOS mirror on VPB, one diffusion of 86 fingers of 5 um / 1 um, MPT beside
 #        G G G G G 2 1 G G G Q G G G G 2 1 G G G G | mirror image
-#      (G MPGM, 2 MP2, 1 MP1, Q MPQ), every device's centroid on the row's
-#      centre; MPT beside it.
-# Wiring: Metal1 for strips and gate bars, Metal2 for horizontal tracks (one
-# a net in each channel, under the row where the row is tall), Metal3 for
-# vertical risers, one column a net. A strip drops to its track with a via;
-# the supply's strips drop to the tap.
-# RM1 and RM2 share one unit bar of 33.75 um; the bars lie horizontally, 17
-# of them 0.68 um apart, numbered 0 to 16 from the bottom:
+#        (G MPGM, 2 MP2, 1 MP1, Q MPQ), every centroid on the row's centre
+# Metal1 carries strips and gate bars, metal2 the tracks, one a net in each
+# channel, and metal3 the risers, one column a net.
+# RM1 and RM2 share a 33.75 um unit bar, 17 bars 0.68 um apart from the bottom
 #   dummy B B B A A B B B* B B A A B B B dummy   (A RM1, B RM2)
-# RM1 = 4 x 33.75 = 135 um; RM2 = 10 x 33.75 + 29.0 (bar 8, *) = 366.5 um.
-# Both centroids fall on bar 8. The chains alternate ends; the jumps over
-# the other resistor's bars run on Metal2 (RM1 5-11 on the right, RM2 10-13
-# on the left) and Metal3 (RM2 3-6 on the right).
+# RM1 = 4 x 33.75 = 135 um, RM2 = 10 x 33.75 + 29.0 (bar 8, *) = 366.5 um,
+# both centroids on bar 8. The jumps over the other resistor's bars run on
+# metal2 (RM1 5-11 right, RM2 10-13 left) and metal3 (RM2 3-6 right).
 
-# Grid-exact coordinates for Magic
+# grid-exact coordinates for Magic
 proc bias_snap {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
@@ -51,21 +27,21 @@ proc bias_rect {layer x1 y1 x2 y2} {
     wire $layer [bias_snap $x1] [bias_snap $y1] [bias_snap $x2] [bias_snap $y2]
 }
 
-# Square vias of each layer in the list, centred at (x, y)
+# square vias centred at (x, y)
 proc bias_via {layers x y {half 0.15}} {
     foreach layer $layers {
         bias_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
 
-# A riser's landing on Metal1: via1, a Metal2 pad long enough for its area, via2
+# riser landing on metal1
 proc bias_stack {x y} {
     bias_via via1 $x $y
     bias_rect metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
     bias_via via2 $x $y
 }
 
-# Place CHILD with its own origin at (x, y) um
+# CHILD with its own origin at (x, y) um
 proc bias_put {child x y {orient 0} {name ""}} {
     load lacmix_bias -silent
     box values [bias_snap $x]um [bias_snap $y]um [bias_snap $x]um [bias_snap $y]um
@@ -73,7 +49,7 @@ proc bias_put {child x y {orient 0} {name ""}} {
     if {$name ne ""} { identify $name }
 }
 
-# One generated cell for each MOS size
+# one cell per MOS size
 proc bias_cell {dev w l nf} {
     set name [string map {. p} "bias_${dev}_w${w}_l${l}_n${nf}"]
     if {[lsearch -exact $::bias_made $name] < 0} {
@@ -84,7 +60,7 @@ proc bias_cell {dev w l nf} {
     return $name
 }
 
-# Track and channel bookkeeping
+# track and channel bookkeeping
 proc bias_y {band channel net} {
     dict get $::bias_track($band,$channel) $net
 }
@@ -93,7 +69,7 @@ proc bias_point {band channel net x} {
     lappend ::bias_points($band,$channel,$net) $x
 }
 
-# A riser's via onto its net's track
+# riser via onto its track
 proc bias_join {band channel net x} {
     set y [bias_y $band $channel $net]
     bias_via via2 $x $y
@@ -101,13 +77,13 @@ proc bias_join {band channel net x} {
     return $y
 }
 
-# A riser (Metal3) between two heights
+# metal3 riser
 proc bias_column {net x y1 y2} {
     bias_rect metal3 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
     lappend ::bias_columns [list $net $x $y1 $y2]
 }
 
-# A gate bar's stub up to its gate track
+# gate stub to its track
 proc bias_stub {band net x} {
     set y [bias_y $band gate $net]
     set top $::bias_top($band)
@@ -116,9 +92,8 @@ proc bias_stub {band net x} {
     bias_point $band gate $net $x
 }
 
-# One MOS island: left diffusion edge at xl, gate pads on the band's line.
-# nets names each source/drain strip left to right; tie joins that strip to
-# the gate bar (diodes, dummies). Returns the right diffusion edge.
+# one MOS island from its left diffusion edge
+# nets names the strips left to right, tie joins one to the gate bar
 proc bias_mos {band inst dev w l nf xl nets gate {tie -1}} {
     set top $::bias_top($band)
     set xs {}
@@ -160,8 +135,7 @@ proc bias_mos {band inst dev w l nf xl nets gate {tie -1}} {
     return [expr {$x0 + $half}]
 }
 
-# A band's strips down to their tracks (the supply's to its tap), and its
-# gate bars, neighbours on one net joined
+# band strips and gate bars to their tracks
 proc bias_wire_band {band supply tap_top} {
     foreach strip $::bias_strips($band) {
         lassign $strip net x lo hi
@@ -197,7 +171,7 @@ proc bias_draw_tracks {} {
     }
 }
 
-# Risers that overlap in height must stand apart
+# risers overlapping in height stand apart
 proc bias_check_columns {} {
     set columns $::bias_columns
     for {set i 0} {$i < [llength $columns]} {incr i} {
@@ -272,7 +246,7 @@ proc draw_lacmix_bias {} {
     bias_ptap $a 19.35 $b 19.65
 
     # --- band A: RS ---
-    # taps 1.09 um off a bar's axis at least: EXTBlock 0.68, EXTB.c 0.31, pSD 0.1
+    # taps at least 1.09 um off a bar's axis (EXTBlock 0.68, EXTB.c 0.31, pSD 0.1)
     mkdev rsil bias_rs w 1 l 114 guard 0 bar 0 vias 0 doports 0
     set xr 63.5
     set rs_y {}
@@ -431,7 +405,7 @@ proc draw_lacmix_bias {} {
             bias_column $net $x [bias_join C sd $net $x] $y
         }
     }
-    # VSS spines on Metal1 at both ends to the tap; the dummies (bars 0, 16) on them
+    # VSS spines at both ends, dummy bars 0 and 16 on them
     set y16 [lindex $ry 16]
     bias_rect metal1 [expr {$x_vss - 0.15}] 19.5 [expr {$x_vss + 0.15}] [expr {$y16 + 0.15}]
     bias_rect metal1 [expr {$x_vss_left - 0.15}] 19.5 [expr {$x_vss_left + 0.15}] [expr {$y16 + 0.15}]
