@@ -232,7 +232,7 @@ below.
 
 Last, `python3 -m lacmix.datasheet` writes the datasheet and its plots
 (doc/ds_*.png), each tagged model, schematic or extracted. The runs take
-about 330 core-minutes besides the sign-off. `SIGNOFF_JOBS=N` gives each
+about 410 core-minutes besides the sign-off. `SIGNOFF_JOBS=N` gives each
 `signoff sim` N cores, and the runs can then go side by side
 (`make -j 2 SIGNOFF_JOBS=4 datasheet`).
 

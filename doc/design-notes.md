@@ -1128,3 +1128,89 @@ ss_cold has a sigma of 0.280 mV and a mean of -0.0032 mV, so the assembly
 adds no systematic offset. The previous run read 0.359 and 0.027 mV on
 another netlist, with the bias and IF load on their schematics and the
 dummies in, so its seeds drew other samples.
+
+## 14. Release 1.0
+
+This section covers the datasheet's runs, a fresh machine and the house
+style. The model's wake-up and large-signal notes are in section 6. The
+datasheet's runs were made by the `make datasheet` targets of the working
+tree of 8eba7c4's parents (build/datasheet, extracted core), one target at a
+time with `SIGNOFF_JOBS=3`, and read by `python3 -m lacmix.datasheet`.
+
+**`make typ` could not install its packages with only the system Python.**
+Debian's Python refuses `pip install` outside a virtual environment, which
+was seen with a minimal PATH. The Makefile now builds build/venv from
+requirements.txt with /usr/bin/python3 (SYSTEM_PYTHON) and puts its bin
+folder first on its PATH, so every bench's post and every test runs in it.
+.ci/run calls `make venv` and then `make test`.
+
+**The slow corners' power sweep did not settle.** With the gain bench's own
+settling (0.5 us above -20 dBm) the IF common mode at ss_cold and ss_hot
+still drifted 4.6 to 37 mV across the 500 ns window at every level above
+-30 dBm, so 10 of their 12 runs gave no figure. At those corners the loop
+has VG near the top of its range and pulls the common mode back slowly. A
+probe at ss_cold and -6 dBm settled 2 us and drifted 0.0003 mV (`signoff sim
+signoff/lacmix.toml gain --corner ss_cold --at prf=-6 --at
+tsettle_min=2u`). The gain and two-tone decks now take tsettle_min, 0 by
+default, so the sign-off's runs are unchanged. The slow corners' sweep
+(psweep_slow) settles 2 us, and its runs drift 0.005 mV at most.
+
+**The headroom rows stopped the power sweep.** Above P1dB the IF amplifier's
+headroom rows miss, and `signoff sim` exits 1 for a missed row, so make
+stopped before P1dB was read. The sweep's recipe now stops only on another
+status, and lacmix.twotone still reads every run and fails on one without
+its figures.
+
+**The two-tone drift check read the beat.** The drift is the change of the
+common mode's mean from the first half of the window to the second. Over
+the 1 us window the 1 MHz beat of the two tones adds up to 4/pi of its
+amplitude to it. At tt and -25 dBm a run settled for 0.5 us read -1.16 mV
+and was refused, while the IIP2 seeds, settled for 0.18 us, read 0.31 to
+0.37 mV and passed. With the beat and its harmonics up to 8 MHz fitted out
+beside a straight line (measure.drift_without), the -25 dBm run reads
+-0.74 mV and the seeds -0.99 to -1.07 mV. The two-tone post now reads the
+drift that way, and the seeds settle 0.5 us, as the two-tones do.
+
+**The compression comes from the common-mode loop running out of range.**
+The table below gives the power sweep at 2.454 GHz (datasheet runs psweep
+and psweep_slow). VG reaches the top of its range between -6 and -3 dBm.
+From there the rectified current of the switches raises the IF common mode,
+the IF amplifier's headroom goes negative, and the gain falls. At ss_cold
+and ss_hot the gain first dips by up to 0.9 dB at -10 to -6 dBm and rises
+again as the common mode rises. P1dB is read at the first crossing of the
+1 dB line.
+
+| Corner | Gain at -30 dBm (dB) | P1dB (dBm) | VG at -30 / 0 dBm (V) | IF common mode at -30 / 0 dBm (V) |
+|---|---|---|---|---|
+| tt | 9.80 | -2.12 | 0.647 / 0.981 | 0.258 / 0.756 |
+| ss_cold | 8.16 | 0.51 | 0.555 / 0.885 | 0.151 / 0.615 |
+| ss_hot | 10.36 | -2.17 | 0.612 / 0.882 | 0.179 / 0.765 |
+| ff_hot | 10.57 | -3.51 | 0.752 / 1.079 | 0.387 / 0.897 |
+| ff_cold | 8.15 | -1.48 | 0.678 / 1.082 | 0.360 / 0.701 |
+
+**The transistors' IIP3 at ss_hot is under the model's.** The two-tones
+read 2.40 to 2.69 dBm at tt and -1.83 to -1.32 dBm at ss_hot, the corner
+of the lowest IIP3 in the sign-off's iip3 row, at -35, -30 and -25 dBm a
+tone (datasheet runs twotone_tt and twotone_ss_hot). The products stand
+82.8 and 48.2 dB over the one-tone numerical floor at -30 dBm. The iip3 row
+is a stretch row judged on the model, which reads 0.67 dBm at ss_hot, so
+the model's IIP3 is about 2 dB high there. IIP2 from the 1 MHz beat reads
+48.6 to 88.9 dBm over the 10 seeds at tt, with a median of 64.9 dBm
+(datasheet run iip2).
+
+**The datasheet's runs cost about 410 core-minutes.** Each run's time on
+this 8-core machine, loaded with other work, sums to 101.6 core-minutes for
+the fast corners' sweep, 145.4 for the slow corners' at 2 us, 71.6 for the
+IIP2 seeds, 50.1 for the two-tones and floors, 23.7 for the band and
+supply points, and about 20 for the model's sweeps.
+
+**The house style changed nothing simulated.** Each restyled schematic
+netlists equal to before with comments removed, and each SPICE file is
+token-equal once comments are removed. Every cell's GDS and the core's are
+equal by KLayout's LayoutDiff, and the core's LEF is byte-equal. Every TOML
+file reads as the same dictionary, and layout/png.py has the same syntax
+tree with docstrings removed. Each fault patch makes the same change on the
+restyled files, and the patched netlists and GDS are equal to the old
+patches' results. The Python sources and tests have the same syntax trees
+once docstrings are removed. The sign-off's figures after the style pass
+are in the README's results, from the clean-clone CI run.
