@@ -80,6 +80,10 @@ def run_netlist(folder):
     present = {name.lower() for name in re.findall(r"(?mi)^\s*\.subckt\s+(\S+)", text)}
     extracted = {name.lower() for name in re.findall(r"(?m)^\*\s*(\S+), extracted by the project\s*$", text)}
     if not present:
+        # the cmloop deck includes the core's extraction cut open at VG itself
+        deck = Path(folder) / "run.sp"
+        if deck.is_file() and re.search(r"(?mi)^\s*\.subckt\s+lacmix_core_open\s", deck.read_text(errors="replace")):
+            return "extracted", "drawn core extracted, cut open at VG"
         raise Missing(f"{path}: no .subckt, so no cell to tag")
     if extracted - present:
         raise Missing(f"{path}: the header names {', '.join(sorted(extracted - present))} as extracted "

@@ -126,7 +126,13 @@ def signoff_case():
             held = ("lacmix_bias",) if bench.startswith("bias") else ("lacmix_core",)
             extracted = held
             lines.append(f"{row['name']},{corner},{value},{row['unit']},extracted")
-            write(SIGNOFF / "spec" / bench / corner / "cells.spice", cells(bench, extracted, held))
+            if bench == "cmloop":
+                # the deck includes the core's extraction cut open at VG itself
+                write(SIGNOFF / "spec" / bench / corner / "cells.spice", cells(bench, (), ()))
+                write(SIGNOFF / "spec" / bench / corner / "run.sp", "* run\n.subckt lacmix_core_open A B\n"
+                      "R1 A B 1\n.ends lacmix_core_open\n.end\n")
+            else:
+                write(SIGNOFF / "spec" / bench / corner / "cells.spice", cells(bench, extracted, held))
     write(SIGNOFF / "spec" / "values.csv", "\n".join(lines) + "\n")
 
     # offset seeds: 1, -1, 3 mV and one unsettled; sigma 2 mV

@@ -1,5 +1,1 @@
 * The cells of bench cmloop
-* lacmix_core, extracted by the project
-.subckt lacmix_core A B
-R1 A B 1
-.ends lacmix_core

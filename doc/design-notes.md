@@ -1192,7 +1192,7 @@ again as the common mode rises. P1dB is read at the first crossing of the
 read 2.40 to 2.69 dBm at tt and -1.83 to -1.32 dBm at ss_hot, the corner
 of the lowest IIP3 in the sign-off's iip3 row, at -35, -30 and -25 dBm a
 tone (datasheet runs twotone_tt and twotone_ss_hot). The products stand
-82.8 and 48.2 dB over the one-tone numerical floor at -30 dBm. The iip3 row
+82.8 and 82.9 dB over the one-tone numerical floor at -30 dBm. The iip3 row
 is a stretch row judged on the model, which reads 0.67 dBm at ss_hot, so
 the model's IIP3 is about 2 dB high there. IIP2 from the 1 MHz beat reads
 48.6 to 88.9 dBm over the 10 seeds at tt, with a median of 64.9 dBm
