@@ -128,13 +128,15 @@ noise_figure are the model's, and the noise figure is an estimate from
 both stretch rows are met. The noise figure estimate is 13.93 dB at worst
 (ss_hot, against 14 dB) and the IIP3 is 0.67 dBm at worst (ss_hot).
 
-The run was `bash .ci/run` with an empty HOME on a clean clone of commit
-c98e015, on 2026-12-24. Its `make test` runs the known-answer tests and each
-drawn cell's and the core's configuration, each ending SIGNOFF PASS, then
-`signoff run signoff/lacmix.toml`. The verdict was SIGNOFF PASS with 28 of
-28 rows, in 1633 s on 8 cores and 178.4 core-minutes, on the assembled core
-extracted. The table below gives each row's limit and worst value at each
-corner.
+The run was `bash .ci/run` with an empty HOME and a minimal PATH on a
+clean clone of commit 538918c, on 2026-12-24. Its `make test` runs the
+known-answer tests and each drawn cell's and the core's configuration, each
+ending SIGNOFF PASS, then `signoff run signoff/lacmix.toml`. The verdict was
+SIGNOFF PASS with 28 of 28 rows, in 2802 s on 8 cores, on the assembled core
+extracted. It printed 321.2 core-minutes, over the budget of 180 (pending
+list), where the same decks printed 178.4 at c98e015. The table below gives
+each row's limit and worst value at each corner. It is identical to that of
+c98e015, before the house style and the model's wake-up.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -183,14 +185,13 @@ reversed common-mode feedback is caught by ota_gm and the missing VG pull-up
 by ota_pd_pullup, both in the OTA's configuration. One switch's gate drawn
 on the wrong LO line is caught by LVS in the quad's configuration.
 
-Beyond the rows, the model and the transistors were compared at tt. The
-model bench reads an IIP3 of 2.11 dBm and the transistors' two-tone reads
-2.48 dBm, with two tones at -30 dBm and a 10 ps step cap (`signoff sim
-signoff/lacmix.toml twotone --corner tt` on the extracted core of d0b3eb5's
-circuit, with the earlier settling table). The transistors' two-tone at the
-other corners is given in the design notes, section 11. The model's P1dB has
-not been run on this circuit. On the circuit before the IF common mode was
-lowered it erred low by 2.3 dB, and that item stands in the pending list.
+Beyond the rows, the datasheet's runs compare the model with the
+transistors at tt (`make datasheet`, extracted core). The transistors' IIP3
+reads 2.40-2.69 dBm at -35 to -25 dBm a tone and their P1dB -2.12 dBm. The
+model reads 2.14 dBm and -7.01 dBm, so its P1dB stands in the pending list.
+The model's wake-up is within 20 % of the transistors' at every corner
+(0.86 to 1.05 of it). The transistors' P1dB over the corners and their
+IIP3 at ss_hot are in the datasheet and in the design notes, section 14.
 
 The cells' and the core's own configurations ran in the same run at tt,
 ss_cold and ff_hot. Each ended SIGNOFF PASS with DRC, LVS and extraction

@@ -1188,6 +1188,12 @@ again as the common mode rises. P1dB is read at the first crossing of the
 | ff_hot | 10.57 | -3.51 | 0.752 / 1.079 | 0.387 / 0.897 |
 | ff_cold | 8.15 | -1.48 | 0.678 / 1.082 | 0.360 / 0.701 |
 
+Read as a waveform, the run at ss_cold and 0 dBm (psweep_slow) has a
+1.05 V IF amplitude with its third harmonic 25 dB down, and each IF pin
+swings from 0.08 to 1.12 V on the 0.9 V supply. The switches' sources ride
+the fold tank's RF swing above VDD, so past P1dB the IF pins follow them.
+No row bounds the largest RF input, and the datasheet gives none.
+
 **The transistors' IIP3 at ss_hot is under the model's.** The two-tones
 read 2.40 to 2.69 dBm at tt and -1.83 to -1.32 dBm at ss_hot, the corner
 of the lowest IIP3 in the sign-off's iip3 row, at -35, -30 and -25 dBm a
@@ -1213,4 +1219,15 @@ tree with docstrings removed. Each fault patch makes the same change on the
 restyled files, and the patched netlists and GDS are equal to the old
 patches' results. The Python sources and tests have the same syntax trees
 once docstrings are removed. The sign-off's figures after the style pass
-are in the README's results, from the clean-clone CI run.
+are in the README's results. The clean-clone CI runs of 8eba7c4 and
+538918c gave a table identical, row for row and corner for corner, to that
+of c98e015 (`python3 -m lacmix.results` on each run's values.csv), model
+rows included.
+
+**The sign-off printed 308.2 and 321.2 core-minutes against 178.4 before.**
+Both runs ended SIGNOFF PASS, in 2799 and 2802 s on 8 cores, the second on
+a quiet machine. The decks did not grow. One gain run at tt and 2.454 GHz
+takes 145 CPU-seconds on c98e015's tree and 148 s on today's on an idle
+machine, and 208 s inside the CI run of 8eba7c4. The excess is this
+machine's slowdown with eight cores busy, and it stands in the pending list
+until a cut brings the sum under 180 here.
