@@ -1226,8 +1226,10 @@ rows included.
 
 **The sign-off printed 308.2 and 321.2 core-minutes against 178.4 before.**
 Both runs ended SIGNOFF PASS, in 2799 and 2802 s on 8 cores, the second on
-a quiet machine. The decks did not grow. One gain run at tt and 2.454 GHz
-takes 145 CPU-seconds on c98e015's tree and 148 s on today's on an idle
-machine, and 208 s inside the CI run of 8eba7c4. The excess is this
-machine's slowdown with eight cores busy, and it stands in the pending list
-until a cut brings the sum under 180 here.
+a quiet machine. Of the decks, only the model bench grew, by about 23
+CPU-seconds over the five corners (its wake-up blocks). One gain run at tt
+and 2.454 GHz takes 145 CPU-seconds on c98e015's tree and 148 s on today's
+on an idle machine, and 208 s inside the CI run of 8eba7c4. That points to
+this machine's slowdown with eight cores busy, though only the gain run was
+timed both ways. The excess stands in the pending list until a cut brings
+the sum under 180 here.
